@@ -1,0 +1,34 @@
+# hailink-demod build and test entry points
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all tables check pytest link signoff test clean
+
+all: logic-cosim logic-cells
+
+include logic.mk
+
+tables:
+	$(PYTHON) scripts/tables.py
+
+check: check-rtl pytest
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: trim at 1.2 V and 27 C, then 8 preamble ones and 64 PRBS bits at typical
+link: all
+	signoff sim signoff/demod.toml link --corner tt
+
+# every configuration in signoff/, then the open items
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test: all tables check signoff
+
+clean:
+	rm -rf build

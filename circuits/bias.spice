@@ -1,0 +1,36 @@
+* bias: reference mirrors, VCM and input common mode
+.subckt bias IREF INP INN VCM IBL IBU IBD VDD VSS
+
+* reference diode, two units of 0.5 uA (gm/ID about 20, L=4u for matching and output resistance)
+xmr1 IREF IREF VSS VSS sg13_lv_nmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmr2 IREF IREF VSS VSS sg13_lv_nmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* block references, one unit each (0.5 x IREF sunk from the block's PMOS diode)
+xml IBL IREF VSS VSS sg13_lv_nmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmu IBU IREF VSS VSS sg13_lv_nmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmd IBD IREF VSS VSS sg13_lv_nmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* VCM current, 0.5 uA into a PMOS diode, doubled by the mirror
+xmv pdiode IREF VSS VSS sg13_lv_nmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmpd pdiode pdiode VDD VDD sg13_lv_pmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmpv1 VCM pdiode VDD VDD sg13_lv_pmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmpv2 VCM pdiode VDD VDD sg13_lv_pmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* VCM resistor, 1 uA x 300 kOhm = 0.3 V; IREF and rppd move in opposite directions over the corners
+xrv1 VCM nv1 VSS rppd w=0.5e-6 l=96e-6 b=0
+xrv2 nv1 nv2 VSS rppd w=0.5e-6 l=96e-6 b=0
+xrv3 nv2 nv3 VSS rppd w=0.5e-6 l=96e-6 b=0
+xrv4 nv3 nv4 VSS rppd w=0.5e-6 l=96e-6 b=0
+xrv5 nv4 nv5 VSS rppd w=0.5e-6 l=96e-6 b=0
+xrv6 nv5 VSS VSS rppd w=0.5e-6 l=96e-6 b=0
+
+* VCM decoupling, 1 pF against coupling from the filters' caps
+xcv1 VCM VSS cap_cmim w=18.3e-6 l=18.3e-6
+xcv2 VCM VSS cap_cmim w=18.3e-6 l=18.3e-6
+
+* input common mode for the floating coil, about 100 kOhm a side
+xrip1 INP nip1 VSS rppd w=0.5e-6 l=96e-6 b=0
+xrip2 nip1 VCM VSS rppd w=0.5e-6 l=96e-6 b=0
+xrin1 INN nin1 VSS rppd w=0.5e-6 l=96e-6 b=0
+xrin2 nin1 VCM VSS rppd w=0.5e-6 l=96e-6 b=0
+.ends bias

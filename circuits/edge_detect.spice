@@ -1,0 +1,43 @@
+* edge_detect: XOR and deglitching one-shot
+.subckt edge_detect A B IOS EDGE VDD VSS
+
+* input inverters, minimum size
+xma1 AB A VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xma2 AB A VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmb1 BB B VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xmb2 BB B VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* complementary XOR, PMOS twice the NMOS for equal edges
+xmx1 XOR A nx1 VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xmx2 nx1 B VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xmx3 XOR AB nx2 VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xmx4 nx2 BB VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xmx5 XOR A px1 VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmx6 px1 BB VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmx7 XOR AB px2 VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmx8 px2 B VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* trimmed current from the delay line, same unit as the delay line's mirror
+xmd IOS IOS VSS VSS sg13_lv_nmos w=1e-6 l=2e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xms1 SINK IOS VSS VSS sg13_lv_nmos w=1e-6 l=2e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* one-shot ramp: precharged while XOR is low, discharged by the trimmed current while high
+xmpre RAMP XOR VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmsw RAMP XOR SINK VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+* threshold C x VDD/2 / IOS, about 45 ns
+xcr RAMP VSS cap_cmim w=3.2e-6 l=3.2e-6
+
+* ramp detector, long NMOS so the slow ramp trips near VDD/2
+xmt1 LATE RAMP VSS VSS sg13_lv_nmos w=0.5e-6 l=0.5e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xmt2 LATE RAMP VDD VDD sg13_lv_pmos w=1e-6 l=0.5e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* EDGE = XOR and LATE
+xmn1 EN XOR nn1 VSS sg13_lv_nmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmn2 nn1 LATE VSS VSS sg13_lv_nmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmn3 EN XOR VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmn4 EN LATE VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* output driver for the logic's capture flop and wire
+xmo1 EDGE EN VSS VSS sg13_lv_nmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmo2 EDGE EN VDD VDD sg13_lv_pmos w=2e-6 l=0.13e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+.ends edge_detect

@@ -1,0 +1,1 @@
+"""The link bench: coil pair, BPSK source and recovered-bit check."""

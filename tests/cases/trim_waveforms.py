@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Writes the test-mode waveforms of tests/test_trim.py (generated files, rerun to remake)."""
+
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+VDD = 1.2
+PERIOD = 1e-6
+EDGE = 2e-9
+STOP = 6.5e-6
+
+
+def corners(start, rise_delay, fall_delay):
+    """Breakpoints of a square wave whose edges start at start + k period/2."""
+    points = [(0.0, 0.0)]
+    time, high = start, False
+    while time < STOP:
+        delay = fall_delay if high else rise_delay
+        begin = time + delay
+        if begin + EDGE < STOP:
+            points += [(begin, VDD if high else 0.0), (begin + EDGE, 0.0 if high else VDD)]
+        high = not high
+        time += PERIOD / 2
+    return points
+
+
+def level(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def write(name, rise_ns, fall_ns, columns=("time", "tin", "tout")):
+    tin = corners(0.5e-6, 0.0, 0.0)
+    tout = corners(0.5e-6, rise_ns * 1e-9, fall_ns * 1e-9)
+    times = sorted({t for t, _ in tin} | {t for t, _ in tout} | {STOP})
+    with open(HERE / name, "w") as handle:
+        handle.write(",".join(columns) + "\n")
+        for time in times:
+            values = {"time": time, "tin": level(tin, time), "tout": level(tout, time)}
+            handle.write(",".join(f"{values[c]:.6e}" for c in columns) + "\n")
+
+
+def main():
+    write("delay_known.csv", 123.4, 123.4)
+    write("delay_rise_short.csv", 110.0, 140.0)
+    write("delay_fall_short.csv", 140.0, 110.0)
+    write("delay_no_tout.csv", 125.0, 125.0, columns=("time", "tin"))
+    with open(HERE / "delay_garbled.csv", "w") as handle:
+        handle.write("time,tin,tout\n0,0,0\n1e-9,0.6,x\n2e-9,1.2\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from link import analysis, stimulus
+
+VDD = 1.2
+BIT = 1e-6
+STEP = 1e-9
+
+
+def square(time, edges, width):
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave[(time >= edge) & (time < edge + width)] = VDD
+    return wave
+
+
+def clock_and_data(bits, latency=1.3e-6, drop=None, extra=None, flip=None):
+    """BCLK rising latency after each bit's start, DATA holding that bit from 0.9 us before to 0.1 us after."""
+    time = np.arange(0, (len(bits) + 3) * BIT, STEP)
+    rises = [k * BIT + latency for k in range(len(bits)) if k != drop]
+    if extra is not None:
+        rises.append(extra * BIT + latency + 0.4e-6)
+    bclk = square(time, rises, 0.3e-6)
+    data = np.zeros_like(time)
+    for k, bit in enumerate(bits):
+        value = bit ^ (k == flip)
+        start = k * BIT + latency - 0.9e-6
+        data[(time >= start) & (time < start + BIT)] = VDD * value
+    return time, bclk, data
+
+
+BITS = [0] * 4 + [1] * 8 + stimulus.prbs7(64) + [0] * 3
+COMPARED = range(12, 76)
+
+
+def test_clean_record_has_no_error():
+    errors, seen, lag, text = analysis.recovered(*clock_and_data(BITS), VDD, BITS, 0.0, BIT, COMPARED)
+    assert (errors, seen) == (0, 64)
+    assert text == "".join(str(BITS[k]) for k in COMPARED)
+
+
+def test_flipped_bit_counts_once():
+    errors, seen, _, _ = analysis.recovered(*clock_and_data(BITS, flip=40), VDD, BITS, 0.0, BIT, COMPARED)
+    assert (errors, seen) == (1, 64)
+
+
+def test_missing_and_extra_clocks_are_errors():
+    errors, seen, _, text = analysis.recovered(*clock_and_data(BITS, drop=30), VDD, BITS, 0.0, BIT, COMPARED)
+    assert errors >= 1 and seen == 63 and "-" in text
+    errors, seen, _, text = analysis.recovered(*clock_and_data(BITS, extra=50), VDD, BITS, 0.0, BIT, COMPARED)
+    assert errors >= 1 and "+" in text
+
+
+def test_data_sampled_at_rising_edge_not_falling():
+    time, bclk, data = clock_and_data(BITS)
+    valid = np.zeros_like(time, dtype=bool)
+    for k in range(len(BITS)):
+        valid |= (time >= k * BIT + 0.8e-6) & (time < k * BIT + 1.4e-6)
+    data = np.where(valid, data, VDD - data)
+    errors, _, _, _ = analysis.recovered(time, bclk, data, VDD, BITS, 0.0, BIT, COMPARED)
+    assert errors == 0
+    inverted_clock = VDD - bclk
+    errors, _, _, _ = analysis.recovered(time, inverted_clock, data, VDD, BITS, 0.0, BIT, COMPARED)
+    assert errors > 10
+
+
+def test_missing_waveform_fails():
+    time, bclk, data = clock_and_data(BITS)
+    with pytest.raises(analysis.LinkError):
+        analysis.recovered(time, bclk, data[:-5], VDD, BITS, 0.0, BIT, COMPARED)
+    with pytest.raises(analysis.LinkError):
+        analysis.recovered(time, bclk * 0, data, VDD, BITS, 0.0, BIT, COMPARED)
+    with pytest.raises(analysis.LinkError):
+        analysis.pulses(time[::-1], bclk, VDD / 2)
+
+
+def test_pulse_widths_known_and_classified():
+    time = np.arange(0, 4e-6, 0.1e-9)
+    xor = square(time, [1.06e-6, 1.2e-6], 70e-9) + square(time, [2.3e-6], 0)
+    xor += square(time, [2.5e-6], 31e-9) + square(time, [3.06e-6], 64e-9)
+    edge = square(time, [1.11e-6], 25e-9) + square(time, [3.11e-6], 19e-9)
+    shortest, widest, narrowest = analysis.window_pulses(
+        analysis.pulses(time, xor, VDD / 2), analysis.pulses(time, edge, VDD / 2), [1e-6, 3e-6], 450e-9)
+    assert shortest == pytest.approx(64e-9, abs=0.2e-9)
+    assert widest == pytest.approx(31e-9, abs=0.2e-9)
+    assert narrowest == pytest.approx(19e-9, abs=0.2e-9)
+
+
+def test_true_pulse_is_widest_in_window_in_either_order():
+    time = np.arange(0, 3e-6, 0.1e-9)
+    first = square(time, [1.05e-6], 70e-9) + square(time, [1.2e-6], 40e-9)
+    second = square(time, [1.05e-6], 40e-9) + square(time, [1.2e-6], 70e-9)
+    for xor in (first, second):
+        shortest, widest, _ = analysis.window_pulses(analysis.pulses(time, xor, VDD / 2), [], [1e-6], 450e-9)
+        assert shortest == pytest.approx(70e-9, abs=0.2e-9)
+        assert widest == 0.0
+
+
+def test_prbs7_period_and_source_amplitude():
+    sequence = stimulus.prbs7(254)
+    assert sequence[:127] == sequence[127:]
+    assert sum(sequence[:127]) == 64
+    assert stimulus.source_peak() == pytest.approx(0.8125, abs=0.002)

@@ -1,0 +1,99 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from trim import measure, search
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+PERIOD = 1e-6
+
+
+def delays(name):
+    return measure.edge_delays(*measure.load(CASES / name), VDD, PERIOD)
+
+
+def test_cases_match_their_generator(tmp_path):
+    script = CASES / "trim_waveforms.py"
+    copy = tmp_path / script.name
+    copy.write_text(script.read_text())
+    subprocess.run([sys.executable, str(copy)], check=True)
+    for path in CASES.glob("delay_*.csv"):
+        assert (tmp_path / path.name).read_text() == path.read_text(), path.name
+
+
+def test_known_delay():
+    rise, fall = delays("delay_known.csv")
+    assert rise == pytest.approx(123.4, abs=0.05)
+    assert fall == pytest.approx(123.4, abs=0.05)
+
+
+def test_rise_and_fall_are_not_swapped():
+    rise, fall = delays("delay_rise_short.csv")
+    assert rise == pytest.approx(110.0, abs=0.05)
+    assert fall == pytest.approx(140.0, abs=0.05)
+
+
+@pytest.mark.parametrize("name, worst", [("delay_rise_short.csv", 140.0), ("delay_fall_short.csv", 140.0)])
+def test_figure_is_the_edge_farther_from_target(name, worst):
+    assert measure.figure(*delays(name)) == pytest.approx(worst, abs=0.05)
+
+
+def test_figure_picks_either_order():
+    assert measure.figure(118.0, 135.0) == 135.0
+    assert measure.figure(135.0, 118.0) == 135.0
+    assert measure.figure(130.0, 116.0) == 116.0
+    assert measure.figure(116.0, 130.0) == 116.0
+
+
+@pytest.mark.parametrize("name, message", [
+    ("delay_no_tout.csv", "no tout column"),
+    ("delay_garbled.csv", "unreadable sample"),
+    ("delay_absent.csv", "cannot read waveform"),
+])
+def test_missing_or_garbled_waveform_fails(name, message):
+    with pytest.raises(measure.WaveformError, match=message):
+        delays(name)
+
+
+def test_flat_output_fails():
+    time, tin, tout = measure.load(CASES / "delay_known.csv")
+    with pytest.raises(measure.WaveformError, match="no TOUT rise edge"):
+        measure.edge_delays(time, tin, tout * 0, VDD, PERIOD)
+
+
+class LawBench:
+    """Delay following 1/(I0 + code Iunit), with the rising edge slower by skew_ns."""
+
+    def __init__(self, fixed_units, scale, skew_ns=0.0):
+        self.fixed_units, self.scale, self.skew_ns, self.calls = fixed_units, scale, skew_ns, []
+
+    def measure(self, code):
+        self.calls.append(code)
+        base = self.scale / (self.fixed_units + code)
+        return search.Trial(code, base + self.skew_ns, base)
+
+
+
+@pytest.mark.parametrize("scale, skew", [(125 * 32, 0.0), (118 * 32, 0.0), (140 * 32, 3.0), (110 * 32, -4.0)])
+def test_search_finds_best_code(scale, skew):
+    bench = LawBench(search.FIXED_UNITS, scale, skew)
+    result = search.search(bench)
+    expected = min(range(32), key=lambda c: abs(measure.figure(scale / (16 + c) + skew, scale / (16 + c)) - 125))
+    assert result.code == expected
+    assert len(bench.calls) <= 8
+
+
+def test_search_walks_when_prediction_is_off():
+    bench = LawBench(4.0, 125 * 20 * 1.3)
+    result = search.search(bench)
+    expected = min(range(32), key=lambda c: abs(125 * 20 * 1.3 / (4 + c) - 125))
+    assert result.code == expected
+
+
+def test_predict_clamps():
+    assert search.predict(16, 1000.0) == 31
+    assert search.predict(16, 10.0) == 0
+    assert search.predict(16, 125.0) == 16

@@ -1,0 +1,1 @@
+"""Production trim of the 125 ns delay line."""

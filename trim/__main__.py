@@ -1,0 +1,35 @@
+"""Trim at 1.2 V and 27 C, then report the delay at the run's supply and temperature."""
+
+import os
+import sys
+
+from . import search
+from .measure import WaveformError
+from .session import SpiceError
+
+
+def main():
+    try:
+        header, netlist, folder = search.signoff_inputs()
+        bench = search.TrimBench(header, netlist, search.logic_netlist(), folder)
+        result = search.search(bench)
+        for trial in result.trials:
+            print(f"trial code {trial.code}: rise {trial.rise_ns:.2f} ns, fall {trial.fall_ns:.2f} ns")
+        print(f"code = {result.code}")
+        vdd = float(os.environ.get("SIGNOFF_VDD", search.TRIM_VDD))
+        temp = float(os.environ.get("SIGNOFF_TEMP", search.TRIM_TEMP))
+        final = result.verify
+        if (vdd, temp) != (search.TRIM_VDD, search.TRIM_TEMP):
+            bench.set_conditions(vdd, temp)
+            final = bench.measure(result.code)
+        print(f"rise_ns = {final.rise_ns:.3f}")
+        print(f"fall_ns = {final.fall_ns:.3f}")
+        print(f"delay_ns = {final.delay_ns:.3f}")
+    except (SpiceError, WaveformError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

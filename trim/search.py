@@ -1,0 +1,163 @@
+"""Trim search: measure code 16, predict, try the neighbours, verify."""
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import measure
+from .session import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+MIDDLE_CODE = 16
+CODES = range(32)
+NEIGHBOURS = 2
+
+# Delay follows 1/(I0 + code Iunit); the DAC's fixed share I0 is this many units.
+FIXED_UNITS = 16.0
+
+TIN_PERIOD = 1e-6
+STOP_TIME = 6.5e-6
+STEP_TIME = 0.5e-9
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+
+
+def predict(code, delay_ns, target_ns=measure.TARGET_NS):
+    estimate = (FIXED_UNITS + code) * delay_ns / target_ns - FIXED_UNITS
+    return int(min(max(round(estimate), CODES[0]), CODES[-1]))
+
+
+def corner_header(text, vdd, temp):
+    """The corner's header at another supply and temperature."""
+    lines = []
+    for line in text.splitlines():
+        if re.match(r"\s*\.temp\b", line, re.I) or re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
+            continue
+        lines.append(line)
+    return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"])
+
+
+def test_mode_deck(header, netlist, logic, code):
+    bits = "\n".join(f".param b{i}={{floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)})}}" for i in range(5))
+    drivers = "\n".join(f"vt{i} nt{i} 0 {{vdd*b{i}}}\nrt{i} nt{i} trim{i} 1k" for i in range(5))
+    return f"""* delay trim in test mode
+{header}
+.param code={code}
+{bits}
+.option method=gear reltol=1e-4
+.include {netlist}
+.include {logic}
+.include {ROOT}/circuits/usb_path.spice
+.include {ROOT}/circuits/demod.spice
+
+vsup vdd 0 {{vdd}}
+iref vdd iref {{iref}}
+rcoil inp inn 25
+xdut vdd 0 inp inn iref trim0 trim1 trim2 trim3 trim4 test tin tout rst_n bclk data demod
+
+* pins behind 1 kOhm, 2 ns edges
+vtest ntest 0 {{vdd}}
+rtest ntest test 1k
+vtin ntin 0 pulse(0 {{vdd}} 0.5u 2n 2n 498n 1u)
+rtin ntin tin 1k
+vrst nrst 0 0
+rrst nrst rst_n 1k
+{drivers}
+ctout tout 0 50f
+cbclk bclk 0 50f
+cdata data 0 50f
+.end
+"""
+
+
+@dataclass
+class Trial:
+    code: int
+    rise_ns: float
+    fall_ns: float
+
+    @property
+    def delay_ns(self):
+        return measure.figure(self.rise_ns, self.fall_ns)
+
+
+@dataclass
+class Result:
+    code: int
+    verify: Trial
+    trials: list = field(default_factory=list)
+
+
+class TrimBench:
+    """Test-mode measurements of one part in one ngspice session."""
+
+    def __init__(self, header_text, netlist, logic, folder):
+        self.folder = Path(folder)
+        self.header_text = header_text
+        self.session = Session(self.folder / "trim_ngspice.log")
+        deck = self.folder / "trim_deck.sp"
+        deck.write_text(test_mode_deck(corner_header(header_text, TRIM_VDD, TRIM_TEMP), netlist, logic,
+                                       MIDDLE_CODE))
+        self.session.load(deck)
+        self.vdd, self.temp = TRIM_VDD, TRIM_TEMP
+
+    def set_conditions(self, vdd, temp):
+        self.session.command(f"alterparam vdd={vdd}")
+        self.vdd, self.temp = vdd, temp
+
+    def measure(self, code):
+        # reset restores the deck's .temp, so the temperature is set after it
+        self.session.command(f"alterparam code={code}")
+        self.session.command("reset")
+        self.session.command(f"option temp={self.temp}")
+        self.session.command(f"tran {STEP_TIME} {STOP_TIME}")
+        rise, fall = measure.edge_delays(self.session.vector("time"), self.session.vector("v(tin)"),
+                                         self.session.vector("v(tout)"), self.vdd, TIN_PERIOD)
+        self.session.command("destroy all")
+        return Trial(code, rise, fall)
+
+
+def search(bench):
+    trials = {}
+
+    def trial(code):
+        if code not in trials:
+            trials[code] = bench.measure(code)
+        return trials[code]
+
+    first = trial(MIDDLE_CODE)
+    centre = predict(MIDDLE_CODE, first.delay_ns)
+    low, high = max(centre - NEIGHBOURS, CODES[0]), min(centre + NEIGHBOURS, CODES[-1])
+    for code in range(low, high + 1):
+        trial(code)
+
+    # walk on while the best lies on the window's edge
+    while True:
+        best = min(trials.values(), key=lambda t: abs(t.delay_ns - measure.TARGET_NS))
+        step = -1 if best.code == low else 1 if best.code == high else 0
+        nxt = best.code + step
+        if step == 0 or nxt not in CODES or nxt in trials:
+            break
+        trial(nxt)
+        low, high = min(low, nxt), max(high, nxt)
+
+    verify = bench.measure(best.code)
+    return Result(best.code, verify, sorted(trials.values(), key=lambda t: t.code))
+
+
+def signoff_inputs():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        raise SpiceError(f"{missing.args[0]} is not set: run through signoff") from None
+    return header, netlist, folder
+
+
+def logic_netlist():
+    path = ROOT / "build/logic/demod_logic_cosim.spice"
+    if not path.exists():
+        raise SpiceError(f"{path} is missing: run make first")
+    return path
