@@ -18,7 +18,8 @@ pytest:
 
 # the main job: trim at 1.2 V and 27 C, then 8 preamble ones and 64 PRBS bits at typical
 link: all
-	signoff sim signoff/demod.toml link --corner tt
+	signoff sim signoff/demod.toml link --corner tt --out build/link
+	@grep -h "bits:\|latency" build/link/spec/link/tt/command.log
 
 # every configuration in signoff/, then the open items
 signoff: all

@@ -1,13 +1,14 @@
 comparator offset and hysteresis, slow differential ramp
 
 .include $ROOT/circuits/comparator.spice
-.option method=gear reltol=1e-4
 
-* supply and bias sink
+* supply, reference and the macro's bias cell (its input resistors idle on their own VCM)
 vdd vdd 0 {vdd}
-iref vdd biasn {0.5*iref}
-xmd biasn biasn 0 0 sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xmm ib biasn 0 0 sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+iref vdd iref {iref}
+ciref iref 0 1p
+xbias iref bip bin vcm ib ibu ibd vdd 0 bias
+vibu vdd ibu 0
+vibd vdd ibd 0
 cib ib 0 20f
 
 * differential ramp around 0.3 V, 0.002 mV/ns

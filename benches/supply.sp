@@ -1,12 +1,12 @@
 * supply current with data running, logic on the kit's transistor-level cells
-.option method=gear reltol=1e-4
 .include $ROOT/build/logic/demod_logic_cells.spice
 .include $ROOT/circuits/usb_path.spice
 .include $ROOT/circuits/demod.spice
 
-* IREF is fed from the same supply, so i(vsup) is VDD plus IREF
+* IREF is fed from the same supply, so i(vsup) is VDD plus IREF; 1 pF of pin and wire on IREF
 vsup vdd 0 {vdd}
 iref vdd iref {iref}
+ciref iref 0 1p
 xdut vdd 0 inp inn iref trim0 trim1 trim2 trim3 trim4 test tin tout rst_n bclk data demod
 
 * BPSK at 50 mV peak on the pins (link bench's coil pair and source), bits 0010110011101

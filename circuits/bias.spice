@@ -16,21 +16,14 @@ xmpd pdiode pdiode VDD VDD sg13_lv_pmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps
 xmpv1 VCM pdiode VDD VDD sg13_lv_pmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 xmpv2 VCM pdiode VDD VDD sg13_lv_pmos w=1e-6 l=4e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 
-* VCM resistor, 1 uA x 300 kOhm = 0.3 V; IREF and rppd move in opposite directions over the corners
-xrv1 VCM nv1 VSS rppd w=0.5e-6 l=96e-6 b=0
-xrv2 nv1 nv2 VSS rppd w=0.5e-6 l=96e-6 b=0
-xrv3 nv2 nv3 VSS rppd w=0.5e-6 l=96e-6 b=0
-xrv4 nv3 nv4 VSS rppd w=0.5e-6 l=96e-6 b=0
-xrv5 nv4 nv5 VSS rppd w=0.5e-6 l=96e-6 b=0
-xrv6 nv5 VSS VSS rppd w=0.5e-6 l=96e-6 b=0
+* VCM resistor, six 96 um runs, 1 uA x 300 kOhm = 0.3 V; IREF and rppd move in opposite directions over the corners
+xrv VCM VSS VSS rppd w=0.5e-6 l=96e-6 b=5
 
 * VCM decoupling, 1 pF against coupling from the filters' caps
 xcv1 VCM VSS cap_cmim w=18.3e-6 l=18.3e-6
 xcv2 VCM VSS cap_cmim w=18.3e-6 l=18.3e-6
 
-* input common mode for the floating coil, about 100 kOhm a side
-xrip1 INP nip1 VSS rppd w=0.5e-6 l=96e-6 b=0
-xrip2 nip1 VCM VSS rppd w=0.5e-6 l=96e-6 b=0
-xrin1 INN nin1 VSS rppd w=0.5e-6 l=96e-6 b=0
-xrin2 nin1 VCM VSS rppd w=0.5e-6 l=96e-6 b=0
+* input common mode for the floating coil, two 96 um runs, about 100 kOhm a side
+xrip INP VCM VSS rppd w=0.5e-6 l=96e-6 b=1
+xrin INN VCM VSS rppd w=0.5e-6 l=96e-6 b=1
 .ends bias

@@ -24,8 +24,8 @@ xms1 SINK IOS VSS VSS sg13_lv_nmos w=1e-6 l=2e-6 as=0.34e-12 ad=0.34e-12 ps=2.68
 * one-shot ramp: precharged while XOR is low, discharged by the trimmed current while high
 xmpre RAMP XOR VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 xmsw RAMP XOR SINK VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-* threshold C x VDD/2 / IOS, about 45 ns
-xcr RAMP VSS cap_cmim w=3.2e-6 l=3.2e-6
+* threshold (8.6 fF + 8 fF of gates and drains) x VDD/2 / 188 nA, 47 ns at every corner
+xcr RAMP VSS cap_cmim w=2.4e-6 l=2.4e-6
 
 * ramp detector, long NMOS so the slow ramp trips near VDD/2
 xmt1 LATE RAMP VSS VSS sg13_lv_nmos w=0.5e-6 l=0.5e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6

@@ -13,6 +13,8 @@ from . import analysis, stimulus
 ROOT = Path(__file__).resolve().parent.parent
 LEVEL_SHARE = 0.5
 TRUE_WINDOW = 450e-9
+# power-up pulses of the first two idle bits are not glitches
+SETTLED = 2e-6
 PROBES = ["time", "v(bclk)", "v(data)", "v(xdut.edge)", "v(xdut.xedge.xor)"]
 
 
@@ -21,7 +23,6 @@ def deck(header, netlist, logic, code, bits):
     trim = "\n".join(f"vt{i} nt{i} 0 {{vdd*{(code >> i) & 1}}}\nrt{i} nt{i} trim{i} 1k" for i in range(5))
     return f"""* link at the corner
 {header}
-.option method=gear reltol=1e-4
 .include {netlist}
 .include {logic}
 .include {ROOT}/circuits/usb_path.spice
@@ -29,6 +30,7 @@ def deck(header, netlist, logic, code, bits):
 
 vsup vdd 0 {{vdd}}
 iref vdd iref {{iref}}
+ciref iref 0 1p
 xdut vdd 0 inp inn iref trim0 trim1 trim2 trim3 trim4 test tin tout rst_n bclk data demod
 
 * BPSK source and coil pair
@@ -85,7 +87,7 @@ def main():
         reversals = [i * stimulus.BIT_TIME for i, b in enumerate(bits) if b]
         shortest, widest, narrowest = analysis.window_pulses(
             analysis.pulses(time, xor, vdd * LEVEL_SHARE), analysis.pulses(time, edge, vdd * LEVEL_SHARE),
-            reversals, TRUE_WINDOW)
+            reversals, TRUE_WINDOW, SETTLED)
         sent = "".join(str(bits[i]) for i in stimulus.data_slice())
         print(f"sent bits:      {sent}")
         print(f"recovered bits: {received}")

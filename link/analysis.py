@@ -77,9 +77,13 @@ def recovered(time, bclk, data, vdd, bits, origin, bit_time, compared, max_lag=4
     return best
 
 
-def window_pulses(xor_pulses, edge_pulses, reversal_times, window):
-    """Shortest true XOR pulse, widest glitch and narrowest EDGE, in seconds."""
+def window_pulses(xor_pulses, edge_pulses, reversal_times, window, settled=0.0):
+    """Shortest true XOR pulse, widest glitch and narrowest EDGE, in seconds.
+
+    Pulses that start before the settled time (power-up) are left out."""
     reversal_times = np.asarray(reversal_times)
+    xor_pulses = [(s, w) for s, w in xor_pulses if s >= settled]
+    edge_pulses = [(s, w) for s, w in edge_pulses if s >= settled]
     true_widths, glitches = [], []
     for reversal in reversal_times:
         inside = [w for s, w in xor_pulses if reversal <= s < reversal + window]

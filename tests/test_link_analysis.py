@@ -102,3 +102,14 @@ def test_prbs7_period_and_source_amplitude():
     assert sequence[:127] == sequence[127:]
     assert sum(sequence[:127]) == 64
     assert stimulus.source_peak() == pytest.approx(0.8125, abs=0.002)
+
+
+def test_power_up_pulses_are_left_out():
+    time = np.arange(0, 4e-6, 0.1e-9)
+    xor = square(time, [0.04e-6], 96e-9) + square(time, [3.06e-6], 64e-9) + square(time, [2.5e-6], 12e-9)
+    edge = square(time, [0.09e-6], 48e-9) + square(time, [3.11e-6], 16e-9)
+    shortest, widest, narrowest = analysis.window_pulses(
+        analysis.pulses(time, xor, VDD / 2), analysis.pulses(time, edge, VDD / 2), [3e-6], 450e-9, 2e-6)
+    assert shortest == pytest.approx(64e-9, abs=0.2e-9)
+    assert widest == pytest.approx(12e-9, abs=0.2e-9)
+    assert narrowest == pytest.approx(16e-9, abs=0.2e-9)

@@ -77,11 +77,12 @@ class LawBench:
 
 
 
-@pytest.mark.parametrize("scale, skew", [(125 * 32, 0.0), (118 * 32, 0.0), (140 * 32, 3.0), (110 * 32, -4.0)])
+@pytest.mark.parametrize("scale, skew", [(125 * 42, 0.0), (118 * 42, 0.0), (140 * 42, 3.0), (110 * 42, -4.0)])
 def test_search_finds_best_code(scale, skew):
     bench = LawBench(search.FIXED_UNITS, scale, skew)
     result = search.search(bench)
-    expected = min(range(32), key=lambda c: abs(measure.figure(scale / (16 + c) + skew, scale / (16 + c)) - 125))
+    units = search.FIXED_UNITS
+    expected = min(range(32), key=lambda c: abs(measure.figure(scale / (units + c) + skew, scale / (units + c)) - 125))
     assert result.code == expected
     assert len(bench.calls) <= 8
 

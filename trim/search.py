@@ -13,8 +13,8 @@ MIDDLE_CODE = 16
 CODES = range(32)
 NEIGHBOURS = 2
 
-# Delay follows 1/(I0 + code Iunit); the DAC's fixed share I0 is this many units.
-FIXED_UNITS = 16.0
+# Delay follows 1/(I0 + code Iunit), and the DAC's fixed share I0 is 26 units.
+FIXED_UNITS = 26.0
 
 TIN_PERIOD = 1e-6
 STOP_TIME = 6.5e-6
@@ -45,7 +45,6 @@ def test_mode_deck(header, netlist, logic, code):
 {header}
 .param code={code}
 {bits}
-.option method=gear reltol=1e-4
 .include {netlist}
 .include {logic}
 .include {ROOT}/circuits/usb_path.spice
@@ -53,6 +52,7 @@ def test_mode_deck(header, netlist, logic, code):
 
 vsup vdd 0 {{vdd}}
 iref vdd iref {{iref}}
+ciref iref 0 1p
 rcoil inp inn 25
 xdut vdd 0 inp inn iref trim0 trim1 trim2 trim3 trim4 test tin tout rst_n bclk data demod
 

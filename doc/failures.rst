@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each entry gives what failed, where it was seen, the cause and the fix. Figures name the
+bench and corner that gave them.
+
+Comparator ramp answer twice the target
+---------------------------------------
+
+The comparator answers a 0.44 mV/ns ramp 18 to 23 ns after the hysteresis trip
+(``comparator_speed`` at tt, ss_cold and ff_hot), against a design target of 10 ns. Its
+answer to a 60 mV step is 6.7 to 9.0 ns, so the two answers differ by about 14 ns, which
+comes straight off the true XOR pulse.
+
+Cause: hysteresis of about 4.5 mV allows a positive-feedback loop gain of only about 1.25
+in the load, so once the input crosses the trip point the high-impedance node of the first
+stage is charged by the ramp's small excess current alone.
+
+Attempts, each run with ``comparator_speed`` at the three corners:
+
+1. Smaller output and inner loads: still about 21 ns.
+2. Stronger second-stage device: still about 21 ns.
+3. Tail raised from 5 to 8 uA (10.5 uA for the comparator): still about 21 ns.
+
+Status: open. A preamplifier ahead of the hysteresis stage is the likely fix and changes
+the block's topology, so it goes through a design review first. The link still works at
+typical (``link`` at tt: shortest true pulse 60.5 ns against a 47 ns threshold).
+
+Comparator hysteresis low at ff_hot
+-----------------------------------
+
+Hysteresis is 3.3 to 3.5 mV at ff_hot (``comparator_speed`` and ``offset``) against a
+target of 4 to 5 mV, and 4.8 mV at tt and ss_cold. Over 30 mismatch samples at tt its
+spread is 1.5 mV sigma (1.5 to 8.2 mV), mostly from load mismatch. Cause: the hysteresis
+is set by 7 kOhm of rppd under each load diode, and the cross-coupled pair's share falls
+at the fast, hot corner. Status: open, with the comparator rework above.
+
+Trim search too slow for CI
+---------------------------
+
+The first trim search took 6.5 minutes at tt (``trim``), and the first link run 17.5 minutes.
+Cause: the trim DAC and its reference were drawn as 99 single-finger devices, every filter
+and bias resistor as up to six separate rppd segments, the transient step was 0.5 ns and
+the relative tolerance 1e-4, so each time point cost about 3 ms. Fix: each DAC branch and
+the reference diode became one multi-finger device of the same unit fingers (the same
+total area, so the same mismatch), each resistor one rppd with bends, the step 1 ns and
+``reltol=1e-3``. ``trim_range`` at tt moved by 0.04 ns (97.31 to 97.27 ns) with the new
+tolerance.
+
+Supply bench stalled on the IREF node
+-------------------------------------
+
+With ``reltol=1e-3`` the supply bench stopped at 8.7 us with "timestep too small" on the
+IREF node (``supply`` at tt). Cause: an ideal current source into a diode node with no
+capacitance. Fix: the benches put 1 pF of pin and wire capacitance on IREF, as the real
+pin has. ``supply`` at tt then ran to the end (19.5 uA).
+
+Logic and a level held long at each reversal
+--------------------------------------------
+
+The plan's logic counts CARRIER rises. When the carrier comparator holds a level long at a
+phase reversal, a bit has only 1.5 CARRIER rises, BCLK can toggle at most once a rise, and
+every other bit of a run of ones is lost (``make logic-sweep``, reported and not counted).
+Cause: the rule needs the reversal to cut a level short. The link bench's coil turns the
+transmitter's reversal into a step near a carrier peak, and there the low-pass comparator
+cuts its level short, which the logic handles (``link`` at tt: 0 errors). Status: open as a
+design review case, because another coil or a reversal near a zero crossing at the pins
+would break it.
