@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all tables check pytest link signoff test clean
+.PHONY: all tables check pytest link signoff test clean study-offset
 
 all: logic-cosim logic-cells
 
@@ -25,7 +25,7 @@ link: all
 signoff: all
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $$(nproc) $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -33,3 +33,7 @@ test: all tables check signoff
 
 clean:
 	rm -rf build
+
+# outside CI: the link at tt with the comparator pair's offsets fixed at +-4 mV and +-5.2 mV
+study-offset: all
+	signoff sim studies/offset.toml link_plus_minus link_minus_plus link_three_sigma --corner tt --out build/study_offset

@@ -18,15 +18,32 @@ SETTLED = 2e-6
 PROBES = ["time", "v(bclk)", "v(data)", "v(xdut.edge)", "v(xdut.xedge.xor)"]
 
 
-def deck(header, netlist, logic, code, bits):
+def offset_copies(folder, offsets_mv):
+    """Study copies of the top and usb_path with a series input offset on each comparator."""
+    low, high = offsets_mv
+    top = (ROOT / "circuits/demod.spice").read_text()
+    core = (ROOT / "circuits/usb_path.spice").read_text()
+    top = top.replace("xcmp LPP LPN CARRIER", f"voffset_low LPP LPPO {low}m\nxcmp LPPO LPN CARRIER")
+    core = core.replace("xcmp HPP HPN USB", f"voffset_high HPP HPPO {high}m\nxcmp HPPO HPN USB")
+    if "voffset_low" not in top or "voffset_high" not in core:
+        raise SpiceError("comparator instances not found for the offset study")
+    paths = Path(folder) / "demod_offset.spice", Path(folder) / "usb_path_offset.spice"
+    paths[0].write_text(top)
+    paths[1].write_text(core)
+    return paths
+
+
+def deck(header, netlist, logic, code, bits, top=None, core=None):
+    top = top or ROOT / "circuits/demod.spice"
+    core = core or ROOT / "circuits/usb_path.spice"
     sign = " ".join(f"{t:.4e} {v:g}" for t, v in stimulus.sign_pwl(bits))
     trim = "\n".join(f"vt{i} nt{i} 0 {{vdd*{(code >> i) & 1}}}\nrt{i} nt{i} trim{i} 1k" for i in range(5))
     return f"""* link at the corner
 {header}
 .include {netlist}
 .include {logic}
-.include {ROOT}/circuits/usb_path.spice
-.include {ROOT}/circuits/demod.spice
+.include {core}
+.include {top}
 
 vsup vdd 0 {{vdd}}
 iref vdd iref {{iref}}
@@ -61,6 +78,7 @@ cdata data 0 50f
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, help="skip the search and use this trim code")
+    parser.add_argument("--offset-mv", help="study only: input offsets LOW,HIGH of the two comparators, in mV")
     args = parser.parse_args()
     try:
         header, netlist, folder = search.signoff_inputs()
@@ -74,7 +92,8 @@ def main():
 
         bits = stimulus.frame()
         path = Path(folder) / "link_deck.sp"
-        path.write_text(deck(header, netlist, logic, code, bits))
+        copies = offset_copies(folder, [float(v) for v in args.offset_mv.split(",")]) if args.offset_mv else (None, None)
+        path.write_text(deck(header, netlist, logic, code, bits, *copies))
         session = bench.session
         session.load(path)
         session.command("save " + " ".join(p for p in PROBES if p != "time"))
