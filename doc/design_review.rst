@@ -87,12 +87,17 @@ name the run that gave them. A case that is not yet covered is listed in
      - Comparator offsets of +4 and -4 mV, one sigma each and allowed by the offset row,
        move the low-pass and high-pass edges 18 ns apart on a 0.44 mV/ns slope, so the
        widest glitch grows from about 31 to 49 ns at tt and passes a 45 ns threshold once
-       3 mV of noise is added. No bench runs the link with offset.
+       3 mV of noise is added. No bench ran the link with offset.
      - serious
      - The offset difference of the pair belongs on both sides of the window, and the
        model and link benches must run with the pair's offset at plus and minus 3 sigma.
-     - Pending with the model rows. ``offset`` at tt gives 2.67 mV sigma over 30
-       samples, so 3 sigma of the difference is 11 mV.
+     - ``make study-offset`` (outside CI, tt, code 16, no noise): with +4 and -4 mV the
+       widest glitch grows from 1.8 to 22.0 ns and the narrowest EDGE falls from 15.9 to
+       3.7 ns, with -4 and +4 mV to 21.7 and 2.3 ns, with +5.2 and -5.2 mV (3 sigma of the
+       difference, from 2.43 mV sigma in ``offset``) to 28.1 and 21.9 ns. All three
+       recovered the 64 bits. The glitch side then keeps 19 to 25 ns against the 29 ns
+       that noise needs, so the case holds. The runs with noise are pending with the
+       model rows.
    * - 10
      - At ss_cold with the carrier 5% low the window is closed by about 18 ns, not 6:
        the delay drift is 11 ns, and the one-shot's 5% and half a trim step are missing.

@@ -47,13 +47,28 @@ total area, so the same mismatch), each resistor one rppd with bends, the step 1
 ``reltol=1e-3``. ``trim_range`` at tt moved by 0.04 ns (97.31 to 97.27 ns) with the new
 tolerance.
 
+Deglitch threshold above the true pulse
+---------------------------------------
+
+After the delay line's one-shot current settled at 188 nA, ``link`` at tt recovered 30
+errors in 64 bits: the XOR's true pulses were 64 to 66 ns, but the one-shot passed
+nothing. Cause: its ramp capacitor (15.4 fF of cap_cmim plus about 8 fF of gates and
+drains) gave a threshold of about 62 ns at 188 nA. Fix: the capacitor was cut to 8.6 fF,
+which puts the threshold at 47 ns at every corner on a bench pulse train, and ``link`` at
+tt then recovered all 64 bits with EDGE pulses of 16 ns. The same run showed a 96 ns XOR
+pulse in the first 100 ns after power-up, which the bench had counted as a glitch. The
+bench now leaves the first two idle bits out of the glitch and EDGE figures.
+
 Supply bench stalled on the IREF node
 -------------------------------------
 
 With ``reltol=1e-3`` the supply bench stopped at 8.7 us with "timestep too small" on the
 IREF node (``supply`` at tt). Cause: an ideal current source into a diode node with no
-capacitance. Fix: the benches put 1 pF of pin and wire capacitance on IREF, as the real
-pin has. ``supply`` at tt then ran to the end (19.5 uA).
+capacitance. The benches now put 1 pF of pin and wire capacitance on IREF, as the real pin
+has, and ``supply`` at tt ran to the end (19.5 uA). After the deglitch capacitor changed,
+the whole CI run stopped the same way at 9.5 us, so the supply deck keeps
+``reltol=1e-4`` while the other benches run at 1e-3. ``supply`` at tt then gave 19.8 uA in
+3.9 minutes.
 
 Logic and a level held long at each reversal
 --------------------------------------------

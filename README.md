@@ -42,19 +42,21 @@ the bit clock BCLK and the bit DATA that is valid at its rising edge.
 ## Results
 
 Every figure comes from the schematic with estimated wire loads (usb_path is not drawn
-yet), from `signoff sim signoff/demod.toml BENCH --corner CORNER` on the run named in the
-last column. The whole CI run (`signoff run`) repeats them.
+yet), from the bench named in the last column in a whole run of `make test`
+(`signoff run -j 8 signoff/demod.toml`, 14 minutes for the benches on 8 cores). The
+supply figure is from `signoff sim signoff/demod.toml supply --corner tt`, after the
+supply deck was changed to keep its tighter tolerance.
 
 | row of the specification | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
 | bit errors, 64 PRBS bits at 50 mV (data_typical, data_every_corner) | 0 | 0 (64 compared) | 0 (64 compared) | 0 (64 compared) | `link` |
 | trim code picked at 1.2 V, 27 C | 3 to 28 | 16 | 23 | 8 | `link`, `trim` |
-| delay after trim at 1.2 V, 27 C (trim_accuracy) | 121.25 to 128.75 ns | 123.9 ns | 126.7 ns | 127.7 ns | `trim` |
+| delay after trim at 1.2 V, 27 C (trim_accuracy) | 121.25 to 128.75 ns | 125.2 ns | 126.7 ns | 127.7 ns | `trim` |
 | trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt) | 106.25 to 143.75 ns | 118.8 to 127.0 ns | 117.9 to 129.5 ns | 119.9 to 128.8 ns | `delay_pvt` |
 | delay at code 31 (trim_range_short) | 125 ns or less | 97.3 ns | 112.7 ns | 86.9 ns | `trim_range` |
 | delay at code 0 (trim_range_long) | 125 ns or more | 184.5 ns | 216.6 ns | 147.1 ns | `trim_range` |
 | comparator offset sigma, 30 samples (comparator_offset) | 4 mV or less | 2.43 mV | | | `offset --samples 30` |
-| supply current, VDD plus IREF, logic on transistors (supply_current) | 40 uA or less (stretch 25) | 19.5 uA | | | `supply` |
+| supply current, VDD plus IREF, logic on transistors (supply_current) | 40 uA or less (stretch 25) | 19.8 uA | | | `supply` |
 | model rows, agreement, logic bench, reset test, flow | | not built | | | pending |
 
 The link bench also prints both sides of the timing window and the narrowest EDGE (ns):
@@ -89,7 +91,10 @@ sign-off of every configuration in `signoff/`, then the open items):
 
     make test
 
-`.ci/run` installs what the tests need and runs `make test`.
+`.ci/run` installs what the tests need and runs `make test`. Runs kept outside CI are
+make targets: `make study-offset` runs the link at typical with the comparator pair's
+offsets fixed at +-4 and +-5.2 mV, and `make logic-sweep` maps the logic against carrier
+phase and EDGE delay.
 
 ## Tools
 
