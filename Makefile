@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all tables check pytest link signoff test clean study-offset
+.PHONY: all tables check pytest link signoff test clean study-offset study-carrier
 
 all: logic-cosim logic-cells
 
@@ -37,3 +37,7 @@ clean:
 # outside CI: the link at tt with the comparator pair's offsets fixed at +-4 mV and +-5.2 mV
 study-offset: all
 	signoff sim studies/offset.toml link_plus_minus link_minus_plus link_three_sigma --corner tt --out build/study_offset
+
+# outside CI: the link with the carrier at -5% and +5%, two carrier cycles a bit, at every corner
+study-carrier: all
+	signoff sim -j $$(nproc) studies/carrier.toml link_carrier_low link_carrier_high --corner tt,ss_cold,ff_hot --out build/study_carrier

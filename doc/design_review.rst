@@ -104,8 +104,15 @@ name the run that gave them. A case that is not yet covered is listed in
      - serious
      - The window needs a figure for every remedy, and the noisy model must run at every
        corner before the core is drawn.
-     - Pending with the model rows. ``link`` prints both sides of the window at every
-       corner now.
+     - ``link`` prints both sides of the window at every corner in CI. ``make
+       study-carrier`` (outside CI, no noise) ran the link with the carrier at -5% and
+       +5%: 0 errors at every corner, with the true pulse at least 58.3 ns and the widest
+       glitch 13.4 ns (ss_cold, -5%) against the 47 ns threshold. Adding the 13 ns that
+       noise needs on the true side leaves 45.3 ns, so the case holds at ss_cold by about
+       2 ns, before the trimmed delay's drift over temperature. The second XOR pulse of a
+       reversal (about 43 ns) also sits near the threshold and gave EDGE runts of 0.07 ns
+       (ss_cold, +5%) and 8.4 ns (ff_hot, -5%). The noisy runs are pending with the model
+       rows.
    * - 11
      - When the low-pass comparator holds a level long at a reversal, a bit has only 1.5
        CARRIER rises and every other bit of a run of ones is lost. This happens when the

@@ -81,3 +81,16 @@ transmitter's reversal into a step near a carrier peak, and there the low-pass c
 cuts its level short, which the logic handles (``link`` at tt: 0 errors). Status: open as a
 design review case, because another coil or a reversal near a zero crossing at the pins
 would break it.
+
+EDGE runts from the second XOR pulse
+------------------------------------
+
+A reversal leaves a second XOR pulse about 145 ns after the true one, 42.5 to 42.9 ns wide
+at tt (``link`` at tt), only 4 ns under the 47 ns deglitch threshold. Anything that widens
+it passes a runt EDGE: 3.7 and 2.3 ns with the comparator pair's offsets at +-4 mV
+(``make study-offset``, tt), 0.07 ns at ss_cold with the carrier 5% high and 8.4 ns at
+ff_hot with it 5% low (``make study-carrier``), against the 10 ns design target for EDGE.
+No bit was lost in these runs, because the logic merges a second EDGE before acceptance,
+but a runt can leave the capture flop metastable. Cause: the second pulse comes from the
+low-pass comparator's slow ramp after the step, and the threshold sits near the middle of
+a window whose lower side is that pulse. Status: open, with the comparator rework.

@@ -33,10 +33,11 @@ def offset_copies(folder, offsets_mv):
     return paths
 
 
-def deck(header, netlist, logic, code, bits, top=None, core=None):
+def deck(header, netlist, logic, code, bits, top=None, core=None, carrier=stimulus.CARRIER_HZ):
     top = top or ROOT / "circuits/demod.spice"
     core = core or ROOT / "circuits/usb_path.spice"
-    sign = " ".join(f"{t:.4e} {v:g}" for t, v in stimulus.sign_pwl(bits))
+    bit_time = 2 / carrier
+    sign = " ".join(f"{t:.4e} {v:g}" for t, v in stimulus.sign_pwl(bits, bit_time))
     trim = "\n".join(f"vt{i} nt{i} 0 {{vdd*{(code >> i) & 1}}}\nrt{i} nt{i} trim{i} 1k" for i in range(5))
     return f"""* link at the corner
 {header}
@@ -52,7 +53,7 @@ xdut vdd 0 inp inn iref trim0 trim1 trim2 trim3 trim4 test tin tout rst_n bclk d
 
 * BPSK source and coil pair
 vsign sign 0 pwl({sign})
-btx tx 0 v = {stimulus.source_peak():.6f} * sin(2*pi*{stimulus.CARRIER_HZ:g}*time) * v(sign)
+btx tx 0 v = {stimulus.source_peak():.6f} * sin(2*pi*{carrier:g}*time) * v(sign)
 rsource tx p1 {stimulus.SOURCE_OHM:g}
 rl1 p1 p2 {stimulus.coil_ohm():.4f}
 l1 p2 0 {stimulus.COIL_H:g}
@@ -79,6 +80,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, help="skip the search and use this trim code")
     parser.add_argument("--offset-mv", help="study only: input offsets LOW,HIGH of the two comparators, in mV")
+    parser.add_argument("--carrier-pct", type=float, default=0.0,
+                        help="study only: carrier frequency error in percent, two carrier cycles a bit")
     args = parser.parse_args()
     try:
         header, netlist, folder = search.signoff_inputs()
@@ -93,17 +96,19 @@ def main():
         bits = stimulus.frame()
         path = Path(folder) / "link_deck.sp"
         copies = offset_copies(folder, [float(v) for v in args.offset_mv.split(",")]) if args.offset_mv else (None, None)
-        path.write_text(deck(header, netlist, logic, code, bits, *copies))
+        carrier = stimulus.CARRIER_HZ * (1 + args.carrier_pct / 100)
+        bit_time = 2 / carrier
+        path.write_text(deck(header, netlist, logic, code, bits, *copies, carrier=carrier))
         session = bench.session
         session.load(path)
         session.command("save " + " ".join(p for p in PROBES if p != "time"))
-        session.command(f"tran 1n {stimulus.stop_time(bits):g}")
+        session.command(f"tran 1n {stimulus.stop_time(bits, bit_time):g}")
         time, bclk, data, edge, xor = (session.vector(p) for p in PROBES)
 
         vdd = float(header_vdd(header))
         errors, compared, lag, received = analysis.recovered(
-            time, bclk, data, vdd, bits, 0.0, stimulus.BIT_TIME, stimulus.data_slice())
-        reversals = [i * stimulus.BIT_TIME for i, b in enumerate(bits) if b]
+            time, bclk, data, vdd, bits, 0.0, bit_time, stimulus.data_slice())
+        reversals = [i * bit_time for i, b in enumerate(bits) if b]
         shortest, widest, narrowest = analysis.window_pulses(
             analysis.pulses(time, xor, vdd * LEVEL_SHARE), analysis.pulses(time, edge, vdd * LEVEL_SHARE),
             reversals, TRUE_WINDOW, SETTLED)

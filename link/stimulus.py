@@ -49,17 +49,17 @@ def data_slice():
     return range(start, start + DATA_BITS)
 
 
-def sign_pwl(bits, edge=1e-9):
+def sign_pwl(bits, bit_time=BIT_TIME, edge=1e-9):
     """Phase sign of the carrier, reversed at the start of each one, at a carrier zero crossing."""
     points, sign = [(0.0, 1.0)], 1.0
     for index, bit in enumerate(bits):
         if bit:
-            start = index * BIT_TIME
+            start = index * bit_time
             points += [(start - edge / 2, sign), (start + edge / 2, -sign)]
             sign = -sign
-    points.append((len(bits) * BIT_TIME, sign))
+    points.append((len(bits) * bit_time, sign))
     return points
 
 
-def stop_time(bits):
-    return len(bits) * BIT_TIME
+def stop_time(bits, bit_time=BIT_TIME):
+    return len(bits) * bit_time

@@ -93,7 +93,8 @@ sign-off of every configuration in `signoff/`, then the open items):
 
 `.ci/run` installs what the tests need and runs `make test`. Runs kept outside CI are
 make targets: `make study-offset` runs the link at typical with the comparator pair's
-offsets fixed at +-4 and +-5.2 mV, and `make logic-sweep` maps the logic against carrier
+offsets fixed at +-4 and +-5.2 mV, `make study-carrier` runs it at every corner with the
+carrier at -5% and +5%, and `make logic-sweep` maps the logic against carrier
 phase and EDGE delay.
 
 ## Tools
