@@ -43,9 +43,7 @@ the bit clock BCLK and the bit DATA that is valid at its rising edge.
 
 Every figure comes from the schematic with estimated wire loads (usb_path is not drawn
 yet), from the bench named in the last column in a whole run of `make test`
-(`signoff run -j 8 signoff/demod.toml`, 14 minutes for the benches on 8 cores). The
-supply figure is from `signoff sim signoff/demod.toml supply --corner tt`, after the
-supply deck was changed to keep its tighter tolerance.
+(`signoff run -j 8 signoff/demod.toml`, 16 minutes for the benches on 8 cores).
 
 | row of the specification | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
