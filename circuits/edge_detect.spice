@@ -24,7 +24,7 @@ xms1 SINK IOS VSS VSS sg13_lv_nmos w=1e-6 l=2e-6 as=0.34e-12 ad=0.34e-12 ps=2.68
 * one-shot ramp: precharged while XOR is low, discharged by the trimmed current while high
 xmpre RAMP XOR VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; precharges the ramp in under 5 ns once XOR falls
 xmsw RAMP XOR SINK VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; minimum switch, drop small against the mirror
-* threshold (8.6 fF + 8 fF of gates and drains) x VDD/2 / 188 nA, 47 ns at every corner
+* threshold (8.6 fF + 8 fF of gates and drains) x VDD/2 / 188 nA, 47 to 48 ns at every corner
 xcr RAMP VSS cap_cmim w=2.4e-6 l=2.4e-6 ; 8.6 fF sets the 47 ns threshold with the gates and drains
 
 * ramp detector, long NMOS so the slow ramp trips near VDD/2

@@ -5,8 +5,9 @@ The architecture was reviewed before any circuit was designed. Reviewers who had
 in the plan read the requirements and the plan and worked concrete cases through it. A
 second reading of the plan and the specification added cases 9 and 10, and case 11 was
 found while the logic was designed. Severity is serious where the case loses bits or
-breaks a row of the specification, and moderate where it only narrows a margin. Figures
-name the run that gave them. A case that is not yet covered is listed in
+breaks a row of the specification, and moderate where it only narrows a margin. The
+failing cases were worked by reading the plan and evaluating its equations, and their
+figures come from that reading. Figures in the last column name the run that gave them. A case that is not yet covered is listed in
 ``signoff/pending`` or marked open here.
 
 .. list-table::
@@ -25,7 +26,8 @@ name the run that gave them. A case that is not yet covered is listed in
        60 ns deglitcher passes runts or nothing.
      - serious
      - The timing budget is a two-sided window with every error on both sides. The
-       deglitch threshold is about 45 ns and tracks the delay's trimmed current. The
+       deglitch threshold is 47 to 48 ns (``edge_threshold``) and tracks the delay's
+       trimmed current. The
        comparator should answer within 10 ns of its trip, which it does not yet
        (``doc/failures.rst``).
      - ``link`` prints the shortest true pulse, the widest glitch and the narrowest EDGE
@@ -38,8 +40,9 @@ name the run that gave them. A case that is not yet covered is listed in
        re-armed when the second accepts it. There is no hold-off, and a second EDGE
        before acceptance merges with the first.
      - ``make check-rtl`` (runs of ones in both reversal orders, a second EDGE 145 ns
-       later, a long run of zeros, reset in mid-bit). A copy of the logic with a hold-off
-       fails it with 24 failures. ``link`` at tt.
+       later, a long run of zeros, reset in mid-bit). A copy of the logic with a
+       one-cycle hold-off failed it with 24 failures, in a run made once while the logic
+       was designed; its planted fault is pending. ``link`` at every corner.
    * - 3
      - A starving current fixed by IREF makes the delay follow VDD by about 10%, and cold
        low supply stacks with ss to about -24%, outside the +-15% row.
@@ -107,7 +110,7 @@ name the run that gave them. A case that is not yet covered is listed in
      - ``link`` prints both sides of the window at every corner in CI. ``make
        study-carrier`` (outside CI, no noise) ran the link with the carrier at -5% and
        +5%: 0 errors at every corner, with the true pulse at least 58.3 ns and the widest
-       glitch 13.4 ns (ss_cold, -5%) against the 47 ns threshold. Adding the 13 ns that
+       glitch 13.4 ns (ss_cold, -5%) against the threshold of 47 to 48 ns. Adding the 13 ns that
        noise needs on the true side leaves 45.3 ns, so the case holds at ss_cold by about
        2 ns, before the trimmed delay's drift over temperature. The second XOR pulse of a
        reversal (about 43 ns) also sits near the threshold and gave EDGE runts of 0.07 ns

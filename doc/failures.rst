@@ -8,7 +8,8 @@ Comparator ramp answer twice the target
 ---------------------------------------
 
 The comparator answers a 0.44 mV/ns ramp 18 to 23 ns after the hysteresis trip
-(``comparator_speed`` at tt, ss_cold and ff_hot), against a design target of 10 ns. Its
+(``comparator_speed`` at tt, ss_cold and ff_hot, run with
+``signoff sim studies/design.toml comparator_speed``), against a design target of 10 ns. Its
 answer to a 60 mV step is 6.7 to 9.0 ns, so the two answers differ by about 14 ns, which
 comes straight off the true XOR pulse.
 
@@ -24,7 +25,7 @@ Attempts, each run with ``comparator_speed`` at the three corners:
 
 Status: open. A preamplifier ahead of the hysteresis stage is the likely fix and changes
 the block's topology, so it goes through a design review first. The link still works at
-typical (``link`` at tt: shortest true pulse 60.5 ns against a 47 ns threshold).
+typical (``link`` at tt in CI: shortest true pulse 63.9 ns against a threshold of 47 to 48 ns).
 
 Comparator hysteresis low at ff_hot
 -----------------------------------
@@ -54,7 +55,8 @@ After the delay line's one-shot current settled at 188 nA, ``link`` at tt recove
 errors in 64 bits: the XOR's true pulses were 64 to 66 ns, but the one-shot passed
 nothing. Cause: its ramp capacitor (15.4 fF of cap_cmim plus about 8 fF of gates and
 drains) gave a threshold of about 62 ns at 188 nA. Fix: the capacitor was cut to 8.6 fF,
-which puts the threshold at 47 ns at every corner on a bench pulse train, and ``link`` at
+which puts the threshold at 47.5 to 48.3 ns at the three corners (``edge_threshold``,
+run with ``signoff sim studies/design.toml edge_threshold``), and ``link`` at
 tt then recovered all 64 bits with EDGE pulses of 16 ns. The same run showed a 96 ns XOR
 pulse in the first 100 ns after power-up, which the bench had counted as a glitch. The
 bench now leaves the first two idle bits out of the glitch and EDGE figures.
@@ -86,7 +88,7 @@ EDGE runts from the second XOR pulse
 ------------------------------------
 
 A reversal leaves a second XOR pulse about 145 ns after the true one, 42.5 to 42.9 ns wide
-at tt (``link`` at tt), only 4 ns under the 47 ns deglitch threshold. Anything that widens
+at tt (``link`` at tt), only about 5 ns under the deglitch threshold of 47 to 48 ns. Anything that widens
 it passes a runt EDGE: 3.7 and 2.3 ns with the comparator pair's offsets at +-4 mV
 (``make study-offset``, tt), 0.07 ns at ss_cold with the carrier 5% high and 8.4 ns at
 ff_hot with it 5% low (``make study-carrier``), against the 10 ns design target for EDGE.

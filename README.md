@@ -21,10 +21,11 @@ A first-order low-pass and a first-order high-pass, built from the same rppd and
 units with their corner at the carrier, put the two paths 90 degrees apart. The high-pass
 path is delayed by a quarter period (125 ns) so that in steady state the XOR of the two
 comparator outputs stays low. A phase reversal leaves a pulse of about 64 ns at the XOR,
-while comparator and delay errors leave glitches of a few ns. A current-starved one-shot
-with a 47 ns threshold, biased from the delay line's trimmed current, passes only the true
-pulses as EDGE. The logic, clocked by the low-pass comparator (CARRIER), turns EDGE into
-the bit clock BCLK and the bit DATA that is valid at its rising edge.
+while comparator and delay errors leave glitches of a few ns (`link` at tt). A
+current-starved one-shot with a threshold of 47 to 48 ns (`edge_threshold`), biased from
+the delay line's trimmed current, passes only the true pulses as EDGE. The logic, clocked by the
+low-pass comparator (CARRIER), turns EDGE into the bit clock BCLK and the bit DATA that is
+valid at its rising edge.
 
 ## Pins
 
@@ -61,8 +62,8 @@ The link bench also prints both sides of the timing window and the narrowest EDG
 
 | figure | design target | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| shortest true XOR pulse | above the 47 ns threshold | 63.9 | 61.8 | 67.4 |
-| widest glitch after power-up | below the 47 ns threshold | 1.8 | 8.2 | 6.5 |
+| shortest true XOR pulse | above the 47 to 48 ns threshold | 63.9 | 61.8 | 67.4 |
+| widest glitch after power-up | below the threshold | 1.8 | 8.2 | 6.5 |
 | narrowest EDGE | 10 or more | 15.9 | 18.1 | 10.6 |
 
 Supply current is met at typical only, where the specification sets it. The offset row is
@@ -93,7 +94,8 @@ sign-off of every configuration in `signoff/`, then the open items):
 make targets: `make study-offset` runs the link at typical with the comparator pair's
 offsets fixed at +-4 and +-5.2 mV, `make study-carrier` runs it at every corner with the
 carrier at -5% and +5%, and `make logic-sweep` maps the logic against carrier
-phase and EDGE delay.
+phase and EDGE delay. The block design benches (`comparator_speed`, `delay_codes`,
+`edge_threshold`) run with `signoff sim studies/design.toml BENCH --corner CORNER`.
 
 ## Tools
 
