@@ -27,9 +27,8 @@ figures come from that reading. Figures in the last column name the run that gav
      - serious
      - The timing budget is a two-sided window with every error on both sides. The
        deglitch threshold is 47 to 48 ns (``edge_threshold``) and tracks the delay's
-       trimmed current. The
-       comparator should answer within 10 ns of its trip, which it does not yet
-       (``doc/failures.rst``).
+       trimmed current. The comparator should answer within 10 ns of its trip, which it
+       does not yet (``doc/failures.rst``).
      - ``link`` prints the shortest true pulse, the widest glitch and the narrowest EDGE
        at every corner in CI.
    * - 2
