@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from trim import search
 from trim.measure import WaveformError
 from trim.session import SpiceError
@@ -16,35 +18,39 @@ TRUE_WINDOW = 450e-9
 # power-up pulses of the first two idle bits are not glitches
 SETTLED = 2e-6
 PROBES = ["time", "v(bclk)", "v(data)", "v(xdut.edge)", "v(xdut.xedge.xor)"]
+PLOT_PROBES = ["v(xdut.carrier)", "v(xdut.usbd)", "v(xdut.lpp)", "v(xdut.lpn)", "v(inp)", "v(inn)"]
+NOISE_SEED = 20261
+PWL_WARNING = "non-increasing PWL time points"
 
 
-def offset_copies(folder, offsets_mv):
-    """Study copies of the top and usb_path with a series input offset on each comparator."""
-    low, high = offsets_mv
+def offset_copy(folder, offset_mv):
+    """Copy of the top with a series input offset on the low-pass comparator.
+
+    It stands for the difference of the pair's offsets: the two paths have nearly equal slopes
+    at their zero crossings, so only the difference moves the XOR's edges."""
     top = (ROOT / "circuits/demod.spice").read_text()
-    core = (ROOT / "circuits/usb_path.spice").read_text()
-    top = top.replace("xcmp LPP LPN CARRIER", f"voffset_low LPP LPPO {low}m\nxcmp LPPO LPN CARRIER")
-    core = core.replace("xcmp HPP HPN USB", f"voffset_high HPP HPPO {high}m\nxcmp HPPO HPN USB")
-    if "voffset_low" not in top or "voffset_high" not in core:
-        raise SpiceError("comparator instances not found for the offset study")
-    paths = Path(folder) / "demod_offset.spice", Path(folder) / "usb_path_offset.spice"
-    paths[0].write_text(top)
-    paths[1].write_text(core)
-    return paths
+    changed = top.replace("xcmp LPP LPN CARRIER", f"voffset LPP LPPO {offset_mv}m\nxcmp LPPO LPN CARRIER")
+    if changed == top:
+        raise SpiceError("low-pass comparator instance not found for the offset")
+    path = Path(folder) / "demod_offset.spice"
+    path.write_text(changed)
+    return path
 
 
-def deck(header, netlist, logic, code, bits, top=None, core=None, carrier=stimulus.CARRIER_HZ):
-    top = top or ROOT / "circuits/demod.spice"
-    core = core or ROOT / "circuits/usb_path.spice"
+def deck(header, netlist, logic, code, bits, top=None, carrier=stimulus.CARRIER_HZ, shift=0.0, noise=None):
+    includes = "\n".join(f".include {path}" for path in search.levels_above(netlist, top))
     bit_time = 2 / carrier
-    sign = " ".join(f"{t:.4e} {v:g}" for t, v in stimulus.sign_pwl(bits, bit_time))
+    sign = stimulus.pwl_text(stimulus.sign_pwl(bits, bit_time, shift=shift))
     trim = "\n".join(f"vt{i} nt{i} 0 {{vdd*{(code >> i) & 1}}}\nrt{i} nt{i} trim{i} 1k" for i in range(5))
+    if noise:
+        secondary = f"vnoise s1 s2 pwl({stimulus.pwl_text(noise)})\nrl2 s2 inp {stimulus.coil_ohm():.4f}"
+    else:
+        secondary = f"rl2 s1 inp {stimulus.coil_ohm():.4f}"
     return f"""* link at the corner
 {header}
 .include {netlist}
 .include {logic}
-.include {core}
-.include {top}
+{includes}
 
 vsup vdd 0 {{vdd}}
 iref vdd iref {{iref}}
@@ -59,7 +65,7 @@ rl1 p1 p2 {stimulus.coil_ohm():.4f}
 l1 p2 0 {stimulus.COIL_H:g}
 l2 s1 inn {stimulus.COIL_H:g}
 k12 l1 l2 {stimulus.COUPLING:g}
-rl2 s1 inp {stimulus.coil_ohm():.4f}
+{secondary}
 
 * pins behind 1 kOhm, 2 ns edges
 vtest ntest 0 0
@@ -76,55 +82,107 @@ cdata data 0 50f
 """
 
 
+def nanoseconds(value):
+    return f"{value * 1e9:.2f}"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, help="skip the search and use this trim code")
-    parser.add_argument("--offset-mv", help="study only: input offsets LOW,HIGH of the two comparators, in mV")
+    parser.add_argument("--offset-mv", type=float, default=0.0,
+                        help="difference of the comparator pair's input offsets, in mV")
     parser.add_argument("--carrier-pct", type=float, default=0.0,
-                        help="study only: carrier frequency error in percent, two carrier cycles a bit")
+                        help="carrier frequency error in percent, two carrier cycles a bit")
+    parser.add_argument("--phase-deg", type=float, default=0.0,
+                        help="transmitter's reversal this many carrier degrees after its zero crossing")
+    parser.add_argument("--noise-mv", type=float, default=0.0,
+                        help="rms white noise to 10 MHz in series with the coil at the pins, in mV")
+    parser.add_argument("--seed", type=int, default=NOISE_SEED, help="noise seed")
+    parser.add_argument("--save", action="store_true",
+                        help="write the waveforms around the XOR to link_waves.npz in the run folder")
     args = parser.parse_args()
     try:
         header, netlist, folder = search.signoff_inputs()
         logic = search.logic_netlist()
         bench = search.TrimBench(header, netlist, logic, folder)
-        if args.code is None:
-            code = search.search(bench).code
-        else:
-            code = args.code
+        code = search.search(bench).code if args.code is None else args.code
         print(f"trim_code = {code}")
 
         bits = stimulus.frame()
-        path = Path(folder) / "link_deck.sp"
-        copies = offset_copies(folder, [float(v) for v in args.offset_mv.split(",")]) if args.offset_mv else (None, None)
         carrier = stimulus.CARRIER_HZ * (1 + args.carrier_pct / 100)
         bit_time = 2 / carrier
-        path.write_text(deck(header, netlist, logic, code, bits, *copies, carrier=carrier))
+        shift = stimulus.reversal_shift(args.phase_deg, carrier)
+        stop = stimulus.stop_time(bits, bit_time)
+        top = offset_copy(folder, args.offset_mv) if args.offset_mv else None
+        noise = stimulus.noise_pwl(args.noise_mv * 1e-3, stop, args.seed) if args.noise_mv else None
+        path = Path(folder) / "link_deck.sp"
+        path.write_text(deck(header, netlist, logic, code, bits, top, carrier, shift, noise))
+
         session = bench.session
+        start = len(session.lines)
         session.load(path)
-        session.command("save " + " ".join(p for p in PROBES if p != "time"))
-        session.command(f"tran 1n {stimulus.stop_time(bits, bit_time):g}")
-        time, bclk, data, edge, xor = (session.vector(p) for p in PROBES)
+        probes = PROBES + (PLOT_PROBES if args.save else [])
+        session.command("save " + " ".join(p for p in probes if p != "time"))
+        session.command(f"tran 1n {stop:g}")
+        warned = [line for line in session.lines[start:] if PWL_WARNING in line]
+        if warned:
+            raise SpiceError(f"{len(warned)} warnings: {warned[0].strip()}")
+        waves = {p: session.vector(p) for p in probes}
+        if args.save:
+            np.savez_compressed(Path(folder) / "link_waves.npz", bit_time=bit_time, shift=shift, bits=bits, **waves)
+        time, bclk, data, edge, xor = (waves[p] for p in PROBES)
 
         vdd = float(header_vdd(header))
         errors, compared, lag, received = analysis.recovered(
-            time, bclk, data, vdd, bits, 0.0, bit_time, stimulus.data_slice())
-        reversals = [i * bit_time for i, b in enumerate(bits) if b]
-        shortest, widest, narrowest = analysis.window_pulses(
-            analysis.pulses(time, xor, vdd * LEVEL_SHARE), analysis.pulses(time, edge, vdd * LEVEL_SHARE),
-            reversals, TRUE_WINDOW, SETTLED)
+            time, bclk, data, vdd, bits, shift, bit_time, stimulus.data_slice())
+        reversals = [i * bit_time + shift for i, b in enumerate(bits) if b]
+        level = vdd * LEVEL_SHARE
+        pulses = analysis.classify(analysis.pulses(time, xor, level), analysis.pulses(time, edge, level),
+                                   reversals, TRUE_WINDOW, SETTLED)
         sent = "".join(str(bits[i]) for i in stimulus.data_slice())
         print(f"sent bits:      {sent}")
         print(f"recovered bits: {received}")
         print(f"latency: {lag} bits")
         print(f"bit_errors = {errors}")
         print(f"bits_compared = {compared}")
-        print(f"shortest_true_ns = {shortest * 1e9:.2f}")
-        print(f"widest_glitch_ns = {widest * 1e9:.2f}")
-        print(f"narrowest_edge_ns = {narrowest * 1e9:.2f}")
+        report_window(pulses)
     except (SpiceError, WaveformError, analysis.LinkError) as error:
         print(f"link: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def report_window(pulses):
+    """Both sides of the timing window, and their margins in ns and in standard deviations."""
+    shortest = min(pulses.true)
+    steady = max(pulses.steady, default=0.0)
+    second = max(pulses.second, default=0.0)
+    print(f"shortest_true_ns = {nanoseconds(shortest)}")
+    print(f"widest_second_ns = {nanoseconds(second)}")
+    print(f"widest_glitch_ns = {nanoseconds(steady)}")
+    print(f"narrowest_edge_ns = {nanoseconds(min(pulses.edges, default=0.0))}")
+    if not pulses.thresholds:
+        raise analysis.LinkError("no EDGE rose inside a true XOR pulse, so the threshold is unknown")
+    threshold, threshold_sd = analysis.spread(pulses.thresholds)
+    print(f"threshold_ns = {nanoseconds(threshold)}")
+    print(f"threshold_sd_ns = {nanoseconds(threshold_sd)}")
+    print(f"true_margin_ns = {nanoseconds(shortest - threshold)}")
+    print(f"glitch_margin_ns = {nanoseconds(threshold - steady)}")
+    print(f"second_margin_ns = {nanoseconds(threshold - second)}")
+    true_mean, true_sd = analysis.spread(pulses.true)
+    print(f"true_mean_ns = {nanoseconds(true_mean)}")
+    print(f"true_sd_ns = {nanoseconds(true_sd)}")
+    print(f"true_margin_sd = {analysis.margin_sd(true_mean - threshold, true_sd):.2f}")
+    if pulses.steady:
+        glitch_mean, glitch_sd = analysis.spread(pulses.steady)
+        print(f"glitch_mean_ns = {nanoseconds(glitch_mean)}")
+        print(f"glitch_sd_ns = {nanoseconds(glitch_sd)}")
+        print(f"glitch_margin_sd = {analysis.margin_sd(threshold - glitch_mean, glitch_sd):.2f}")
+        print(f"glitch_count = {len(pulses.steady)}")
+    if pulses.second:
+        second_mean, second_sd = analysis.spread(pulses.second)
+        print(f"second_mean_ns = {nanoseconds(second_mean)}")
+        print(f"second_sd_ns = {nanoseconds(second_sd)}")
 
 
 def header_vdd(header):

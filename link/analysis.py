@@ -78,20 +78,59 @@ def recovered(time, bclk, data, vdd, bits, origin, bit_time, compared, max_lag=4
 
 
 def window_pulses(xor_pulses, edge_pulses, reversal_times, window, settled=0.0):
-    """Shortest true XOR pulse, widest glitch and narrowest EDGE, in seconds.
+    """Shortest true XOR pulse, widest steady glitch and narrowest EDGE, in seconds.
 
     Pulses that start before the settled time (power-up) are left out."""
+    window_set = classify(xor_pulses, edge_pulses, reversal_times, window, settled)
+    shortest = min(window_set.true) if window_set.true else 0.0
+    widest = max(window_set.steady) if window_set.steady else 0.0
+    narrowest = min(window_set.edges) if window_set.edges else 0.0
+    return shortest, widest, narrowest
+
+
+class WindowSet:
+    """XOR pulses sorted by kind, with the deglitch threshold seen on the true ones.
+
+    true: the widest pulse that starts within the window after each reversal (0 where none).
+    second: the other pulses of those windows. steady: pulses outside every window.
+    thresholds: EDGE rise minus XOR rise, for each true pulse that an EDGE rose inside.
+    edges: EDGE widths."""
+
+    def __init__(self, true, second, steady, thresholds, edges):
+        self.true, self.second, self.steady = true, second, steady
+        self.thresholds, self.edges = thresholds, edges
+
+
+def classify(xor_pulses, edge_pulses, reversal_times, window, settled=0.0):
     reversal_times = np.asarray(reversal_times)
     xor_pulses = [(s, w) for s, w in xor_pulses if s >= settled]
     edge_pulses = [(s, w) for s, w in edge_pulses if s >= settled]
-    true_widths, glitches = [], []
+    edge_starts = np.array([s for s, _ in edge_pulses])
+    true, second, thresholds, used = [], [], [], set()
     for reversal in reversal_times:
-        inside = [w for s, w in xor_pulses if reversal <= s < reversal + window]
-        true_widths.append(max(inside) if inside else 0.0)
-    for start, width in xor_pulses:
-        if not np.any((start >= reversal_times) & (start < reversal_times + window)):
-            glitches.append(width)
-    shortest = min(true_widths) if true_widths else 0.0
-    widest = max(glitches) if glitches else 0.0
-    narrowest = min(w for _, w in edge_pulses) if edge_pulses else 0.0
-    return shortest, widest, narrowest
+        inside = [(s, w) for s, w in xor_pulses if reversal <= s < reversal + window]
+        used.update(inside)
+        if not inside:
+            true.append(0.0)
+            continue
+        start, width = max(inside, key=lambda pulse: pulse[1])
+        true.append(width)
+        second += [w for s, w in inside if (s, w) != (start, width)]
+        rising = edge_starts[(edge_starts > start) & (edge_starts <= start + width)]
+        if len(rising):
+            thresholds.append(float(rising[0] - start))
+    steady = [w for s, w in xor_pulses if (s, w) not in used]
+    return WindowSet(true, second, steady, thresholds, [w for _, w in edge_pulses])
+
+
+def spread(values):
+    """Mean and standard deviation; a single value has no spread."""
+    if len(values) == 0:
+        raise LinkError("no pulse to take statistics of")
+    values = np.asarray(values, dtype=float)
+    return float(np.mean(values)), float(np.std(values, ddof=1)) if len(values) > 1 else 0.0
+
+
+def margin_sd(distance, sd):
+    """A margin in standard deviations; with no spread it is unbounded, printed as a large number."""
+    return distance / sd if sd > 0 else (1e3 if distance > 0 else -1e3)

@@ -3,6 +3,8 @@
 import cmath
 import math
 
+import numpy as np
+
 CARRIER_HZ = 2e6
 BIT_TIME = 1e-6
 SOURCE_OHM = 1e3
@@ -15,6 +17,10 @@ LEAD_BITS = 4
 PREAMBLE_BITS = 8
 DATA_BITS = 64
 TAIL_BITS = 3
+
+# white noise at the pins, band-limited to 10 MHz
+NOISE_BAND_HZ = 10e6
+NOISE_STEP = 5e-9
 
 
 def coil_ohm():
@@ -49,16 +55,37 @@ def data_slice():
     return range(start, start + DATA_BITS)
 
 
-def sign_pwl(bits, bit_time=BIT_TIME, edge=1e-9):
-    """Phase sign of the carrier, reversed at the start of each one, at a carrier zero crossing."""
+def reversal_shift(phase_deg, carrier=CARRIER_HZ):
+    """Time by which the transmitter's reversal follows its carrier zero crossing."""
+    return phase_deg / 360.0 / carrier
+
+
+def sign_pwl(bits, bit_time=BIT_TIME, edge=1e-9, shift=0.0):
+    """Phase sign of the carrier, reversed at the start of each one, shift after a zero crossing."""
     points, sign = [(0.0, 1.0)], 1.0
     for index, bit in enumerate(bits):
         if bit:
-            start = index * bit_time
+            start = index * bit_time + shift
             points += [(start - edge / 2, sign), (start + edge / 2, -sign)]
             sign = -sign
-    points.append((len(bits) * bit_time, sign))
+    points.append((len(bits) * bit_time + bit_time / 2, sign))
     return points
+
+
+def noise_pwl(rms, stop, seed, band=NOISE_BAND_HZ, step=NOISE_STEP):
+    """Gaussian white noise of the given rms, flat to the band edge and cut there, from a fixed seed."""
+    count = int(math.ceil(stop / step)) + 1
+    samples = np.random.default_rng(seed).standard_normal(count)
+    spectrum = np.fft.rfft(samples)
+    spectrum[np.fft.rfftfreq(count, step) > band] = 0.0
+    wave = np.fft.irfft(spectrum, count)
+    wave *= rms / np.sqrt(np.mean(wave ** 2))
+    return [(index * step, float(value)) for index, value in enumerate(wave)]
+
+
+def pwl_text(points):
+    """PWL points with enough digits that 1 ns apart stays apart after 100 us."""
+    return " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
 
 
 def stop_time(bits, bit_time=BIT_TIME):

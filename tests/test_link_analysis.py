@@ -113,3 +113,58 @@ def test_power_up_pulses_are_left_out():
     assert shortest == pytest.approx(64e-9, abs=0.2e-9)
     assert widest == pytest.approx(12e-9, abs=0.2e-9)
     assert narrowest == pytest.approx(16e-9, abs=0.2e-9)
+
+
+def test_window_sorts_second_pulses_and_reads_the_threshold():
+    time = np.arange(0, 4e-6, 0.1e-9)
+    # reversal at 1 us: true pulse 64 ns, second 43 ns 146 ns later; a steady glitch of 9 ns
+    xor = square(time, [1.08e-6], 64e-9) + square(time, [1.226e-6], 43e-9) + square(time, [2.5e-6], 9e-9)
+    # EDGE 48 ns into the true pulse
+    edge = square(time, [1.128e-6], 16e-9)
+    window = analysis.classify(analysis.pulses(time, xor, VDD / 2), analysis.pulses(time, edge, VDD / 2),
+                               [1e-6], 450e-9)
+    assert window.true == [pytest.approx(64e-9, abs=0.2e-9)]
+    assert window.second == [pytest.approx(43e-9, abs=0.2e-9)]
+    assert window.steady == [pytest.approx(9e-9, abs=0.2e-9)]
+    assert window.thresholds == [pytest.approx(48e-9, abs=0.2e-9)]
+
+
+def test_threshold_ignores_an_edge_outside_the_true_pulse():
+    time = np.arange(0, 3e-6, 0.1e-9)
+    xor = square(time, [1.08e-6], 64e-9)
+    edge = square(time, [1.2e-6], 16e-9)
+    window = analysis.classify(analysis.pulses(time, xor, VDD / 2), analysis.pulses(time, edge, VDD / 2),
+                               [1e-6], 450e-9)
+    assert window.thresholds == []
+
+
+def test_spread_and_margin_in_sd():
+    mean, sd = analysis.spread([60e-9, 64e-9, 68e-9])
+    assert mean == pytest.approx(64e-9)
+    assert sd == pytest.approx(4e-9)
+    assert analysis.margin_sd(64e-9 - 48e-9, sd) == pytest.approx(4.0)
+    assert analysis.margin_sd(-2e-9, sd) == pytest.approx(-0.5)
+    with pytest.raises(analysis.LinkError):
+        analysis.spread([])
+
+
+def test_noise_has_its_rms_band_and_seed():
+    points = stimulus.noise_pwl(3e-3, 40e-6, seed=7)
+    values = np.array([v for _, v in points])
+    assert np.sqrt(np.mean(values ** 2)) == pytest.approx(3e-3, rel=1e-3)
+    step = points[1][0] - points[0][0]
+    spectrum = np.abs(np.fft.rfft(values)) ** 2
+    frequency = np.fft.rfftfreq(len(values), step)
+    assert spectrum[frequency > 10.5e6].sum() < 1e-9 * spectrum.sum()
+    low, high = spectrum[frequency < 5e6].mean(), spectrum[(frequency > 5e6) & (frequency < 10e6)].mean()
+    assert low == pytest.approx(high, rel=0.2)
+    assert points == stimulus.noise_pwl(3e-3, 40e-6, seed=7)
+    assert points != stimulus.noise_pwl(3e-3, 40e-6, seed=8)
+
+
+def test_reversal_points_stay_apart_late_in_the_record():
+    bits = [0] * 90 + [1]
+    text = stimulus.pwl_text(stimulus.sign_pwl(bits, 1e-6, shift=stimulus.reversal_shift(45)))
+    times = [float(word) for word in text.split()[0::2]]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert times[1] == pytest.approx(90e-6 + 62.5e-9 - 0.5e-9, abs=1e-12)

@@ -98,3 +98,12 @@ def test_predict_clamps():
     assert search.predict(16, 1000.0) == 31
     assert search.predict(16, 10.0) == 0
     assert search.predict(16, 125.0) == 16
+
+
+def test_drawn_core_is_not_included_twice(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt comparator INP INN OUT IB VDD VSS\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* extracted\n.SUBCKT usb_path INP INN VCM\n.ENDS\n")
+    assert [path.name for path in search.levels_above(schematic)] == ["usb_path.spice", "demod.spice"]
+    assert [path.name for path in search.levels_above(extracted)] == ["demod.spice"]

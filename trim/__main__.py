@@ -1,5 +1,6 @@
 """Trim at 1.2 V and 27 C, then report the delay at the run's supply and temperature."""
 
+import argparse
 import os
 import sys
 
@@ -9,9 +10,15 @@ from .session import SpiceError
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--core", action="store_true", help="the usb_path core alone, as signoff's netlist gives it")
+    args = parser.parse_args()
     try:
         header, netlist, folder = search.signoff_inputs()
-        bench = search.TrimBench(header, netlist, search.logic_netlist(), folder)
+        if args.core:
+            bench = search.TrimBench(header, netlist, None, folder, search.core_deck)
+        else:
+            bench = search.TrimBench(header, netlist, search.logic_netlist(), folder)
         result = search.search(bench)
         for trial in result.trials:
             print(f"trial code {trial.code}: rise {trial.rise_ns:.2f} ns, fall {trial.fall_ns:.2f} ns")

@@ -38,17 +38,31 @@ def corner_header(text, vdd, temp):
     return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"])
 
 
-def test_mode_deck(header, netlist, logic, code):
+def levels_above(netlist, top=None):
+    """The hand-written levels above the listed cells.
+
+    Once usb_path is drawn, signoff's netlist holds its extraction, and the schematic must not
+    define it a second time."""
+    text = Path(netlist).read_text()
+    levels = [] if re.search(r"^\s*\.subckt\s+usb_path\b", text, re.I | re.M) else [ROOT / "circuits/usb_path.spice"]
+    return levels + [top or ROOT / "circuits/demod.spice"]
+
+
+def code_pins(code):
     bits = "\n".join(f".param b{i}={{floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)})}}" for i in range(5))
     drivers = "\n".join(f"vt{i} nt{i} 0 {{vdd*b{i}}}\nrt{i} nt{i} trim{i} 1k" for i in range(5))
+    return f".param code={code}\n{bits}", drivers
+
+
+def test_mode_deck(header, netlist, logic, code):
+    includes = "\n".join(f".include {path}" for path in levels_above(netlist))
+    params, drivers = code_pins(code)
     return f"""* delay trim in test mode
 {header}
-.param code={code}
-{bits}
+{params}
 .include {netlist}
 .include {logic}
-.include {ROOT}/circuits/usb_path.spice
-.include {ROOT}/circuits/demod.spice
+{includes}
 
 vsup vdd 0 {{vdd}}
 iref vdd iref {{iref}}
@@ -67,6 +81,43 @@ rrst nrst rst_n 1k
 ctout tout 0 50f
 cbclk bclk 0 50f
 cdata data 0 50f
+.end
+"""
+
+
+def core_deck(header, netlist, logic, code):
+    """usb_path alone in test mode, fed as the macro feeds it: half IREF into each bias line."""
+    params, drivers = code_pins(code)
+    return f"""* delay trim of the core alone in test mode
+{header}
+{params}
+.include {netlist}
+
+vsup vdd 0 {{vdd}}
+iref vdd nref {{0.5*iref}}
+cref nref 0 1p
+xnr nref nref 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnu ibu nref 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnd ibd nref 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnos ios ios 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cbias1 ibu 0 20f
+cbias2 ibd 0 20f
+
+* inputs idle at VCM through the coil's resistance
+vcm vcm 0 0.3
+rinp inp vcm 12.6
+rinn inn vcm 12.6
+
+xdut inp inn vcm ibu ibd test tin trim0 trim1 trim2 trim3 trim4 usbd tout ios vdd 0 usb_path
+
+* pins behind 1 kOhm, 2 ns edges
+vtest ntest 0 {{vdd}}
+rtest ntest test 1k
+vtin ntin 0 pulse(0 {{vdd}} 0.5u 2n 2n 498n 1u)
+rtin ntin tin 1k
+{drivers}
+cusbd usbd 0 20f
+ctout tout 0 50f
 .end
 """
 
@@ -92,13 +143,12 @@ class Result:
 class TrimBench:
     """Test-mode measurements of one part in one ngspice session."""
 
-    def __init__(self, header_text, netlist, logic, folder):
+    def __init__(self, header_text, netlist, logic, folder, make_deck=test_mode_deck):
         self.folder = Path(folder)
         self.header_text = header_text
         self.session = Session(self.folder / "trim_ngspice.log")
         deck = self.folder / "trim_deck.sp"
-        deck.write_text(test_mode_deck(corner_header(header_text, TRIM_VDD, TRIM_TEMP), netlist, logic,
-                                       MIDDLE_CODE))
+        deck.write_text(make_deck(corner_header(header_text, TRIM_VDD, TRIM_TEMP), netlist, logic, MIDDLE_CODE))
         self.session.load(deck)
         self.vdd, self.temp = TRIM_VDD, TRIM_TEMP
 

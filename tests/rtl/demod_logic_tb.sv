@@ -13,6 +13,7 @@ module demod_logic_tb;
   logic carrier_phase = 1'b0;
   real  phase_offset = 60.0;
   real  fixed_edge_delay = 0.0;
+  real  second_edge_delay = SecondEdgeDelay;
   wire  CARRIER;
   logic EDGE = 1'b0;
   logic RST_N;
@@ -107,9 +108,9 @@ module demod_logic_tb;
       #(edge_width) EDGE = 1'b0;
       spent = edge_delay + edge_width;
       if (second_edge) begin
-        #(SecondEdgeDelay - edge_width) EDGE = 1'b1;
+        #(second_edge_delay - edge_width) EDGE = 1'b1;
         #(edge_width) EDGE = 1'b0;
-        spent = spent + SecondEdgeDelay;
+        spent = spent + second_edge_delay;
       end
     end
     #(BitTime - spent);
@@ -205,6 +206,7 @@ module demod_logic_tb;
   // Reset is applied just after time zero so that every flop sees its falling edge.
   initial begin : main
     int failed_before;
+    real merge_delays[2] = '{115.0, 170.0};
     #0.1 RST_N = 1'b0;
     #0.9;
     check(BCLK === 1'b0 && DATA === 1'b0, "outputs not low in reset");
@@ -233,6 +235,20 @@ module demod_logic_tb;
     // a second EDGE that must merge
     run_scenario("cut_short_double_edge", 220.0, 0, 2, 1'b1);
     run_scenario("held_long_double_edge", 100.0, 1, 3, 1'b1);
+
+    // The second EDGE of a reversal comes 121 to 149 ns after the first in the noisy link at tt
+    // (and 146 to 150 ns without noise). 115 and 170 ns bracket that, so it lands either before
+    // the capture is taken or while it is held clear. Carrier phases that put a CARRIER edge
+    // within 50 ns of the phase flip are left out, because there the model's cut level is a runt
+    // and even a single EDGE is lost (make logic-sweep maps it). In the link the cut level lasts
+    // 76 to 113 ns (tt, with noise).
+    foreach (merge_delays[index])
+      for (int offset = 50; offset < 500; offset += 50) begin
+        if (offset == 250) continue;
+        second_edge_delay = merge_delays[index];
+        run_scenario($sformatf("merge_second%0.0f_offset%0d", merge_delays[index], offset), offset, 0, 2, 1'b1);
+      end
+    second_edge_delay = SecondEdgeDelay;
 
     $display("bclk_period_min_us = %.3f", period_min / 1000.0);
     $display("bclk_period_max_us = %.3f", period_max / 1000.0);
