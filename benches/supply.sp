@@ -1,6 +1,4 @@
 * supply current with data running, logic on the kit's transistor-level cells
-* At reltol=1e-3 this run stopped with "timestep too small" on IREF, so it keeps 1e-4.
-.option reltol=1e-4
 .include $ROOT/build/logic/demod_logic_cells.spice
 .include $ROOT/circuits/usb_path.spice
 .include $ROOT/circuits/demod.spice

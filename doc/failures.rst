@@ -96,3 +96,86 @@ No bit was lost in these runs, because the logic merges a second EDGE before acc
 but a runt can leave the capture flop metastable. Cause: the second pulse comes from the
 low-pass comparator's slow ramp after the step, and the threshold sits near the middle of
 a window whose lower side is that pulse. Status: open, with the comparator rework.
+
+Deglitch threshold followed the supply
+--------------------------------------
+
+The one-shot's ramp tripped an inverter near VDD/2 while its current was held off VDD by
+the delay line's compensation, so the threshold moved with the supply: 42.9 ns at tt and
+1.08 V, 41.4 ns at ff_hot and 1.08 V, and above 50 ns at 1.32 V, where the old bench's
+widest pulse passed nothing and its measures failed. The link showed the same in its own
+threshold figure (EDGE rise minus XOR rise on true pulses): 43.7 ns at ss_cold (1.08 V) and
+57.0 ns at ff_hot (1.32 V) against 48.3 ns at tt (``link_noise`` with the old detector).
+The old bench also fed the one-shot from a fixed 188 nA, which hid the corner's own
+current.
+
+Cause: a VDD/2 trip on a ramp from VDD scales the threshold with VDD. Attempts, each run
+with ``edge_threshold`` at 1.08 and 1.32 V:
+
+1. The ramp sensed by the delay stage's own weak PMOS (a fixed drop below VDD near its
+   zero-TC point): 53.3 to 48.2 ns at tt (-10%). Most of what remained came from the
+   one-shot's current copies, whose 2 um channels let the current rise with VDD.
+2. A copy of two and then three delay stages: 34.5 to 32.5 ns and 36.4 to 34.3 ns at tt
+   (about -6%), and too short.
+3. The fixed-drop ramp followed by a second ramp sensed near VDD/2: only -2.6% over the
+   supply at tt, but 41.0 ns at ss_cold and 52.9 ns at ff_hot at 1.2 V, because the VDD/2
+   part does not follow process and temperature. Rejected.
+
+Kept: attempt 1 with 6 um mirrors, which gives 43.2 to 49.2 ns over the three corners and
+1.08 to 1.32 V, falling 6 to 7.5% from 1.08 to 1.32 V at each corner (``signoff sim
+studies/design.toml edge_threshold --corner CORNER --at vdd=1.08,1.2,1.32 --at
+code=CODE``, with the bench now fed by the delay line's own IOS at the code that the trim
+search picks). Against the trimmed delay the threshold moves by 4.6 to 5.5%, so the 5%
+tracking target is only just met and is missed at tt. What remains comes from the delay
+line's IOS copy, which rises 9.7% from 1.08 to 1.32 V at tt while the chain's own fall rate
+rises about 5%. Status: open. The copy would need a cascode or its drain held at the
+diode's, a change inside the drawn core.
+
+EDGE runts
+----------
+
+EDGE was XOR AND the ramp detector, so its width was the XOR width less the threshold,
+and a pulse that just crossed gave a runt: 0.30 ns in one of six mismatch samples at tt,
+2.9 ns at ss_cold with the carrier 10% high, and 0.21 to 1.66 ns with 3 mV rms of noise at
+every corner (``link_noise`` with the old detector), from second XOR pulses of up to 64 ns.
+Fix: EDGE comes from a set-reset latch, set by XOR once the ramp has tripped and reset only
+when XOR is low and a small hold ramp on the same current has run out, so it lasts from the
+trip until 16 to 19 ns after XOR falls. The first latch sat at Q = QB = 0.59 V at the
+operating point because it was bistable in idle; the hold ramp now runs out in idle, so
+the reset stays asserted and the latch has a single operating point. A sink in the hold
+sense drew 0.45 uA against a fully-on PMOS in idle; it is now switched by the latch, and
+the block idles at 0.19 uA, which is the one-shot current itself. ``edge_threshold`` steps
+the pulse width through the threshold in 0.5 ns steps and gave a narrowest EDGE of 15.9 ns
+over the three corners at 1.08 to 1.32 V, and 17.4 ns over four mismatch samples at tt.
+
+Link bench left the second XOR pulse out of its figures
+-------------------------------------------------------
+
+Pulses that started within 450 ns of a reversal counted as the true pulse or not at all,
+so the second XOR pulse of each reversal, which comes 146 to 150 ns after the true one,
+was in no figure. Fix: the bench sorts every XOR pulse into the true one (the widest in
+the window), second pulses (the rest of the window) and steady glitches, and prints the
+widest of each, the threshold measured on the true pulses and the margins between them.
+
+Reversal times collided in the link stimulus
+--------------------------------------------
+
+``sign_pwl`` wrote times with four significant digits, so after 10 us the two points of a
+reversal 1 ns apart fell on the same time, and ngspice warned "non-increasing PWL time
+points" eight times a run. Fix: twelve significant digits, and the bench fails on the
+warning.
+
+Transient stalls with the latched deglitcher
+--------------------------------------------
+
+With the latched deglitcher, the trim search stopped with "timestep too small" at ff_hot
+(7th transient, 1.15 us) and at ss_cold (4.1 us), and the noisy link at ss_cold at 48.5 us
+(``link`` and ``link_noise`` at ``reltol=1e-3``). The trim session did not notice: it read the
+short vectors and failed later on "TIN has 0 rise edges", and the link printed 28 errors
+for the bits after the stall. Cause: the latch's series and switched nodes float at their
+junction capacitance while their switch is off, which the solver cannot follow at
+``reltol=1e-3``. Fixes: the session now fails on an aborted analysis and the link on a
+record that ends early; estimated wire loads of 0.5 fF on those nodes cured the ff_hot
+stall but not the ss_cold one; every bench now runs at ``reltol=1e-4``, which the supply
+bench already needed. A trim search at ss_cold then took 4.4 minutes against 2.4 at
+``reltol=1e-3`` before the change, run outside signoff on the same netlist.

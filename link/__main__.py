@@ -128,6 +128,8 @@ def main():
         if warned:
             raise SpiceError(f"{len(warned)} warnings: {warned[0].strip()}")
         waves = {p: session.vector(p) for p in probes}
+        if waves["time"][-1] < stop * (1 - 1e-6):
+            raise SpiceError(f"the transient stopped at {waves['time'][-1] * 1e6:.3f} us of {stop * 1e6:.3f} us")
         if args.save:
             np.savez_compressed(Path(folder) / "link_waves.npz", bit_time=bit_time, shift=shift, bits=bits, **waves)
         time, bclk, data, edge, xor = (waves[p] for p in PROBES)

@@ -107,3 +107,10 @@ def test_drawn_core_is_not_included_twice(tmp_path):
     extracted.write_text("* extracted\n.SUBCKT usb_path INP INN VCM\n.ENDS\n")
     assert [path.name for path in search.levels_above(schematic)] == ["usb_path.spice", "demod.spice"]
     assert [path.name for path in search.levels_above(extracted)] == ["demod.spice"]
+
+
+def test_aborted_transient_is_an_error():
+    from trim.session import ABORTED
+    assert ABORTED.search("doAnalyses: TRAN:  Timestep too small; time = 1.1e-06, timestep = 1.25e-21")
+    assert ABORTED.search("tran simulation(s) aborted")
+    assert not ABORTED.search("Reference value :  1.14817e-06")

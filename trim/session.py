@@ -11,6 +11,10 @@ import numpy as np
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
+# an analysis that stops early leaves short vectors behind and no error line
+ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.I)
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -70,7 +74,7 @@ class Session:
         if self.lib.ngSpice_Command(text.encode()) != 0 or self.exited:
             raise SpiceError(f"ngspice refused '{text}'")
         new = self.lines[start:]
-        errors = [line for line in new if re.match(r"\s*error\b", line, re.I)]
+        errors = [line for line in new if re.match(r"\s*error\b", line, re.I) or ABORTED.search(line)]
         if errors:
             raise SpiceError(f"ngspice: '{text}': {errors[0]}")
         return new
