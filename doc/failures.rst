@@ -177,5 +177,6 @@ junction capacitance while their switch is off, which the solver cannot follow a
 ``reltol=1e-3``. Fixes: the session now fails on an aborted analysis and the link on a
 record that ends early; estimated wire loads of 0.5 fF on those nodes cured the ff_hot
 stall but not the ss_cold one; every bench now runs at ``reltol=1e-4``, which the supply
-bench already needed. A trim search at ss_cold then took 4.4 minutes against 2.4 at
-``reltol=1e-3`` before the change, run outside signoff on the same netlist.
+bench already needed. The cost is about 1.75 times the time: a trim search at ff_hot took
+4.3 minutes at ``reltol=1e-4`` against 2.4 minutes at ``reltol=1e-3`` with the old detector
+(``python3 -m trim`` run outside signoff on the run's own header and netlist).
