@@ -11,9 +11,10 @@ vibu vdd ibu 0
 vibd vdd ibd 0
 cib ib 0 20f
 
-* differential ramp around 0.3 V, 0.002 mV/ns
-vinp inps 0 pwl(0 0.2925 2u 0.2925 9.5u 0.3075 10.5u 0.3075 18u 0.2925 19u 0.2925)
-vinn inns 0 pwl(0 0.3075 2u 0.3075 9.5u 0.2925 10.5u 0.2925 18u 0.3075 19u 0.3075)
+* differential ramp around 0.3 V, +-25 mV at 0.0067 mV/ns
+* The span leaves room for a 4 sigma offset plus the hysteresis of a badly matched sample.
+vinp inps 0 pwl(0 0.2875 2u 0.2875 9.5u 0.3125 10.5u 0.3125 18u 0.2875 19u 0.2875)
+vinn inns 0 pwl(0 0.3125 2u 0.3125 9.5u 0.2875 10.5u 0.2875 18u 0.3125 19u 0.3125)
 rinp inps inp 10k
 rinn inns inn 10k
 

@@ -23,9 +23,26 @@ Attempts, each run with ``comparator_speed`` at the three corners:
 2. Stronger second-stage device: still about 21 ns.
 3. Tail raised from 5 to 8 uA (10.5 uA for the comparator): still about 21 ns.
 
-Status: open. A preamplifier ahead of the hysteresis stage is the likely fix and changes
-the block's topology, so it goes through a design review first. The link still works at
-typical (``link`` at tt in CI: shortest true pulse 63.9 ns against a threshold of 47 to 48 ns).
+Fix: a preamplifier ahead of the hysteresis stage, after a review of the change (cases 18
+to 24 of ``doc/design_review.rst``). The preamplifier is a PMOS pair with strongly inverted
+NMOS diode loads, about half of each side's current bled off by long NMOS sinks, for a gain
+of 6.2 to 6.5. The hysteresis stage is an NMOS pair with PMOS diode and cross-coupled
+loads, and a push-pull stage with a current-limited pull-down and a buffer drive OUT.
+Further attempts on the way, in scratch runs of the bench decks under signoff's corner
+headers:
+
+4. The preamplifier with the old common-source output: 14.7 and 16.1 ns on the ramp, 9.6
+   and 9.2 ns on the step, because the hysteresis stage's nodes swing about 0.5 V on 1.3 uA.
+5. Smaller hysteresis-stage loads, then a smaller pair: 13.3 and 11.3 ns.
+6. Hysteresis from the device ratio alone with 0.3/0.25 um loads: 9.8 to 12.5 ns.
+7. A push-pull output with 0.13 um loads: 6.8 to 7.5 ns, but 16 uA in one state and 3.9 mV
+   of offset. A current-limited pull-down then gave 7.4 to 7.9 ns at 8.1 uA.
+
+Final: 8.1 to 9.2 ns on the ramp and 6.1 to 6.9 ns on the step at tt, ss_cold and ff_hot
+and at the crossings ss_cold with 1.32 V and ff_hot with 1.08 V (``signoff sim
+studies/design.toml comparator_speed --corner CORNER``), at 6.0 to 9.6 uA and 13.5 to 20.8 fF
+of input capacitance. The link's shortest true pulse at tt rose from 63.9 to 74.0 ns
+(``link`` at tt).
 
 Comparator hysteresis low at ff_hot
 -----------------------------------
@@ -34,7 +51,43 @@ Hysteresis is 3.3 to 3.5 mV at ff_hot (``comparator_speed`` and ``offset``) agai
 target of 4 to 5 mV, and 4.8 mV at tt and ss_cold. Over 30 mismatch samples at tt its
 spread is 1.5 mV sigma (1.5 to 8.2 mV), mostly from load mismatch. Cause: the hysteresis
 is set by 7 kOhm of rppd under each load diode, and the cross-coupled pair's share falls
-at the fast, hot corner. Status: open, with the comparator rework above.
+at the fast, hot corner. In the reworked comparator a resistor alone gave 3.9, 4.6 and 5.7 mV
+(ss_cold, tt, ff_hot) and a device ratio alone 7.0, 6.2 and 4.7 mV, tilting the other way.
+Fix: both together, cross-coupled loads 1.6 times the diodes and 23 kOhm of rppd under each
+diode, which give 4.45 to 4.63 mV at the three corners and 4.22 and 4.71 mV at the two
+crossings (``comparator_speed``). Over 30 mismatch samples at tt the hysteresis spreads
+from 3.05 to 6.29 mV (0.83 mV sigma, ``offset --samples 30``).
+
+Comparator offset above its design target
+-----------------------------------------
+
+Offset sigma is 2.39 mV over 30 samples at tt (``signoff sim signoff/demod.toml offset
+--corner tt --samples 30``) against the design target of 2 mV, within the specification's
+4 mV. The first reworked comparator gave 3.9 to 4.6 mV in scratch runs; switching
+mismatch off group by group showed the hysteresis-stage pair at 1.95 mV, its loads at 1.25
+and 1.6 mV, the input pair at 1.42 mV and the preamplifier loads at 1.15 mV. Attempts: the
+bleeds fed from the hysteresis stage's bias (2.66 mV), the bleeds given their own
+reference (their share fell to 0.54 mV), and a larger hysteresis-stage pair of 1.4/0.7 um
+(2.70 mV scratch, 2.39 mV in signoff's run). Larger loads or input devices cost 1 to 2 ns
+of ramp answer and gave 2.47 to 2.96 mV. Status: open against the design target. The link
+runs with the pair's offset difference at plus and minus 3 sigma (10.1 mV) as rows of its
+own.
+
+Reworked comparator: headroom, input capacitance and kickback
+-------------------------------------------------------------
+
+The first preamplifier, with its input wells at the sources, left its pair in triode at
+ff_hot: TAIL sat at 0.60 V and the outputs at 0.56 V, for a gain of 0.75. The wells now sit
+at VDD, whose body effect lifts TAIL by about 75 mV, and the bleeds lower the outputs, which
+leaves 0.15 to 0.20 V across the pair at every corner. A PMOS-input hysteresis stage had
+no room below those outputs at 1.08 V (review case 18), so that stage is NMOS-input. With a
+10 um pair at a gain of 4 the input capacitance was 28 to 36 fF against the filters' 25 fF
+ceiling, from Miller charge; an 8 um pair, the bleeds and two source-drain shorted devices
+that put the opposite output's charge on each gate bring it to 13.5 to 20.8 fF. Each flip
+of the hysteresis stage kicked the preamplifier's outputs about 10 mV against the flip;
+two more shorted devices on the opposite drains cancel it and gave 0.4 to 0.8 ns. The
+offset bench's ramp was widened from +-15 to +-25 mV, because one sample with over 10 mV of
+hysteresis never tripped back.
 
 Trim search too slow for CI
 ---------------------------
@@ -95,7 +148,9 @@ ff_hot with it 5% low (``make study-carrier``), against the 10 ns design target 
 No bit was lost in these runs, because the logic merges a second EDGE before acceptance,
 but a runt can leave the capture flop metastable. Cause: the second pulse comes from the
 low-pass comparator's slow ramp after the step, and the threshold sits near the middle of
-a window whose lower side is that pulse. Status: open, with the comparator rework.
+a window whose lower side is that pulse. Fix: EDGE is latched for at least 16 ns (entry
+"EDGE runts" below), so a second pulse that crosses gives a full EDGE, which the logic
+merges while the capture is held clear (``make check-rtl``, the merge cases).
 
 Deglitch threshold followed the supply
 --------------------------------------
