@@ -2,11 +2,13 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all tables check pytest link signoff test clean study-offset study-carrier
+.PHONY: all tables check pytest link signoff test clean study-offset study-carrier study-phase study-carrier-noise \
+	plot-reversal crossings link-mismatch
 
 all: logic-cosim logic-cells
 
 include logic.mk
+include layout.mk
 
 tables:
 	$(PYTHON) scripts/tables.py
@@ -21,11 +23,18 @@ link: all
 	signoff sim signoff/demod.toml link --corner tt --out build/link
 	@grep -h "bits:\|latency" build/link/spec/link/tt/command.log
 
-# every configuration in signoff/, then the open items
+# every configuration in signoff/ at once, so that the short ones fill the cores that the long
+# link runs leave idle; each one's output is printed whole when all have ended, then the open items
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/signoff_logs; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run -j $$(nproc) $$config || status=1; \
+	  signoff run -j $$(nproc) $$config > build/signoff_logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  cat build/signoff_logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -34,10 +43,36 @@ test: all tables check signoff
 clean:
 	rm -rf build
 
-# outside CI: the link at tt with the comparator pair's offsets fixed at +-4 mV and +-5.2 mV
+# outside CI: the link at tt with the comparator pair's offset difference fixed
 study-offset: all
-	signoff sim studies/offset.toml link_plus_minus link_minus_plus link_three_sigma --corner tt --out build/study_offset
+	signoff sim -j $$(nproc) studies/offset.toml link_plus_minus link_minus_plus link_three_sigma --corner tt --out build/study_offset
 
 # outside CI: the link with the carrier at -5% and +5%, two carrier cycles a bit, at every corner
 study-carrier: all
 	signoff sim -j $$(nproc) studies/carrier.toml link_carrier_low link_carrier_high --corner tt,ss_cold,ff_hot --out build/study_carrier
+
+# outside CI: the same with 3 mV rms of noise at the pins, at the two extreme corners
+study-carrier-noise: all
+	signoff sim -j $$(nproc) studies/carrier.toml link_noise_carrier_low link_noise_carrier_high --corner ss_cold,ff_hot --out build/study_carrier_noise
+
+# outside CI: the transmitter's reversal 15, 45 and 90 degrees after its zero crossing, at every corner
+study-phase: all
+	signoff sim -j $$(nproc) studies/link.toml link_phase15 link_phase45 link_phase90 --corner tt,ss_cold,ff_hot --out build/study_phase
+
+# outside CI: the link at typical, with and without noise, then its nodes around reversals
+plot-reversal: all
+	signoff sim -j 2 studies/link.toml link_waves link_noise_waves --corner tt --out build/study_waves
+	$(PYTHON) scripts/plot_reversal.py build/study_waves/spec/link_waves/tt/link_waves.npz build/plots/reversal_tt.png --title "link, tt"
+	$(PYTHON) scripts/plot_reversal.py build/study_waves/spec/link_noise_waves/tt/link_waves.npz build/plots/reversal_noise_tt.png --title "link, tt, 3 mV rms noise"
+
+# outside CI: each block's shortest bench and the link at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
+# (edge_threshold at the codes that the trim search picks at the corners' process: 23 at ss, 8 at ff)
+crossings: all
+	signoff sim -j $$(nproc) studies/crossings.toml filters comparator_speed delay_codes link --corner $(CROSSINGS) --out build/crossings
+	signoff sim -j 2 studies/crossings.toml edge_threshold --corner ss_cold_high,ss_passives_bcs --at code=23 --out build/crossings_edge_ss
+	signoff sim -j 2 studies/crossings.toml edge_threshold --corner ff_hot_low,ff_passives_wcs --at code=8 --out build/crossings_edge_ff
+
+# outside CI: the link over 30 fixed-seed mismatch samples at typical, each with its own trim search
+link-mismatch: all
+	signoff sim -j $$(nproc) studies/link.toml link_mismatch --corner tt --samples 30 --out build/link_mismatch

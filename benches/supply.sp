@@ -1,6 +1,5 @@
 * supply current with data running, logic on the kit's transistor-level cells
 .include $ROOT/build/logic/demod_logic_cells.spice
-.include $ROOT/circuits/usb_path.spice
 .include $ROOT/circuits/demod.spice
 
 * IREF is fed from the same supply, so i(vsup) is VDD plus IREF; 1 pF of pin and wire on IREF

@@ -3,9 +3,4 @@
 xhp INP INN HPP HPN VCM VSS highpass
 xcmp HPP HPN USB IBU VDD VSS comparator
 xdly USB TEST TIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 USBD TOUT IBD IOS VDD VSS delay_line
-
-* estimated wire loads until drawn
-cw_hpp HPP VSS 5f
-cw_hpn HPN VSS 5f
-cw_usb USB VSS 10f
 .ends usb_path

@@ -4,7 +4,11 @@ Design review
 The architecture was reviewed before any circuit was designed. Reviewers who had no part
 in the plan read the requirements and the plan and worked concrete cases through it. A
 second reading of the plan and the specification added cases 9 and 10, and case 11 was
-found while the logic was designed. Severity is serious where the case loses bits or
+found while the logic was designed. Cases 12 to 17 came from a review of the first
+whole-circuit design: the netlists were read, CI was rerun on a clean clone, and the link and
+deglitcher benches were run at extra conditions. Cases 18 to 24 are the review of the
+comparator and deglitcher change that followed, given only the specification and the change,
+by hand calculation from the kit's model parameters. Severity is serious where the case loses bits or
 breaks a row of the specification, and moderate where it only narrows a margin. The
 failing cases were worked by reading the plan and evaluating its equations, and their
 figures come from that reading. Figures in the last column name the run that gave them. A case that is not yet covered is listed in
@@ -120,7 +124,113 @@ figures come from that reading. Figures in the last column name the run that gav
        CARRIER rises and every other bit of a run of ones is lost. This happens when the
        reversal at the pins falls within about 45 degrees of a carrier zero crossing.
      - serious
-     - None yet. The link bench's coil puts the reversal near a peak, where the level is
-       cut short and the logic works. A logic that also uses CARRIER falls would cover
-       both cases and needs its own review.
-     - ``make logic-sweep`` maps it outside CI. ``link`` at every corner.
+     - No change to the logic. The coil turns the transmitter's reversal into a step at
+       the pins, and wherever the transmitter reverses, the low-pass comparator cuts a
+       level short there rather than holding one. Closed by the runs.
+     - ``make study-phase`` (outside CI) moved the transmitter's reversal 15, 45 and 90
+       degrees after its zero crossing: 0 errors in 64 bits at ss_cold and ff_hot, with
+       shortest true pulses of 76 to 104 ns, longer than at 0 degrees (run with the
+       latched deglitcher and the first comparator). The review's own runs at tt gave 79 to
+       105 ns. ``make logic-sweep`` maps the held level against the logic.
+   * - 12
+     - The deglitch threshold follows VDD: its ramp trips near VDD/2 while its current is
+       held off VDD. ``edge_threshold`` gave 42.9 ns at tt and 1.08 V, 41.4 ns at ff_hot and
+       1.08 V, and no number at 1.32 V, where the 50 ns pulse passed nothing.
+     - serious
+     - The ramp is sensed by the delay stage's own weak PMOS, a fixed drop below VDD, and
+       its current copies are 6 um long. The bench now sweeps pulses of 30 to 90 ns and
+       then 0.5 ns steps, and is fed by the delay line's own IOS at the picked code.
+     - ``edge_threshold`` at 1.08, 1.2 and 1.32 V at every corner: 43.2 to 49.2 ns, 6 to
+       7.5% lower at 1.32 V than at 1.08 V, 4.6 to 5.5% against the trimmed delay
+       (``doc/failures.rst``, open against the 5% target). The link prints the threshold
+       it sees: 45.4 to 46.9 ns at the three corners (``link``).
+   * - 13
+     - The link bench leaves the second XOR pulse out of every figure, although it takes
+       the one-shot's ramp to within 20 mV of its trip at ss_cold.
+     - moderate
+     - The bench prints the widest second pulse, the widest steady glitch, the threshold
+       it measures (EDGE rise minus XOR rise on true pulses) and the margins on both
+       sides. The RTL test sends a second EDGE 115 and 170 ns after the first, bracketing
+       the 121 to 149 ns seen in the noisy link at tt, at eight carrier phases.
+     - ``link`` and ``link_noise`` at every corner in CI. ``make check-rtl``: every merge
+       case passes. Second pulses now cross the threshold (``second_margin_ns`` below zero
+       with noise) and are merged.
+   * - 14
+     - EDGE runts: 0.30 ns in one of six mismatch samples at tt, 2.9 ns at ss_cold with the
+       carrier 10% high.
+     - moderate
+     - EDGE comes from a latch, set once the ramp trips and reset only after XOR falls and
+       a small hold ramp on the same current has run out, so EDGE is at least 16 ns or
+       absent.
+     - ``edge_threshold`` in 0.5 ns steps through the threshold: narrowest EDGE 15.9 ns over
+       the corners and supplies, 17.4 ns over four mismatch samples at tt. ``link``:
+       narrowest EDGE 21 ns or more at every corner.
+   * - 15
+     - The comparator answers a 0.44 mV/ns ramp 18 to 23 ns after its trip, 14 ns slower
+       than a step, and its hysteresis is 3.3 mV at ff_hot.
+     - serious
+     - A preamplifier ahead of the hysteresis stage, reviewed as cases 18 to 24.
+     - ``comparator_speed``: 8.1 to 9.2 ns on the ramp, 6.1 to 6.9 ns on the step, 4.22 to
+       4.71 mV of hysteresis at the three corners and two crossings.
+   * - 16
+     - With 3 mV rms of noise the true pulse has about 4 ns sd, so 4.3 sd below it falls under
+       the threshold at ss_cold.
+     - serious
+     - The seeded-noise link (3 mV rms white to 10 MHz in series with the coil, fixed
+       seed) prints the mean and sd of the true pulses and steady glitches and each side's
+       margin in sd. The faster comparator lengthens the true pulse.
+     - ``link_noise`` at every corner in CI, a row of its own (0 errors). Margins in
+       README.
+   * - 17
+     - ``sign_pwl`` writes four significant digits, so after 10 us the two points of a
+       reversal collide and ngspice warns eight times a run.
+     - moderate
+     - Twelve significant digits; the bench fails on the warning.
+     - ``tests/test_link_analysis.py`` checks that the points increase at 90 us. ``link``.
+   * - 18
+     - The preamplifier's strongly inverted NMOS diodes sit near 0.7 V at ss and -20 C, so a
+       PMOS-input hysteresis stage has no drive left at 1.08 V and starves.
+     - serious
+     - The hysteresis stage is NMOS-input with PMOS loads, and bleeds lower the
+       preamplifier's outputs.
+     - ``comparator_speed`` at ss_cold (1.08 V, -20 C) and at ss with 1.32 V.
+   * - 19
+     - With its wells at the sources the preamplifier's pair is left about 0.02 V and sits in
+       triode, so its gain falls to 1.5 to 2.
+     - moderate
+     - Wells at VDD, and the bleeds' lower output common mode: 0.15 to 0.20 V across the pair.
+     - ``comparator_speed`` at every corner and crossing (gain 6.2 to 6.5 in scratch runs).
+   * - 20
+     - The old hysteresis stage loses 31% of its hysteresis at ff_hot, which a preamplifier
+       cannot divide away.
+     - moderate
+     - Hysteresis from a device ratio and a resistor together, which tilt oppositely.
+     - ``comparator_speed``: 4.22 to 4.71 mV at every corner and crossing.
+   * - 21
+     - Three time constants of a 4/3/1 uA split add to about 12.5 ns, over the 10 ns target.
+     - moderate
+     - A push-pull output with a current-limited pull-down and a buffer.
+     - ``comparator_speed``: 8.1 to 9.2 ns at every corner and crossing.
+   * - 22
+     - The preamplifier's pole (about 38 MHz) cuts almost none of the noise (2.55 to 2.52 mV
+       rms on the high-pass path).
+     - moderate
+     - The claim is dropped. The poles are 72 to 87 MHz, equal in both comparators, and no
+       filtering is credited.
+     - ``link_noise`` runs with the full noise at the pins.
+   * - 23
+     - A threshold computed as C times the drop over the current leaves out the detector's
+       own rise, about 12 ns, which would put it above the shortest true pulse.
+     - moderate
+     - The ramp capacitance was sized from simulations of the whole detector.
+     - ``edge_threshold`` at every corner and supply, and the threshold that ``link``
+       measures.
+   * - 24
+     - A hold on EDGE adds a latch that can power up set and stick EDGE high, or take a
+       runt on its own set input.
+     - moderate
+     - The latch is reset once XOR is low and the hold ramp has run out, which is the idle
+       state, so it has a single operating point. Its first version sat at 0.59 V on both
+       sides at the operating point and was changed (``doc/failures.rst``).
+     - ``edge_threshold`` steps through the threshold in 0.5 ns and checks for partial,
+       second or stuck EDGEs. A start-up transient with a supply ramp was not run.

@@ -235,3 +235,31 @@ stall but not the ss_cold one; every bench now runs at ``reltol=1e-4``, which th
 bench already needed. The cost is about 1.75 times the time: a trim search at ff_hot took
 4.3 minutes at ``reltol=1e-4`` against 2.4 minutes at ``reltol=1e-3`` with the old detector
 (``python3 -m trim`` run outside signoff on the run's own header and netlist).
+
+Comparator slow once drawn
+--------------------------
+
+The first drawing of the reworked comparator spread its devices along the core, and its
+extraction answered the ramp in 19 to 20 ns against 8.5 ns on the schematic (a scratch run
+of ``comparator_speed`` on the comparator's part of that extraction at tt). Cause: wire
+capacitance on the preamplifier outputs PA and PB and the hysteresis-stage drains HA and HB,
+where each fF costs most of a ns at these currents. Fix: the comparator was redrawn with its
+signal path packed around the input pair and the bias devices set aside; the extraction now
+gives 10.7 fF on PA, 8.7 fF on PB, 3.8 fF on HA and 4.5 fF on HB, devices included
+(``signoff run signoff/usb_path.toml --only drc,lvs,pex``, read from its netlist).
+
+Extracted core too slow to simulate
+-----------------------------------
+
+With the drawn usb_path in place of its schematic, ``link`` at tt did not finish within its
+30 minutes: the trim search alone took 20 minutes on a machine loaded with 12 runs on 8 cores.
+Side by side, 8 us of the link took 380 s of ngspice with the extraction and 170 s with the
+schematic. Cause: Magic writes every gate finger as a device of its own, 286 MOS in all,
+among them the DAC's 144 unit fingers and 54 dummies with all four terminals on one rail,
+where the schematic has 115 devices, and the matrix load (the device models) took 88% of
+the time. Fix: ``layout/merge_fingers.py`` writes the extraction back with the fingers of
+each device merged (widths, finger count and junction areas summed) and the shorted dummies
+left out, keeping every extracted capacitor; signoff takes it as the core's own extraction
+(``extracted``) after matching it against the schematic. The first 3 us of the link then
+took 70 s against 123 s. The link benches still take about 50 minutes each with eight
+running at once, so their time-outs were raised to 80 and 90 minutes.
