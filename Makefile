@@ -65,7 +65,7 @@ plot-reversal: all
 	$(PYTHON) scripts/plot_reversal.py build/study_waves/spec/link_waves/tt/link_waves.npz build/plots/reversal_tt.png --title "link, tt"
 	$(PYTHON) scripts/plot_reversal.py build/study_waves/spec/link_noise_waves/tt/link_waves.npz build/plots/reversal_noise_tt.png --title "link, tt, 3 mV rms noise"
 
-# outside CI: each block's shortest bench and the link at the crossings of the specification's ranges
+# outside CI: each block's shortest bench and the link (with its waveforms kept) at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
 # (edge_threshold at the codes that the trim search picks at the corners' process: 23 at ss, 8 at ff)
 crossings: all

@@ -263,3 +263,20 @@ left out, keeping every extracted capacitor; signoff takes it as the core's own 
 (``extracted``) after matching it against the schematic. The first 3 us of the link then
 took 70 s against 123 s. The link benches still take about 50 minutes each with eight
 running at once, so their time-outs were raised to 80 and 90 minutes.
+
+Operating point lost at ss, -20 C and 1.08 V
+--------------------------------------------
+
+With the drawn core in place, ``delay_pvt`` at ss_cold, -20 C and 1.08 V stopped with
+"Transient op failed, timestep too small": after the trim search at 1.2 V and 27 C, the
+session's operating point at the cold low corner failed in gmin stepping and then in
+source stepping, and every node went to NaN (a whole run of ``make test``; the same
+command outside signoff on that run's header and netlist gave the same). A fresh ngspice
+process found the same operating point by source stepping, so the point exists and the
+solver loses it. Cause: at ss and -20 C the off devices leak femtoamperes, so the switched
+nodes of the deglitch latch, the delay line's off branches and four capacitor-only nets of
+the extraction (the rppd bodies, each tied through signoff's 1e15 Ohm) are held by almost
+nothing, and source stepping loses its way on them. Fix: ``rshunt=1e12`` in every
+configuration's ngspice options, 1 pS from each node to ground, at most 1.3 pA, against the
+smallest design current of 11.9 nA (one DAC unit). The same command then gave 129.87 ns
+there, with the same code (23) and the same trial figures to 0.01 ns.
