@@ -269,14 +269,34 @@ Operating point lost at ss, -20 C and 1.08 V
 
 With the drawn core in place, ``delay_pvt`` at ss_cold, -20 C and 1.08 V stopped with
 "Transient op failed, timestep too small": after the trim search at 1.2 V and 27 C, the
-session's operating point at the cold low corner failed in gmin stepping and then in
-source stepping, and every node went to NaN (a whole run of ``make test``; the same
+session stepped the supply and temperature of the loaded circuit, gmin stepping and then
+source stepping failed, and every node went to NaN (a whole run of ``make test``; the same
 command outside signoff on that run's header and netlist gave the same). A fresh ngspice
-process found the same operating point by source stepping, so the point exists and the
-solver loses it. Cause: at ss and -20 C the off devices leak femtoamperes, so the switched
-nodes of the deglitch latch, the delay line's off branches and four capacitor-only nets of
-the extraction (the rppd bodies, each tied through signoff's 1e15 Ohm) are held by almost
-nothing, and source stepping loses its way on them. Fix: ``rshunt=1e12`` in every
-configuration's ngspice options, 1 pS from each node to ground, at most 1.3 pA, against the
-smallest design current of 11.9 nA (one DAC unit). The same command then gave 129.87 ns
-there, with the same code (23) and the same trial figures to 0.01 ns.
+process with a deck written for those conditions found the operating point by source
+stepping, so the point exists and the stepped session loses it. Cause: at ss and -20 C
+the off devices leak femtoamperes, so the switched nodes of the deglitch latch, the delay
+line's off branches and four capacitor-only nets of the extraction (the rppd bodies, each
+tied through signoff's 1e15 Ohm) are held by almost nothing. Attempts:
+
+1. ``rshunt=1e12`` in every configuration's ngspice options (1 pS from each node to
+   ground, at most 1.3 pA against the smallest design current of 11.9 nA): the same
+   command then gave 129.87 ns there with the same code and trial figures to 0.01 ns, but
+   in the next whole run the link at ss_cold stopped with "timestep too small" at 39.2 us,
+   about 210 ns after a reversal, and the supply bench at 5.27 us on the IREF node. Dropped.
+2. The trim procedure loads a deck written for the run's supply and temperature before it
+   measures the picked code there, as the link bench already does for its own deck
+   (``trim/search.py``, ``set_conditions``). Kept.
+
+Supply bench stalls at a CARRIER edge with the drawn core
+---------------------------------------------------------
+
+With the extracted usb_path, ``supply`` at tt stopped with "timestep too small" at 4.97 us,
+"trouble with node xdut.ibl" (``signoff sim signoff/demod.toml supply --corner tt``); with
+``rshunt=1e12`` it stopped at 5.27 us on IREF. On the schematic core the same deck ran to
+13 us (21.7 uA). The deck rerun to the stall with the nodes around it saved and plotted
+(scratch run of ``run.sp`` in the run folder) shows the stall at the start of a CARRIER
+rise, 250 ns after the last XOR pulse, with IBL and IREF moving by microvolts and the
+transistor-level logic clocked by that edge. Cause: not found. The solver loses its step
+where the LSB comparator's output stage and the logic cells switch together; the drawn
+core only moved that edge in time. Status: open, and supply_current is pending until the
+bench runs through.

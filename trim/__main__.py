@@ -27,8 +27,7 @@ def main():
         temp = float(os.environ.get("SIGNOFF_TEMP", search.TRIM_TEMP))
         final = result.verify
         if (vdd, temp) != (search.TRIM_VDD, search.TRIM_TEMP):
-            bench.set_conditions(vdd, temp)
-            final = bench.measure(result.code)
+            final = bench.measure_at(result.code, vdd, temp)
         print(f"rise_ns = {final.rise_ns:.3f}")
         print(f"fall_ns = {final.fall_ns:.3f}")
         print(f"delay_ns = {final.delay_ns:.3f}")

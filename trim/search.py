@@ -146,21 +146,35 @@ class TrimBench:
     def __init__(self, header_text, netlist, logic, folder, make_deck=test_mode_deck):
         self.folder = Path(folder)
         self.header_text = header_text
+        self.netlist, self.logic, self.make_deck = netlist, logic, make_deck
         self.session = Session(self.folder / "trim_ngspice.log")
         deck = self.folder / "trim_deck.sp"
         deck.write_text(make_deck(corner_header(header_text, TRIM_VDD, TRIM_TEMP), netlist, logic, MIDDLE_CODE))
         self.session.load(deck)
         self.vdd, self.temp = TRIM_VDD, TRIM_TEMP
 
-    def set_conditions(self, vdd, temp):
-        self.session.command(f"alterparam vdd={vdd}")
+    def measure_at(self, code, vdd, temp):
+        """The picked code at another supply and temperature, from a deck written for them.
+
+        Stepping the supply and temperature of the loaded circuit left the transient's operating
+        point at ss, -20 C and 1.08 V to a solver that lost it, and so did a fresh transient at
+        those conditions; an operating point found first by source stepping lets the
+        transient's own converge from it (doc/failures.rst)."""
+        deck = self.folder / "measure_deck.sp"
+        deck.write_text(self.make_deck(corner_header(self.header_text, vdd, temp), self.netlist, self.logic, code))
+        self.session.load(deck)
         self.vdd, self.temp = vdd, temp
+        self.session.command("op")
+        return self.run(code)
 
     def measure(self, code):
         # reset restores the deck's .temp, so the temperature is set after it
         self.session.command(f"alterparam code={code}")
         self.session.command("reset")
         self.session.command(f"option temp={self.temp}")
+        return self.run(code)
+
+    def run(self, code):
         self.session.command(f"tran {STEP_TIME} {STOP_TIME}")
         rise, fall = measure.edge_delays(self.session.vector("time"), self.session.vector("v(tin)"),
                                          self.session.vector("v(tout)"), self.vdd, TIN_PERIOD)
