@@ -86,3 +86,144 @@ Every block works at every crossing. The delay codes keep 125 ns within the trim
 each (code 31 at or below 111.4 ns, code 0 at or above 149.7 ns). The comparator's hysteresis
 spans 4.12 mV (ss_passives_bcs, VCM 249 mV) to 5.13 mV (ff_passives_wcs, VCM 421 mV), so the
 4 to 5 mV design target is missed by 0.13 mV at the second; no row depends on it.
+
+The link at the crossings (``make crossings``) has not run on the drawn core yet; it is
+listed in ``signoff/pending``.
+
+Noise and offset at the corners
+-------------------------------
+
+``link_noise`` (3 mV rms of white noise to 10 MHz in series with the coil, seed 20261) at
+every corner, and ``link_offset_plus`` and ``link_offset_minus`` (the same with the LSB
+comparator's input offset moved by +10.1 and -10.1 mV, 3 sigma of the pair's measured
+offset difference) at ss_cold, all with the extracted usb_path, from ``signoff sim
+signoff/demod.toml BENCH --corner CORNER``. The margins in sd are the distance from the
+threshold measured in the same run, in units of the pulse population's own sd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - bit errors (bits compared)
+     - shortest true pulse
+     - true pulse mean, sd
+     - threshold seen in the run
+     - true side margin (ns; sd)
+     - widest steady glitch
+     - steady glitch mean, sd (count)
+     - glitch side margin (ns; sd)
+     - widest second pulse (merged by the logic)
+     - second pulse mean, sd
+     - narrowest EDGE
+   * - tt
+     - 0 (64)
+     - 76.69
+     - 77.72, 1.00
+     - 46.80
+     - 29.90; 31.02
+     - 8.02
+     - 6.08, 1.73 (273)
+     - 38.77; 23.57
+     - 52.18
+     - 50.99, 1.16
+     - 20.85
+   * - ss_cold
+     - 0 (64)
+     - 77.96
+     - 80.60, 2.46
+     - 45.90
+     - 32.06; 14.10
+     - 11.26
+     - 7.71, 3.02 (256)
+     - 34.63; 12.63
+     - 54.12
+     - 51.25, 2.79
+     - 20.27
+   * - ff_hot
+     - 0 (64)
+     - 77.61
+     - 79.42, 1.89
+     - 45.64
+     - 31.97; 17.85
+     - 9.48
+     - 7.84, 1.50 (273)
+     - 36.16; 25.17
+     - 54.53
+     - 52.90, 1.70
+     - 23.26
+   * - tt, noise
+     - 0 (64)
+     - 67.20
+     - 77.25, 3.71
+     - 46.85
+     - 20.36; 8.21
+     - 20.82
+     - 6.85, 4.90 (266)
+     - 26.03; 8.15
+     - 62.71
+     - 51.50, 6.07
+     - 18.69
+   * - ss_cold, noise
+     - 0 (64)
+     - 70.53
+     - 80.29, 4.46
+     - 45.98
+     - 24.55; 7.69
+     - 23.83
+     - 7.95, 5.33 (264)
+     - 22.15; 7.13
+     - 61.76
+     - 51.78, 5.92
+     - 17.03
+   * - ff_hot, noise
+     - 0 (64)
+     - 67.53
+     - 78.95, 4.00
+     - 45.67
+     - 21.85; 8.31
+     - 24.14
+     - 8.15, 5.41 (273)
+     - 21.53; 6.93
+     - 67.95
+     - 53.42, 7.30
+     - 17.36
+   * - ss_cold, noise, +10.1 mV
+     - 6 (64)
+     - 15.76
+     - 96.74, 24.04
+     - 44.99
+     - -29.24; 2.15
+     - 168.36
+     - 30.55, 14.65 (264)
+     - -123.37; 0.99
+     - 48.80
+     - 29.52, 9.93
+     - 17.15
+   * - ss_cold, noise, -10.1 mV
+     - 0 (64)
+     - 20.40
+     - 95.95, 18.95
+     - 44.96
+     - -24.57; 2.69
+     - 157.18
+     - 23.95, 11.68 (267)
+     - -112.21; 1.80
+     - 57.56
+     - 30.04, 10.57
+     - 22.15
+
+Times in ns. With noise both sides keep 6.9 sd or more at every corner, against the 4.5 sd
+design target; the second pulse that follows each reversal crosses the threshold in every
+run and its EDGE is merged by the logic (``make check-rtl``, the merge cases). With the
+offset difference at +10.1 mV the link loses 6 of 64 bits (pending as offset_link_plus,
+``doc/failures.rst``); the window figures of the two offset runs are not margins, because
+the bench's sorting of pulses by their place after each reversal does not hold when the
+carrier comparator's edges move that far. The noisy link at carrier -5% and +5% (``make
+study-carrier-noise``) has not run yet.
+
+Mismatch
+--------
+
+``make link-mismatch`` (30 fixed-seed samples at tt, each with its own trim search) has
+not run on the drawn core yet and is listed in ``signoff/pending``. Earlier, on the
+schematic with the first comparator and deglitcher, six samples at tt lost no bit.

@@ -143,7 +143,7 @@ figures come from that reading. Figures in the last column name the run that gav
      - ``edge_threshold`` at 1.08, 1.2 and 1.32 V at every corner: 43.2 to 49.2 ns, 6 to
        7.5% lower at 1.32 V than at 1.08 V, 4.6 to 5.5% against the trimmed delay
        (``doc/failures.rst``, open against the 5% target). The link prints the threshold
-       it sees: 45.4 to 46.9 ns at the three corners (``link``).
+       it sees: 45.6 to 46.8 ns at the three corners (``link``, extracted core).
    * - 13
      - The link bench leaves the second XOR pulse out of every figure, although it takes
        the one-shot's ramp to within 20 mV of its trip at ss_cold.
@@ -153,8 +153,8 @@ figures come from that reading. Figures in the last column name the run that gav
        sides. The RTL test sends a second EDGE 115 and 170 ns after the first, bracketing
        the 121 to 149 ns seen in the noisy link at tt, at eight carrier phases.
      - ``link`` and ``link_noise`` at every corner in CI. ``make check-rtl``: every merge
-       case passes. Second pulses now cross the threshold (``second_margin_ns`` below zero
-       with noise) and are merged.
+       case passes. Second pulses now cross the threshold (51 to 53 ns mean, up to 68 ns
+       with noise, against 45.6 to 46.9 ns) and are merged; 0 errors in every such run.
    * - 14
      - EDGE runts: 0.30 ns in one of six mismatch samples at tt, 2.9 ns at ss_cold with the
        carrier 10% high.
@@ -163,8 +163,8 @@ figures come from that reading. Figures in the last column name the run that gav
        a small hold ramp on the same current has run out, so EDGE is at least 16 ns or
        absent.
      - ``edge_threshold`` in 0.5 ns steps through the threshold: narrowest EDGE 15.9 ns over
-       the corners and supplies, 17.4 ns over four mismatch samples at tt. ``link``:
-       narrowest EDGE 21 ns or more at every corner.
+       the corners and supplies, 17.4 ns over four mismatch samples at tt. ``link`` and
+       ``link_noise`` with the extracted core: narrowest EDGE 17.0 ns or more at every corner.
    * - 15
      - The comparator answers a 0.44 mV/ns ramp 18 to 23 ns after its trip, 14 ns slower
        than a step, and its hysteresis is 3.3 mV at ff_hot.
@@ -179,8 +179,10 @@ figures come from that reading. Figures in the last column name the run that gav
      - The seeded-noise link (3 mV rms white to 10 MHz in series with the coil, fixed
        seed) prints the mean and sd of the true pulses and steady glitches and each side's
        margin in sd. The faster comparator lengthens the true pulse.
-     - ``link_noise`` at every corner in CI, a row of its own (0 errors). Margins in
-       README.
+     - ``link_noise`` at every corner in CI, a row of its own, with the extracted core:
+       0 errors; the true side keeps 7.7 to 8.3 sd and the glitch side 6.9 to 8.2 sd
+       (true pulse 77.3 to 80.3 ns mean, 3.7 to 4.5 ns sd; ``doc/corners.rst``). The runs
+       at carrier -5% and +5% have not run yet (pending).
    * - 17
      - ``sign_pwl`` writes four significant digits, so after 10 us the two points of a
        reversal collide and ngspice warns eight times a run.

@@ -284,8 +284,14 @@ tied through signoff's 1e15 Ohm) are held by almost nothing. Attempts:
    in the next whole run the link at ss_cold stopped with "timestep too small" at 39.2 us,
    about 210 ns after a reversal, and the supply bench at 5.27 us on the IREF node. Dropped.
 2. The trim procedure loads a deck written for the run's supply and temperature before it
-   measures the picked code there, as the link bench already does for its own deck
-   (``trim/search.py``, ``set_conditions``). Kept.
+   measures the picked code there, as the link bench already does for its own deck: the
+   transient's operating point failed the same way, in the session and in a fresh ngspice
+   process.
+3. The same deck, with an operating point (``op``) before the transient: source stepping
+   finds the point and the transient's own then converges from it by gmin stepping
+   (``trim/search.py``, ``measure_at``). ``delay_pvt`` then gave 129.86 ns at ss_cold, -20 C
+   and 1.08 V, and the other eleven points the same figures as before to 0.01 ns (``signoff
+   sim signoff/demod.toml delay_pvt --corner tt,ss_cold,ff_hot``: 118.15 to 129.86 ns). Kept.
 
 Supply bench stalls at a CARRIER edge with the drawn core
 ---------------------------------------------------------
@@ -300,3 +306,26 @@ transistor-level logic clocked by that edge. Cause: not found. The solver loses 
 where the LSB comparator's output stage and the logic cells switch together; the drawn
 core only moved that edge in time. Status: open, and supply_current is pending until the
 bench runs through.
+
+Core trim read at the default tolerance
+---------------------------------------
+
+``signoff/usb_path.toml`` first ran at ngspice's default ``reltol=1e-3``, where the trim
+procedure on the extracted core alone picked codes 15, 23 and 7 and read 126.88, 122.23 and
+127.11 ns at tt, ss_cold and ff_hot (``signoff sim signoff/usb_path.toml trim``). At
+``reltol=1e-4``, the tolerance of every other configuration, the same extraction gave codes
+16, 23 and 8 and 122.95, 122.97 and 123.61 ns (the same command). Cause: at 1e-3 the edge times of the slowly ramping starved stages move
+by several ns, a step of 3 to 4% of the delay. Fix: usb_path.toml runs at ``reltol=1e-4``.
+
+Link loses bits with 3 sigma of offset difference and noise
+-----------------------------------------------------------
+
+``link_offset_plus`` at ss_cold (the LSB comparator's input offset moved by +10.1 mV, 3 sigma
+of the pair's measured difference, with 3 mV rms of noise at the pins; extracted core)
+recovered 64 bits with 6 errors, and ``link_offset_minus`` (-10.1 mV) recovered all 64
+(``signoff sim signoff/demod.toml link_offset_plus link_offset_minus --corner ss_cold``).
+Cause, by reading the plan's budget and not yet by waveforms: 10 mV on the low-pass path's
+32 mV moves each CARRIER edge by about 25 ns, against a window of about 30 ns on each side
+without offset; the budget gave 31 ns for 12 mV. Status: open, pending as
+offset_link_plus. The fix is the 2 mV offset design target (entry "Comparator offset above
+its design target"), or a logic that accepts EDGE only near the expected boundary.
