@@ -290,8 +290,9 @@ tied through signoff's 1e15 Ohm) are held by almost nothing. Attempts:
 3. The same deck, with an operating point (``op``) before the transient: source stepping
    finds the point and the transient's own then converges from it by gmin stepping
    (``trim/search.py``, ``measure_at``). ``delay_pvt`` then gave 129.86 ns at ss_cold, -20 C
-   and 1.08 V, and the other eleven points the same figures as before to 0.01 ns (``signoff
-   sim signoff/demod.toml delay_pvt --corner tt,ss_cold,ff_hot``: 118.15 to 129.86 ns). Kept.
+   and 1.08 V, and the seven points that the stepped session had measured gave the same
+   figures to 0.01 ns (``signoff sim signoff/demod.toml delay_pvt --corner
+   tt,ss_cold,ff_hot``: 118.15 to 129.86 ns over the twelve). Kept.
 
 Supply bench stalls at a CARRIER edge with the drawn core
 ---------------------------------------------------------
