@@ -54,20 +54,19 @@ class Block:
         self.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.rect(M2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
+    def via(self, lower, cut, upper, x, y):
+        """A via between two upper metals, with minimum pads on both."""
+        for layer, half in ((lower, 0.145), (cut, 0.095), (upper, 0.145)):
+            self.rect(layer, x - half, y - half, x + half, y + half)
+
     def via2(self, x, y):
-        self.rect(M2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-        self.rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.rect(M3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.via(M2, VIA2, M3, x, y)
 
     def via3(self, x, y):
-        self.rect(M3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-        self.rect(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.rect(M4, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.via(M3, VIA3, M4, x, y)
 
     def via4(self, x, y):
-        self.rect(M4, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-        self.rect(VIA4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.rect(M5, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.via(M4, VIA4, M5, x, y)
 
     def stack(self, x, y, top):
         """Vias from Metal1 up to Metal2, 3, 4 or 5, with pads large enough to stand alone."""

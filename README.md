@@ -62,8 +62,8 @@ CORNER` on the configuration that `make test` signs off (the trim row in a whole
 | trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt) | 106.25 to 143.75 ns | 118.2 to 124.6 ns | 118.3 to 129.9 ns | 119.3 to 125.4 ns | extracted | `delay_pvt` |
 | delay at code 31 (trim_range_short) | 125 ns or less | 97.3 ns | 112.8 ns | 87.1 ns | schematic | `trim_range` |
 | delay at code 0 (trim_range_long) | 125 ns or more | 184.6 ns | 216.9 ns | 147.0 ns | schematic | `trim_range` |
-| comparator offset sigma, 30 samples (comparator_offset) | 4 mV or less | 2.39 mV | | | schematic | `offset --samples 30` |
-| supply current, VDD plus IREF, logic on transistors (supply_current) | 40 uA or less (stretch 25) | not measured: the bench stalls (21.7 uA on the schematic core) | | | extracted | `supply` |
+| comparator offset sigma, 30 samples (comparator_offset) | 4 mV or less | 2.39 mV | | | schematic | `offset --samples 30` (the comparator's netlist and bench are unchanged since that run) |
+| supply current, VDD plus IREF, logic on transistors (supply_current) | 40 uA or less (stretch 25) | not measured: the bench stalls (21.7 uA on the schematic core, `supply` at tt before the core was drawn) | | | extracted | `supply` |
 | delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 122.95 ns | 122.97 ns | 123.61 ns | extracted | `signoff sim signoff/usb_path.toml trim` |
 | model rows, agreement, logic bench, reset test, flow | | not built | | | | pending |
 
