@@ -73,6 +73,6 @@ crossings: all
 	signoff sim -j 2 studies/crossings.toml edge_threshold --corner ss_cold_high,ss_passives_bcs --at code=23 --out build/crossings_edge_ss
 	signoff sim -j 2 studies/crossings.toml edge_threshold --corner ff_hot_low,ff_passives_wcs --at code=8 --out build/crossings_edge_ff
 
-# outside CI: the link over 30 fixed-seed mismatch samples at typical, each with its own trim search
+# outside CI: the link over 30 fixed-seed mismatch samples at typical, each with its own trim search (32 data bits a sample)
 link-mismatch: all
 	signoff sim -j $$(nproc) studies/link.toml link_mismatch --corner tt --samples 30 --out build/link_mismatch

@@ -98,6 +98,8 @@ def main():
     parser.add_argument("--noise-mv", type=float, default=0.0,
                         help="rms white noise to 10 MHz in series with the coil at the pins, in mV")
     parser.add_argument("--seed", type=int, default=NOISE_SEED, help="noise seed")
+    parser.add_argument("--data-bits", type=int, default=stimulus.DATA_BITS,
+                        help="PRBS-7 data bits after the preamble (fewer only for studies outside CI)")
     parser.add_argument("--save", action="store_true",
                         help="write the waveforms around the XOR to link_waves.npz in the run folder")
     args = parser.parse_args()
@@ -108,7 +110,7 @@ def main():
         code = search.search(bench).code if args.code is None else args.code
         print(f"trim_code = {code}")
 
-        bits = stimulus.frame()
+        bits = stimulus.frame(args.data_bits)
         carrier = stimulus.CARRIER_HZ * (1 + args.carrier_pct / 100)
         bit_time = 2 / carrier
         shift = stimulus.reversal_shift(args.phase_deg, carrier)
@@ -136,12 +138,12 @@ def main():
 
         vdd = float(header_vdd(header))
         errors, compared, lag, received = analysis.recovered(
-            time, bclk, data, vdd, bits, shift, bit_time, stimulus.data_slice())
+            time, bclk, data, vdd, bits, shift, bit_time, stimulus.data_slice(args.data_bits))
         reversals = [i * bit_time + shift for i, b in enumerate(bits) if b]
         level = vdd * LEVEL_SHARE
         pulses = analysis.classify(analysis.pulses(time, xor, level), analysis.pulses(time, edge, level),
                                    reversals, TRUE_WINDOW, SETTLED)
-        sent = "".join(str(bits[i]) for i in stimulus.data_slice())
+        sent = "".join(str(bits[i]) for i in stimulus.data_slice(args.data_bits))
         print(f"sent bits:      {sent}")
         print(f"recovered bits: {received}")
         print(f"latency: {lag} bits")

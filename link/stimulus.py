@@ -45,14 +45,14 @@ def prbs7(count, state=0x7F):
     return bits
 
 
-def frame():
+def frame(data_bits=DATA_BITS):
     """Sent bits: idle zeros, the preamble of ones, PRBS-7 data and idle zeros."""
-    return [0] * LEAD_BITS + [1] * PREAMBLE_BITS + prbs7(DATA_BITS) + [0] * TAIL_BITS
+    return [0] * LEAD_BITS + [1] * PREAMBLE_BITS + prbs7(data_bits) + [0] * TAIL_BITS
 
 
-def data_slice():
+def data_slice(data_bits=DATA_BITS):
     start = LEAD_BITS + PREAMBLE_BITS
-    return range(start, start + DATA_BITS)
+    return range(start, start + data_bits)
 
 
 def reversal_shift(phase_deg, carrier=CARRIER_HZ):
