@@ -303,10 +303,26 @@ With the extracted usb_path, ``supply`` at tt stopped with "timestep too small" 
 13 us (21.7 uA). The deck rerun to the stall with the nodes around it saved and plotted
 (scratch run of ``run.sp`` in the run folder) shows the stall at the start of a CARRIER
 rise, 250 ns after the last XOR pulse, with IBL and IREF moving by microvolts and the
-transistor-level logic clocked by that edge. Cause: not found. The solver loses its step
-where the LSB comparator's output stage and the logic cells switch together; the drawn
-core only moved that edge in time. Status: open, and supply_current is pending until the
-bench runs through.
+transistor-level logic clocked by that edge. The solver loses its step where the LSB
+comparator's output stage and the logic cells switch together; the drawn core only moved
+that edge in time. Attempts, each the supply deck of that run cut to 6 us and run by
+ngspice alone with one option changed:
+
+1. ``method=trap``: stopped at 5.11 us on CARRIER.
+2. A largest step of 0.5 ns: stopped at 5.47 us on IREF.
+3. ``itl4=100`` (more Newton steps a time point): stopped at 4.97 us on IBL, as before.
+4. ``gmin=1e-15`` alone: stopped at 2.11 us on the comparator's second stage;
+   ``abstol=1e-13`` alone: stopped at 5.21 us on its node HA.
+5. ``itl4=100 gmin=1e-15 abstol=1e-13``: ran to 6 us.
+
+Cause, as far as these runs show: convergence at a switching edge of the comparator and
+the transistor-level cells is marginal at the default current tolerance, and where it
+fails moves with any change of the solver; no one setting is the cause. Fix: the supply
+deck sets ``.option abstol=1e-13 gmin=1e-15`` after the corner's header (a tenth of the
+default current tolerance, against a smallest design current of 11.9 nA). ``supply`` at tt
+then ran to 13 us and gave 21.86 uA (``signoff sim signoff/demod.toml supply --corner
+tt``, extracted core). Status: closed for this deck; the other benches keep the defaults
+and have run through.
 
 Core trim read at the default tolerance
 ---------------------------------------

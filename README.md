@@ -63,7 +63,7 @@ CORNER` on the configuration that `make test` signs off (the trim row in a whole
 | delay at code 31 (trim_range_short) | 125 ns or less | 97.3 ns | 112.8 ns | 87.1 ns | schematic | `trim_range` |
 | delay at code 0 (trim_range_long) | 125 ns or more | 184.6 ns | 216.9 ns | 147.0 ns | schematic | `trim_range` |
 | comparator offset sigma, 30 samples (comparator_offset) | 4 mV or less | 2.39 mV | | | schematic | `offset --samples 30` (the comparator's netlist and bench are unchanged since that run) |
-| supply current, VDD plus IREF, logic on transistors (supply_current) | 40 uA or less (stretch 25) | not measured: the bench stalls (21.7 uA on the schematic core, `supply` at tt before the core was drawn) | | | extracted | `supply` |
+| supply current, VDD plus IREF, logic on transistors (supply_current) | 40 uA or less (stretch 25) | 21.9 uA | | | extracted | `signoff sim signoff/demod.toml supply --corner tt` |
 | delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 122.95 ns | 122.97 ns | 123.61 ns | extracted | `signoff sim signoff/usb_path.toml trim` |
 | model rows, agreement, logic bench, reset test, flow | | not built | | | | pending |
 
@@ -99,9 +99,9 @@ place after each reversal, and the offset moves the carrier comparator's edges s
 its sorting no longer holds (a 168 ns "glitch"); the waveforms of these runs were not
 plotted.
 
-The supply row is pending until its bench runs through with the drawn core, and the offset
-row is met against its 4 mV limit but misses the 2 mV design target; see
-`doc/failures.rst`. Corners, crossings, noise and mismatch are recorded in
+The supply deck sets its own solver tolerances (abstol 1e-13 A, gmin 1e-15 S), without which
+its transient stopped at a CARRIER edge once the core was drawn, and the offset row is met
+against its 4 mV limit but misses the 2 mV design target; see `doc/failures.rst`. Corners, crossings, noise and mismatch are recorded in
 `doc/corners.rst`.
 
 The remaining rows of the specification (the real-number model, its agreement with the
