@@ -26,7 +26,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waves", help="link_waves.npz from a run with --save")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--bits", default="12,13,14", help="bit indices whose starts are plotted")
+    # bits 8 to 10 are preamble ones, three reversals; the first data bits (12 on) are zeros
+    parser.add_argument("--bits", default="8,9,10", help="bit indices whose starts are plotted")
     parser.add_argument("--title", default="")
     args = parser.parse_args()
 
