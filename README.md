@@ -130,13 +130,13 @@ make targets, each on the extracted core:
 
 | target | what it runs |
 |---|---|
-| `make crossings` | each block's shortest bench and the link at the four crossings of the specification's ranges (`doc/corners.rst`) |
-| `make link-mismatch` | the link over 30 fixed-seed mismatch samples at tt, each with its own trim search |
+| `make crossings` | each block's shortest bench and the link (32 data bits) at the four crossings of the specification's ranges (`doc/corners.rst`) |
+| `make link-mismatch` | the link (32 data bits) over 30 fixed-seed mismatch samples at tt, each with its own trim search |
 | `make study-offset` | the link at tt with the comparator pair's offset difference fixed at +8, -8 and +10.3 mV |
 | `make study-carrier` | the link with the carrier at -5% and +5% at every corner |
 | `make study-carrier-noise` | the same with 3 mV rms of noise, at ss_cold and ff_hot |
 | `make study-phase` | the transmitter's reversal 15, 45 and 90 degrees after its zero crossing, at every corner |
-| `make plot-reversal` | the link at tt with and without noise, and a plot of the nodes around three reversals (build/plots/) |
+| `make plot-reversal` | the link at tt with and without noise, and a plot of the nodes around three preamble reversals (build/plots/) |
 | `make logic-sweep` | the logic against carrier phase and EDGE delay |
 | `make layout`, `make layout-png` | the drawn core (build/usb_path.gds), its extraction, and `doc/usb_path_layout.png` |
 
