@@ -218,8 +218,92 @@ run and its EDGE is merged by the logic (``make check-rtl``, the merge cases). W
 offset difference at +10.1 mV the link loses 6 of 64 bits (pending as offset_link_plus,
 ``doc/failures.rst``); the window figures of the two offset runs are not margins, because
 the bench's sorting of pulses by their place after each reversal does not hold when the
-carrier comparator's edges move that far. The noisy link at carrier -5% and +5% (``make
-study-carrier-noise``) has not run yet.
+carrier comparator's edges move that far.
+
+Noise with the carrier off its nominal
+--------------------------------------
+
+``make study-carrier-noise`` runs ``link_noise_carrier_low`` and ``link_noise_carrier_high``
+(``studies/carrier.toml``: the link with 3 mV rms of noise, seed 20261, and the carrier at -5%
+and +5%, two carrier cycles a bit) at ss_cold and ff_hot, with the extracted usb_path (``signoff
+sim studies/carrier.toml link_noise_carrier_low link_noise_carrier_high --corner
+ss_cold,ff_hot``). Columns as in the table above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - bit errors (bits compared)
+     - shortest true pulse
+     - true pulse mean, sd
+     - threshold seen in the run
+     - true side margin (ns; sd)
+     - widest steady glitch
+     - steady glitch mean, sd (count)
+     - glitch side margin (ns; sd)
+     - widest second pulse (merged by the logic)
+     - second pulse mean, sd
+     - narrowest EDGE
+   * - ss_cold, carrier -5%
+     - 0 (64)
+     - 63.48
+     - 76.84, 5.37
+     - 46.02
+     - 17.46; 5.74
+     - 20.56
+     - 6.08, 4.04 (261)
+     - 25.46; 9.89
+     - 64.40
+     - 50.14, 7.52
+     - 17.46
+   * - ss_cold, carrier +5%
+     - 0 (64)
+     - 75.10
+     - 84.11, 4.32
+     - 45.57
+     - 29.53; 8.92
+     - 27.41
+     - 13.21, 6.17 (268)
+     - 18.16; 5.25
+     - 67.27
+     - 53.25, 8.64
+     - 18.60
+   * - ff_hot, carrier -5%
+     - 0 (64)
+     - 62.72
+     - 76.71, 4.42
+     - 45.72
+     - 17.00; 7.01
+     - 21.56
+     - 6.38, 4.45 (271)
+     - 24.16; 8.85
+     - 64.87
+     - 51.40, 6.14
+     - 17.21
+   * - ff_hot, carrier +5%
+     - 0 (64)
+     - 72.73
+     - 82.01, 3.53
+     - 45.39
+     - 27.34; 10.38
+     - 29.71
+     - 13.32, 6.00 (238)
+     - 15.68; 5.35
+     - 64.63
+     - 34.09, 22.66
+     - 19.86
+
+Times in ns. No bit is lost, and each side keeps 5.25 sd or more (the glitch side at +5% and
+the true side at -5% are the narrow ones), against the 4.5 sd design target. At +5% the
+steady glitch that follows the second pulse lands 437 to 448 ns after the reversal, inside the
+450 ns that the bench gives a reversal's own pulses, so it is counted as a second pulse and
+the second pulse's mean and sd mix the two (read off the XOR after the first 14
+reversals in the ff_hot run's ``link_waves.npz``: true pulse, second pulse of 48 to 65 ns at 187 to 198 ns, then a glitch of
+3 to 20 ns); its widest second pulse is the real one. The nodes around three preamble
+reversals of the ss_cold run at -5% and of the ff_hot run at +5% were plotted
+(``scripts/plot_reversal.py`` on the run's ``link_waves.npz``) and read: one true XOR pulse
+and one second pulse after each reversal, an EDGE on each, the second merged, and DATA high
+at each BCLK rise.
 
 Mismatch
 --------

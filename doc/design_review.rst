@@ -181,8 +181,9 @@ figures come from that reading. Figures in the last column name the run that gav
        margin in sd. The faster comparator lengthens the true pulse.
      - ``link_noise`` at every corner in CI, a row of its own, with the extracted core:
        0 errors; the true side keeps 7.7 to 8.3 sd and the glitch side 6.9 to 8.2 sd
-       (true pulse 77.3 to 80.3 ns mean, 3.7 to 4.5 ns sd; ``doc/corners.rst``). The runs
-       at carrier -5% and +5% have not run yet (pending).
+       (true pulse 77.3 to 80.3 ns mean, 3.7 to 4.5 ns sd; ``doc/corners.rst``). At carrier
+       -5% and +5% at ss_cold and ff_hot (``make study-carrier-noise``): 0 errors, each
+       side 5.25 sd or more.
    * - 17
      - ``sign_pwl`` writes four significant digits, so after 10 us the two points of a
        reversal collide and ngspice warns eight times a run.
