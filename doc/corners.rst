@@ -87,8 +87,70 @@ each (code 31 at or below 111.4 ns, code 0 at or above 149.7 ns). The comparator
 spans 4.12 mV (ss_passives_bcs, VCM 249 mV) to 5.13 mV (ff_passives_wcs, VCM 421 mV), so the
 4 to 5 mV design target is missed by 0.13 mV at the second; no row depends on it.
 
-The link at the crossings (``make crossings``) has not run on the drawn core yet; it is
-listed in ``signoff/pending``.
+The link at the crossings (``signoff sim studies/crossings.toml link --corner CROSSING``, the
+link of ``make crossings``: trim search at 1.2 V and 27 C of the crossing's process, then 8
+preamble ones and 32 PRBS-7 data bits, extracted usb_path, no noise):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - trim code
+     - 23
+     - 8
+     - 23
+     - 8
+   * - bit errors (bits compared)
+     - 0 (32)
+     - 0 (32)
+     - 0 (32)
+     - 0 (32)
+   * - shortest true pulse
+     - 78.66
+     - 75.94
+     - 81.41
+     - 73.34
+   * - threshold seen in the run
+     - 42.55
+     - 48.63
+     - 45.83
+     - 45.76
+   * - true side margin
+     - 36.11
+     - 27.31
+     - 35.58
+     - 27.58
+   * - widest steady glitch
+     - 10.32
+     - 5.25
+     - 15.80
+     - 4.38
+   * - glitch side margin
+     - 32.23
+     - 43.38
+     - 30.02
+     - 41.38
+   * - widest second pulse (merged by the logic)
+     - 53.54
+     - 50.23
+     - 59.12
+     - 48.85
+   * - narrowest EDGE
+     - 23.13
+     - 19.56
+     - 25.52
+     - 17.33
+
+Times in ns. No bit is lost at any crossing, and each side of the window keeps 27 ns or more.
+signoff prints the rows data_typical_bits and data_every_corner_bits as missed in these runs
+only because the study sends 32 data bits where those rows ask for 64. The nodes around
+three preamble reversals of the ss_passives_bcs run were plotted (``scripts/plot_reversal.py``
+on its ``link_waves.npz``) and read: a true XOR pulse and a second pulse after each reversal,
+an EDGE on each, and DATA high at each BCLK rise.
 
 Noise and offset at the corners
 -------------------------------
