@@ -370,6 +370,63 @@ at each BCLK rise.
 Mismatch
 --------
 
-``make link-mismatch`` (30 fixed-seed samples at tt, each with its own trim search) has
-not run on the drawn core yet and is listed in ``signoff/pending``. Earlier, on the
-schematic with the first comparator and deglitcher, six samples at tt lost no bit.
+``make link-mismatch`` runs ``link_mismatch`` (``studies/link.toml``) over 30 fixed-seed
+mismatch samples at tt (the kit's mismatch libraries, ngspice seed = sample number), each
+with its own trim search at 1.2 V and 27 C, then 8 preamble ones and 32 PRBS-7 data bits, no
+noise, extracted usb_path (``signoff sim -j 6 studies/link.toml link_mismatch --corner tt
+--samples 30``). Times in ns:
+
+========  ======  ========  ==============  ==========  ============  ==============  ==============  ==============  ===============
+sample    code    errors    shortest true   threshold   true margin   widest glitch   glitch margin   widest second   narrowest EDGE
+========  ======  ========  ==============  ==========  ============  ==============  ==============  ==============  ===============
+1         17      0         74.09           49.51       24.57         24.02           25.49           68.84           37.59
+2         16      0         73.71           46.17       27.53         16.77           29.41           60.04           32.39
+3         14      0         76.01           47.63       28.38         10.41           37.22           55.33           25.73
+4         15      0         75.62           46.17       29.45         8.95            37.22           54.59           18.03
+5         16      0         76.09           46.46       29.63         15.76           30.70           58.78           30.86
+6         13      0         76.23           46.48       29.75         9.30            37.18           53.96           18.00
+7         16      0         76.98           44.64       32.34         11.84           32.80           55.95           19.80
+8         19      0         68.36           46.06       22.30         11.10           34.97           56.40           17.19
+9         15      0         74.96           46.70       28.27         15.93           30.76           57.96           22.04
+10        17      0         72.23           47.32       24.90         15.81           31.51           59.89           30.61
+11        12      0         77.55           47.94       29.61         8.76            39.18           52.95           19.64
+12        12      0         79.03           47.75       31.28         15.82           31.93           59.21           19.51
+13        15      0         77.76           47.87       29.89         7.56            40.31           51.77           17.81
+14        15      0         79.32           49.09       30.23         15.79           33.30           59.43           21.76
+15        18      0         66.18           48.04       18.15         17.33           30.70           61.57           32.11
+16        16      0         72.56           47.75       24.80         23.14           24.61           69.30           39.68
+17        17      0         72.97           44.82       28.15         7.02            37.80           51.37           20.02
+18        17      0         74.15           46.87       27.28         22.25           24.62           66.32           37.47
+19        17      0         69.97           45.32       24.65         10.97           34.34           56.67           29.25
+20        16      0         71.28           48.08       23.20         15.25           32.82           60.35           30.22
+21        14      0         76.51           44.98       31.52         8.73            36.25           53.49           23.74
+22        17      0         80.36           47.96       32.40         17.62           30.34           61.38           17.95
+23        16      0         78.37           44.40       33.97         14.25           30.15           58.62           29.63
+24        16      stalled   -               -           -             -               -               -               -
+25        14      0         74.27           49.06       25.21         3.62            45.44           49.18           18.80
+26        15      0         70.79           47.09       23.71         7.59            39.50           53.57           25.74
+27        15      0         75.13           44.52       30.61         7.56            36.96           50.65           22.75
+28        14      0         77.46           47.78       29.68         9.85            37.94           53.94           24.18
+29        17      0         74.48           45.99       28.49         19.88           26.12           65.64           37.80
+30        15      0         72.03           48.40       23.63         6.26            42.14           50.04           18.95
+========  ======  ========  ==============  ==========  ============  ==============  ==============  ==============  ===============
+
+29 of the 30 samples recovered all 32 bits. Over those 29 the true side keeps 18.15 ns or
+more (sample 15: shortest true pulse 66.18 ns, code 18) and the glitch side 24.61 ns or more
+(sample 16: widest steady glitch 23.14 ns); thresholds span 44.40 to 49.51 ns, the narrowest
+EDGE is 17.19 ns, and the trim search picked codes 12 to 19. Mismatch moves the two
+comparators' edges apart, so the steady glitches widen (widest 3.6 to 24.0 ns against 8.0 ns
+at tt without mismatch) and the true pulses spread (sd up to 9.0 ns within one sample).
+
+Sample 24's transient stopped at 20.71 us with "timestep too small" (trim code 16 picked
+before it). Its link deck rerun by ngspice alone stopped at the same time, with the LSB
+comparator's hysteresis stage switching (node HB falling, STAGE2 starting to rise) as a
+delay stage of usb_path moved; the same sample rerun with the supply deck's tolerances
+added to its header (``abstol=1e-13 gmin=1e-15``; ``python3 -m link --code 16 --data-bits=32``
+on the sample's own header and netlist) recovered all 32 bits: shortest true pulse 75.74 ns,
+threshold 46.31 ns, widest steady glitch 13.91 ns, widest second pulse 58.98 ns, narrowest
+EDGE 30.84 ns. Sample 24 stays a listed miss in ``signoff/pending``
+(``doc/failures.rst``).
+
+Earlier, on the schematic with the first comparator and deglitcher, six samples at tt lost
+no bit.

@@ -164,7 +164,8 @@ figures come from that reading. Figures in the last column name the run that gav
        absent.
      - ``edge_threshold`` in 0.5 ns steps through the threshold: narrowest EDGE 15.9 ns over
        the corners and supplies, 17.4 ns over four mismatch samples at tt. ``link`` and
-       ``link_noise`` with the extracted core: narrowest EDGE 17.0 ns or more at every corner.
+       ``link_noise`` with the extracted core: narrowest EDGE 17.0 ns or more at every corner;
+       ``make link-mismatch``: 17.19 ns or more over the 29 samples that ran through.
    * - 15
      - The comparator answers a 0.44 mV/ns ramp 18 to 23 ns after its trip, 14 ns slower
        than a step, and its hysteresis is 3.3 mV at ff_hot.

@@ -346,3 +346,19 @@ Cause, by reading the plan's budget and not yet by waveforms: 10 mV on the low-p
 without offset; the budget gave 31 ns for 12 mV. Status: open, pending as
 offset_link_plus. The fix is the 2 mV offset design target (entry "Comparator offset above
 its design target"), or a logic that accepts EDGE only near the expected boundary.
+
+Mismatch sample stalls at a comparator edge
+-------------------------------------------
+
+In ``make link-mismatch`` (30 samples at tt, extracted core), sample 24's link transient
+stopped at 20.71 us with "timestep too small" after its trim search had picked code 16. The
+sample's link deck, rerun by ngspice alone to that time with every node saved, stopped at the
+same point, where the LSB comparator's hysteresis stage begins to switch (HB falling by
+0.14 V in the last 3 ns, STAGE2 starting to rise) while a starved stage of the delay line
+moves; the steps before it were 1 ns. This is the solver trouble of the supply bench above,
+now in a link deck with the logic as a co-simulated model. The same sample with
+``abstol=1e-13 gmin=1e-15`` added to its header ran through with no bit lost (figures in
+``doc/corners.rst``). Status: open. The link benches in CI keep the configuration's options,
+under which all their runs have gone through; moving every configuration to the supply
+deck's tolerances needs a whole run of the sign-off first, and sample 24 is a listed miss
+until then.
