@@ -101,13 +101,14 @@ plotted.
 
 The supply deck sets its own solver tolerances (abstol 1e-13 A, gmin 1e-15 S), without which
 its transient stopped at a CARRIER edge once the core was drawn, and the offset row is met
-against its 4 mV limit but misses the 2 mV design target; see `doc/failures.rst`. Corners, crossings, noise and mismatch are recorded in
-`doc/corners.rst`.
+against its 4 mV limit but misses the 2 mV design target; see `doc/failures.rst`. Corners,
+crossings, noise with the carrier at -5% and +5%, and the 30 mismatch samples are recorded
+in `doc/corners.rst` (one mismatch sample stalled and is a listed miss).
 
 The remaining rows of the specification (the real-number model, its agreement with the
 transistors, the logic bench, reset test and flow, two of the planted faults) are not
 built yet and stand in `signoff/pending` with their reasons, with the unmet design targets
-and the studies not yet run on the drawn core. Design failures met so far, with cause and
+and the stalled mismatch sample. Design failures met so far, with cause and
 fix, are in `doc/failures.rst`, and the reviews of the architecture and of its changes are
 in `doc/design_review.rst`.
 
