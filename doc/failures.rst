@@ -362,3 +362,13 @@ now in a link deck with the logic as a co-simulated model. The same sample with
 under which all their runs have gone through; moving every configuration to the supply
 deck's tolerances needs a whole run of the sign-off first, and sample 24 is a listed miss
 until then.
+
+Reversal plot showed no reversal
+--------------------------------
+
+``scripts/plot_reversal.py`` plotted bits 12 to 14 by default, the first three data bits,
+which PRBS-7 from its all-ones state makes zeros, so ``make plot-reversal`` drew steady
+carrier with no reversal in view (seen on the ss_cold run of ``make study-carrier-noise``).
+Cause: the window was chosen by bit index without reading the sent bits. Fix: the default is
+bits 8 to 10, preamble ones, three reversals; the plots of that run, of its ff_hot run at
++5% and of the crossing ss_passives_bcs were then read (``doc/corners.rst``).
