@@ -2,11 +2,6 @@
 .include $ROOT/build/logic/demod_logic_cells.spice
 .include $ROOT/circuits/demod.spice
 
-* the solver's own tolerances for this deck (doc/failures.rst, supply bench stalls): with the
-* transistor-level logic and the extracted core the transient stopped at 4.97 us with the
-* default abstol and gmin
-.option abstol=1e-13 gmin=1e-15
-
 * IREF is fed from the same supply, so i(vsup) is VDD plus IREF; 1 pF of pin and wire on IREF
 vsup vdd 0 {vdd}
 iref vdd iref {iref}

@@ -8,7 +8,11 @@ found while the logic was designed. Cases 12 to 17 came from a review of the fir
 whole-circuit design: the netlists were read, CI was rerun on a clean clone, and the link and
 deglitcher benches were run at extra conditions. Cases 18 to 24 are the review of the
 comparator and deglitcher change that followed, given only the specification and the change,
-by hand calculation from the kit's model parameters. Severity is serious where the case loses bits or
+by hand calculation from the kit's model parameters. Cases 25 to 29 are the review of the
+shorter trim measurement (two TIN periods averaged after one, in a 3.0 us record, in place of
+four after two in 6.5 us), given only the specification and the change; it ran the
+test-mode deck edge by edge at the ends of the trim range and with the code stepped on a
+powered part. Severity is serious where the case loses bits or
 breaks a row of the specification, and moderate where it only narrows a margin. The
 failing cases were worked by reading the plan and evaluating its equations, and their
 figures come from that reading. Figures in the last column name the run that gave them. A case that is not yet covered is listed in
@@ -238,3 +242,39 @@ figures come from that reading. Figures in the last column name the run that gav
        sides at the operating point and was changed (``doc/failures.rst``).
      - ``edge_threshold`` steps through the threshold in 0.5 ns and checks for partial,
        second or stuck EDGEs. A start-up transient with a supply ramp was not run.
+   * - 25
+     - The window counted the first falling edge after the operating point, which the
+       comment said was left to settle; the tt figure is the mean of the first and second
+       falling edges (124.645 and 124.632 ns).
+     - minor
+     - The comment now says that every edge, the first included, reads within 0.02 ns of
+       the sixth; the figure moves by 0.007 ns or less in every case run.
+     - Edge-by-edge runs of the test-mode deck at tt, ss_cold and ff_hot (codes 0, 8, 16,
+       23, 31).
+   * - 26
+     - Both ends of the window lay 1 ns before a TIN falling crossing, so a TIN edge 1 ns
+       early would enter the window with no answer in the 3.0 us record.
+     - minor
+     - The window starts a quarter period early (0.75 to 2.75 us), the same edges, with
+       every end 250 ns clear of a TIN edge.
+     - ``tests/test_trim.py``.
+   * - 27
+     - Code 0 at ss_cold (216.4 ns) answers its last measured edge at 2.71 us; nothing tied
+       the record length to the window, and every test waveform was 6.5 us long.
+     - minor
+     - The record length is derived from the window's counts, and a 3.0 us case with a
+       217 ns delay, and one cut at 2.7 us that must fail, were added.
+     - ``tests/test_trim.py``.
+   * - 28
+     - A tester steps the code on a powered part, where the simulation starts each
+       measurement from an operating point: with the code stepped from 31 to 0 at 0.2 us at
+       ss_cold the window reads 217.27 ns against 216.36 ns settled.
+     - minor
+     - The datasheet's trim procedure asks for 2 us after each code change before the
+       first measured edge, after which the reading is within 0.02 ns.
+     - Review run with the trim pins switched at 0.2 us, ss_cold.
+   * - 29
+     - The datasheet still gave the old counts.
+     - minor
+     - The datasheet describes the new window.
+     - ``doc/datasheet.rst``.

@@ -372,3 +372,35 @@ carrier with no reversal in view (seen on the ss_cold run of ``make study-carrie
 Cause: the window was chosen by bit index without reading the sent bits. Fix: the default is
 bits 8 to 10, preamble ones, three reversals; the plots of that run, of its ff_hot run at
 +5% and of the crossing ss_passives_bcs were then read (``doc/corners.rst``).
+
+Sign-off run over its time budget
+---------------------------------
+
+A whole ``.ci/run`` took 92 minutes on 8 cores against the 30 minutes that CI aims at. Most
+of it was eight link runs of 79 us each (``link``, ``link_noise`` at the three corners and the
+two offset runs), each behind its own trim search, and 26 trim searches of about 4 minutes.
+One Newton iteration of the macro costs about 1 ms (about 200 PSP devices), and the solver
+takes about 3 200 time points a microsecond of link, so a link run cannot be much cheaper.
+Attempts, timed on 10 us of the link deck at tt (``ngspice -b`` on the run's own deck, one
+core, other runs sharing the machine):
+
+1. ``method=trap``: 110 s against 121 s with gear, and the same XOR pulse widths to 0.05 ns,
+   but the transient stopped with "timestep too small" at 1.22 us (with ``abstol=1e-13
+   gmin=1e-15``) and at 4.97 us on the IREF node (at ``reltol=3e-4``). Dropped.
+2. A maximum step of 4 ns in place of the 1 ns that the step argument implies: 108.5 s
+   against 110.4 s, since the solver's own error control sets the step. Dropped.
+3. ``reltol=3e-4`` with gear: 103 s against 121 s (15% less), XOR pulses within 0.07 ns.
+   Not taken, because the trim searches read several ns off at looser tolerances (entry
+   "Core trim read at the default tolerance").
+
+What was changed: the trim measurement averages two TIN periods after the first rising edge
+in a 3.0 us record in place of four periods after two in 6.5 us, since every edge after the
+operating point reads within 0.02 ns of the sixth; the trim search at the three corners then
+took 2.2 minutes against 4, with the same codes (16, 23, 8) and delays within 0.01 ns
+(``signoff sim signoff/demod.toml trim --corner tt,ss_cold,ff_hot``). The link bench of the
+configuration now runs with the 3 mV rms noise, so the main rows are judged with noise, and
+the noise-free link became a study (``make link-quiet``), which leaves five link runs in CI.
+Every bench of ``signoff/demod.toml`` runs with ``abstol=1e-13 gmin=1e-15``, the supply
+deck's tolerances, which took the same time on the link deck (121.0 s against 120.7 s). The
+noisy ``link`` then gave the same figures as ``link_noise`` had, 0 errors at every corner, in
+18 minutes a corner with three running together.

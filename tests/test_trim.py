@@ -33,10 +33,10 @@ def test_known_delay():
 def test_rise_and_fall_are_not_swapped():
     rise, fall = delays("delay_rise_short.csv")
     assert rise == pytest.approx(110.0, abs=0.05)
-    assert fall == pytest.approx(140.0, abs=0.05)
+    assert fall == pytest.approx(145.0, abs=0.05)
 
 
-@pytest.mark.parametrize("name, worst", [("delay_rise_short.csv", 140.0), ("delay_fall_short.csv", 140.0)])
+@pytest.mark.parametrize("name, worst", [("delay_rise_short.csv", 145.0), ("delay_fall_short.csv", 145.0)])
 def test_figure_is_the_edge_farther_from_target(name, worst):
     assert measure.figure(*delays(name)) == pytest.approx(worst, abs=0.05)
 
@@ -56,6 +56,19 @@ def test_figure_picks_either_order():
 def test_missing_or_garbled_waveform_fails(name, message):
     with pytest.raises(measure.WaveformError, match=message):
         delays(name)
+
+
+def test_longest_delay_fits_the_search_record():
+    time, tin, tout = measure.load(CASES / "delay_longest_record.csv")
+    assert time[-1] == pytest.approx(search.STOP_TIME)
+    rise, fall = measure.edge_delays(time, tin, tout, VDD, PERIOD)
+    assert rise == pytest.approx(217.0, abs=0.05)
+    assert fall == pytest.approx(211.0, abs=0.05)
+
+
+def test_record_cut_before_the_last_answer_fails():
+    with pytest.raises(measure.WaveformError, match="no TOUT rise edge"):
+        delays("delay_cut_short.csv")
 
 
 def test_flat_output_fails():

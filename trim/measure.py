@@ -3,8 +3,12 @@
 import numpy as np
 
 TARGET_NS = 125.0
-SETTLE_PERIODS = 2
-MEASURED_PERIODS = 4
+# In simulation every edge after the operating point, the first included, reads within 0.02 ns
+# of the sixth, so two periods are averaged after the first rising edge. The window is set a
+# quarter period early so that its ends lie 250 ns clear of any TIN edge.
+SETTLE_PERIODS = 1
+MEASURED_PERIODS = 2
+WINDOW_LEAD = 0.25
 
 
 class WaveformError(ValueError):
@@ -39,8 +43,8 @@ def edge_delays(time, tin, tout, vdd, period):
     time, tin, tout = (np.asarray(a, dtype=float) for a in (time, tin, tout))
     check(time, tin, tout)
     level = vdd / 2
-    start = SETTLE_PERIODS * period
-    stop = (SETTLE_PERIODS + MEASURED_PERIODS) * period
+    start = (SETTLE_PERIODS - WINDOW_LEAD) * period
+    stop = start + MEASURED_PERIODS * period
     result = {}
     for name, rising in (("rise", True), ("fall", False)):
         stimulus = crossings(time, tin, level, rising)

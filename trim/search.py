@@ -17,7 +17,8 @@ NEIGHBOURS = 2
 FIXED_UNITS = 26.0
 
 TIN_PERIOD = 1e-6
-STOP_TIME = 6.5e-6
+# the last measured edge's answer may come up to half a period later
+STOP_TIME = (measure.SETTLE_PERIODS + measure.MEASURED_PERIODS) * TIN_PERIOD
 STEP_TIME = 1e-9
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0

@@ -10,14 +10,14 @@ EDGE = 2e-9
 STOP = 6.5e-6
 
 
-def corners(start, rise_delay, fall_delay):
+def corners(start, rise_delay, fall_delay, stop=STOP):
     """Breakpoints of a square wave whose edges start at start + k period/2."""
     points = [(0.0, 0.0)]
     time, high = start, False
-    while time < STOP:
+    while time < stop:
         delay = fall_delay if high else rise_delay
         begin = time + delay
-        if begin + EDGE < STOP:
+        if begin + EDGE < stop:
             points += [(begin, VDD if high else 0.0), (begin + EDGE, 0.0 if high else VDD)]
         high = not high
         time += PERIOD / 2
@@ -31,10 +31,10 @@ def level(points, time):
     return points[-1][1]
 
 
-def write(name, rise_ns, fall_ns, columns=("time", "tin", "tout")):
-    tin = corners(0.5e-6, 0.0, 0.0)
-    tout = corners(0.5e-6, rise_ns * 1e-9, fall_ns * 1e-9)
-    times = sorted({t for t, _ in tin} | {t for t, _ in tout} | {STOP})
+def write(name, rise_ns, fall_ns, columns=("time", "tin", "tout"), stop=STOP):
+    tin = corners(0.5e-6, 0.0, 0.0, stop)
+    tout = corners(0.5e-6, rise_ns * 1e-9, fall_ns * 1e-9, stop)
+    times = sorted({t for t, _ in tin} | {t for t, _ in tout} | {stop})
     with open(HERE / name, "w") as handle:
         handle.write(",".join(columns) + "\n")
         for time in times:
@@ -44,9 +44,12 @@ def write(name, rise_ns, fall_ns, columns=("time", "tin", "tout")):
 
 def main():
     write("delay_known.csv", 123.4, 123.4)
-    write("delay_rise_short.csv", 110.0, 140.0)
-    write("delay_fall_short.csv", 140.0, 110.0)
+    write("delay_rise_short.csv", 110.0, 145.0)
+    write("delay_fall_short.csv", 145.0, 110.0)
     write("delay_no_tout.csv", 125.0, 125.0, columns=("time", "tin"))
+    # the search's own record length with the longest delay of the range, and one cut too short
+    write("delay_longest_record.csv", 217.0, 211.0, stop=3.0e-6)
+    write("delay_cut_short.csv", 217.0, 211.0, stop=2.7e-6)
     with open(HERE / "delay_garbled.csv", "w") as handle:
         handle.write("time,tin,tout\n0,0,0\n1e-9,0.6,x\n2e-9,1.2\n")
 
