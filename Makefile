@@ -3,12 +3,13 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all tables check pytest link signoff test clean study-offset study-carrier study-phase study-carrier-noise \
-	plot-reversal crossings link-mismatch
+	plot-reversal crossings link-mismatch link-quiet
 
 all: logic-cosim logic-cells
 
 include logic.mk
 include layout.mk
+include model.mk
 
 tables:
 	$(PYTHON) scripts/tables.py
@@ -73,6 +74,22 @@ crossings: all
 	signoff sim -j 2 studies/crossings.toml edge_threshold --corner ss_cold_high,ss_passives_bcs --at code=23 --out build/crossings_edge_ss
 	signoff sim -j 2 studies/crossings.toml edge_threshold --corner ff_hot_low,ff_passives_wcs --at code=8 --out build/crossings_edge_ff
 
+# outside CI: the link without noise at every corner, for the window's own figures
+link-quiet: all
+	signoff sim -j 3 studies/link.toml link_quiet --corner tt,ss_cold,ff_hot --out build/link_quiet
+
 # outside CI: the link over 30 fixed-seed mismatch samples at typical, each with its own trim search (32 data bits a sample)
 link-mismatch: all
 	signoff sim -j $$(nproc) studies/link.toml link_mismatch --corner tt --samples 30 --out build/link_mismatch
+
+# outside CI: the runs behind the datasheet's plots (the link at three corners with its waveforms,
+# the delay per code and over supply and temperature), then the plots in doc/
+DATASHEET_RUNS := build/datasheet
+.PHONY: datasheet-plots
+datasheet-plots: all
+	signoff sim -j 2 studies/link.toml link_waves --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/link
+	signoff sim -j 2 studies/datasheet.toml delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/delay
+	$(PYTHON) scripts/plot_reversal.py $(DATASHEET_RUNS)/link/spec/link_waves/tt/link_waves.npz \
+		$(DATASHEET_RUNS)/reversal_tt.png --title "link, tt, extracted usb_path"
+	$(PYTHON) scripts/datasheet_plots.py plot --link $(DATASHEET_RUNS)/link --delay $(DATASHEET_RUNS)/delay \
+		--reversal $(DATASHEET_RUNS)/reversal_tt.png --out doc

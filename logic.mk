@@ -1,4 +1,4 @@
-# Bit clock and data recovery logic: co-simulation library, standard-cell netlist and RTL test
+# Bit clock and data recovery logic: co-simulation library, standard-cell netlist, RTL tests and flow
 
 LOGIC_BUILD := build/logic
 LOGIC_RTL := rtl/demod_logic.sv
@@ -15,7 +15,7 @@ LOGIC_ADC_DELAY := 50e-12
 LOGIC_CORE_DELAY := 150e-12
 LOGIC_DAC_EDGE := 1.5e-9
 
-.PHONY: logic-cosim logic-cells check-rtl logic-sweep
+.PHONY: logic-cosim logic-cells check-rtl logic-sweep logic-reset logic-bench logic-flow
 
 logic-cosim: $(LOGIC_BUILD)/demod_logic_cosim.spice
 logic-cells: $(LOGIC_BUILD)/demod_logic_cells.spice
@@ -77,3 +77,55 @@ logic-sweep: $(LOGIC_RTL) $(LOGIC_TB)
 	iverilog -g2012 -o $(LOGIC_BUILD)/demod_logic_tb.vvp $(LOGIC_RTL) $(LOGIC_TB)
 	vvp -n $(LOGIC_BUILD)/demod_logic_tb.vvp +sweep > $(LOGIC_BUILD)/sweep.log
 	grep SWEEP $(LOGIC_BUILD)/sweep.log
+
+# Runs of the checks below land here unless signoff gives them a folder of their own.
+LOGIC_RUN_DIR ?= $(LOGIC_BUILD)/checks
+LOGIC_KIT_VERILOG := $(LOGIC_STDCELL)/verilog/sg13g2_stdcell.v $(LOGIC_STDCELL)/verilog/sg13g2_udp.v
+LOGIC_RESET_TB := tests/rtl/demod_logic_reset_tb.sv
+LOGIC_MODEL := model/link_source.sv model/frontend.sv
+LOGIC_BENCH_TB := tests/rtl/demod_logic_bench.sv
+LOGIC_BENCH_CARRIERS := -10 0 10
+LOGIC_MODEL_STEP := 0.2
+
+# Reset test in Icarus, on the RTL and on the cell netlist that the supply bench runs. The
+# kit's cell models are pessimistic about unknowns where the RTL is not, so both are run.
+logic-reset: $(LOGIC_RTL) $(LOGIC_RESET_TB) $(LOGIC_BUILD)/demod_logic_cells.v
+	@mkdir -p $(LOGIC_RUN_DIR); total=0; \
+	for view in rtl cells; do \
+	  case $$view in \
+	    rtl) sources="$(LOGIC_RTL)";; \
+	    cells) sources="$(LOGIC_BUILD)/demod_logic_cells.v $(LOGIC_KIT_VERILOG)";; \
+	  esac; \
+	  log=$(LOGIC_RUN_DIR)/reset_$$view.log; \
+	  iverilog -g2012 -o $(LOGIC_RUN_DIR)/reset_$$view.vvp $$sources $(LOGIC_RESET_TB) > $$log 2>&1 \
+	    || { echo "$$view: reset test did not compile"; sed 's/^/  /' $$log; exit 1; }; \
+	  vvp -n $(LOGIC_RUN_DIR)/reset_$$view.vvp > $$log 2>&1 \
+	    || { echo "$$view: reset test stopped"; sed 's/^/  /' $$log; exit 1; }; \
+	  count=$$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	  test -n "$$count" || { echo "$$view: no unknown count in $$log"; exit 1; }; \
+	  grep '^FAIL' $$log | sed "s/^/$$view: /" || true; \
+	  echo "$$view: $$(grep 'reset cases' $$log), $$count unknown outputs"; \
+	  total=$$((total + count)); \
+	done; \
+	echo "unknown_outputs = $$total"
+
+# Self-checking bench: the model's transmitter and front end into the RTL, at each carrier.
+logic-bench: $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_BENCH_TB)
+	@mkdir -p $(LOGIC_RUN_DIR)
+	@iverilog -g2012 -o $(LOGIC_RUN_DIR)/logic_bench.vvp $^ > $(LOGIC_RUN_DIR)/logic_bench_compile.log 2>&1 \
+	  || { echo "logic bench did not compile"; sed 's/^/  /' $(LOGIC_RUN_DIR)/logic_bench_compile.log; exit 1; }
+	@total=0; \
+	for carrier in $(LOGIC_BENCH_CARRIERS); do \
+	  log=$(LOGIC_RUN_DIR)/logic_bench_$$carrier.log; \
+	  vvp -n $(LOGIC_RUN_DIR)/logic_bench.vvp +step_ns=$(LOGIC_MODEL_STEP) +carrier_pct=$$carrier > $$log 2>&1 \
+	    || { echo "logic bench stopped at carrier $$carrier%"; tail -n 20 $$log | sed 's/^/  /'; exit 1; }; \
+	  count=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	  test -n "$$count" || { echo "no failure count in $$log"; exit 1; }; \
+	  grep -v '^failures = \|\$$finish called' $$log || true; \
+	  total=$$((total + count)); \
+	done; \
+	echo "failures = $$total"
+
+# OpenROAD flow of the logic, in build/flow unless SIGNOFF_DIR is set
+logic-flow: $(LOGIC_RTL) flow/config.mk flow/demod_logic.sdc flow/report.tcl
+	flow/run.sh

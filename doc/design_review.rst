@@ -48,8 +48,11 @@ figures come from that reading. Figures in the last column name the run that gav
        before acceptance merges with the first.
      - ``make check-rtl`` (runs of ones in both reversal orders, a second EDGE 145 ns
        later, a long run of zeros, reset in mid-bit). A copy of the logic with a
-       one-cycle hold-off failed it with 24 failures, in a run made once while the logic
-       was designed; its planted fault is pending. ``link`` at every corner.
+       one-cycle hold-off failed it with 24 failures. ``logic_bench`` (the RTL around the
+       model's front end, runs of ones and zeros, extra EDGEs across the merge window,
+       resets in mid-bit, carrier -10% and +10%): 0 failures, and the planted hold-off
+       fault (``tests/faults/capture_hold_off.patch``) fails it with 106. ``link`` at every
+       corner.
    * - 3
      - A starving current fixed by IREF makes the delay follow VDD by about 10%, and cold
        low supply stacks with ss to about -24%, outside the +-15% row.
@@ -64,8 +67,10 @@ figures come from that reading. Figures in the last column name the run that gav
      - Noise on both sides of the window. The levers are better delay compensation,
        matched step and ramp answers, a matched bandwidth limit in both comparators and
        an edge window in the logic once locked.
-     - The model rows (``model_carrier_low``, ``model_carrier_high``), not built yet and
-       pending.
+     - ``link`` runs with 3 mV rms noise at every corner in CI. ``model`` at every corner
+       (2000 bits with noise, carrier -5, +5, -10 and +10%): 0 errors, with the window's
+       true and glitch sides at 6.70 and 7.53 sd at tt and 5.78 and 7.77 sd at ss_cold
+       (carrier -5%).
    * - 5
      - A counter on CARRIER rises cannot put BCLK half a bit after the boundary, since
        reversals add or drop half a carrier cycle.
@@ -106,8 +111,11 @@ figures come from that reading. Figures in the last column name the run that gav
        3.7 ns, with -4 and +4 mV to 21.7 and 2.3 ns, with +5.2 and -5.2 mV (3 sigma of the
        difference, from 2.43 mV sigma in ``offset``) to 28.1 and 21.9 ns. All three
        recovered the 64 bits. The glitch side then keeps 19 to 25 ns against the 29 ns
-       that noise needs, so the case holds. The runs with noise are pending with the
-       model rows.
+       that noise needs, so the case holds. With noise, ``link_offset_plus`` loses 6 of
+       64 bits at ss_cold and ``link_offset_minus`` none; the model's 2000-bit records
+       lose 39 (+10.1 mV) and 645 (-10.1 mV) at ss_cold and at most 2 at tt and ff_hot.
+       Open: ``offset_link_plus``, ``model_offset_plus`` and ``model_offset_minus`` are
+       pending.
    * - 10
      - At ss_cold with the carrier 5% low the window is closed by about 18 ns, not 6:
        the delay drift is 11 ns, and the one-shot's 5% and half a trim step are missing.
@@ -121,8 +129,8 @@ figures come from that reading. Figures in the last column name the run that gav
        noise needs on the true side leaves 45.3 ns, so the case holds at ss_cold by about
        2 ns, before the trimmed delay's drift over temperature. The second XOR pulse of a
        reversal (about 43 ns) also sits near the threshold and gave EDGE runts of 0.07 ns
-       (ss_cold, +5%) and 8.4 ns (ff_hot, -5%). The noisy runs are pending with the model
-       rows.
+       (ss_cold, +5%) and 8.4 ns (ff_hot, -5%). ``model`` at every corner with noise and the
+       carrier at -5% and +5% (and -10% and +10%): 0 errors in 2000 bits each.
    * - 11
      - When the low-pass comparator holds a level long at a reversal, a bit has only 1.5
        CARRIER rises and every other bit of a run of ones is lost. This happens when the
@@ -156,7 +164,7 @@ figures come from that reading. Figures in the last column name the run that gav
        it measures (EDGE rise minus XOR rise on true pulses) and the margins on both
        sides. The RTL test sends a second EDGE 115 and 170 ns after the first, bracketing
        the 121 to 149 ns seen in the noisy link at tt, at eight carrier phases.
-     - ``link`` and ``link_noise`` at every corner in CI. ``make check-rtl``: every merge
+     - ``link`` (with noise) at every corner in CI, and ``make link-quiet`` without noise. ``make check-rtl``: every merge
        case passes. Second pulses now cross the threshold (51 to 53 ns mean, up to 68 ns
        with noise, against 45.6 to 46.9 ns) and are merged; 0 errors in every such run.
    * - 14
@@ -167,8 +175,8 @@ figures come from that reading. Figures in the last column name the run that gav
        a small hold ramp on the same current has run out, so EDGE is at least 16 ns or
        absent.
      - ``edge_threshold`` in 0.5 ns steps through the threshold: narrowest EDGE 15.9 ns over
-       the corners and supplies, 17.4 ns over four mismatch samples at tt. ``link`` and
-       ``link_noise`` with the extracted core: narrowest EDGE 17.0 ns or more at every corner;
+       the corners and supplies, 17.4 ns over four mismatch samples at tt. ``link`` with and
+       without noise, extracted core: narrowest EDGE 17.0 ns or more at every corner;
        ``make link-mismatch``: 17.19 ns or more over the 29 samples that ran through.
    * - 15
      - The comparator answers a 0.44 mV/ns ramp 18 to 23 ns after its trip, 14 ns slower
@@ -184,7 +192,7 @@ figures come from that reading. Figures in the last column name the run that gav
      - The seeded-noise link (3 mV rms white to 10 MHz in series with the coil, fixed
        seed) prints the mean and sd of the true pulses and steady glitches and each side's
        margin in sd. The faster comparator lengthens the true pulse.
-     - ``link_noise`` at every corner in CI, a row of its own, with the extracted core:
+     - ``link`` at every corner in CI runs with the noise, with the extracted core:
        0 errors; the true side keeps 7.7 to 8.3 sd and the glitch side 6.9 to 8.2 sd
        (true pulse 77.3 to 80.3 ns mean, 3.7 to 4.5 ns sd; ``doc/corners.rst``). At carrier
        -5% and +5% at ss_cold and ff_hot (``make study-carrier-noise``): 0 errors, each
@@ -225,7 +233,7 @@ figures come from that reading. Figures in the last column name the run that gav
      - moderate
      - The claim is dropped. The poles are 72 to 87 MHz, equal in both comparators, and no
        filtering is credited.
-     - ``link_noise`` runs with the full noise at the pins.
+     - ``link`` runs with the full noise at the pins.
    * - 23
      - A threshold computed as C times the drop over the current leaves out the detector's
        own rise, about 12 ns, which would put it above the shortest true pulse.

@@ -404,3 +404,29 @@ Every bench of ``signoff/demod.toml`` runs with ``abstol=1e-13 gmin=1e-15``, the
 deck's tolerances, which took the same time on the link deck (121.0 s against 120.7 s). The
 noisy ``link`` then gave the same figures as ``link_noise`` had, 0 errors at every corner, in
 18 minutes a corner with three running together.
+
+Model lost the delayed path's edges
+-----------------------------------
+
+The first model runs gave USBD no edges at all. Cause: Verilator keeps only one pending
+delayed assignment a variable, so each new trip of the comparator cancelled the edge that the
+124 ns delay still held, and in an initial block a delayed non-blocking assignment ran as a
+blocking one. Fix: the model queues its own edges with their due times. A comment line that
+begins with the word Verilator is read as a pragma, so none does.
+
+Model loses bits with 3 sigma of offset difference
+--------------------------------------------------
+
+The model's 2000-bit records with 3 mV rms noise at the nominal carrier and the comparator
+pair's offset difference at +10.1 mV lost 39 bits at ss_cold and none at tt and ff_hot; at
+-10.1 mV they lost 645 at ss_cold (1412 bits compared, most errors being missing or extra
+clocks), 1 at tt and 2 at ff_hot (``signoff sim signoff/demod.toml model`` at each corner).
+At ss_cold and +10.1 mV the model's true pulse was 96.0 ns mean with 20.5 ns sd, against
+96.7 ns and 24.0 ns in ``link_offset_plus``, so the window is modelled, but the transistor
+link loses bits at +10.1 mV and none at -10.1 mV, the other way round. The sign convention of
+the model's offset was checked against the link's series source and matches; the cause is
+not found. Cause of the errors themselves: 10.1 mV on the 32 mV low-pass path moves the
+carrier comparator's edges by about 30 ns, more than either side of the timing window keeps
+once noise is added. Status: open, first attempt; the rows ``model_offset_plus`` and
+``model_offset_minus`` are pending. The fix lies in the offset sigma (2.39 mV against the
+2 mV design target, entry "Comparator offset above its design target").

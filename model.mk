@@ -1,0 +1,20 @@
+# Real-number model of the analog path around the product logic, built once with Verilator
+
+MODEL_BUILD := build/model
+MODEL_SOURCES := model/bench.sv model/frontend.sv model/link_source.sv rtl/demod_logic.sv
+
+.PHONY: model
+
+all: model
+
+model: $(MODEL_BUILD)/model_bench
+
+# Delays are computed at run time, so Verilator cannot prove them non-zero (ZERODLY). Modules
+# without a timescale (the product logic) take the model's.
+$(MODEL_BUILD)/model_bench: $(MODEL_SOURCES) model.mk
+	rm -rf $(MODEL_BUILD)/obj
+	mkdir -p $(MODEL_BUILD)
+	verilator --binary --timescale 1ns/1ps -Wno-ZERODLY --top-module model_bench -CFLAGS -O2 \
+		-Mdir $(MODEL_BUILD)/obj -o model_bench $(MODEL_SOURCES) > $(MODEL_BUILD)/verilator.log 2>&1 \
+		|| { cat $(MODEL_BUILD)/verilator.log; exit 1; }
+	mv $(MODEL_BUILD)/obj/model_bench $@

@@ -1,0 +1,238 @@
+"""Characterisation of the blocks at the run's corner, in the trim search's ngspice session."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from link import stimulus
+from trim import search
+
+from . import measure, run
+
+CARRIER_HZ = stimulus.CARRIER_HZ
+RAMP_MV_NS = 0.44
+RAMP_SIDE_V = 32e-3
+
+# The macro's logic does not load CARRIER or EDGE (the co-simulation bridges have no input
+# capacitance), so a stub of resistors takes its place and the analysis needs no d_cosim.
+LOGIC_STUB = """.subckt demod_logic CARRIER EDGE RST_N BCLK DATA VDD VSS
+rbclk BCLK VSS 1meg
+rdata DATA VSS 1meg
+.ends demod_logic"""
+
+
+def trim_pins(code):
+    return "\n".join(f"vt{i} nt{i} 0 {{vdd*{(code >> i) & 1}}}\nrt{i} nt{i} trim{i} 1k" for i in range(5))
+
+
+def filters_deck(header, netlist, code):
+    includes = "\n".join(f".include {path}" for path in search.levels_above(netlist))
+    return f"""* model characterisation: both filters at the carrier, in the macro
+{header}
+.include {netlist}
+{includes}
+{LOGIC_STUB}
+
+vsup vdd 0 {{vdd}}
+iref vdd iref {{iref}}
+ciref iref 0 1p
+xdut vdd 0 inp inn iref trim0 trim1 trim2 trim3 trim4 test tin tout rst_n bclk data demod
+
+* floating drive through the receive coil's inductance and resistance
+vac ns inn dc 0 ac 1
+lsec ns nl {stimulus.COIL_H:g}
+rsec nl inp {stimulus.coil_ohm():.4f}
+
+* pins behind 1 kOhm
+vtest ntest 0 0
+rtest ntest test 1k
+vtin ntin 0 0
+rtin ntin tin 1k
+vrst nrst 0 0
+rrst nrst rst_n 1k
+{trim_pins(code)}
+ctout tout 0 50f
+cbclk bclk 0 50f
+cdata data 0 50f
+.end
+"""
+
+
+def comparator_deck(header, netlist):
+    """The comparator cell alone: a slow ramp each way for the trip points, then the 0.44 mV/ns
+    ramps and 31 mV steps, through 10 kOhm and into the next stage's load."""
+    up, down = 19e-6, 19.6e-6
+    ramp = 2 * RAMP_SIDE_V / (RAMP_MV_NS * 1e6)
+    return f"""* model characterisation: comparator trip points, ramp and step answers
+{header}
+.include {netlist}
+
+vdd vdd 0 {{vdd}}
+vddc vddc 0 {{vdd}}
+iref vdd biasn {{0.5*iref}}
+xmd biasn biasn 0 0 sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmm ib biasn 0 0 sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+cib ib 0 20f
+
+vinp inps 0 pwl(0 0.284 1u 0.284 1.5u 0.294 9.5u 0.306 10u 0.306 18u 0.294 18.5u 0.284 19u 0.284
++ {up + ramp:.9g} 0.316 19.6u 0.316 {down + ramp:.9g} 0.284 20.2u 0.284 20.2001u 0.315 20.6u 0.315 20.6001u 0.285 21u 0.285)
+vinn inns 0 pwl(0 0.316 1u 0.316 1.5u 0.306 9.5u 0.294 10u 0.294 18u 0.306 18.5u 0.316 19u 0.316
++ {up + ramp:.9g} 0.284 19.6u 0.284 {down + ramp:.9g} 0.316 20.2u 0.316 20.2001u 0.285 20.6u 0.285 20.6001u 0.315 21u 0.315)
+rinp inps inp 10k
+rinn inns inn 10k
+xdut inp inn out ib vddc 0 comparator
+
+* next stage
+cout out 0 30f
+xlp outb out vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xln outb out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+.end
+"""
+
+
+def deglitch_deck(header, netlist, code):
+    """The edge detector fed by the drawn core's own IOS at the picked code, with one XOR pulse
+    of wns ns on B while A stays low."""
+    includes = "\n".join(f".include {path}" for path in search.levels_above(netlist)[:-1])
+    return f"""* model characterisation: deglitch threshold, EDGE delay and hold
+{header}
+.include {netlist}
+{includes}
+.param wns=50
+
+vsup vdd 0 {{vdd}}
+iref vdd iref {{iref}}
+ciref iref 0 1p
+xbias iref inp inn vcm ibl ibu ibd vdd 0 bias
+rcoil inp inn 25
+xusb inp inn vcm ibu ibd test tin trim0 trim1 trim2 trim3 trim4 usbd tout ios vdd 0 usb_path
+cw_ios ios 0 20f
+cusbd usbd 0 20f
+ctout tout 0 50f
+cibl ibl 0 20f
+xibl ibl ibl vdd vdd sg13_lv_pmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+
+vtest ntest 0 0
+rtest ntest test 1k
+vtin ntin 0 0
+rtin ntin tin 1k
+{trim_pins(code)}
+
+* XOR inputs behind 1 kOhm with 2 ns edges
+va na 0 0
+ra na a 1k
+vb nb 0 pulse(0 {{vdd}} 50n 2n 2n {{wns*1e-9-2e-9}} 10u)
+rb nb b 1k
+xedge a b ios edge vdd 0 edge_detect
+cedge edge 0 20f
+.end
+"""
+
+
+class Blocks:
+    """Runs the characterisation decks in the session of a TrimBench."""
+
+    def __init__(self, bench, header_text, netlist, code, folder):
+        self.session = bench.session
+        self.header_text, self.netlist, self.code = header_text, netlist, code
+        self.folder = Path(folder)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", search.TRIM_VDD))
+
+    def load(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        self.session.load(path)
+
+    def vectors(self, *names):
+        return [self.session.vector(name) for name in names]
+
+    def filters(self):
+        self.load("model_filters.sp", filters_deck(self.header_text, self.netlist, self.code))
+        self.session.command(f"ac lin 1 {CARRIER_HZ:g} {CARRIER_HZ:g}")
+        pins = "(v(inp) - v(inn))"
+        self.session.command(f"let lp = (v(xdut.lpp) - v(xdut.lpn)) / {pins}")
+        self.session.command(f"let hp = (v(xdut.xusb.hpp) - v(xdut.xusb.hpn)) / {pins}")
+        for name in ("lp", "hp"):
+            self.session.command(f"let {name}_re = real({name})")
+            self.session.command(f"let {name}_im = imag({name})")
+        lp_re, lp_im, hp_re, hp_im = (float(v[0]) for v in self.vectors("lp_re", "lp_im", "hp_re", "hp_im"))
+        self.session.command("destroy all")
+        lp_tau, lp_gain = measure.lowpass_fit(complex(lp_re, lp_im), CARRIER_HZ)
+        hp_tau, hp_gain = measure.highpass_fit(complex(hp_re, hp_im), CARRIER_HZ)
+        return {"lp_tau_ns": lp_tau * 1e9, "lp_gain": lp_gain, "hp_tau_ns": hp_tau * 1e9, "hp_gain": hp_gain}
+
+    def comparator(self):
+        self.load("model_comparator.sp", comparator_deck(self.header_text, self.netlist))
+        self.session.command("save v(inp) v(inn) v(out)")
+        self.session.command("tran 0.05n 21u 0 0.5n")
+        time, inp, inn, out = self.vectors("time", "v(inp)", "v(inn)", "v(out)")
+        self.session.command("destroy all")
+        diff, half = inp - inn, self.vdd / 2
+        up, down = measure.trip_levels(time, diff, out, half, (1e-6, 10e-6), (10e-6, 18.5e-6))
+        hysteresis, offset = measure.hysteresis_offset(up, down)
+        figures = {"hysteresis_mv": hysteresis * 1e3, "offset_mv": offset * 1e3}
+        spans = {"ramp_rise_ns": (up, True, (19e-6, 19.6e-6)), "ramp_fall_ns": (down, False, (19.6e-6, 20.2e-6)),
+                 "step_rise_ns": (up, True, (20.2e-6, 20.6e-6)), "step_fall_ns": (down, False, (20.6e-6, 21e-6))}
+        for name, (trip, rising, span) in spans.items():
+            figures[name] = 1e9 * measure.answer(time, diff, out, trip, half, rising, span)
+        return figures
+
+    def deglitch(self):
+        self.load("model_deglitch.sp", deglitch_deck(self.header_text, self.netlist, self.code))
+        self.session.command("save v(b) v(xedge.xor) v(edge)")
+        half = self.vdd / 2
+        edges = {}
+
+        def trial(width):
+            self.session.command(f"alterparam wns={width * 1e9:.4f}")
+            self.session.command("reset")
+            self.session.command(f"tran 0.1n {50e-9 + width + 150e-9:.6g}")
+            time, xor, edge = self.vectors("time", "v(xedge.xor)", "v(edge)")
+            self.session.command("destroy all")
+            xor_rise, xor_fall, edge_pulse = measure.pulse_edges(time, xor, edge, half)
+            if edge_pulse:
+                edges[xor_fall - xor_rise] = (edge_pulse[0] - xor_rise, edge_pulse[1] - xor_fall,
+                                              edge_pulse[1] - edge_pulse[0])
+            return xor_fall - xor_rise, edge_pulse is not None
+
+        threshold, trials = measure.threshold_search(trial, 20e-9, 90e-9, 0.2e-9)
+        wide = edges[max(edges)]
+        narrowest = min(width for _, _, width in edges.values())
+        return {"threshold_ns": threshold * 1e9, "edge_delay_ns": wide[0] * 1e9, "edge_hold_ns": wide[1] * 1e9,
+                "narrowest_edge_ns": narrowest * 1e9, "deglitch_trials": len(trials)}
+
+
+def delay(bench, result):
+    """Rise and fall delay of the picked code at the run's supply and temperature."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", search.TRIM_VDD))
+    temp = float(os.environ.get("SIGNOFF_TEMP", search.TRIM_TEMP))
+    final = result.verify
+    if (vdd, temp) != (search.TRIM_VDD, search.TRIM_TEMP):
+        final = bench.measure_at(result.code, vdd, temp)
+    return {"delay_rise_ns": final.rise_ns, "delay_fall_ns": final.fall_ns}
+
+
+def characterise(bench, result, header_text, netlist, folder):
+    """Every block figure that the model takes, at the run's corner."""
+    blocks = Blocks(bench, header_text, netlist, result.code, folder)
+    figures = {"trim_code": result.code}
+    figures.update(delay(bench, result))
+    figures.update(blocks.filters())
+    figures.update(blocks.comparator())
+    figures.update(blocks.deglitch())
+    figures["ramp_slope_mv_ns"] = RAMP_MV_NS
+    return figures
+
+
+def at_corner():
+    """Trim search, then every block figure at the corner, printed and written for the model."""
+    header, netlist, folder = search.signoff_inputs()
+    bench = search.TrimBench(header, netlist, search.logic_netlist(), folder)
+    result = search.search(bench)
+    figures = characterise(bench, result, header, netlist, folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"lp_corner_mhz = {measure.corner_mhz(figures['lp_tau_ns'] * 1e-9):.4f}")
+    print(f"hp_corner_mhz = {measure.corner_mhz(figures['hp_tau_ns'] * 1e-9):.4f}")
+    return bench, result, figures, run.write_parameters(folder, figures), folder

@@ -1,0 +1,227 @@
+`timescale 1ns / 1ps
+
+// Real-number model of the analog path from the pins to CARRIER and EDGE.
+// Both first-order filters are stepped at a fixed time step with the input taken as linear
+// over the step. Each comparator trips at its hysteresis level and answers after a delay that
+// falls from the ramp answer towards the step answer as the input slope grows, and the
+// upper-sideband answer is delayed by the trimmed line before the XOR and the deglitcher.
+
+module demod_frontend (
+    input  real  vin,
+    output logic CARRIER,
+    output logic EDGE
+);
+
+  // typical figures (model bench at tt), replaced by the characterisation through plusargs
+  real step_ns = 0.2;
+  real lp_tau_ns = 82.48;
+  real lp_gain = 0.9987;
+  real hp_tau_ns = 83.59;
+  real hp_gain = 0.8903;
+  real hysteresis_mv = 4.63;
+  real lsb_offset_mv = 0.0;
+  real usb_offset_mv = 0.0;
+  real step_rise_ns = 6.24;
+  real step_fall_ns = 6.38;
+  real ramp_rise_ns = 8.53;
+  real ramp_fall_ns = 8.69;
+  real ramp_slope_mv_ns = 0.44;
+  real delay_rise_ns = 123.31;
+  real delay_fall_ns = 124.65;
+  real threshold_ns = 47.21;
+  real edge_delay_ns = 47.30;
+  real edge_hold_ns = 18.10;
+
+  // filter and comparator state, in mV
+  real input_mv, input_previous_mv;
+  real lp_mv;
+  real hp_track_mv, hp_mv;
+  real lsb_in_mv, lsb_previous_mv;
+  real usb_in_mv, usb_previous_mv;
+  logic lsb_level, usb_level;
+  real carrier_last_ns, usbd_last_ns, edge_last_ns;
+
+  // pending edges in time order, each toggling its output
+  real carrier_edges[$];
+  real usb_edges[$];
+  real usbd_edges[$];
+  real edge_edges[$];
+  logic carrier_next, usb_next, usbd_next, edge_next;
+
+  // delayed upper-sideband path, XOR and deglitch latch
+  logic USB, USBD;
+  logic xor_out;
+  logic latched;
+  logic ready = 1'b0;
+  real xor_rise_ns, xor_fall_ns;
+
+  assign xor_out = CARRIER ^ USBD;
+
+  always @(posedge xor_out) xor_rise_ns = $realtime;
+  always @(negedge xor_out) xor_fall_ns = $realtime;
+
+  function automatic real larger(input real a, input real b);
+    return a > b ? a : b;
+  endfunction
+
+  // first order with gain, exact for an input linear over the step
+  function automatic real first_order(input real state, input real from, input real to, input real gain,
+                                      input real tau, input real step);
+    real decay;
+    decay = $exp(-step / tau);
+    return gain * to - gain * (to - from) * tau / step * (1.0 - decay) + (state - gain * from) * decay;
+  endfunction
+
+  // A finite gain-bandwidth integrates the overdrive, so the answer past the step answer
+  // goes as one over the square root of the slope. Slopes under a sixteenth of the ramp are
+  // held there so that a noisy, nearly flat crossing does not give an unbounded delay.
+  function automatic real answer_ns(input logic rising, input real slope_mv_ns);
+    real step_answer, ramp_answer, slope;
+    step_answer = rising ? step_rise_ns : step_fall_ns;
+    ramp_answer = rising ? ramp_rise_ns : ramp_fall_ns;
+    slope = larger(slope_mv_ns, ramp_slope_mv_ns / 16.0);
+    return step_answer + (ramp_answer - step_answer) * $sqrt(ramp_slope_mv_ns / slope);
+  endfunction
+
+  // time within the last step at which the input reached the trip level
+  function automatic real trip_ns(input real now, input real from, input real to, input real level);
+    real share;
+    share = (to == from) ? 1.0 : (level - from) / (to - from);
+    if (share < 0.0) share = 0.0;
+    if (share > 1.0) share = 1.0;
+    return now - step_ns * (1.0 - share);
+  endfunction
+
+  initial begin
+    void'($value$plusargs("step_ns=%f", step_ns));
+    void'($value$plusargs("lp_tau_ns=%f", lp_tau_ns));
+    void'($value$plusargs("lp_gain=%f", lp_gain));
+    void'($value$plusargs("hp_tau_ns=%f", hp_tau_ns));
+    void'($value$plusargs("hp_gain=%f", hp_gain));
+    void'($value$plusargs("hysteresis_mv=%f", hysteresis_mv));
+    void'($value$plusargs("lsb_offset_mv=%f", lsb_offset_mv));
+    void'($value$plusargs("usb_offset_mv=%f", usb_offset_mv));
+    void'($value$plusargs("step_rise_ns=%f", step_rise_ns));
+    void'($value$plusargs("step_fall_ns=%f", step_fall_ns));
+    void'($value$plusargs("ramp_rise_ns=%f", ramp_rise_ns));
+    void'($value$plusargs("ramp_fall_ns=%f", ramp_fall_ns));
+    void'($value$plusargs("ramp_slope_mv_ns=%f", ramp_slope_mv_ns));
+    void'($value$plusargs("delay_rise_ns=%f", delay_rise_ns));
+    void'($value$plusargs("delay_fall_ns=%f", delay_fall_ns));
+    void'($value$plusargs("threshold_ns=%f", threshold_ns));
+    void'($value$plusargs("edge_delay_ns=%f", edge_delay_ns));
+    void'($value$plusargs("edge_hold_ns=%f", edge_hold_ns));
+
+    // at rest, both comparators low
+    input_previous_mv = 0.0;
+    lp_mv = 0.0;
+    hp_track_mv = 0.0;
+    hp_mv = 0.0;
+    lsb_previous_mv = -lsb_offset_mv;
+    usb_previous_mv = -usb_offset_mv;
+    lsb_level = 1'b0;
+    usb_level = 1'b0;
+    carrier_last_ns = 0.0;
+    usbd_last_ns = 0.0;
+    edge_last_ns = 0.0;
+    carrier_next = 1'b1;
+    usb_next = 1'b1;
+    usbd_next = 1'b1;
+    edge_next = 1'b1;
+    latched = 1'b0;
+    xor_rise_ns = 0.0;
+    xor_fall_ns = 0.0;
+    CARRIER = 1'b0;
+    USB = 1'b0;
+    USBD = 1'b0;
+    EDGE = 1'b0;
+    ready = 1'b1;
+  end
+
+  // The step runs in an always block because Verilator turns a delayed non-blocking
+  // assignment inside an initial block into a blocking one, which would stall the step.
+  // Only the last pending delayed assignment of a variable is kept there as well, so the edges
+  // wait in queues and each is released within the step in which it falls.
+  always begin
+    wait (ready);
+    #(step_ns);
+    advance($realtime);
+  end
+
+  task automatic advance(input real now);
+    real level, trip, answer, when;
+
+    // filters: the high-pass output is the input less its own low-passed copy
+    input_mv = 1e3 * vin;
+    lp_mv = first_order(lp_mv, input_previous_mv, input_mv, lp_gain, lp_tau_ns, step_ns);
+    hp_track_mv = first_order(hp_track_mv, input_previous_mv, input_mv, 1.0, hp_tau_ns, step_ns);
+    hp_mv = hp_gain * (input_mv - hp_track_mv);
+    input_previous_mv = input_mv;
+
+    // lower-sideband comparator to CARRIER
+    lsb_in_mv = lp_mv - lsb_offset_mv;
+    level = lsb_level ? -hysteresis_mv : hysteresis_mv;
+    if (lsb_level ? lsb_in_mv < level : lsb_in_mv > level) begin
+      trip = trip_ns(now, lsb_previous_mv, lsb_in_mv, level);
+      answer = answer_ns(!lsb_level, (lsb_in_mv - lsb_previous_mv) * (lsb_level ? -1.0 : 1.0) / step_ns);
+      when = larger(trip + answer, carrier_last_ns + step_ns);
+      carrier_last_ns = when;
+      lsb_level = !lsb_level;
+      carrier_edges.push_back(when);
+    end
+    lsb_previous_mv = lsb_in_mv;
+
+    // upper-sideband comparator and the trimmed delay to USBD
+    usb_in_mv = hp_mv - usb_offset_mv;
+    level = usb_level ? -hysteresis_mv : hysteresis_mv;
+    if (usb_level ? usb_in_mv < level : usb_in_mv > level) begin
+      trip = trip_ns(now, usb_previous_mv, usb_in_mv, level);
+      answer = answer_ns(!usb_level, (usb_in_mv - usb_previous_mv) * (usb_level ? -1.0 : 1.0) / step_ns);
+      usb_level = !usb_level;
+      usb_edges.push_back(trip + answer);
+      when = larger(trip + answer + (usb_level ? delay_rise_ns : delay_fall_ns), usbd_last_ns + step_ns);
+      usbd_last_ns = when;
+      usbd_edges.push_back(when);
+    end
+    usb_previous_mv = usb_in_mv;
+
+    // deglitcher: XOR must stay high for the threshold, then EDGE holds past its fall
+    if (xor_out && !latched && now - xor_rise_ns >= threshold_ns) begin
+      latched = 1'b1;
+      edge_last_ns = larger(xor_rise_ns + edge_delay_ns, edge_last_ns + step_ns);
+      edge_edges.push_back(edge_last_ns);
+    end
+    if (latched && !xor_out && now - xor_fall_ns >= edge_hold_ns) begin
+      latched = 1'b0;
+      edge_last_ns = larger(now, edge_last_ns + step_ns);
+      edge_edges.push_back(edge_last_ns);
+    end
+
+    // release the edges that fall within the next step
+    if (carrier_edges.size() > 0 && carrier_edges[0] < now + step_ns) begin
+      when = larger(carrier_edges.pop_front() - now, 0.0);
+      if (carrier_next) CARRIER <= #(when) 1'b1;
+      else CARRIER <= #(when) 1'b0;
+      carrier_next = !carrier_next;
+    end
+    if (usb_edges.size() > 0 && usb_edges[0] < now + step_ns) begin
+      when = larger(usb_edges.pop_front() - now, 0.0);
+      if (usb_next) USB <= #(when) 1'b1;
+      else USB <= #(when) 1'b0;
+      usb_next = !usb_next;
+    end
+    if (usbd_edges.size() > 0 && usbd_edges[0] < now + step_ns) begin
+      when = larger(usbd_edges.pop_front() - now, 0.0);
+      if (usbd_next) USBD <= #(when) 1'b1;
+      else USBD <= #(when) 1'b0;
+      usbd_next = !usbd_next;
+    end
+    if (edge_edges.size() > 0 && edge_edges[0] < now + step_ns) begin
+      when = larger(edge_edges.pop_front() - now, 0.0);
+      if (edge_next) EDGE <= #(when) 1'b1;
+      else EDGE <= #(when) 1'b0;
+      edge_next = !edge_next;
+    end
+  endtask
+
+endmodule
