@@ -359,9 +359,10 @@ moves; the steps before it were 1 ns. This is the solver trouble of the supply b
 now in a link deck with the logic as a co-simulated model. The same sample with
 ``abstol=1e-13 gmin=1e-15`` added to its header ran through with no bit lost (figures in
 ``doc/corners.rst``). Status: open. The link benches in CI keep the configuration's options,
-under which all their runs have gone through; moving every configuration to the supply
-deck's tolerances needs a whole run of the sign-off first, and sample 24 is a listed miss
-until then.
+under which all their runs have gone through. Every configuration now runs with the supply
+deck's tolerances, and a whole sign-off ran through with them (entry "Sign-off run over its
+time budget"); the 30-sample study has not been rerun whole with them, so sample 24 stays a
+listed miss.
 
 Reversal plot showed no reversal
 --------------------------------
@@ -404,6 +405,13 @@ Every bench of ``signoff/demod.toml`` runs with ``abstol=1e-13 gmin=1e-15``, the
 deck's tolerances, which took the same time on the link deck (121.0 s against 120.7 s). The
 noisy ``link`` then gave the same figures as ``link_noise`` had, 0 errors at every corner, in
 18 minutes a corner with three running together.
+
+The next whole ``.ci/run`` on a fresh clone with an empty HOME took 39.6 minutes: the build and
+tests 0.7 minutes, the benches of ``signoff/demod.toml`` 32 minutes and its faults 7. signoff
+starts the runs in the order of the rows, the locked ones first, so the two offset links, whose
+rows are the project's own, start at 14 minutes, after the links, trim searches, models and
+agreement runs, and end at 32; the model fault then runs its corners two at a time. Status:
+open against the 30 minutes, listed as ``ci_time_budget``.
 
 Model lost the delayed path's edges
 -----------------------------------

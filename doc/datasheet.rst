@@ -1,0 +1,564 @@
+hailink-demod datasheet
+=======================
+
+hailink-demod is a non-coherent BPSK demodulator hard macro on IHP SG13G2 for the downlink of
+an implanted neural stimulator. It takes a 2 MHz carrier from the receive coil and returns a
+1 Mbps bit clock (BCLK) and data (DATA), with no PLL and no oscillator, from one 1.2 V supply and
+a 1 uA reference current. The transmitter encodes differentially, so a carrier phase reversal
+at a bit boundary is a one and a bit with no reversal is a zero. The scheme is the dual-band
+filtering of "An ultra-low power BPSK demodulator with dual band filtering for implantable
+biomedical devices" (Wilkerson, Seo, Seo and Kang), section 2.
+
+Operation
+---------
+
+::
+
+                 +-- lowpass --- comparator (LSB) ------------------ CARRIER ---+-------------+
+    INP/INN -----+                                                     |        |             |
+     (coil)      +-- highpass -- comparator (USB) -- mux -- delay_line -- XOR -- deglitch -- EDGE -+-> logic --> BCLK
+                                                      ^ TEST, TIN  ^ TRIM[4:0]              |            DATA
+                                                                   +--> TOUT (TEST=1)       |
+    IREF --> bias: mirrors to both comparators, delay DAC, deglitch, VCM   trimmed current --+
+
+The input is split by a first-order RC low-pass and a first-order RC high-pass built from the
+same rppd and cap_cmim units, with their corner at the carrier, so the two paths are 90 degrees
+apart at any frequency. Each path drives a continuous-time comparator with hysteresis. The
+high-pass (upper-sideband) path is delayed by a quarter carrier period (125 ns) in a
+current-starved inverter chain whose bias is set by a 5-bit DAC (TRIM[4:0]). In steady state
+the two comparator outputs then line up and their XOR stays low.
+
+A phase reversal leaves a pulse of about 78 ns at the XOR, while comparator and delay errors
+leave glitches of 6 to 8 ns on the carrier edges. A current-starved one-shot with a threshold of
+about 46 ns, biased from the delay line's trimmed current so that it tracks the delay, passes
+only the true pulses as EDGE, and a latch holds EDGE for at least 16 ns. A second XOR pulse of
+about 52 ns follows each reversal by about 145 ns and also crosses the threshold, and the logic
+merges its EDGE with the first.
+
+The logic is clocked by the low-pass comparator's output (CARRIER), two carrier cycles a bit.
+EDGE sets a capture flop, two CARRIER flops synchronise it, and acceptance restarts the bit
+counter and marks the bit as a one. BCLK is the counter itself. Before the first reversal the
+counter runs free and DATA reads zeros.
+
+Figure 1 shows the nodes around three preamble reversals at tt, where USBD is the delayed
+high-pass path. It was made by ``make datasheet-plots``, which runs ``signoff sim
+studies/link.toml link_waves --corner tt`` (extracted usb_path, the other blocks from their
+schematics) and plots the run with ``scripts/plot_reversal.py``. The figures of this section
+are those of the section Timing window.
+
+.. figure:: datasheet_reversal.png
+
+   Figure 1. Pins, low-pass output, CARRIER, delayed path (USBD), XOR, EDGE, BCLK and DATA
+   around three reversals (dashed lines: bit boundaries of the transmitter), tt.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - pin
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - INP, INN
+     - analog in
+     - receive coil secondary, 50 mV peak differential at the pins. Each pin is biased to
+       VCM (about 0.33 V) through about 100 kOhm of rppd inside, so the coil must float.
+   * - IREF
+     - analog in
+     - 1.0 uA reference current from the system, sunk into a diode-connected NMOS (0.9 to
+       1.1 uA over the corners)
+   * - TRIM[4:0]
+     - in
+     - delay trim, held static. Code 0 gives the longest delay and 31 the shortest.
+   * - TEST
+     - in
+     - 1 selects test mode (section Test mode), 0 for normal operation
+   * - TIN
+     - in
+     - test-mode input, a 1 MHz square wave. It is held low in normal operation.
+   * - TOUT
+     - out
+     - delay line output in test mode, held low otherwise
+   * - RST_N
+     - in
+     - asynchronous reset of the logic, low active, from the system's power-on reset
+   * - BCLK
+     - out
+     - bit clock, about 1 MHz
+   * - DATA
+     - out
+     - recovered bit, valid at the rising edge of BCLK
+
+Digital pins are CMOS at VDD. Every result below was simulated with the inputs driven through
+1 kOhm with 2 ns edges and each output loaded with 50 fF.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - condition
+     - value
+     - note
+   * - supply VDD
+     - 1.08 to 1.32 V
+     -
+   * - temperature
+     - -20 to 85 C
+     -
+   * - IREF
+     - 1.0 uA
+     - 0.9 uA at ss_cold and 1.1 uA at ff_hot in the corners below
+   * - carrier
+     - 2 MHz
+     - BPSK, reversals at bit boundaries
+   * - bit rate
+     - 1 Mbps
+     - two carrier cycles a bit, differentially encoded
+   * - input amplitude
+     - 50 mV peak differential
+     - at the pins, at tt
+   * - input network
+     - coil pair
+     - 10 uH and 10 uH, k = 0.5, Q = 10 at 2 MHz, driven from 1 kOhm
+   * - trim code
+     - as picked at 1.2 V and 27 C
+     - held over supply and temperature
+
+The corners are tt (1.2 V, 27 C), ss_cold (ss MOS, wcs resistor and capacitor, 1.08 V, -20 C)
+and ff_hot (ff MOS, bcs resistor and capacitor, 1.32 V, 85 C). In the link runs the source
+amplitude that gives 50 mV peak at the pins at tt is held at every corner.
+
+Results
+-------
+
+The drawn core usb_path (the high-pass filter, the USB comparator, the test mux and the delay
+line) is simulated as its extraction. The low-pass path, the LSB comparator, the deglitcher,
+the bias and the logic are not drawn yet and are simulated from their schematics with
+estimated wire loads. In the column *from*, *extracted* marks a transistor bench that holds
+the extracted usb_path, *schematic* one that holds no part of it, and *model* a figure of the
+real-number model, whose parameters the same run takes from the transistor blocks at the
+corner. Every figure below was printed by one whole ``signoff run signoff/demod.toml``, the
+sign-off that ``.ci/run`` runs (``make test`` on a fresh clone, 8 cores), except the core row,
+which comes from ``signoff run signoff/usb_path.toml`` in the same CI run. Each bench can be
+rerun alone with ``signoff sim signoff/demod.toml BENCH --corner CORNER``. The link bench runs
+with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 9 11
+
+   * - row of the specification
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - from
+     - run
+   * - bit errors, 64 PRBS-7 bits at 50 mV with noise (data_typical, data_every_corner)
+     - 0
+     - 0 (64 compared)
+     - 0 (64 compared)
+     - 0 (64 compared)
+     - extracted
+     - ``link``
+   * - trim code picked at 1.2 V and 27 C (design target, not a row)
+     - 3 to 28
+     - 16
+     - 23
+     - 8
+     - extracted
+     - ``trim``, ``link``
+   * - delay after trim at 1.2 V and 27 C (trim_accuracy)
+     - 121.25 to 128.75 ns
+     - 123.3 ns
+     - 127.0 ns
+     - 123.6 ns
+     - extracted
+     - ``trim``
+   * - trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt)
+     - 106.25 to 143.75 ns
+     - 118.2 to 124.6 ns
+     - 118.3 to 129.8 ns
+     - 119.3 to 125.5 ns
+     - extracted
+     - ``delay_pvt``
+   * - delay at code 31 (trim_range_short)
+     - 125 ns or less
+     - 97.3 ns
+     - 112.7 ns
+     - 87.1 ns
+     - schematic
+     - ``trim_range``
+   * - delay at code 0 (trim_range_long)
+     - 125 ns or more
+     - 184.6 ns
+     - 216.9 ns
+     - 147.0 ns
+     - schematic
+     - ``trim_range``
+   * - comparator offset sigma, 30 mismatch samples (comparator_offset)
+     - 4 mV or less
+     - 2.39 mV
+     - tt only
+     - tt only
+     - schematic
+     - ``offset``
+   * - supply current, VDD plus IREF, logic on transistors (supply_current)
+     - 40 uA or less (stretch 25)
+     - 21.9 uA
+     - tt only
+     - tt only
+     - extracted
+     - ``supply``
+   * - model errors over 2000 bits with noise, carrier -5% and +5% (model_carrier_low, model_carrier_high)
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - model
+     - ``model``
+   * - the same at carrier -10% and +10%, stretch
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - model
+     - ``model``
+   * - fewest bits in one model record (model_bits)
+     - 2000 or more
+     - 2000
+     - 2000
+     - 2000
+     - model
+     - ``model``
+   * - recovered-data edge times, model against transistors, 16 bits (model_agreement)
+     - 15 ns or less
+     - 0.90 ns
+     - 0.96 ns
+     - 0.82 ns
+     - model and extracted
+     - ``agreement``
+   * - failed checks of the self-checking logic bench (logic_bench)
+     - 0
+     - 0
+     - one run
+     - one run
+     - RTL and model
+     - ``logic_bench``
+   * - outputs unknown after reset, Icarus (logic_reset)
+     - 0
+     - 0
+     - one run
+     - one run
+     - RTL and cells
+     - ``logic_reset``
+   * - routing and DRC violations of the routed logic (flow_routing)
+     - 0
+     - 0
+     - one run
+     - one run
+     - routed logic
+     - ``flow``
+   * - worst setup and hold slack, 5% derate, slow corner (flow_setup_slow, flow_hold_slow)
+     - 0 ns or more
+     - 19.2 ns, 0.34 ns
+     - one run
+     - one run
+     - routed logic
+     - ``flow``
+   * - the same, fast corner (flow_setup_fast, flow_hold_fast)
+     - 0 ns or more
+     - 19.7 ns, 0.14 ns
+     - one run
+     - one run
+     - routed logic
+     - ``flow``
+   * - delay of the drawn core alone after trim (usb_path_trim_accuracy)
+     - 121.25 to 128.75 ns
+     - 122.95 ns
+     - 122.97 ns
+     - 123.61 ns
+     - extracted
+     - ``trim`` of usb_path.toml
+
+The offset and supply rows are specified at typical alone, so only tt is run. The trim rows
+read the whole macro in test mode, and the core row drives usb_path alone with bench mirrors
+in place of the bias cell. The delays at code 0 and 31 are taken at the corner's own supply
+and temperature. The logic bench, the reset test and the flow are one run each; the flow's
+script times its own slow and fast corners, and its setup slack is set by the 20 ns bound on
+the asynchronous paths (the register paths keep about 226 ns). The flow's DRC runs the kit's
+deck without its density rules, which belong to the chip after fill.
+
+The model's window keeps, with noise, at least 5.78 sd on the true side and 7.31 sd on the
+glitch side at carrier -5% over the three corners, and 7.40 and 7.38 sd at +5%; at -10% the
+sides fall to 4.69 and 4.65 sd (``model``). Its true pulse runs about 5 ns short of the
+transistors' (72.6 against 77.7 ns at tt without noise). Agreement rests on the five DATA
+edges of its 16 bits.
+
+Timing window
+-------------
+
+The link bench prints both sides of the timing window: the shortest true XOR pulse must stay
+above the deglitch threshold, and the widest steady glitch below it. The design targets are
+4.5 sd on each side with 3 mV rms of noise and an EDGE of at least 10 ns. Figure 2 and the
+table below come from ``signoff sim studies/link.toml link_waves --corner tt,ss_cold,ff_hot``
+(the ``link`` bench with its waveforms kept, extracted usb_path), run by ``make
+datasheet-plots``. Times in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner (trim code)
+     - bit errors (bits compared)
+     - shortest true pulse
+     - true pulse mean, sd
+     - threshold seen in the run
+     - true side margin (ns; sd)
+     - widest steady glitch
+     - steady glitch mean, sd (count)
+     - glitch side margin (ns; sd)
+     - widest second pulse (merged by the logic)
+     - narrowest EDGE
+   * - tt (16)
+     - 0 (64)
+     - 76.70
+     - 77.72, 1.00
+     - 46.80
+     - 29.90; 30.90
+     - 8.03
+     - 6.08, 1.73 (273)
+     - 38.76; 23.60
+     - 52.18
+     - 20.86
+   * - ss_cold (23)
+     - 0 (64)
+     - 78.01
+     - 80.62, 2.45
+     - 45.90
+     - 32.11; 14.19
+     - 11.24
+     - 7.71, 3.02 (256)
+     - 34.66; 12.65
+     - 54.12
+     - 20.24
+   * - ff_hot (8)
+     - 0 (64)
+     - 77.61
+     - 79.43, 1.90
+     - 45.64
+     - 31.97; 17.81
+     - 9.48
+     - 7.84, 1.50 (273)
+     - 36.16; 25.13
+     - 54.53
+     - 23.26
+
+These figures agree within 0.05 ns with those of the ``link`` runs recorded in
+``doc/corners.rst``, which were run with ngspice's default abstol and gmin. The margins in sd
+are the distance from the threshold in units of the population's own sd.
+
+.. figure:: datasheet_window.png
+
+   Figure 2. Both sides of the timing window at each corner. The black line is the threshold
+   measured in the run (EDGE rise minus XOR rise on the true pulses). The numbers are the
+   margins to the shortest true pulse and to the widest steady glitch.
+
+With 3 mV rms of white noise to 10 MHz at the pins (``link`` of the sign-off, fixed seed) the
+link loses no bit at any corner, and the true side keeps 7.69 to 8.31 sd and the glitch side
+6.93 to 8.15 sd (shortest true pulse 67.2 to 70.5 ns, widest steady glitch 20.8 to 24.1 ns,
+threshold 45.7 to 46.9 ns). With the carrier at -5% and +5% and the same noise at ss_cold and
+ff_hot (``make study-carrier-noise``) no bit is lost and each side keeps 5.25 sd or more. Over
+30 mismatch samples at tt (``make link-mismatch``, 32 data bits each) 29 samples lost no bit
+and one stopped in the solver. These studies are recorded in ``doc/corners.rst``.
+
+Supply current
+--------------
+
+The macro draws 21.9 uA from VDD and IREF together at tt, 1.2 V and 27 C, averaged over 8 us of
+running data with the logic as the kit's transistor-level standard cells (``signoff sim
+signoff/demod.toml supply --corner tt``, extracted usb_path). The design budget is 8 uA for
+each comparator, 4 uA for the delay line, 2 uA for the deglitcher, 2 uA plus IREF for the bias,
+and under 1 uA for the logic.
+
+Bit clock and data timing
+-------------------------
+
+BCLK and DATA are flop outputs clocked by the rising edge of CARRIER, so both change only at a
+CARRIER rise. Between reversals BCLK toggles on every CARRIER rise, which gives a 1 us period
+at 50% duty. When a reversal is accepted, BCLK is forced low and DATA is set to one, and BCLK
+rises on the next CARRIER rise. For a zero, DATA falls at the CARRIER rise where BCLK falls.
+DATA therefore changes only while BCLK falls or is low and is held while BCLK is high, so it
+should be sampled on the rising edge of BCLK.
+
+A reversal adds or drops half a carrier cycle, and acceptance lands on the second CARRIER rise
+after EDGE wherever the free-running count then stands, so the BCLK period moves around
+reversals. For example, in Figure 1 the reversal at 9.0 us gives EDGE at 9.11 us. The CARRIER
+rise at 9.47 us takes it into the synchroniser while BCLK falls as between reversals, and DATA
+reads zero for a while. The rise at 9.97 us accepts it (DATA rises), and the BCLK rise of that
+bit follows at 10.21 us, a shortened carrier period later. DATA is only defined at the BCLK
+rises.
+
+The table gives two sources. The directed RTL test (``make check-rtl``,
+``tests/rtl/demod_logic_tb.sv``) runs the logic against an ideal carrier at eight phases, with
+each way of holding a level at a reversal and with a second EDGE 115 and 170 ns after the
+first. The link columns were read from the ``link_waves.npz`` of each corner's run of
+``signoff sim studies/link.toml link_waves`` (64 data bits, extracted usb_path, the logic
+co-simulated from its RTL), counting from the first reversal of the preamble.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - parameter
+     - RTL test
+     - link, tt
+     - link, ss_cold
+     - link, ff_hot
+   * - BCLK period
+     - 0.75 to 1.59 us
+     - 0.738 to 1.406 us
+     - 0.736 to 1.412 us
+     - 0.741 to 1.401 us
+   * - BCLK high
+     -
+     - 407 to 512 ns
+     - 413 to 514 ns
+     - 401 to 509 ns
+   * - BCLK low
+     -
+     - 238 to 1000 ns
+     - 236 to 999 ns
+     - 241 to 1000 ns
+   * - DATA valid before the BCLK rise
+     - 250 ns or more
+     - 238 ns or more
+     - 236 ns or more
+     - 241 ns or more
+   * - DATA held after the BCLK rise
+     - until the BCLK fall
+     - 407 ns or more
+     - 413 ns or more
+     - 401 ns or more
+   * - latency, bit boundary at the transmitter to the BCLK rise of that bit
+     - 1.00 to 1.72 us
+     - 1.063 to 1.469 us
+     - 1.065 to 1.477 us
+     - 1.059 to 1.460 us
+
+The RTL test fails when DATA is valid for less than 90 ns before a BCLK rise, which is the
+design's own bound. In the link the shortest setup is one shortened carrier period at a
+reversal, a little under the 250 ns of the ideal carrier. RST_N low holds BCLK and DATA low.
+After RST_N rises and before the first reversal, BCLK runs free and DATA reads zeros, so the
+receiver must frame the data from the preamble. The link benches send idle zeros, 8 preamble
+ones and then the data, and compare the data bits only.
+
+A reversal that falls within about 45 degrees of a carrier zero crossing at the pins can make
+the LSB comparator hold a level long, and then every other bit of a run of ones is lost. The
+coil of the link bench turns the transmitter's reversal into a step near a carrier peak, and
+moving the transmitter's reversal 15 to 90 degrees off its zero crossing lost no bit (``make
+study-phase``, ``doc/failures.rst``). Another coil network must be checked for this.
+
+Trim
+----
+
+The delay is trimmed once per part in test mode at 1.2 V and 27 C, and the code is then held
+over supply and temperature. The production procedure (``python3 -m trim``) does this:
+
+1. Drive TEST = 1 and a 1 MHz square wave on TIN.
+2. Measure the rising and falling delays from TIN to TOUT at 50% of VDD, averaged over two
+   periods from 0.75 us after the start (the second and third rises, the first and second
+   falls), and take the edge delay that is farther from 125 ns. In simulation every edge
+   reads within 0.02 ns of the sixth. On a tester that steps the code on a powered part,
+   wait 2 us after each code change before the first measured edge: with the code stepped
+   from 31 to 0 at ss_cold the reading is 0.9 ns long before that and within 0.02 ns after.
+3. Measure code 16, and predict the code from a delay proportional to 1/(26 + code), since
+   the DAC's fixed share is 26 units.
+4. Measure the predicted code and its neighbours out to +-2, and walk on while the best lies
+   at the edge of that window.
+5. Pick the code nearest 125 ns and measure it again to verify.
+
+A search is one ngspice session of six to eight transients. The test path adds under 1 ns.
+The codes picked in simulation are 16 at tt, 23 at ss_cold and 8 at ff_hot, which leaves at
+least 8 codes to spare at either end.
+
+On the extracted core the delay falls monotonically with the code at every corner, by 1.3 to
+3.3% a code for each edge, with the largest step between codes 0 and 1 and about 2% a code near
+125 ns. The rising and falling delays differ by up to 5.1 ns (ss_cold), and the procedure judges
+the one farther from 125 ns. For example, at ss_cold code 22 gives 125.3 ns rising and 129.1 ns
+falling, code 23 gives 123.0 and 126.9 ns, and code 23 is picked because its worse edge is 2.0
+ns off against 4.1 ns.
+
+Figure 3 shows the delay at every code on the extracted core alone and Figure 4 the trimmed
+macro over supply and temperature, both from ``make datasheet-plots`` (``signoff sim
+studies/datasheet.toml delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot``).
+
+.. figure:: datasheet_delay_codes.png
+
+   Figure 3. Delay against TRIM[4:0] at 1.2 V and 27 C for each process corner, extracted
+   usb_path alone in test mode with bench mirrors in place of the bias cell
+   (``delay_code_sweep``). The circles mark the code that the trim search picks on the
+   whole macro (``delay_grid``).
+
+.. figure:: datasheet_delay_pvt.png
+
+   Figure 4. Delay of the whole macro in test mode with the code picked at 1.2 V and 27 C, at
+   1.08, 1.2 and 1.32 V and -20, 27 and 85 C (``delay_grid``, extracted usb_path). The dashed
+   lines are the limits of 125 ns +-15%.
+
+With the code held, the trimmed delay stays within 118.2 to 124.8 ns at tt, 118.3 to 129.8 ns at
+ss_cold and 119.3 to 125.5 ns at ff_hot over the nine points, against the limits of 106.25 to
+143.75 ns. The largest drift is at ss_cold, where the delay rises by 11.5 ns from 85 C to -20 C at
+1.08 V. The four outer points at each corner are the ones that the row trimmed_delay_pvt
+judges (``delay_pvt``), and the grid's range over them agrees with that row's figures in the
+results table.
+
+Test mode
+---------
+
+With TEST = 1 the delay line takes its input from TIN instead of the USB comparator, and TOUT
+follows the delay line output. TOUT is held low while TEST = 0. The delay line also feeds the
+XOR in test mode, so BCLK and DATA carry no data then. TIN must be held low in normal
+operation, and TEST must be low before the preamble starts.
+
+Area
+----
+
+The drawn core usb_path measures 6877 um2 with 552 fF of extracted wiring, no DRC error in the
+kit's deck and an LVS match of 125 devices and 17 ports (``signoff run signoff/usb_path.toml``).
+Figure 5 shows its layout. The low-pass filter, the LSB comparator, the deglitcher, the bias
+and the logic are not drawn yet, so the area of the macro and its pin placement are not known.
+The logic synthesises to 292 um2 of sg13g2_stdcell cells (Yosys on the typical Liberty, before
+placement, ``build/logic/yosys.log``).
+
+.. figure:: usb_path_layout.png
+
+   Figure 5. Layout of usb_path (``make layout-png``).
+
+Open items
+----------
+
+The macro is not released. These items stand in ``signoff/pending``:
+
+* With the comparator pair's offset difference at +10.1 mV (3 sigma) and 3 mV rms of noise at
+  ss_cold, the transistor link loses 6 of 64 bits. At -10.1 mV it loses none. The remedy is a
+  smaller offset or a logic that accepts EDGE only near the expected bit boundary.
+* The model with the same offsets and noise loses bits over 2000 (39 at ss_cold with
+  +10.1 mV, 645 at ss_cold with -10.1 mV), and it has the two signs the other way round from
+  the transistors. The cause is not found.
+* One of the 30 mismatch samples of ``make link-mismatch`` stopped with "timestep too small".
+  Rerun with tighter solver tolerances it lost no bit.
+* One whole CI run takes about 40 minutes on 8 cores against the 30 minutes that CI aims at.
+* Design targets are missed while their rows are met. The comparator offset sigma is 2.39 mV
+  against 2 mV (the row's limit is 4 mV), the deglitch threshold moves 4.6 to 5.5% against the
+  trimmed delay over supply against 5%, and the comparator hysteresis is 5.13 mV at one
+  crossing of the ranges against 4 to 5 mV.
+
+Later work adds a 4 Mbps mode at the same carrier.
