@@ -7,7 +7,7 @@ class LinkError(ValueError):
     pass
 
 
-def _checked(time, *waves):
+def checked(time, *waves):
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) <= 0):
         raise LinkError("time is missing or does not increase")
@@ -30,7 +30,7 @@ def crossings(time, wave, level, rising):
 
 def pulses(time, wave, level):
     """(start, width) of each high pulse that starts and ends inside the record."""
-    time, (wave,) = _checked(time, wave)
+    time, (wave,) = checked(time, wave)
     rises = crossings(time, wave, level, True)
     falls = crossings(time, wave, level, False)
     out = []
@@ -55,7 +55,7 @@ def recovered(time, bclk, data, vdd, bits, origin, bit_time, compared, max_lag=4
     """Bit errors, compared bits, latency in bits and the recovered bits ('-' no clock, '+' two).
 
     A window with no clock or two clocks is an error."""
-    time, (bclk, data) = _checked(time, bclk, data)
+    time, (bclk, data) = checked(time, bclk, data)
     rises = crossings(time, bclk, vdd / 2, True)
     offset = bit_windows(rises, bit_time, origin)
     index = np.floor((rises - origin - offset) / bit_time).astype(int)

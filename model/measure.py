@@ -12,16 +12,10 @@ class MeasureError(ValueError):
 
 
 def _wave(time, *waves):
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError("time is missing or does not increase")
-    out = []
-    for wave in waves:
-        wave = np.asarray(wave, dtype=float)
-        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
-            raise MeasureError("a waveform is missing, short or not finite")
-        out.append(wave)
-    return time, out
+    try:
+        return analysis.checked(time, *waves)
+    except analysis.LinkError as error:
+        raise MeasureError(str(error)) from None
 
 
 # filters
