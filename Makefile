@@ -26,15 +26,11 @@ link: all
 
 # every configuration in signoff/ at once, so that the short ones fill the cores that the long
 # link runs leave idle; each one's output is printed whole when all have ended, then the open items
-# signoff starts runs in the order of the rows, the locked ones first, so with one run a core the
-# offset links of the project's own rows start last and run alone at the end; twice as many runs
-# as cores let them start early and keep every core busy
-SIGNOFF_JOBS ?= $$(( 2 * $$(nproc) ))
 signoff: all
 	@mkdir -p build/signoff_logs; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff_logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run -j $$(nproc) $$config > build/signoff_logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in signoff/*.toml; do \

@@ -411,7 +411,13 @@ tests 0.7 minutes, the benches of ``signoff/demod.toml`` 32 minutes and its faul
 starts the runs in the order of the rows, the locked ones first, so the two offset links, whose
 rows are the project's own, start at 14 minutes, after the links, trim searches, models and
 agreement runs, and end at 32; the model fault then runs its corners two at a time. Status:
-open against the 30 minutes, listed as ``ci_time_budget``.
+open against the 30 minutes, listed as ``ci_time_budget``. A second run of the same main took
+42.8 minutes.
+
+A fourth attempt ran twice as many runs as cores (``signoff run -j 16``), so that the offset
+links would start with the others: they started at 8.5 minutes, but sixteen runs on 8 cores
+took 262 CPU-minutes against 200, and the whole ``.ci/run`` took 41.5 minutes. Dropped; the
+sign-off runs one run a core again.
 
 Model lost the delayed path's edges
 -----------------------------------
