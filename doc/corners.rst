@@ -160,7 +160,9 @@ every corner, and ``link_offset_plus`` and ``link_offset_minus`` (the same with 
 comparator's input offset moved by +10.1 and -10.1 mV, 3 sigma of the pair's measured
 offset difference) at ss_cold, all with the extracted usb_path, from ``signoff sim
 signoff/demod.toml BENCH --corner CORNER``. The margins in sd are the distance from the
-threshold measured in the same run, in units of the pulse population's own sd.
+threshold measured in the same run, in units of the pulse population's own sd. The noisy
+link has since become the configuration's ``link`` bench (``link_noise`` is gone), and the
+whole sign-off of ``.ci/run`` printed the same noisy figures from it, to 0.01 ns.
 
 .. list-table::
    :header-rows: 1
