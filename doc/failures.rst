@@ -419,6 +419,50 @@ links would start with the others: they started at 8.5 minutes, but sixteen runs
 took 262 CPU-minutes against 200, and the whole ``.ci/run`` took 41.5 minutes. Dropped; the
 sign-off runs one run a core again.
 
+The link deck's log then showed what the timings had hidden: ngspice prints "Reducing trtol to
+1 for xspice 'A' devices". The co-simulated logic's bridges are XSPICE devices, and with any of
+them in a circuit ngspice cuts ``trtol`` for the whole analysis from its default of 7 to 1, so
+every bench that runs the macro with its logic (trim searches, links, model characterisation)
+takes 1.4 to 1.6 times as many steps as the same deck without it. That was also why a longer
+largest step had gained nothing. Further attempts, timed on 12 us of the noisy link deck at tt
+(``ngspice -b`` on the run's own deck, one core, up to eight runs together):
+
+5. ``set xtrtol=7`` in the benches' ngspice session, the default trtol kept with the bridges:
+   112 s against 154 s (27% less). A whole link run at tt moved by at most 0.4 ns and 0.12 sd
+   (true mean 77.19 against 77.25 ns, threshold 46.83 against 46.85 ns, true margin 8.09
+   against 8.21 sd), the trim codes stayed 16, 23 and 8 with delays within 0.22 ns, and the
+   rise delay of code 16 at tt read 0.14 ns short of a reference at ``reltol=1e-5`` and a 0.1
+   ns largest step where trtol 1 read 0.08 ns long. But over whole runs ``link_offset_minus``
+   at ss_cold stopped with "timestep too small, cause unrecorded" at 10.69 us. Read at the stall
+   (every node saved from 10.5 us): the low-pass path's comparator was flipping, its STAGE2
+   rising from 16 to 198 mV in the last 0.7 ns step and its hysteresis nodes regenerating, while
+   its drawn twin in usb_path, whose extraction gives those nodes 2 to 5 fF of wiring, was quiet.
+   The comparator's schematic carries no wire loads on its inner nodes.
+6. Attempt 5 with the comparator's schematic given estimated wire loads, its drawn copy's
+   extracted wiring rounded (put into the subcircuit for simulation only, since the drawn core's
+   LVS rejects ideal elements): the ss_cold deck then ran through 14 us, but the link at ff_hot
+   stopped at 4.28 us in the edge detector's reset loop (DONE, RSTN and the series node under
+   them moving fast, none of the first two loaded), loads on the comparator's bias lines left
+   the delay measurement at ss_cold, -20 C and 1.08 V without an operating point, and the loads
+   moved the link's true pulses by 5 ns (true mean 72.42 against 77.35 ns at tt). Dropped with
+   attempt 5: the stalls come from inner nodes of the schematic cells that carry device
+   capacitance alone, and estimated wire loads on all of them move the timing window, which is
+   a design change of its own (listed as ``schematic_wire_loads``).
+7. ``reltol=3e-4`` for the link's transient alone, the trim search keeping 1e-4 (with attempt
+   5): 92.6 s against 111 s, but over whole runs the agreement record at ff_hot stopped with
+   "timestep too small" at 7.7 us and ``link_offset_plus`` at ss_cold at 9.3 us. Dropped.
+8. The noise as a sum of 790 cosines (the same seeded samples, band-limited between them, with
+   no PWL corner every 5 ns; with attempt 5): 100 s against 112 s, but the link at ff_hot then
+   stopped with "timestep too small" at 24 ns. Dropped.
+9. The deglitch threshold search of the model's characterisation at a 0.5 ns largest step in
+   place of 0.1 ns: 29 s against 73 s, threshold within 0.01 ns, EDGE delay and hold within
+   0.03 ns (tt, the model run's own header and netlist; that deck has no XSPICE device, so its
+   trtol was 7 throughout). Taken.
+10. The trim search's verifying measurement: in one simulated session it repeats the picked
+    code's trial to the last digit (codes 8, 23 and 16 at the three corners, the same rise and
+    fall to 0.01 ns), so the trial stands for it; one transient fewer in each of the 26
+    searches of a sign-off run. Taken.
+
 Model lost the delayed path's edges
 -----------------------------------
 

@@ -82,6 +82,21 @@ cdata data 0 50f
 """
 
 
+def transient(session, path, stop, probes):
+    """Load a link deck in the trim search's session and run it whole: {probe: vector}."""
+    start = len(session.lines)
+    session.load(path)
+    session.command("save " + " ".join(p for p in probes if p != "time"))
+    session.command(f"tran 1n {stop:g}")
+    warned = [line for line in session.lines[start:] if PWL_WARNING in line]
+    if warned:
+        raise SpiceError(f"{len(warned)} warnings: {warned[0].strip()}")
+    waves = {p: session.vector(p) for p in ["time"] + [p for p in probes if p != "time"]}
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise SpiceError(f"the transient stopped at {waves['time'][-1] * 1e6:.3f} us of {stop * 1e6:.3f} us")
+    return waves
+
+
 def nanoseconds(value):
     return f"{value * 1e9:.2f}"
 
@@ -120,18 +135,8 @@ def main():
         path = Path(folder) / "link_deck.sp"
         path.write_text(deck(header, netlist, logic, code, bits, top, carrier, shift, noise))
 
-        session = bench.session
-        start = len(session.lines)
-        session.load(path)
         probes = PROBES + (PLOT_PROBES if args.save else [])
-        session.command("save " + " ".join(p for p in probes if p != "time"))
-        session.command(f"tran 1n {stop:g}")
-        warned = [line for line in session.lines[start:] if PWL_WARNING in line]
-        if warned:
-            raise SpiceError(f"{len(warned)} warnings: {warned[0].strip()}")
-        waves = {p: session.vector(p) for p in probes}
-        if waves["time"][-1] < stop * (1 - 1e-6):
-            raise SpiceError(f"the transient stopped at {waves['time'][-1] * 1e6:.3f} us of {stop * 1e6:.3f} us")
+        waves = transient(bench.session, path, stop, probes)
         if args.save:
             np.savez_compressed(Path(folder) / "link_waves.npz", bit_time=bit_time, shift=shift, bits=bits, **waves)
         time, bclk, data, edge, xor = (waves[p] for p in PROBES)

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from link import analysis, stimulus
-from link.__main__ import PWL_WARNING, deck, header_vdd
+from link.__main__ import deck, header_vdd, transient
 from trim.measure import WaveformError
 from trim.session import SpiceError
 
@@ -15,21 +15,10 @@ DATA_BITS = 16
 
 def transistor_record(bench, header, netlist, code, folder, bits):
     """DATA and BCLK of the link bench's deck, run in the trim search's session."""
-    stop = stimulus.stop_time(bits)
     path = Path(folder) / "agreement_link.sp"
     path.write_text(deck(header, netlist, bench.logic, code, bits))
-    session = bench.session
-    start = len(session.lines)
-    session.load(path)
-    session.command("save v(bclk) v(data)")
-    session.command(f"tran 1n {stop:g}")
-    warned = [line for line in session.lines[start:] if PWL_WARNING in line]
-    if warned:
-        raise SpiceError(f"{len(warned)} warnings: {warned[0].strip()}")
-    time, bclk, data = (session.vector(name) for name in ("time", "v(bclk)", "v(data)"))
-    if time[-1] < stop * (1 - 1e-6):
-        raise SpiceError(f"the transient stopped at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f} us")
-    return time, bclk, data
+    waves = transient(bench.session, path, stimulus.stop_time(bits), ["time", "v(bclk)", "v(data)"])
+    return waves["time"], waves["v(bclk)"], waves["v(data)"]
 
 
 def model_edges(changes):

@@ -97,7 +97,9 @@ def test_search_finds_best_code(scale, skew):
     units = search.FIXED_UNITS
     expected = min(range(32), key=lambda c: abs(measure.figure(scale / (units + c) + skew, scale / (units + c)) - 125))
     assert result.code == expected
-    assert len(bench.calls) <= 8
+    assert result.verify.code == expected
+    assert len(bench.calls) <= 7
+    assert len(set(bench.calls)) == len(bench.calls)
 
 
 def test_search_walks_when_prediction_is_off():
