@@ -557,7 +557,13 @@ The macro is not released. These items stand in ``signoff/pending``:
   the transistors. The cause is not found.
 * One of the 30 mismatch samples of ``make link-mismatch`` stopped with "timestep too small".
   Rerun with tighter solver tolerances it lost no bit.
-* One whole CI run takes about 40 minutes on 8 cores against the 30 minutes that CI aims at.
+* One whole CI run takes 36.5 minutes on 8 cores (the last ``.ci/run`` on a fresh clone) against
+  the 30 minutes that CI aims at.
+* The inner nodes of the comparator and of the edge detector are simulated with device
+  capacitance alone; estimated wire loads stand on the top level's nets and the edge
+  detector's series nodes only. Loads read off the drawn comparator moved the link's true
+  pulses by 5 ns at tt, so the timing window's figures above may move once every inner node
+  is loaded.
 * Design targets are missed while their rows are met. The comparator offset sigma is 2.39 mV
   against 2 mV (the row's limit is 4 mV), the deglitch threshold moves 4.6 to 5.5% against the
   trimmed delay over supply against 5%, and the comparator hysteresis is 5.13 mV at one

@@ -463,6 +463,14 @@ largest step had gained nothing. Further attempts, timed on 12 us of the noisy l
     fall to 0.01 ns), so the trial stands for it; one transient fewer in each of the 26
     searches of a sign-off run. Taken.
 
+With attempts 9 and 10 a whole ``.ci/run`` on a fresh clone with an empty HOME took 36.5
+minutes, with the same figures as before to the printed digit (trim delays 123.31, 127.03
+and 123.57 ns, agreement 0.901, 0.959 and 0.824 ns). The offset links started at 10.5 and
+11.0 minutes and took 18.4 each, and the faults 6.4 more, the model fault running its three
+corners two at a time (signoff gives each of the three faults two of the 8 cores). Status:
+open, ``ci_time_budget``. Next: estimated wire loads on every inner node of the schematic
+cells (``schematic_wire_loads``), then the default trtol again.
+
 Model lost the delayed path's edges
 -----------------------------------
 

@@ -131,8 +131,8 @@ limit but misses the 2 mV design target; see `doc/failures.rst`. Corners, crossi
 with the carrier at -5% and +5%, and the 30 mismatch samples are recorded in
 `doc/corners.rst` (one mismatch sample stalled and is a listed miss).
 
-What stays unmet (the offset rows above, the CI time, one mismatch sample and three design
-targets) stands in `signoff/pending` with its figure and reason. Design failures met so far,
+What stays unmet (the offset rows above, the CI time, one mismatch sample, the wire loads
+of the schematic cells' inner nodes and three design targets) stands in `signoff/pending` with its figure and reason. Design failures met so far,
 with cause and fix, are in `doc/failures.rst`, and the reviews of the architecture and of
 its changes are in `doc/design_review.rst`.
 
@@ -150,7 +150,7 @@ the open items):
 
     make test
 
-`.ci/run` installs what the tests need and runs `make test` (about 40 minutes on 8 cores).
+`.ci/run` installs what the tests need and runs `make test` (36.5 minutes on 8 cores in the last whole run).
 Runs kept outside CI are
 make targets, each on the extracted core:
 
