@@ -486,8 +486,8 @@ over supply and temperature. The production procedure (``python3 -m trim``) does
 5. Pick the code nearest 125 ns and measure it again to verify.
 
 A search in simulation is one ngspice session of five to seven transients: step 5's repeat
-reads the same as the picked code's trial to the last digit there, so the bench takes that
-trial as the verifying measurement. The test path adds under 1 ns.
+is the same deck at the same code there and printed the picked code's trial again, so the
+bench takes that trial as the verifying measurement. The test path adds under 1 ns.
 The codes picked in simulation are 16 at tt, 23 at ss_cold and 8 at ff_hot, which leaves at
 least 8 codes to spare at either end.
 

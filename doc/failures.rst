@@ -458,9 +458,9 @@ largest step had gained nothing. Further attempts, timed on 12 us of the noisy l
    place of 0.1 ns: 29 s against 73 s, threshold within 0.01 ns, EDGE delay and hold within
    0.03 ns (tt, the model run's own header and netlist; that deck has no XSPICE device, so its
    trtol was 7 throughout). Taken.
-10. The trim search's verifying measurement: in one simulated session it repeats the picked
-    code's trial to the last digit (codes 8, 23 and 16 at the three corners, the same rise and
-    fall to 0.01 ns), so the trial stands for it; one transient fewer in each of the 26
+10. The trim search's verifying measurement: in one simulated session it is the same deck at
+    the same code, and it printed the picked code's trial again (codes 8, 23 and 16 at the three
+    corners, the same rise and fall to the printed 0.01 ns), so the trial stands for it; one transient fewer in each of the 26
     searches of a sign-off run. Taken.
 
 With attempts 9 and 10 a whole ``.ci/run`` on a fresh clone with an empty HOME took 36.5

@@ -208,8 +208,8 @@ def search(bench):
         low, high = min(low, nxt), max(high, nxt)
 
     # On a tester the picked code is measured once more to verify it. In one simulated session
-    # that repeat gives the picked code's trial to the last digit, so its trial stands as the
-    # verifying measurement and the bench runs one transient fewer.
+    # that repeat is the same deck at the same code, and it printed the trial's rise and fall
+    # again at all three corners, so the trial stands as the verifying measurement.
     return Result(best.code, best, sorted(trials.values(), key=lambda t: t.code))
 
 
