@@ -562,8 +562,8 @@ The macro is not released. These items stand in ``signoff/pending``:
 * The inner nodes of the comparator and of the edge detector are simulated with device
   capacitance alone; estimated wire loads stand on the top level's nets and the edge
   detector's series nodes only. Loads read off the drawn comparator moved the link's true
-  pulses by 5 ns at tt, so the timing window's figures above may move once every inner node
-  is loaded.
+  pulses by 5 ns at tt (a link run outside CI, ``doc/failures.rst``), so the timing window's
+  figures above may move once every inner node is loaded.
 * Design targets are missed while their rows are met. The comparator offset sigma is 2.39 mV
   against 2 mV (the row's limit is 4 mV), the deglitch threshold moves 4.6 to 5.5% against the
   trimmed delay over supply against 5%, and the comparator hysteresis is 5.13 mV at one

@@ -432,8 +432,10 @@ largest step had gained nothing. Further attempts, timed on 12 us of the noisy l
    (true mean 77.19 against 77.25 ns, threshold 46.83 against 46.85 ns, true margin 8.09
    against 8.21 sd), the trim codes stayed 16, 23 and 8 with delays within 0.22 ns, and the
    rise delay of code 16 at tt read 0.14 ns short of a reference at ``reltol=1e-5`` and a 0.1
-   ns largest step where trtol 1 read 0.08 ns long. But over whole runs ``link_offset_minus``
-   at ss_cold stopped with "timestep too small, cause unrecorded" at 10.69 us. Read at the stall
+   ns largest step where trtol 1 read 0.08 ns long (``signoff sim signoff/demod.toml link
+   --corner tt`` and ``trim --corner tt,ss_cold,ff_hot``, each at both settings). But over whole
+   runs ``link_offset_minus`` at ss_cold stopped with "timestep too small, cause unrecorded" at
+   10.69 us (``signoff sim signoff/demod.toml link_offset_minus --corner ss_cold``). Read at the stall
    (every node saved from 10.5 us): the low-pass path's comparator was flipping, its STAGE2
    rising from 16 to 198 mV in the last 0.7 ns step and its hysteresis nodes regenerating, while
    its drawn twin in usb_path, whose extraction gives those nodes 2 to 5 fF of wiring, was quiet.
@@ -444,24 +446,30 @@ largest step had gained nothing. Further attempts, timed on 12 us of the noisy l
    stopped at 4.28 us in the edge detector's reset loop (DONE, RSTN and the series node under
    them moving fast, none of the first two loaded), loads on the comparator's bias lines left
    the delay measurement at ss_cold, -20 C and 1.08 V without an operating point, and the loads
-   moved the link's true pulses by 5 ns (true mean 72.42 against 77.35 ns at tt). Dropped with
+   moved the link's true pulses by 5 ns (true mean 72.42 against 77.19 ns at tt, both at trtol
+   7; ``signoff sim signoff/demod.toml link agreement --corner tt,ss_cold,ff_hot`` and
+   ``model --corner tt,ss_cold,ff_hot``). Dropped with
    attempt 5: the stalls come from inner nodes of the schematic cells that carry device
    capacitance alone, and estimated wire loads on all of them move the timing window, which is
    a design change of its own (listed as ``schematic_wire_loads``).
 7. ``reltol=3e-4`` for the link's transient alone, the trim search keeping 1e-4 (with attempt
    5): 92.6 s against 111 s, but over whole runs the agreement record at ff_hot stopped with
-   "timestep too small" at 7.7 us and ``link_offset_plus`` at ss_cold at 9.3 us. Dropped.
+   "timestep too small" at 7.7 us and ``link_offset_plus`` at ss_cold at 9.3 us (``signoff sim
+   signoff/demod.toml link agreement --corner tt,ss_cold,ff_hot`` and ``link_offset_plus
+   link_offset_minus --corner ss_cold``). Dropped.
 8. The noise as a sum of 790 cosines (the same seeded samples, band-limited between them, with
    no PWL corner every 5 ns; with attempt 5): 100 s against 112 s, but the link at ff_hot then
-   stopped with "timestep too small" at 24 ns. Dropped.
+   stopped with "timestep too small" at 24 ns (``signoff sim signoff/demod.toml link --corner
+   ff_hot``, then ``ngspice -b`` on its deck at both settings). Dropped.
 9. The deglitch threshold search of the model's characterisation at a 0.5 ns largest step in
    place of 0.1 ns: 29 s against 73 s, threshold within 0.01 ns, EDGE delay and hold within
    0.03 ns (tt, the model run's own header and netlist; that deck has no XSPICE device, so its
    trtol was 7 throughout). Taken.
 10. The trim search's verifying measurement: in one simulated session it is the same deck at
     the same code, and it printed the picked code's trial again (codes 8, 23 and 16 at the three
-    corners, the same rise and fall to the printed 0.01 ns), so the trial stands for it; one transient fewer in each of the 26
-    searches of a sign-off run. Taken.
+    corners, the same rise and fall to the printed 0.01 ns, ``signoff sim signoff/demod.toml trim
+    --corner tt,ss_cold,ff_hot``), so the trial stands for it; one transient fewer in each of
+    the 26 searches of a sign-off run. Taken.
 
 With attempts 9 and 10 a whole ``.ci/run`` on a fresh clone with an empty HOME took 36.5
 minutes, with the same figures as before to the printed digit (trim delays 123.31, 127.03

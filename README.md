@@ -132,7 +132,8 @@ with the carrier at -5% and +5%, and the 30 mismatch samples are recorded in
 `doc/corners.rst` (one mismatch sample stalled and is a listed miss).
 
 What stays unmet (the offset rows above, the CI time, one mismatch sample, the wire loads
-of the schematic cells' inner nodes and three design targets) stands in `signoff/pending` with its figure and reason. Design failures met so far,
+of the schematic cells' inner nodes and three design targets) stands in `signoff/pending`
+with its figure and reason. Design failures met so far,
 with cause and fix, are in `doc/failures.rst`, and the reviews of the architecture and of
 its changes are in `doc/design_review.rst`.
 
