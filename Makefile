@@ -3,7 +3,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all tables check pytest link signoff test clean study-offset study-carrier study-phase study-carrier-noise \
-	plot-reversal crossings link-mismatch link-quiet
+	plot-reversal crossings link-mismatch link-quiet link-offset-late
 
 all: logic-cosim logic-cells
 
@@ -47,6 +47,10 @@ clean:
 # outside CI: the link at tt with the comparator pair's offset difference fixed
 study-offset: all
 	signoff sim -j $$(nproc) studies/offset.toml link_plus_minus link_minus_plus link_three_sigma --corner tt --out build/study_offset
+
+# outside CI: PRBS data bits 33 to 64 with the pair's offset difference at plus and minus 3 sigma and noise, at ss_cold
+link-offset-late: all
+	signoff sim -j 2 studies/offset.toml link_offset_plus_late link_offset_minus_late --corner ss_cold --out build/link_offset_late
 
 # outside CI: the link with the carrier at -5% and +5%, two carrier cycles a bit, at every corner
 study-carrier: all

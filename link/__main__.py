@@ -43,7 +43,11 @@ def deck(header, netlist, logic, code, bits, top=None, carrier=stimulus.CARRIER_
     sign = stimulus.pwl_text(stimulus.sign_pwl(bits, bit_time, shift=shift))
     trim = "\n".join(f"vt{i} nt{i} 0 {{vdd*{(code >> i) & 1}}}\nrt{i} nt{i} trim{i} 1k" for i in range(5))
     if noise:
-        secondary = f"vnoise s1 s2 pwl({stimulus.pwl_text(noise)})\nrl2 s2 inp {stimulus.coil_ohm():.4f}"
+        # A PWL source makes each noise sample a breakpoint, where ngspice cuts the step and
+        # restarts at first order; as a function of time in a B source the same waveform costs
+        # about a fifth less run time (doc/failures.rst).
+        secondary = (f"bnoise s1 s2 v = pwl(time, {stimulus.pwl_text(noise, ', ')})\n"
+                     f"rl2 s2 inp {stimulus.coil_ohm():.4f}")
     else:
         secondary = f"rl2 s1 inp {stimulus.coil_ohm():.4f}"
     return f"""* link at the corner
@@ -115,6 +119,8 @@ def main():
     parser.add_argument("--seed", type=int, default=NOISE_SEED, help="noise seed")
     parser.add_argument("--data-bits", type=int, default=stimulus.DATA_BITS,
                         help="PRBS-7 data bits after the preamble (fewer only for studies outside CI)")
+    parser.add_argument("--first-data-bit", type=int, default=0,
+                        help="start the data at this bit of the PRBS-7 sequence")
     parser.add_argument("--save", action="store_true",
                         help="write the waveforms around the XOR to link_waves.npz in the run folder")
     args = parser.parse_args()
@@ -125,7 +131,7 @@ def main():
         code = search.search(bench).code if args.code is None else args.code
         print(f"trim_code = {code}")
 
-        bits = stimulus.frame(args.data_bits)
+        bits = stimulus.frame(args.data_bits, args.first_data_bit)
         carrier = stimulus.CARRIER_HZ * (1 + args.carrier_pct / 100)
         bit_time = 2 / carrier
         shift = stimulus.reversal_shift(args.phase_deg, carrier)

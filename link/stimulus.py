@@ -45,9 +45,10 @@ def prbs7(count, state=0x7F):
     return bits
 
 
-def frame(data_bits=DATA_BITS):
-    """Sent bits: idle zeros, the preamble of ones, PRBS-7 data and idle zeros."""
-    return [0] * LEAD_BITS + [1] * PREAMBLE_BITS + prbs7(data_bits) + [0] * TAIL_BITS
+def frame(data_bits=DATA_BITS, first_data_bit=0):
+    """Sent bits: idle zeros, the preamble of ones, PRBS-7 data from its bit first_data_bit on, and idle zeros."""
+    data = prbs7(first_data_bit + data_bits)[first_data_bit:]
+    return [0] * LEAD_BITS + [1] * PREAMBLE_BITS + data + [0] * TAIL_BITS
 
 
 def data_slice(data_bits=DATA_BITS):
@@ -83,9 +84,9 @@ def noise_pwl(rms, stop, seed, band=NOISE_BAND_HZ, step=NOISE_STEP):
     return [(index * step, float(value)) for index, value in enumerate(wave)]
 
 
-def pwl_text(points):
+def pwl_text(points, separator=" "):
     """PWL points with enough digits that 1 ns apart stays apart after 100 us."""
-    return " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
+    return separator.join(f"{t:.12g}{separator}{v:.6g}" for t, v in points)
 
 
 def stop_time(bits, bit_time=BIT_TIME):

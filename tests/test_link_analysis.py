@@ -168,3 +168,22 @@ def test_reversal_points_stay_apart_late_in_the_record():
     times = [float(word) for word in text.split()[0::2]]
     assert all(b > a for a, b in zip(times, times[1:]))
     assert times[1] == pytest.approx(90e-6 + 62.5e-9 - 0.5e-9, abs=1e-12)
+
+
+def test_late_record_carries_the_rest_of_the_sequence():
+    whole = stimulus.frame(64)
+    early, late = stimulus.frame(32), stimulus.frame(32, first_data_bit=32)
+    assert len(early) == len(late) == len(whole) - 32
+    data = stimulus.data_slice(32)
+    assert [early[i] for i in data] + [late[i] for i in data] == [whole[i] for i in stimulus.data_slice(64)]
+    assert early[:data.start] == late[:data.start] == whole[:data.start]
+    assert [early[i] for i in data] != [late[i] for i in data]
+
+
+def test_noise_function_keeps_every_point_in_order():
+    points = stimulus.noise_pwl(3e-3, 2e-6, seed=7)
+    words = stimulus.pwl_text(points, ", ").split(", ")
+    assert len(words) == 2 * len(points)
+    times = [float(word) for word in words[0::2]]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert [float(word) for word in words[1::2]] == pytest.approx([v for _, v in points], rel=1e-5, abs=1e-9)

@@ -129,3 +129,25 @@ def test_aborted_transient_is_an_error():
     assert ABORTED.search("doAnalyses: TRAN:  Timestep too small; time = 1.1e-06, timestep = 1.25e-21")
     assert ABORTED.search("tran simulation(s) aborted")
     assert not ABORTED.search("Reference value :  1.14817e-06")
+
+
+SESSION_SCRIPT = """
+import sys
+from trim.session import Session
+session = Session()
+deck = sys.argv[1]
+for trtol in (7, None):
+    start = len(session.lines)
+    session.load(deck, trtol)
+    session.command("tran 1n 200n")
+    print("|".join(line for line in session.lines[start:] if "trtol" in line))
+"""
+
+
+def test_session_keeps_trtol_only_when_asked():
+    root = Path(__file__).resolve().parent.parent
+    done = subprocess.run([sys.executable, "-c", SESSION_SCRIPT, str(CASES / "xspice_bridge.sp")],
+                          cwd=root, capture_output=True, text=True, check=True)
+    kept, default = done.stdout.strip().splitlines()
+    assert "Override trtol to 7" in kept
+    assert "Reducing trtol to 1" in default

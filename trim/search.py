@@ -20,6 +20,10 @@ TIN_PERIOD = 1e-6
 # the last measured edge's answer may come up to half a period later
 STOP_TIME = (measure.SETTLE_PERIODS + measure.MEASURED_PERIODS) * TIN_PERIOD
 STEP_TIME = 1e-9
+# In test mode the logic is held in reset and its outputs never move, so ngspice's cut of trtol
+# to 1 for its bridges only adds time points. At the default of 7 the delay reads within 0.15 ns
+# of a tighter reference, as at 1 (doc/failures.rst).
+TEST_MODE_TRTOL = 7
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 
@@ -151,7 +155,7 @@ class TrimBench:
         self.session = Session(self.folder / "trim_ngspice.log")
         deck = self.folder / "trim_deck.sp"
         deck.write_text(make_deck(corner_header(header_text, TRIM_VDD, TRIM_TEMP), netlist, logic, MIDDLE_CODE))
-        self.session.load(deck)
+        self.session.load(deck, TEST_MODE_TRTOL)
         self.vdd, self.temp = TRIM_VDD, TRIM_TEMP
 
     def measure_at(self, code, vdd, temp):
@@ -163,7 +167,7 @@ class TrimBench:
         transient's own converge from it (doc/failures.rst)."""
         deck = self.folder / "measure_deck.sp"
         deck.write_text(self.make_deck(corner_header(self.header_text, vdd, temp), self.netlist, self.logic, code))
-        self.session.load(deck)
+        self.session.load(deck, TEST_MODE_TRTOL)
         self.vdd, self.temp = vdd, temp
         self.session.command("op")
         return self.run(code)

@@ -79,7 +79,10 @@ class Session:
             raise SpiceError(f"ngspice: '{text}': {errors[0]}")
         return new
 
-    def load(self, deck_path):
+    def load(self, deck_path, xspice_trtol=None):
+        """Source a deck. With XSPICE devices in it ngspice cuts trtol to 1 for the whole analysis,
+        unless xspice_trtol names the value to keep."""
+        self.command(f"set xtrtol={xspice_trtol:g}" if xspice_trtol else "unset xtrtol")
         self.command(f"source {deck_path}")
 
     def vector(self, name):
