@@ -26,11 +26,14 @@ link: all
 
 # every configuration in signoff/ at once, so that the short ones fill the cores that the long
 # link runs leave idle; each one's output is printed whole when all have ended, then the open items
+# signoff shares its workers out among the three faults of demod.toml, so one worker in eight over
+# the cores (9 on 8) gives the model fault three and its three corners run together.
+SIGNOFF_JOBS = $$(( $$(nproc) + $$(nproc) / 8 ))
 signoff: all
 	@mkdir -p build/signoff_logs; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run -j $$(nproc) $$config > build/signoff_logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff_logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in signoff/*.toml; do \

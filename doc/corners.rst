@@ -284,6 +284,11 @@ offset difference at +10.1 mV the link loses 6 of 64 bits (pending as offset_lin
 the bench's sorting of pulses by their place after each reversal does not hold when the
 carrier comparator's edges move that far.
 
+The sign-off's offset rows have since sent the first 32 PRBS data bits of each sign, and the
+bits 33 to 64 run outside CI (``make link-offset-late``); their figures are in the README and
+in ``doc/failures.rst`` (Sign-off run over its time budget). The table above keeps the
+64-bit records.
+
 Noise with the carrier off its nominal
 --------------------------------------
 

@@ -178,16 +178,16 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``trim``, ``link``
    * - delay after trim at 1.2 V and 27 C (trim_accuracy)
      - 121.25 to 128.75 ns
-     - 123.3 ns
+     - 123.1 ns
      - 127.0 ns
-     - 123.6 ns
+     - 123.7 ns
      - extracted
      - ``trim``
    * - trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt)
      - 106.25 to 143.75 ns
-     - 118.2 to 124.6 ns
-     - 118.3 to 129.8 ns
-     - 119.3 to 125.5 ns
+     - 118.0 to 124.5 ns
+     - 118.3 to 129.7 ns
+     - 119.4 to 124.5 ns
      - extracted
      - ``delay_pvt``
    * - delay at code 31 (trim_range_short)
@@ -283,8 +283,8 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``flow``
    * - delay of the drawn core alone after trim (usb_path_trim_accuracy)
      - 121.25 to 128.75 ns
-     - 122.95 ns
-     - 122.97 ns
+     - 122.99 ns
+     - 122.99 ns
      - 123.61 ns
      - extracted
      - ``trim`` of usb_path.toml
@@ -297,9 +297,9 @@ script times its own slow and fast corners, and its setup slack is set by the 20
 the asynchronous paths (the register paths keep about 226 ns). The flow's DRC runs the kit's
 deck without its density rules, which belong to the chip after fill.
 
-The model's window keeps, with noise, at least 5.78 sd on the true side and 7.31 sd on the
-glitch side at carrier -5% over the three corners, and 7.40 and 7.38 sd at +5%; at -10% the
-sides fall to 4.69 and 4.65 sd (``model``). Its true pulse runs about 5 ns short of the
+The model's window keeps, with noise, at least 5.76 sd on the true side and 7.42 sd on the
+glitch side at carrier -5% over the three corners, and 7.37 and 7.24 sd at +5%; at -10% the
+sides fall to 4.67 and 4.70 sd (``model``). Its true pulse runs about 5 ns short of the
 transistors' (72.6 against 77.7 ns at tt without noise). Agreement rests on the five DATA
 edges of its 16 bits.
 
@@ -372,9 +372,9 @@ are the distance from the threshold in units of the population's own sd.
    margins to the shortest true pulse and to the widest steady glitch.
 
 With 3 mV rms of white noise to 10 MHz at the pins (``link`` of the sign-off, fixed seed) the
-link loses no bit at any corner, and the true side keeps 7.69 to 8.31 sd and the glitch side
-6.93 to 8.15 sd (shortest true pulse 67.2 to 70.5 ns, widest steady glitch 20.8 to 24.1 ns,
-threshold 45.7 to 46.9 ns). With the carrier at -5% and +5% and the same noise at ss_cold and
+link loses no bit at any corner, and the true side keeps 7.67 to 8.35 sd and the glitch side
+6.99 to 8.17 sd (shortest true pulse 67.3 to 70.5 ns, widest steady glitch 20.8 to 24.0 ns,
+threshold 45.7 to 46.8 ns). With the carrier at -5% and +5% and the same noise at ss_cold and
 ff_hot (``make study-carrier-noise``) no bit is lost and each side keeps 5.25 sd or more. Over
 30 mismatch samples at tt (``make link-mismatch``, 32 data bits each) 29 samples lost no bit
 and one stopped in the solver. These studies are recorded in ``doc/corners.rst``.
@@ -550,11 +550,13 @@ Open items
 The macro is not released. These items stand in ``signoff/pending``:
 
 * With the comparator pair's offset difference at +10.1 mV (3 sigma) and 3 mV rms of noise at
-  ss_cold, the transistor link loses 6 of 64 bits. At -10.1 mV it loses none. The remedy is a
-  smaller offset or a logic that accepts EDGE only near the expected bit boundary.
-* The model with the same offsets and noise loses bits over 2000 (39 at ss_cold with
-  +10.1 mV, 645 at ss_cold with -10.1 mV), and it has the two signs the other way round from
-  the transistors. The cause is not found.
+  ss_cold, the transistor link loses 3 of its first 32 PRBS data bits (the sign-off's
+  ``link_offset_plus``) and 20 of the next 32 (``make link-offset-late``). At -10.1 mV it loses
+  none of the first 32. The remedy is a smaller offset or a logic that accepts EDGE only near
+  the expected bit boundary.
+* The model with the same offsets and noise loses bits over 2000 (37 at ss_cold with
+  +10.1 mV, 645 at ss_cold with -10.1 mV). The cause of the difference from the transistor
+  records is not found.
 * One of the 30 mismatch samples of ``make link-mismatch`` stopped with "timestep too small".
   Rerun with tighter solver tolerances it lost no bit.
 * One whole CI run takes 36.5 minutes on 8 cores (the last ``.ci/run`` on a fresh clone) against

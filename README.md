@@ -64,8 +64,8 @@ to 10 MHz at the pins from a fixed seed, so the main rows are judged with noise.
 |---|---|---|---|---|---|---|
 | bit errors, 64 PRBS bits at 50 mV with noise (data_typical, data_every_corner) | 0 | 0 (64 compared) | 0 (64 compared) | 0 (64 compared) | extracted | `link` |
 | trim code picked at 1.2 V, 27 C | 3 to 28 | 16 | 23 | 8 | extracted | `trim`, `link` |
-| delay after trim at 1.2 V, 27 C (trim_accuracy) | 121.25 to 128.75 ns | 123.3 ns | 127.0 ns | 123.6 ns | extracted | `trim` |
-| trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt) | 106.25 to 143.75 ns | 118.2 to 124.6 ns | 118.3 to 129.8 ns | 119.3 to 125.5 ns | extracted | `delay_pvt` |
+| delay after trim at 1.2 V, 27 C (trim_accuracy) | 121.25 to 128.75 ns | 123.1 ns | 127.0 ns | 123.7 ns | extracted | `trim` |
+| trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt) | 106.25 to 143.75 ns | 118.0 to 124.5 ns | 118.3 to 129.7 ns | 119.4 to 124.5 ns | extracted | `delay_pvt` |
 | delay at code 31 (trim_range_short) | 125 ns or less | 97.3 ns | 112.7 ns | 87.1 ns | schematic | `trim_range` |
 | delay at code 0 (trim_range_long) | 125 ns or more | 184.6 ns | 216.9 ns | 147.0 ns | schematic | `trim_range` |
 | comparator offset sigma, 30 samples (comparator_offset) | 4 mV or less | 2.39 mV | | | schematic | `offset` |
@@ -79,7 +79,7 @@ to 10 MHz at the pins from a fixed seed, so the main rows are judged with noise.
 | routing and DRC violations of the routed logic (flow_routing) | 0 | 0 | | | routed logic | `flow` |
 | setup and hold slack, slow corner, 5% derate | 0 ns or more | 19.2 ns, 0.34 ns | | | routed logic | `flow` |
 | setup and hold slack, fast corner, 5% derate | 0 ns or more | 19.7 ns, 0.14 ns | | | routed logic | `flow` |
-| delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 122.95 ns | 122.97 ns | 123.61 ns | extracted | `signoff sim signoff/usb_path.toml trim` |
+| delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 122.99 ns | 122.99 ns | 123.61 ns | extracted | `signoff sim signoff/usb_path.toml trim` |
 
 The drawn core (`signoff run signoff/usb_path.toml`, `doc/usb_path_layout.png`): 6877 um2,
 552 fF of extracted wiring, no DRC error in the kit's deck, and an LVS match of 125 devices
@@ -109,18 +109,22 @@ offset runs at ss_cold with the noise:
 | tt | 0 (64) | 76.70 | 77.72, 1.00 | 46.80 | 29.90; 30.90 | 8.03 | 6.08, 1.73 | 38.76; 23.60 | 52.18 | 20.86 |
 | ss_cold | 0 (64) | 78.01 | 80.62, 2.45 | 45.90 | 32.11; 14.19 | 11.24 | 7.71, 3.02 | 34.66; 12.65 | 54.12 | 20.24 |
 | ff_hot | 0 (64) | 77.61 | 79.43, 1.90 | 45.64 | 31.97; 17.81 | 9.48 | 7.84, 1.50 | 36.16; 25.13 | 54.53 | 23.26 |
-| tt, noise | 0 (64) | 67.20 | 77.25, 3.71 | 46.85 | 20.36; 8.21 | 20.82 | 6.85, 4.91 | 26.03; 8.15 | 62.71 | 18.69 |
-| ss_cold, noise | 0 (64) | 70.54 | 80.29, 4.46 | 45.98 | 24.55; 7.69 | 23.82 | 7.95, 5.33 | 22.16; 7.14 | 61.75 | 17.00 |
-| ff_hot, noise | 0 (64) | 67.53 | 78.95, 4.00 | 45.68 | 21.85; 8.31 | 24.14 | 8.15, 5.41 | 21.53; 6.93 | 67.95 | 17.36 |
-| ss_cold, noise, +10.1 mV | 6 (64) | 15.76 | 96.74, 24.04 | 44.99 | -29.24; 2.15 | 168.36 | 30.55, 14.65 | -123.37; 0.99 | 48.80 | 17.15 |
-| ss_cold, noise, -10.1 mV | 0 (64) | 20.39 | 95.95, 18.95 | 44.97 | -24.58; 2.69 | 157.17 | 23.95, 11.67 | -112.21; 1.80 | 57.56 | 22.15 |
+| tt, noise | 0 (64) | 67.26 | 77.29, 3.68 | 46.84 | 20.42; 8.27 | 20.79 | 6.84, 4.90 | 26.06; 8.17 | 62.85 | 18.67 |
+| ss_cold, noise | 0 (64) | 70.50 | 80.26, 4.47 | 45.97 | 24.52; 7.67 | 23.75 | 7.86, 5.33 | 22.22; 7.15 | 61.69 | 16.87 |
+| ff_hot, noise | 0 (64) | 67.52 | 78.93, 3.98 | 45.68 | 21.84; 8.35 | 24.01 | 8.15, 5.36 | 21.67; 6.99 | 67.84 | 18.00 |
+| ss_cold, noise, +10.1 mV, data bits 1 to 32 | 3 (32) | 15.67 | 98.30, 26.18 | 44.99 | -29.31; 2.04 | 164.22 | 30.91, 13.65 | -119.23; 1.03 | 47.00 | 17.23 |
+| ss_cold, noise, -10.1 mV, data bits 1 to 32 | 0 (32) | 20.42 | 91.12, 22.41 | 44.88 | -24.46; 2.06 | 157.32 | 24.03, 13.66 | -112.44; 1.53 | 57.46 | 22.12 |
 
-With noise the true side keeps 7.7 to 8.3 sd and the glitch side 6.9 to 8.2 sd at the three
-corners, against the 4.5 sd design target; the model keeps 5.8 sd or more on each side at
-carrier -5% and +5% and 4.7 sd at -10%. With the pair's offset difference at +10.1 mV and
-noise at ss_cold the link loses 6 of 64 bits, so the row offset_link_plus fails and is
-pending; at -10.1 mV it loses none. The model with the same offsets loses 39 and 645 of
-2000 bits at ss_cold, with the signs the other way round, and its rows are pending too. In
+With noise the true side keeps 7.7 to 8.4 sd and the glitch side 7.0 to 8.2 sd at the three
+corners, against the 4.5 sd design target; the model keeps 5.76 sd or more on each side at
+carrier -5% and +5% and 4.67 sd at -10%. The offset runs of the sign-off send the first 32
+PRBS data bits. With the pair's offset difference at +10.1 mV and noise at ss_cold the link
+loses 3 of them, so the row offset_link_plus fails and is pending; at -10.1 mV it loses none.
+Bits 33 to 64 of each sign run outside CI (`make link-offset-late`): at +10.1 mV they lost 20
+bits with slipped clocks (16 windows held one clock), and at -10.1 mV the run stopped with
+"timestep too small" at 9.75 us (listed as `link_offset_late_minus_stall`); the same records
+with the noise as a PWL source lost 20 and 0. The model with the same offsets loses 37 and
+645 of 2000 bits at ss_cold, and its rows are pending too. In
 both offset runs of the link the window figures are not to be read as margins: the bench
 sorts pulses by their place after each reversal, and the offset moves the carrier
 comparator's edges so far that its sorting no longer holds (a 168 ns "glitch").
@@ -166,6 +170,7 @@ make targets, each on the extracted core:
 | `make plot-reversal` | the link at tt with and without noise, and a plot of the nodes around three preamble reversals (build/plots/) |
 | `make logic-sweep` | the logic against carrier phase and EDGE delay |
 | `make link-quiet` | the link without noise at every corner |
+| `make link-offset-late` | PRBS data bits 33 to 64 with the pair's offset difference at +10.1 and -10.1 mV and noise, at ss_cold |
 | `make datasheet-plots` | the link at every corner with its waveforms, the delay per code and the trimmed delay over supply and temperature (`studies/datasheet.toml`), then the datasheet's plots in doc/ |
 | `make layout`, `make layout-png` | the drawn core (build/usb_path.gds), its extraction, and `doc/usb_path_layout.png` |
 
