@@ -559,8 +559,8 @@ The macro is not released. These items stand in ``signoff/pending``:
   records is not found.
 * One of the 30 mismatch samples of ``make link-mismatch`` stopped with "timestep too small".
   Rerun with tighter solver tolerances it lost no bit.
-* One whole CI run takes 36.5 minutes on 8 cores (the last ``.ci/run`` on a fresh clone) against
-  the 30 minutes that CI aims at.
+* Bits 33 to 64 of the offset record at -10.1 mV (``make link-offset-late``) stopped in the
+  solver with "timestep too small"; with the noise as a PWL source the same record lost no bit.
 * The inner nodes of the comparator and of the edge detector are simulated with device
   capacitance alone; estimated wire loads stand on the top level's nets and the edge
   detector's series nodes only. Loads read off the drawn comparator moved the link's true

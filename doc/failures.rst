@@ -527,6 +527,23 @@ link-offset-late``). The offset rows now judge half the bits they judged before;
 half is recorded, not gated (at +10.1 mV it lost 20 bits with slipped clocks, at -10.1 mV it
 stalled as in attempt 13).
 
+The whole ``.ci/run`` on a fresh clone of that main (c21c48f, empty HOME, 8 cores) was green in
+32.1 minutes and 176 CPU-minutes, and printed the same figures as the sign-off before it to
+the last digit. The offset rows started at 11.5 and 13.2 minutes and ended at 23.5 and 24.8,
+and the faults took 6.4 minutes more: signoff divides its workers among the three faults,
+two cores each, so the model fault ran its three corners in two rounds.
+
+15. One worker in eight over the cores (``signoff run -j 9`` on 8 cores, ``make signoff``):
+    each fault then has three, so the model fault's three corners run together, and the
+    locked runs ahead of the offset rows have one worker more. On two cores the count stays
+    two. The whole ``.ci/run`` on a fresh clone of 015c4d2 (empty HOME, 8 cores) was green
+    in 26.4 minutes and 166 CPU-minutes (user plus sys), with the same figures to the last
+    digit: the offset rows started at 10.6 and 11.3 minutes and ended at 21.9 and 22.2, and
+    the faults took 3.4 minutes, the model fault's three corners running together. Taken.
+
+Status: closed, within the 30 minutes and 200 CPU-minutes of CI's budget; ``ci_time_budget``
+is no longer pending.
+
 Model lost the delayed path's edges
 -----------------------------------
 

@@ -118,7 +118,7 @@ def main():
                         help="rms white noise to 10 MHz in series with the coil at the pins, in mV")
     parser.add_argument("--seed", type=int, default=NOISE_SEED, help="noise seed")
     parser.add_argument("--data-bits", type=int, default=stimulus.DATA_BITS,
-                        help="PRBS-7 data bits after the preamble (fewer only for studies outside CI)")
+                        help="PRBS-7 data bits after the preamble")
     parser.add_argument("--first-data-bit", type=int, default=0,
                         help="start the data at this bit of the PRBS-7 sequence")
     parser.add_argument("--save", action="store_true",

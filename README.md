@@ -127,7 +127,7 @@ with the noise as a PWL source lost 20 and 0. The model with the same offsets lo
 645 of 2000 bits at ss_cold, and its rows are pending too. In
 both offset runs of the link the window figures are not to be read as margins: the bench
 sorts pulses by their place after each reversal, and the offset moves the carrier
-comparator's edges so far that its sorting no longer holds (a 168 ns "glitch").
+comparator's edges so far that its sorting no longer holds (a 164 ns "glitch").
 
 Every bench runs with abstol 1e-13 A and gmin 1e-15 S, without which the supply deck and one
 mismatch sample stopped at comparator edges, and the offset row is met against its 4 mV
@@ -135,8 +135,15 @@ limit but misses the 2 mV design target; see `doc/failures.rst`. Corners, crossi
 with the carrier at -5% and +5%, and the 30 mismatch samples are recorded in
 `doc/corners.rst` (one mismatch sample stalled and is a listed miss).
 
-What stays unmet (the offset rows above, the CI time, one mismatch sample, the wire loads
-of the schematic cells' inner nodes and three design targets) stands in `signoff/pending`
+Two solver settings keep the sign-off inside its time. The trim procedure loads its test-mode
+decks with ngspice's default trtol of 7, which ngspice otherwise cuts to 1 for the whole
+analysis once the logic's XSPICE bridges are in the circuit; the logic is held in reset in
+test mode, and the trimmed delays moved by 0.22 ns at most. Every other deck keeps the cut. The
+link's noise is a function of time in a B source, since a PWL source makes each of its
+samples a breakpoint; the waveform is the same, and the links run about a fifth faster.
+
+What stays unmet (the offset rows above, one mismatch sample, the stalled offset record
+outside CI, the wire loads of the schematic cells' inner nodes and three design targets) stands in `signoff/pending`
 with its figure and reason. Design failures met so far,
 with cause and fix, are in `doc/failures.rst`, and the reviews of the architecture and of
 its changes are in `doc/design_review.rst`.
@@ -145,7 +152,7 @@ its changes are in `doc/design_review.rst`.
 
 The main job trims the delay at 1.2 V and 27 C and then sends 8 preamble ones and 64
 PRBS-7 bits through the coil pair at 50 mV peak with 3 mV rms of noise, at typical, with the
-drawn and extracted usb_path, printing the sent and the recovered bits (about 20 minutes):
+drawn and extracted usb_path, printing the sent and the recovered bits (about 17 minutes, as the sign-off's `link` at tt took):
 
     make link
 
@@ -155,7 +162,9 @@ the open items):
 
     make test
 
-`.ci/run` installs what the tests need and runs `make test` (36.5 minutes on 8 cores in the last whole run).
+`.ci/run` installs what the tests need and runs `make test`. The last whole run, on a fresh
+clone of 015c4d2 with an empty HOME and 8 cores, took 26.4 minutes and 166 CPU-minutes (user
+plus sys of `time .ci/run`), against CI's budget of 30 minutes and 200 CPU-minutes.
 Runs kept outside CI are
 make targets, each on the extracted core:
 
