@@ -115,7 +115,7 @@ offset runs at ss_cold with the noise:
 | ss_cold, noise, +10.1 mV, data bits 1 to 32 | 3 (32) | 15.67 | 98.30, 26.18 | 44.99 | -29.31; 2.04 | 164.22 | 30.91, 13.65 | -119.23; 1.03 | 47.00 | 17.23 |
 | ss_cold, noise, -10.1 mV, data bits 1 to 32 | 0 (32) | 20.42 | 91.12, 22.41 | 44.88 | -24.46; 2.06 | 157.32 | 24.03, 13.66 | -112.44; 1.53 | 57.46 | 22.12 |
 
-With noise the true side keeps 7.7 to 8.4 sd and the glitch side 7.0 to 8.2 sd at the three
+With noise the true side keeps 7.67 to 8.35 sd and the glitch side 6.99 to 8.17 sd at the three
 corners, against the 4.5 sd design target; the model keeps 5.76 sd or more on each side at
 carrier -5% and +5% and 4.67 sd at -10%. The offset runs of the sign-off send the first 32
 PRBS data bits. With the pair's offset difference at +10.1 mV and noise at ss_cold the link
@@ -140,7 +140,8 @@ decks with ngspice's default trtol of 7, which ngspice otherwise cuts to 1 for t
 analysis once the logic's XSPICE bridges are in the circuit; the logic is held in reset in
 test mode, and the trimmed delays moved by 0.22 ns at most. Every other deck keeps the cut. The
 link's noise is a function of time in a B source, since a PWL source makes each of its
-samples a breakpoint; the waveform is the same, and the links run about a fifth faster.
+samples a breakpoint; the waveform is the same, and 6 us of the noisy link at tt ran in 18%
+less time (`ngspice -b` on the run's deck).
 
 What stays unmet (the offset rows above, one mismatch sample, the stalled offset record
 outside CI, the wire loads of the schematic cells' inner nodes and three design targets) stands in `signoff/pending`
@@ -152,7 +153,7 @@ its changes are in `doc/design_review.rst`.
 
 The main job trims the delay at 1.2 V and 27 C and then sends 8 preamble ones and 64
 PRBS-7 bits through the coil pair at 50 mV peak with 3 mV rms of noise, at typical, with the
-drawn and extracted usb_path, printing the sent and the recovered bits (about 17 minutes, as the sign-off's `link` at tt took):
+drawn and extracted usb_path, printing the sent and the recovered bits (17 to 20 minutes, as the sign-off's `link` at tt took in the last runs):
 
     make link
 
@@ -164,7 +165,8 @@ the open items):
 
 `.ci/run` installs what the tests need and runs `make test`. The last whole run, on a fresh
 clone of 015c4d2 with an empty HOME and 8 cores, took 26.4 minutes and 166 CPU-minutes (user
-plus sys of `time .ci/run`), against CI's budget of 30 minutes and 200 CPU-minutes.
+plus sys of `time .ci/run`), against CI's budget of 30 minutes and 200 CPU-minutes; on
+eb3de60, which differs from it in text only, 25.0 minutes and 155 CPU-minutes.
 Runs kept outside CI are
 make targets, each on the extracted core:
 
