@@ -2,10 +2,18 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all tables check pytest link signoff test clean study-offset study-carrier study-phase study-carrier-noise \
+.PHONY: all python-packages tables check pytest link signoff test clean study-offset study-carrier study-phase study-carrier-noise \
 	plot-reversal crossings link-mismatch link-quiet link-offset-late
 
-all: logic-cosim logic-cells
+all: python-packages logic-cosim logic-cells
+
+# what the benches, the layout script and the tests import (requirements.txt), installed into
+# $(PYTHON) once; .ci/run installs the same file
+python-packages: build/python-packages.stamp
+
+build/python-packages.stamp: requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 include logic.mk
 include layout.mk

@@ -17,7 +17,7 @@ build/usb_path_devices.gds: layout/pcells.py
 	mkdir -p build
 	$(LAYOUT_KLAYOUT) -r layout/pcells.py -rd out=$@
 
-build/usb_path.gds: layout/usb_path.py build/usb_path_devices.gds
+build/usb_path.gds: layout/usb_path.py build/usb_path_devices.gds | build/python-packages.stamp
 	$(PYTHON) layout/usb_path.py build/usb_path_devices.gds $@
 
 doc/usb_path_layout.png: build/usb_path.gds layout/snapshot.py
