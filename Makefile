@@ -35,7 +35,8 @@ link: all
 # every configuration in signoff/ at once, so that the short ones fill the cores that the long
 # link runs leave idle; each one's output is printed whole when all have ended, then the open items
 # signoff shares its workers out among the three faults of demod.toml, so one worker in eight over
-# the cores (9 on 8) gives the model fault three and its three corners run together.
+# the cores (9 on 8) gives the model fault three and its three corners run together. Each run's
+# start and length follow, read off its run folder.
 SIGNOFF_JOBS = $$(( $$(nproc) + $$(nproc) / 8 ))
 signoff: all
 	@mkdir -p build/signoff_logs; pids=""; \
@@ -48,6 +49,8 @@ signoff: all
 	  case $$config in *.limits.toml) continue;; esac; \
 	  cat build/signoff_logs/$$(basename $$config .toml).log; \
 	done; \
+	echo "run times:"; $(PYTHON) scripts/bench_times.py $$(for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; echo build/signoff/$$(basename $$config .toml); done) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: all tables check signoff
