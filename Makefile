@@ -3,7 +3,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all python-packages tables check pytest link signoff test clean study-offset study-carrier study-phase study-carrier-noise \
-	plot-reversal crossings link-mismatch link-quiet link-offset-late
+	plot-reversal crossings link-mismatch link-quiet link-offset-late offset-loop-study
 
 all: python-packages logic-cosim logic-cells
 
@@ -65,6 +65,10 @@ study-offset: all
 # outside CI: PRBS data bits 33 to 64 with the pair's offset difference at plus and minus 3 sigma and noise, at ss_cold
 link-offset-late: all
 	signoff sim -j 2 studies/offset.toml link_offset_plus_late link_offset_minus_late --corner ss_cold --out build/link_offset_late
+
+# outside CI: the comparator's offset loop as ideal blocks on the link's frame, for its time constant
+offset-loop-study:
+	$(PYTHON) scripts/offset_loop_study.py
 
 # outside CI: the link with the carrier at -5% and +5%, two carrier cycles a bit, at every corner
 study-carrier: all
