@@ -10,35 +10,27 @@ from trim import search
 from trim.measure import WaveformError
 from trim.session import SpiceError
 
-from . import analysis, stimulus
+from . import analysis, offset, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVEL_SHARE = 0.5
 TRUE_WINDOW = 450e-9
 # power-up pulses of the first two idle bits are not glitches
 SETTLED = 2e-6
-PROBES = ["time", "v(bclk)", "v(data)", "v(xdut.edge)", "v(xdut.xedge.xor)"]
-PLOT_PROBES = ["v(xdut.carrier)", "v(xdut.usbd)", "v(xdut.lpp)", "v(xdut.lpn)", "v(inp)", "v(inn)"]
+PROBES = ["time", "v(bclk)", "v(data)", "v(xdut.edge)", "v(xdut.xedge.xor)", "v(xdut.carrier)"]
+PLOT_PROBES = ["v(xdut.usbd)", "v(xdut.lpp)", "v(xdut.lpn)", "v(xdut.xusb.hpp)", "v(xdut.xusb.hpn)",
+               "v(inp)", "v(inn)"]
 NOISE_SEED = 20261
 PWL_WARNING = "non-increasing PWL time points"
 
 
-def offset_copy(folder, offset_mv):
-    """Copy of the top with a series input offset on the low-pass comparator.
+def deck(header, netlist, logic, code, bits, top=None, carrier=stimulus.CARRIER_HZ, shift=0.0, noise=None,
+         levels=None, supply_ramp=None, reset_at=1e-6):
+    """The link deck; levels, when given, replace the hand-written levels above the netlist.
 
-    It stands for the difference of the pair's offsets: the two paths have nearly equal slopes
-    at their zero crossings, so only the difference moves the XOR's edges."""
-    top = (ROOT / "circuits/demod.spice").read_text()
-    changed = top.replace("xcmp LPP LPN CARRIER", f"voffset LPP LPPO {offset_mv}m\nxcmp LPPO LPN CARRIER")
-    if changed == top:
-        raise SpiceError("low-pass comparator instance not found for the offset")
-    path = Path(folder) / "demod_offset.spice"
-    path.write_text(changed)
-    return path
-
-
-def deck(header, netlist, logic, code, bits, top=None, carrier=stimulus.CARRIER_HZ, shift=0.0, noise=None):
-    includes = "\n".join(f".include {path}" for path in search.levels_above(netlist, top))
+    supply_ramp ramps VDD from 0 over that time, and reset_at is when RST_N is released."""
+    levels = search.levels_above(netlist, top) if levels is None else levels
+    includes = "\n".join(f".include {path}" for path in levels)
     bit_time = 2 / carrier
     sign = stimulus.pwl_text(stimulus.sign_pwl(bits, bit_time, shift=shift))
     trim = "\n".join(f"vt{i} nt{i} 0 {{vdd*{(code >> i) & 1}}}\nrt{i} nt{i} trim{i} 1k" for i in range(5))
@@ -50,13 +42,14 @@ def deck(header, netlist, logic, code, bits, top=None, carrier=stimulus.CARRIER_
                      f"rl2 s2 inp {stimulus.coil_ohm():.4f}")
     else:
         secondary = f"rl2 s1 inp {stimulus.coil_ohm():.4f}"
+    supply = f"vsup vdd 0 pwl(0 0 {supply_ramp:g} {{vdd}})" if supply_ramp else "vsup vdd 0 {vdd}"
     return f"""* link at the corner
 {header}
 .include {netlist}
 .include {logic}
 {includes}
 
-vsup vdd 0 {{vdd}}
+{supply}
 iref vdd iref {{iref}}
 ciref iref 0 1p
 xdut vdd 0 inp inn iref trim0 trim1 trim2 trim3 trim4 test tin tout rst_n bclk data demod
@@ -76,7 +69,7 @@ vtest ntest 0 0
 rtest ntest test 1k
 vtin ntin 0 0
 rtin ntin tin 1k
-vrst nrst 0 pwl(0 0 1u 0 1.002u {{vdd}})
+vrst nrst 0 pwl(0 0 {reset_at:g} 0 {reset_at + 2e-9:g} {{vdd}})
 rrst nrst rst_n 1k
 {trim}
 ctout tout 0 50f
@@ -109,7 +102,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, help="skip the search and use this trim code")
     parser.add_argument("--offset-mv", type=float, default=0.0,
-                        help="difference of the comparator pair's input offsets, in mV")
+                        help="difference of the comparator pair's input offsets, in mV, as a source in series "
+                             "with the positive input of the comparator chosen by --offset-on: that comparator "
+                             "sees its filter output (LPP or HPP) minus this")
+    parser.add_argument("--offset-on", choices=sorted(offset.COMPARATORS), default="lsb",
+                        help="comparator that takes the offset: lsb (low-pass, CARRIER) or usb (high-pass, "
+                             "in the drawn core)")
     parser.add_argument("--carrier-pct", type=float, default=0.0,
                         help="carrier frequency error in percent, two carrier cycles a bit")
     parser.add_argument("--phase-deg", type=float, default=0.0,
@@ -136,18 +134,22 @@ def main():
         bit_time = 2 / carrier
         shift = stimulus.reversal_shift(args.phase_deg, carrier)
         stop = stimulus.stop_time(bits, bit_time)
-        top = offset_copy(folder, args.offset_mv) if args.offset_mv else None
+        levels = search.levels_above(netlist)
+        if args.offset_mv:
+            netlist, levels = offset.write_copies(folder, netlist, levels, args.offset_mv, args.offset_on)
+            print(f"offset: {args.offset_mv:g} mV on the {args.offset_on.upper()} comparator")
         noise = stimulus.noise_pwl(args.noise_mv * 1e-3, stop, args.seed) if args.noise_mv else None
         path = Path(folder) / "link_deck.sp"
-        path.write_text(deck(header, netlist, logic, code, bits, top, carrier, shift, noise))
+        path.write_text(deck(header, netlist, logic, code, bits, None, carrier, shift, noise, levels))
 
         probes = PROBES + (PLOT_PROBES if args.save else [])
         waves = transient(bench.session, path, stop, probes)
-        if args.save:
-            np.savez_compressed(Path(folder) / "link_waves.npz", bit_time=bit_time, shift=shift, bits=bits, **waves)
-        time, bclk, data, edge, xor = (waves[p] for p in PROBES)
-
         vdd = float(header_vdd(header))
+        if args.save:
+            np.savez_compressed(Path(folder) / "link_waves.npz", bit_time=bit_time, shift=shift, bits=bits, vdd=vdd,
+                                data_bits=args.data_bits, **waves)
+        time, bclk, data, edge, xor, carrier_wave = (waves[p] for p in PROBES)
+
         errors, compared, lag, received = analysis.recovered(
             time, bclk, data, vdd, bits, shift, bit_time, stimulus.data_slice(args.data_bits))
         reversals = [i * bit_time + shift for i, b in enumerate(bits) if b]
@@ -161,7 +163,10 @@ def main():
         print(f"bit_errors = {errors}")
         print(f"bits_compared = {compared}")
         report_window(pulses)
-    except (SpiceError, WaveformError, analysis.LinkError) as error:
+        rises = analysis.crossings(time, carrier_wave, level, True)
+        falls = analysis.crossings(time, carrier_wave, level, False)
+        report_groups(pulses, stimulus.reversal_signs(bits), rises, falls)
+    except (SpiceError, WaveformError, analysis.LinkError, offset.OffsetError) as error:
         print(f"link: {error}", file=sys.stderr)
         return 1
     return 0
@@ -198,6 +203,32 @@ def report_window(pulses):
         second_mean, second_sd = analysis.spread(pulses.second)
         print(f"second_mean_ns = {nanoseconds(second_mean)}")
         print(f"second_sd_ns = {nanoseconds(second_sd)}")
+
+
+def report_groups(pulses, signs, carrier_rises, carrier_falls):
+    """The window's figures split by polarity, with the whole set's threshold.
+
+    An offset shortens the true pulse on reversals of one sign and widens the glitches at one
+    CARRIER edge, so the whole set's figures can hide which side is short."""
+    threshold, _ = analysis.spread(pulses.thresholds)
+    for group, widths in analysis.true_by_sign(pulses, signs).items():
+        print(f"{group}_reversals = {len(widths)}")
+        if not widths:
+            continue
+        print(f"{group}_shortest_true_ns = {nanoseconds(min(widths))}")
+        mean, sd = analysis.spread(widths)
+        print(f"{group}_true_mean_ns = {nanoseconds(mean)}")
+        print(f"{group}_true_sd_ns = {nanoseconds(sd)}")
+        print(f"{group}_true_margin_sd = {analysis.margin_sd(mean - threshold, sd):.2f}")
+    for group, widths in analysis.steady_by_edge(pulses, carrier_rises, carrier_falls).items():
+        print(f"{group}_glitch_count = {len(widths)}")
+        if not widths:
+            continue
+        print(f"{group}_widest_glitch_ns = {nanoseconds(max(widths))}")
+        mean, sd = analysis.spread(widths)
+        print(f"{group}_glitch_mean_ns = {nanoseconds(mean)}")
+        print(f"{group}_glitch_sd_ns = {nanoseconds(sd)}")
+        print(f"{group}_glitch_margin_sd = {analysis.margin_sd(threshold - mean, sd):.2f}")
 
 
 def header_vdd(header):

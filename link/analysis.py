@@ -91,36 +91,86 @@ def window_pulses(xor_pulses, edge_pulses, reversal_times, window, settled=0.0):
 class WindowSet:
     """XOR pulses sorted by kind, with the deglitch threshold seen on the true ones.
 
-    true: the widest pulse that starts within the window after each reversal (0 where none).
-    second: the other pulses of those windows. steady: pulses outside every window.
+    true: the widest pulse after each reversal that starts near the usual lag (0 where none).
+    second: the other pulses of the windows after reversals. steady: pulses outside every window.
     thresholds: EDGE rise minus XOR rise, for each true pulse that an EDGE rose inside.
-    edges: EDGE widths."""
+    edges: EDGE widths. true_starts and steady_starts give where the pulses began."""
 
-    def __init__(self, true, second, steady, thresholds, edges):
+    def __init__(self, true, second, steady, thresholds, edges, true_starts=None, steady_starts=None):
         self.true, self.second, self.steady = true, second, steady
         self.thresholds, self.edges = thresholds, edges
+        self.true_starts = true_starts if true_starts is not None else [None] * len(true)
+        self.steady_starts = steady_starts if steady_starts is not None else [None] * len(steady)
 
 
-def classify(xor_pulses, edge_pulses, reversal_times, window, settled=0.0):
+# An offset moves one edge of the true pulse by 20 to 30 ns, and the next pulse (the second
+# one, or a glitch) starts 145 ns or more after it.
+TRUE_CAPTURE = 70e-9
+
+
+def classify(xor_pulses, edge_pulses, reversal_times, window, settled=0.0, capture=TRUE_CAPTURE):
+    """Sort pulses by the transmitter's reversal times.
+
+    The true pulse is the first XOR event after a reversal, since the glitch of the carrier edge
+    before it falls ahead of the reversal. Its usual lag is the median start of the first pulse
+    over all reversals, and the true pulse is the widest one that starts within capture of it.
+    Widths alone would not do: under offset a true pulse can shrink below a widened glitch in
+    the same window."""
     reversal_times = np.asarray(reversal_times)
     xor_pulses = [(s, w) for s, w in xor_pulses if s >= settled]
     edge_pulses = [(s, w) for s, w in edge_pulses if s >= settled]
     edge_starts = np.array([s for s, _ in edge_pulses])
-    true, second, thresholds, used = [], [], [], set()
-    for reversal in reversal_times:
-        inside = [(s, w) for s, w in xor_pulses if reversal <= s < reversal + window]
+
+    windows = [[(s, w) for s, w in xor_pulses if reversal <= s < reversal + window] for reversal in reversal_times]
+    lags = [min(inside)[0] - reversal for reversal, inside in zip(reversal_times, windows) if inside]
+    lag = float(np.median(lags)) if lags else 0.0
+
+    true, true_starts, second, thresholds, used = [], [], [], [], set()
+    for reversal, inside in zip(reversal_times, windows):
         used.update(inside)
-        if not inside:
+        near = [(w, s) for s, w in inside if abs(s - reversal - lag) <= capture]
+        if not near:
             true.append(0.0)
+            true_starts.append(None)
+            second += [w for _, w in inside]
             continue
-        start, width = max(inside, key=lambda pulse: pulse[1])
+        width, start = max(near)
         true.append(width)
+        true_starts.append(start)
         second += [w for s, w in inside if (s, w) != (start, width)]
         rising = edge_starts[(edge_starts > start) & (edge_starts <= start + width)]
         if len(rising):
             thresholds.append(float(rising[0] - start))
-    steady = [w for s, w in xor_pulses if (s, w) not in used]
-    return WindowSet(true, second, steady, thresholds, [w for _, w in edge_pulses])
+    steady = [(s, w) for s, w in xor_pulses if (s, w) not in used]
+    return WindowSet(true, second, [w for _, w in steady], thresholds, [w for _, w in edge_pulses],
+                     true_starts, [s for s, _ in steady])
+
+
+def true_by_sign(window_set, signs):
+    """True pulse widths after reversals into + and into -; signs is the carrier's sign after each."""
+    if len(signs) != len(window_set.true):
+        raise LinkError(f"{len(signs)} reversal signs for {len(window_set.true)} reversals")
+    return {"into_plus": [w for w, sign in zip(window_set.true, signs) if sign > 0],
+            "into_minus": [w for w, sign in zip(window_set.true, signs) if sign < 0]}
+
+
+def steady_by_edge(window_set, carrier_rises, carrier_falls):
+    """Steady glitch widths at rising and falling CARRIER edges.
+
+    A glitch spans the time from a CARRIER edge to the matching USBD edge, so it is put at the
+    CARRIER edge nearest either of its ends."""
+    rises, falls = np.asarray(carrier_rises, dtype=float), np.asarray(carrier_falls, dtype=float)
+    if window_set.steady and (len(rises) == 0 or len(falls) == 0):
+        raise LinkError("CARRIER has no rising or no falling edge to place the glitches at")
+    groups = {"at_rise": [], "at_fall": []}
+    for start, width in zip(window_set.steady_starts, window_set.steady):
+        if start is None:
+            raise LinkError("a glitch has no start time")
+        ends = np.array([start, start + width])
+        to_rise = np.min(np.abs(rises[:, None] - ends[None, :]))
+        to_fall = np.min(np.abs(falls[:, None] - ends[None, :]))
+        groups["at_rise" if to_rise <= to_fall else "at_fall"].append(width)
+    return groups
 
 
 def spread(values):

@@ -73,6 +73,16 @@ def sign_pwl(bits, bit_time=BIT_TIME, edge=1e-9, shift=0.0):
     return points
 
 
+def reversal_signs(bits):
+    """Carrier sign after each reversal, from the sign_pwl start of +1."""
+    signs, sign = [], 1
+    for bit in bits:
+        if bit:
+            sign = -sign
+            signs.append(sign)
+    return signs
+
+
 def noise_pwl(rms, stop, seed, band=NOISE_BAND_HZ, step=NOISE_STEP):
     """Gaussian white noise of the given rms, flat to the band edge and cut there, from a fixed seed."""
     count = int(math.ceil(stop / step)) + 1

@@ -87,14 +87,27 @@ def test_pulse_widths_known_and_classified():
     assert narrowest == pytest.approx(19e-9, abs=0.2e-9)
 
 
-def test_true_pulse_is_widest_in_window_in_either_order():
+def test_true_pulse_is_the_one_at_the_usual_lag_in_either_order():
+    time = np.arange(0, 5e-6, 0.1e-9)
+    # three reversals with the true pulse 50 ns after each and a second pulse 150 ns later;
+    # at the last one the second pulse is the wider
+    xor = square(time, [1.05e-6, 2.05e-6], 70e-9) + square(time, [1.2e-6, 2.2e-6], 40e-9)
+    for true, second in ((70e-9, 40e-9), (40e-9, 70e-9)):
+        record = xor + square(time, [3.05e-6], true) + square(time, [3.2e-6], second)
+        window = analysis.classify(analysis.pulses(time, record, VDD / 2), [], [1e-6, 2e-6, 3e-6], 450e-9)
+        assert window.true == pytest.approx([70e-9, 70e-9, true], abs=0.2e-9)
+        assert sorted(window.second) == pytest.approx(sorted([40e-9, 40e-9, second]), abs=0.2e-9)
+        assert window.steady == []
+
+
+def test_widest_pulse_near_the_lag_is_the_true_one():
     time = np.arange(0, 3e-6, 0.1e-9)
-    first = square(time, [1.05e-6], 70e-9) + square(time, [1.2e-6], 40e-9)
-    second = square(time, [1.05e-6], 40e-9) + square(time, [1.2e-6], 70e-9)
-    for xor in (first, second):
-        shortest, widest, _ = analysis.window_pulses(analysis.pulses(time, xor, VDD / 2), [], [1e-6], 450e-9)
-        assert shortest == pytest.approx(70e-9, abs=0.2e-9)
-        assert widest == 0.0
+    for first, late in ((12e-9, 70e-9), (70e-9, 12e-9)):
+        # two pulses 30 ns apart at the reversal's lag, in either order of width
+        xor = square(time, [1.05e-6], first) + square(time, [1.05e-6 + first + 18e-9], late)
+        window = analysis.classify(analysis.pulses(time, xor, VDD / 2), [], [1e-6], 450e-9)
+        assert window.true == pytest.approx([70e-9], abs=0.2e-9)
+        assert window.second == pytest.approx([12e-9], abs=0.2e-9)
 
 
 def test_prbs7_period_and_source_amplitude():
@@ -187,3 +200,70 @@ def test_noise_function_keeps_every_point_in_order():
     times = [float(word) for word in words[0::2]]
     assert all(b > a for a, b in zip(times, times[1:]))
     assert [float(word) for word in words[1::2]] == pytest.approx([v for _, v in points], rel=1e-5, abs=1e-9)
+
+
+def offset_record():
+    """Five reversals 2 us apart, true pulses 80 ns after each with their start at +80 ns.
+
+    The offset shortens the true pulse after the reversals into + (the second and fourth) to
+    20 ns and moves its start by 25 ns, and widens the glitches at falling carrier edges to
+    34 ns; a widened glitch also falls 250 ns after each true pulse, inside its window."""
+    time = np.arange(0, 12e-6, 0.1e-9)
+    reversals = [1e-6 + 2e-6 * k for k in range(5)]
+    xor = np.zeros_like(time)
+    for k, reversal in enumerate(reversals):
+        start, width = (reversal + 105e-9, 20e-9) if k % 2 else (reversal + 80e-9, 80e-9)
+        xor += square(time, [start], width) + square(time, [reversal + 330e-9], 34e-9)
+    rises = [reversal + 1e-6 for reversal in reversals]
+    falls = [rise + 0.25e-6 for rise in rises]
+    xor += square(time, [r + 2e-9 for r in rises], 8e-9) + square(time, [f + 2e-9 for f in falls], 34e-9)
+    carrier = square(time, rises, 0.25e-6)
+    edge = square(time, [reversal + 125e-9 for k, reversal in enumerate(reversals) if k % 2 == 0], 16e-9)
+    return time, xor, edge, carrier, reversals
+
+
+def test_shortened_true_pulse_is_not_swapped_for_a_wider_glitch():
+    time, xor, edge, _, reversals = offset_record()
+    window = analysis.classify(analysis.pulses(time, xor, VDD / 2), analysis.pulses(time, edge, VDD / 2),
+                               reversals, 450e-9)
+    assert window.true == pytest.approx([80e-9, 20e-9, 80e-9, 20e-9, 80e-9], abs=0.2e-9)
+    assert window.true_starts[1] == pytest.approx(reversals[1] + 105e-9, abs=0.2e-9)
+    assert sorted(window.second) == pytest.approx([34e-9] * 5, abs=0.2e-9)
+    assert window.thresholds == pytest.approx([45e-9] * 3, abs=0.2e-9)
+
+
+def test_true_pulse_far_from_the_usual_lag_is_missing():
+    time, xor, edge, _, reversals = offset_record()
+    xor -= square(time, [reversals[2] + 80e-9], 80e-9)
+    xor += square(time, [reversals[2] + 200e-9], 80e-9)
+    window = analysis.classify(analysis.pulses(time, xor, VDD / 2), [], reversals, 450e-9)
+    assert window.true[2] == 0.0 and window.true_starts[2] is None
+    assert window.true[0] == pytest.approx(80e-9, abs=0.2e-9)
+
+
+def test_window_split_by_reversal_sign_and_carrier_edge():
+    time, xor, edge, carrier, reversals = offset_record()
+    window = analysis.classify(analysis.pulses(time, xor, VDD / 2), analysis.pulses(time, edge, VDD / 2),
+                               reversals, 450e-9)
+    signs = stimulus.reversal_signs([0, 1, 0, 1, 1, 0, 1, 1])
+    assert signs == [-1, 1, -1, 1, -1]
+    groups = analysis.true_by_sign(window, signs)
+    assert groups["into_plus"] == pytest.approx([20e-9, 20e-9], abs=0.2e-9)
+    assert groups["into_minus"] == pytest.approx([80e-9] * 3, abs=0.2e-9)
+    rises = analysis.crossings(time, carrier, VDD / 2, True)
+    falls = analysis.crossings(time, carrier, VDD / 2, False)
+    glitches = analysis.steady_by_edge(window, rises, falls)
+    assert glitches["at_rise"] == pytest.approx([8e-9] * 5, abs=0.2e-9)
+    assert glitches["at_fall"] == pytest.approx([34e-9] * 5, abs=0.2e-9)
+    # the carrier read upside down swaps the groups
+    swapped = analysis.steady_by_edge(window, falls, rises)
+    assert swapped["at_fall"] == glitches["at_rise"] and swapped["at_rise"] == glitches["at_fall"]
+
+
+def test_split_needs_matching_signs_and_carrier_edges():
+    time, xor, edge, _, reversals = offset_record()
+    window = analysis.classify(analysis.pulses(time, xor, VDD / 2), [], reversals, 450e-9)
+    with pytest.raises(analysis.LinkError):
+        analysis.true_by_sign(window, [1, -1])
+    with pytest.raises(analysis.LinkError):
+        analysis.steady_by_edge(window, [], [1e-6])
