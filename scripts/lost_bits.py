@@ -32,18 +32,28 @@ def load(path):
     return {key: record[key] for key in KEYS}
 
 
-def transmitter_rises(bits, bit_time, shift, stop, step=0.5e-9):
-    """Rising edges of the sent carrier's sign, reversed at each one.
+def pin_lead():
+    """Phase by which the open-circuit pin voltage leads the source: jwM over the primary's impedance."""
+    omega = 2 * np.pi * stimulus.CARRIER_HZ
+    return np.pi / 2 - np.arctan(omega * stimulus.COIL_H / (stimulus.SOURCE_OHM + stimulus.coil_ohm()))
 
-    The grid sits half a step off the zero crossings, so a reversal at a zero crossing reads as
-    the touch that it is and not as a pair of edges."""
-    time = np.arange(step / 2, stop, step)
+
+def sent_wave(time, bits, bit_time, shift):
+    """The sent carrier as it reaches the pins, its sign reversed at each one.
+
+    The coil puts a reversal at the transmitter's zero crossing near a peak at the pins, where it
+    makes a step through zero, so each reversal adds an edge."""
     sign = np.ones_like(time)
     for index, bit in enumerate(bits):
         if bit:
             sign[time >= index * bit_time + shift] *= -1
-    wave = np.sin(2 * np.pi * time * 2 / bit_time) * sign
-    return analysis.crossings(time, wave, 0.0, True)
+    return np.sin(2 * np.pi * time * 2 / bit_time + pin_lead()) * sign
+
+
+def transmitter_rises(bits, bit_time, shift, stop, step=0.5e-9):
+    """Rising edges of the sent carrier at the pins; the grid sits off the carrier's zero crossings."""
+    time = np.arange(step / 2, stop, step)
+    return analysis.crossings(time, sent_wave(time, bits, bit_time, shift), 0.0, True)
 
 
 def carrier_lag(carrier_rises, sent_rises, period):
@@ -60,17 +70,21 @@ def carrier_lag(carrier_rises, sent_rises, period):
 def carrier_slips(carrier_rises, sent_rises, reversals, period, settled, stop):
     """(start, end, CARRIER rises, sent rises) of each stretch between reversals where they differ.
 
-    Each stretch starts at the last peak of the sent carrier an eighth of a period or more before a
-    reversal, where neither carrier has an edge near; the CARRIER count is taken over the same
+    Each stretch starts halfway between a reversal and the last edge of the sent carrier before
+    it, where neither carrier has an edge near; the CARRIER count is taken over the same
     stretch moved by its lag."""
     later = np.asarray([rise for rise in carrier_rises if rise > settled])
     if len(later) == 0 or len(sent_rises) == 0:
         raise analysis.LinkError("no CARRIER rise after power-up")
     lag = carrier_lag(later, np.asarray(sent_rises), period)
-    peaks = [period / 4 + np.floor((r - period / 8 - period / 4) / (period / 2)) * period / 2 for r in reversals]
-    bounds = [b for b in peaks if b > settled]
-    last = period / 4 + np.floor((stop - abs(lag) - period / 2) / (period / 2)) * period / 2
-    bounds.append(last)
+    zero = -pin_lead() / (2 * np.pi) * period
+
+    def quiet(time):
+        edge = zero + np.floor((time - period / 16 - zero) / (period / 2)) * period / 2
+        return (edge + time) / 2
+
+    bounds = [quiet(r) for r in reversals if quiet(r) > settled]
+    bounds.append(quiet(stop - abs(lag) - period / 2))
     out = []
     for start, end in zip(bounds, bounds[1:]):
         seen = int(np.count_nonzero((later >= start + lag) & (later < end + lag)))

@@ -32,7 +32,7 @@ def test_each_lost_bit_gets_its_cause():
     assert received[lost_bits_record.SLIP_BIT] == "-"
     detail = {bit: text for bit, _, _, _, text in rows}
     assert "30.0 ns" in detail[lost_bits_record.SHORT_BIT]
-    assert "10 CARRIER rises for 11 sent" in detail[lost_bits_record.SLIP_BIT]
+    assert "11 CARRIER rises for 12 sent" in detail[lost_bits_record.SLIP_BIT]
 
 
 def test_clean_carrier_has_no_slip_and_lag_is_found():
@@ -53,7 +53,7 @@ def test_extra_carrier_pulse_is_named():
                                     lost_bits.transmitter_rises([int(b) for b in record["bits"]], 1e-6, 0.0,
                                                                 time[-1]),
                                     [k * 1e-6 for k, b in enumerate(record["bits"]) if b], 0.5e-6, 2e-6, time[-1])
-    assert [(seen, sent) for _, _, seen, sent in slips] == [(12, 11)]
+    assert [(seen, sent) for _, _, seen, sent in slips] == [(13, 12)]
 
 
 def test_table_lists_data_bit_numbers():

@@ -1,19 +1,27 @@
 """A saved link record with four lost bits of known cause, for the lost-bit reading tests.
 
 Frame of 16 data bits (frame indices 12 to 27): bit 14 (a zero) has an EDGE from a glitch,
-bit 18 (a one) has a true pulse too short for an EDGE, one CARRIER pulse is missing at 26.3 us
+bit 18 (a one) has a true pulse too short for an EDGE, one CARRIER pulse is missing at 26.6 us
 (bit 26 gets no clock), and bit 13 is received wrong with nothing to show for it."""
+
+import importlib.util
+from pathlib import Path
 
 import numpy as np
 
 from link import stimulus
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+SPEC = importlib.util.spec_from_file_location("lost_bits", ROOT / "scripts/lost_bits.py")
+lost_bits = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(lost_bits)
 
 VDD = 1.2
 STEP = 1e-9
 LAG = -50e-9
 DATA_BITS = 16
 GLITCH_BIT, SHORT_BIT, SLIP_BIT, UNKNOWN_BIT = 14, 18, 26, 13
-SLIP_AT = 26.3e-6
+SLIP_AT = 26.7e-6
 
 
 def square(time, starts, width):
@@ -28,12 +36,8 @@ def record(drop_slip=True):
     bit_time = stimulus.BIT_TIME
     time = np.arange(0, len(bits) * bit_time, STEP)
 
-    # sent carrier and CARRIER at its lag
-    sign = np.ones_like(time)
-    for k, bit in enumerate(bits):
-        if bit:
-            sign[time - LAG >= k * bit_time] *= -1
-    carrier = np.where(np.sin(2 * np.pi * 2e6 * (time + STEP / 2 - LAG)) * sign > 0, VDD, 0.0)
+    # CARRIER at its lag behind the sent carrier at the pins
+    carrier = np.where(lost_bits.sent_wave(time + STEP / 2 - LAG, bits, bit_time, 0.0) > 0, VDD, 0.0)
     if drop_slip:
         carrier[(time >= SLIP_AT - 0.2e-6) & (time < SLIP_AT + 0.2e-6)] = 0.0
 
