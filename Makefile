@@ -3,7 +3,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all tables check pytest link signoff test clean study-offset study-carrier study-phase study-carrier-noise \
-	plot-reversal crossings link-mismatch link-quiet link-offset-late
+	plot-reversal crossings link-mismatch link-quiet link-offset-late link-offset-corners lost-bits startup
 
 all: logic-cosim logic-cells
 
@@ -54,6 +54,27 @@ study-offset: all
 # outside CI: PRBS data bits 33 to 64 with the pair's offset difference at plus and minus 3 sigma and noise, at ss_cold
 link-offset-late: all
 	signoff sim -j 2 studies/offset.toml link_offset_plus_late link_offset_minus_late --corner ss_cold --out build/link_offset_late
+
+# outside CI: the pair's offset difference at plus and minus 3 sigma on each comparator at every
+# corner, and at +3 sigma on the weaker path at the two crossings where one path is weakest, with
+# noise; then one table of bit errors, window figures and lost bits (10 to 20 CPU-minutes a run)
+OFFSET_RUNS := build/link_offset_corners
+OFFSET_BENCHES := link_offset_lsb_plus link_offset_lsb_minus link_offset_usb_plus link_offset_usb_minus
+link-offset-corners: all
+	signoff sim -j $$(nproc) studies/offset.toml $(OFFSET_BENCHES) --corner tt,ss_cold,ff_hot --out $(OFFSET_RUNS)/corners
+	signoff sim -j 2 studies/offset.toml link_offset_lsb_plus --corner ss_cold_high --out $(OFFSET_RUNS)/ss_cold_high
+	signoff sim -j 2 studies/offset.toml link_offset_usb_plus --corner ff_hot_low --out $(OFFSET_RUNS)/ff_hot_low
+	$(PYTHON) scripts/offset_summary.py $(OFFSET_RUNS)/corners $(OFFSET_RUNS)/ss_cold_high $(OFFSET_RUNS)/ff_hot_low \
+		> $(OFFSET_RUNS)/summary.md; status=$$?; cat $(OFFSET_RUNS)/summary.md; exit $$status
+
+# the cause of each bit lost in saved link runs (link_waves.npz) under LOST_BITS_RUNS
+LOST_BITS_RUNS ?= $(OFFSET_RUNS)
+lost-bits:
+	$(PYTHON) scripts/lost_bits.py $(LOST_BITS_RUNS)
+
+# the macro's power-up bench at every corner
+startup: all
+	signoff sim -j 2 signoff/demod.toml startup --corner tt,ss_cold,ff_hot --out build/startup
 
 # outside CI: the link with the carrier at -5% and +5%, two carrier cycles a bit, at every corner
 study-carrier: all
