@@ -549,11 +549,13 @@ Open items
 
 The macro is not released. These items stand in ``signoff/pending``:
 
-* With the comparator pair's offset difference at +10.1 mV (3 sigma) and 3 mV rms of noise at
-  ss_cold, the transistor link loses 3 of its first 32 PRBS data bits (the sign-off's
-  ``link_offset_plus``) and 20 of the next 32 (``make link-offset-late``). At -10.1 mV it loses
-  none of the first 32. The remedy is a smaller offset or a logic that accepts EDGE only near
-  the expected bit boundary.
+* With the comparator pair's offset difference at +10.1 mV (3 sigma) on the LSB comparator and
+  3 mV rms of noise at ss_cold, the transistor link loses 3 of its first 32 PRBS data bits (the
+  sign-off's ``link_offset_lsb_plus``) and 20 of the next 32 (``make link-offset-late``). At
+  -10.1 mV it loses none of the first 32. With +10.1 mV on the USB comparator at ff_hot it loses
+  5 of the first 32 (``link_offset_usb_plus``), each a zero taken as a one after a glitch at a
+  CARRIER rise crossed the deglitch threshold. The remedy is a smaller offset or a logic that
+  accepts EDGE only near the expected bit boundary.
 * The model with the same offsets and noise loses bits over 2000 (37 at ss_cold with
   +10.1 mV, 645 at ss_cold with -10.1 mV). The cause of the difference from the transistor
   records is not found.

@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MOS_MODELS = ("sg13_lv_pmos", "sg13_lv_nmos")
 
-# comparator: its subcircuit, its instance, its filter outputs, and the level that holds it
+# One source stands for the difference of the pair's offsets: both paths cross zero at nearly
+# equal slopes, so only the difference moves the XOR's edges.
 COMPARATORS = {
     "lsb": {"subckt": "demod", "instance": "xcmp", "positive": "LPP", "negative": "LPN"},
     "usb": {"subckt": "usb_path", "instance": "xcmp", "positive": "HPP", "negative": "HPN"},

@@ -42,16 +42,19 @@ def ports_of(text, name):
     return [word.upper() for word in match.group(1).split()]
 
 
-def instance_nets(text, instance, first):
+def instance_nets(text, instance, first, ports):
     """Nets of the instance whose first node is given, in port order."""
     for line in text.splitlines():
         words = line.split()
         if len(words) > 2 and words[0].lower() == instance and words[1].upper() == first:
-            return [word.lower() for word in words[1:-1]]
+            nets = [word.lower() for word in words[1:-1]]
+            if len(nets) != len(ports):
+                raise SpiceError(f"instance {instance} on {first} has {len(nets)} nets for {len(ports)} ports")
+            return nets
     raise SpiceError(f"no instance {instance} on {first}")
 
 
-def hold_probes(netlist_text, levels):
+def hold_probes(netlist_text, levels, usb_level=None):
     """{comparator: (hold probe, ref probe) or a reason}, from the comparator's ports.
 
     HOLD and REF are ports, so they are probed by the nets that they meet at the level above."""
@@ -61,13 +64,13 @@ def hold_probes(netlist_text, levels):
     hold, ref = ports.index("HOLD"), ports.index("REF")
     top = Path(levels[-1]).read_text()
     out = {}
-    nets = instance_nets(top, "xcmp", "LPP")
+    nets = instance_nets(top, "xcmp", "LPP", ports)
     out["lsb"] = (f"v(xdut.{nets[hold]})", f"v(xdut.{nets[ref]})")
-    usb_level = (ROOT / "circuits/usb_path.spice").read_text()
-    nets = instance_nets(usb_level, "xcmp", "HPP")
-    drawn = re.search(r"^\s*\.subckt\s+usb_path\b", netlist_text, re.I | re.M)
+    usb_level = usb_level or (ROOT / "circuits/usb_path.spice").read_text()
+    nets = instance_nets(usb_level, "xcmp", "HPP", ports)
+    drawn = re.search(r"^\s*\.subckt\s+usb_path\b(.*?)^\s*\.ends", netlist_text, re.I | re.M | re.S)
     missing = [net for net in (nets[hold], nets[ref])
-               if drawn and not re.search(rf"(^|\s){re.escape(net)}(\s|$)", netlist_text, re.I | re.M)]
+               if drawn and not re.search(rf"(^|\s){re.escape(net)}(\s|$)", drawn.group(1), re.I | re.M)]
     out["usb"] = (f"not present (no net {', '.join(missing)} in the extraction)" if missing
                   else (f"v(xdut.xusb.{nets[hold]})", f"v(xdut.xusb.{nets[ref]})"))
     return out

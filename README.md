@@ -101,8 +101,11 @@ The link bench also prints both sides of the timing window (ns; design targets: 
 pulse above the threshold and every other pulse below it, 4.5 sd on each side with noise,
 EDGE at least 10 ns). The first three lines are the link without noise
 (`signoff sim studies/link.toml link_waves --corner tt,ss_cold,ff_hot`, the same deck as
-`make link-quiet`), the next three the sign-off's `link` with noise, and the last two the
-offset runs at ss_cold with the noise:
+`make link-quiet`), the next three the sign-off's `link` with noise, and the last three
+offset runs with the noise (`link_offset_lsb_plus` and `link_offset_lsb_minus` at ss_cold, as
+they ran under their earlier names and before the true pulse was picked by its lag, and
+`link_offset_usb_plus` at ff_hot, `signoff sim studies/offset.toml link_offset_usb_plus --corner
+ff_hot`):
 
 | run | bit errors (bits compared) | shortest true pulse | true pulse mean, sd | threshold seen in the run | true side margin (ns; sd) | widest steady glitch | steady glitch mean, sd | glitch side margin (ns; sd) | widest second pulse (merged by the logic) | narrowest EDGE |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -112,22 +115,73 @@ offset runs at ss_cold with the noise:
 | tt, noise | 0 (64) | 67.26 | 77.29, 3.68 | 46.84 | 20.42; 8.27 | 20.79 | 6.84, 4.90 | 26.06; 8.17 | 62.85 | 18.67 |
 | ss_cold, noise | 0 (64) | 70.50 | 80.26, 4.47 | 45.97 | 24.52; 7.67 | 23.75 | 7.86, 5.33 | 22.22; 7.15 | 61.69 | 16.87 |
 | ff_hot, noise | 0 (64) | 67.52 | 78.93, 3.98 | 45.68 | 21.84; 8.35 | 24.01 | 8.15, 5.36 | 21.67; 6.99 | 67.84 | 18.00 |
-| ss_cold, noise, +10.1 mV, data bits 1 to 32 | 3 (32) | 15.67 | 98.30, 26.18 | 44.99 | -29.31; 2.04 | 164.22 | 30.91, 13.65 | -119.23; 1.03 | 47.00 | 17.23 |
-| ss_cold, noise, -10.1 mV, data bits 1 to 32 | 0 (32) | 20.42 | 91.12, 22.41 | 44.88 | -24.46; 2.06 | 157.32 | 24.03, 13.66 | -112.44; 1.53 | 57.46 | 22.12 |
+| ss_cold, noise, +10.1 mV on LSB, data bits 1 to 32 | 3 (32) | 15.67 | 98.30, 26.18 | 44.99 | -29.31; 2.04 | 164.22 | 30.91, 13.65 | -119.23; 1.03 | 47.00 | 17.23 |
+| ss_cold, noise, -10.1 mV on LSB, data bits 1 to 32 | 0 (32) | 20.42 | 91.12, 22.41 | 44.88 | -24.46; 2.06 | 157.32 | 24.03, 13.66 | -112.44; 1.53 | 57.46 | 22.12 |
+| ff_hot, noise, +10.1 mV on USB, data bits 1 to 32 | 5 (32) | 66.18 | 79.05, 4.85 | 45.16 | 21.02; 6.99 | 55.60 | 30.66, 11.00 | -10.44; 1.32 | 87.87 | 17.26 |
 
 With noise the true side keeps 7.67 to 8.35 sd and the glitch side 6.99 to 8.17 sd at the three
 corners, against the 4.5 sd design target; the model keeps 5.76 sd or more on each side at
-carrier -5% and +5% and 4.67 sd at -10%. The offset runs of the sign-off send the first 32
-PRBS data bits. With the pair's offset difference at +10.1 mV and noise at ss_cold the link
-loses 3 of them, so the row offset_link_plus fails and is pending; at -10.1 mV it loses none.
-Bits 33 to 64 of each sign run outside CI (`make link-offset-late`): at +10.1 mV they lost 20
-bits with slipped clocks (16 windows held one clock), and at -10.1 mV the run stopped with
-"timestep too small" at 9.75 us (listed as `link_offset_late_minus_stall`); the same records
-with the noise as a PWL source lost 20 and 0. The model with the same offsets loses 37 and
-645 of 2000 bits at ss_cold, and its rows are pending too. In
-both offset runs of the link the window figures are not to be read as margins: the bench
-sorts pulses by their place after each reversal, and the offset moves the carrier
-comparator's edges so far that its sorting no longer holds (a 164 ns "glitch").
+carrier -5% and +5% and 4.67 sd at -10%.
+
+The offset rows put the pair's offset difference at plus and minus 3 sigma (10.1 mV) on the
+weaker path at each extreme corner, as a source in series with the positive input of one
+comparator: the LSB comparator at ss_cold and the USB comparator at ff_hot (`--offset-on`).
+The comparator then sees its filter output (LPP or HPP) minus the offset, the same sign as the
+model's. The USB comparator sits in the drawn core, so `link/offset.py` writes a copy of the
+usb_path netlist of the run, extracted or schematic, with the gates of the comparator's input
+devices moved behind the source, and stops if it finds other devices than the comparator's
+own on the filter's output. Each row sends the first 32 PRBS data bits and keeps its
+waveforms, and `scripts/lost_bits.py` names the cause of each lost bit.
+
+| row | corner | bit errors (32 compared) | lost bits |
+|---|---|---|---|
+| offset_link_lsb_plus | ss_cold | 3 | not read (run before the waveforms were kept) |
+| offset_link_lsb_minus | ss_cold | 0 | |
+| offset_link_usb_plus | ff_hot | 5 | 5 glitches through the threshold, no CARRIER slip |
+| offset_link_usb_minus | ff_hot | not run yet | |
+
+The offset moves one comparator's edges of one polarity, so the link prints the window's
+figures twice more: the true pulses after reversals into + and into -, and the steady
+glitches at rising and falling CARRIER edges. In the USB run at ff_hot the glitches at CARRIER
+rises reach 55.60 ns (mean 38.96, sd 6.60) against a 45.16 ns threshold, while those at
+CARRIER falls reach 33.13 ns. The true pulses into - are the shorter ones (66.18 ns against
+78.05 ns), and every lost bit was a zero with an EDGE from such a glitch. The true pulse is
+the widest XOR pulse that starts within 70 ns of its usual lag after the transmitter's
+reversal, so a shortened true pulse is never swapped for a widened glitch in the same window.
+
+Bits 33 to 64 of each sign on the LSB comparator run outside CI (`make link-offset-late`): at
++10.1 mV they lost 20 bits with slipped clocks (16 windows held one clock), and at -10.1 mV
+the run stopped with "timestep too small" at 9.75 us (listed as
+`link_offset_late_minus_stall`); the same records with the noise as a PWL source lost 20 and
+0. The model with the same offsets loses 37 and 645 of 2000 bits at ss_cold, and its rows are
+pending too. The two LSB lines of the table above were sorted while the true pulse was the
+widest one in the window, so their window figures are not margins (a 164 ns "glitch").
+`make link-offset-corners` runs both signs on both comparators at every corner and +3 sigma
+on the weaker path at ss_cold_high and ff_hot_low, and collects one table.
+
+The power-up bench `startup` (`python3 -m link.startup`, 16 us, about 3 CPU-minutes a corner)
+ramps VDD from 0 over 5 us with IREF and the carrier's idle bits present, releases RST_N
+0.5 us after VDD is up, as the system's power-on reset would, and sends the 8 preamble ones.
+It holds the trim code that the search picks at the corner (16 at tt, 23 at ss_cold, 8 at
+ff_hot) so that no search runs. EDGE is read against half the present supply once the supply
+is above 0.3 V. Each comparator's offset loop is read as v(HOLD) against v(REF) before the
+preamble and at the end, where the comparator has those ports; today it has none and the
+bench prints "not present". Figures from `signoff sim signoff/demod.toml startup --corner
+CORNER`, on the extracted core:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| EDGE pulses during the ramp and the idle bits (startup_edge_before_preamble) | 1 | 0 | 1 |
+| EDGE pulses from the release of RST_N to the preamble (startup_edge_after_reset) | 0 | 0 | 0 |
+| CARRIER and USBD rises in the last 2 us of idle bits, 4 sent (startup_carrier_toggles, startup_usbd_toggles) | 4, 4 | 4, 4 | 4, 4 |
+| preamble ones lost (startup_preamble) | 0 | 0 | 0 |
+| first EDGE after the preamble's first reversal | 109.0 ns | 110.2 ns | 104.3 ns |
+| v(HOLD) against v(REF) | not present | not present | not present |
+
+The EDGE pulse at tt and ff_hot comes at 0.57 and 0.50 V of supply, when CARRIER starts
+toggling one carrier cycle before USBD and the XOR stays high long enough to pass the
+deglitcher. RST_N holds the capture clear then, so no bit is taken, but the row stays pending
+as written.
 
 Every bench runs with abstol 1e-13 A and gmin 1e-15 S, without which the supply deck and one
 mismatch sample stopped at comparator edges, and the offset row is met against its 4 mV
@@ -144,7 +198,7 @@ samples a breakpoint; the waveform is the same, and 6 us of the noisy link at tt
 less time (`ngspice -b` on the run's deck).
 
 What stays unmet (the offset rows above, one mismatch sample, the stalled offset record
-outside CI, the wire loads of the schematic cells' inner nodes and three design targets) stands in `signoff/pending`
+outside CI, the EDGE pulse during the supply ramp, the wire loads of the schematic cells' inner nodes and three design targets) stands in `signoff/pending`
 with its figure and reason. Design failures met so far,
 with cause and fix, are in `doc/failures.rst`, and the reviews of the architecture and of
 its changes are in `doc/design_review.rst`.
@@ -182,6 +236,9 @@ make targets, each on the extracted core:
 | `make logic-sweep` | the logic against carrier phase and EDGE delay |
 | `make link-quiet` | the link without noise at every corner |
 | `make link-offset-late` | PRBS data bits 33 to 64 with the pair's offset difference at +10.1 and -10.1 mV and noise, at ss_cold |
+| `make link-offset-corners` | the four offset benches of the sign-off (each sign on each comparator, with noise, 32 data bits) at every corner, `link_offset_lsb_plus` at ss_cold_high and `link_offset_usb_plus` at ff_hot_low, then one table of bit errors, window figures by polarity and lost bits (`build/link_offset_corners/summary.md`) |
+| `make lost-bits` | the cause of each lost bit in the saved link runs under `LOST_BITS_RUNS` (by default those of `make link-offset-corners`) |
+| `make startup` | the power-up bench at every corner |
 | `make datasheet-plots` | the link at every corner with its waveforms, the delay per code and the trimmed delay over supply and temperature (`studies/datasheet.toml`), then the datasheet's plots in doc/ |
 | `make layout`, `make layout-png` | the drawn core (build/usb_path.gds), its extraction, and `doc/usb_path_layout.png` |
 
