@@ -3,7 +3,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all python-packages tables check pytest link signoff test clean study-offset study-carrier study-phase study-carrier-noise \
-	plot-reversal crossings link-mismatch link-quiet link-offset-late offset-loop-study
+	plot-reversal crossings link-mismatch link-quiet link-offset-late offset-loop-study link-offset-corners lost-bits startup
 
 all: python-packages logic-cosim logic-cells
 
@@ -69,6 +69,27 @@ link-offset-late: all
 # outside CI: the comparator's offset loop as ideal blocks on the link's frame, for its time constant
 offset-loop-study:
 	$(PYTHON) scripts/offset_loop_study.py
+
+# outside CI: the pair's offset difference at plus and minus 3 sigma on each comparator at every
+# corner, and at +3 sigma on the weaker path at the two crossings where one path is weakest, with
+# noise; then one table of bit errors, window figures and lost bits (10 to 20 CPU-minutes a run)
+OFFSET_RUNS := build/link_offset_corners
+OFFSET_BENCHES := link_offset_lsb_plus link_offset_lsb_minus link_offset_usb_plus link_offset_usb_minus
+link-offset-corners: all
+	signoff sim -j $$(nproc) studies/offset.toml $(OFFSET_BENCHES) --corner tt,ss_cold,ff_hot --out $(OFFSET_RUNS)/corners
+	signoff sim -j 2 studies/offset.toml link_offset_lsb_plus --corner ss_cold_high --out $(OFFSET_RUNS)/ss_cold_high
+	signoff sim -j 2 studies/offset.toml link_offset_usb_plus --corner ff_hot_low --out $(OFFSET_RUNS)/ff_hot_low
+	$(PYTHON) scripts/offset_summary.py $(OFFSET_RUNS)/corners $(OFFSET_RUNS)/ss_cold_high $(OFFSET_RUNS)/ff_hot_low \
+		> $(OFFSET_RUNS)/summary.md; status=$$?; cat $(OFFSET_RUNS)/summary.md; exit $$status
+
+# the cause of each bit lost in saved link runs (link_waves.npz) under LOST_BITS_RUNS
+LOST_BITS_RUNS ?= $(OFFSET_RUNS)
+lost-bits:
+	$(PYTHON) scripts/lost_bits.py $(LOST_BITS_RUNS)
+
+# the macro's power-up bench at every corner
+startup: all
+	signoff sim -j 2 signoff/demod.toml startup --corner tt,ss_cold,ff_hot --out build/startup
 
 # outside CI: the link with the carrier at -5% and +5%, two carrier cycles a bit, at every corner
 study-carrier: all
