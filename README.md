@@ -211,6 +211,12 @@ drawn and extracted usb_path, printing the sent and the recovered bits (17 to 20
 
     make link
 
+It installs the Python packages that it imports, from `requirements.txt`, into the `python3`
+it finds (`make python-packages`; `.ci/run` installs the same file). On a fresh clone of
+5ece225 with an empty HOME and a new Python venv without NumPy, gdstk or matplotlib first on
+the PATH, `make link` installed them, built the logic, the layout and the model, and recovered
+all 64 bits in 18.8 minutes (18.8 CPU-minutes, with the machine's other cores busy).
+
 The tests (build from source, including the layout and its extraction, the RTL test, the
 Python tests, the tables and the whole sign-off of every configuration in `signoff/`, then
 the open items):
@@ -255,7 +261,8 @@ It also uses ngspice 45 with its shared library (the trim procedure drives one n
 session through it), Verilator (through ngspice's vlnggen, and for the model), Yosys with
 read_slang, Icarus Verilog (the logic bench and reset test), OpenROAD-flow-scripts in
 `$FLOW_HOME` with the kit's platform (the logic's flow) and the kit's KLayout DRC deck, KLayout (the kit's PCells, run by `layout/pcells.py`, and the layout picture),
-Python 3.11 with NumPy, pytest, gdstk (the layout script) and matplotlib (plots), and the
+Python 3.11 with NumPy, pytest, gdstk (the layout script) and matplotlib (plots), at the versions
+in `requirements.txt`, and the
 IHP SG13G2 kit under `$PDK_ROOT`. DRC, LVS and extraction are signoff's own (KLayout's kit
 deck, Magic and netgen).
 
