@@ -8,8 +8,9 @@ xedge CARRIER USBD IOS EDGE VDD VSS edge_detect
 xlogic CARRIER EDGE RST_N BCLK DATA VDD VSS demod_logic
 
 * estimated wire loads: the filter outputs, bias lines across the macro, and the XOR inputs
-cw_lpp LPP VSS 5f
-cw_lpn LPN VSS 5f
+* the low-pass outputs carry what the drawn high-pass outputs carry (21 fF), so both time constants match
+cw_lpp LPP VSS 21f
+cw_lpn LPN VSS 21f
 cw_ibl IBL VSS 20f
 cw_ibu IBU VSS 20f
 cw_ibd IBD VSS 20f
