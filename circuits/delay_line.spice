@@ -71,54 +71,57 @@ xnmcb Smc SELT VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=
 xpc1 N1 N0 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.075p ad=0.075p ps=1.3u pd=1.3u  ; weak, trips at 0.25 uA near ZTC
 xnc1 N1 N0 S1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; switch, strong against 0.25 uA
 xns1 S1 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.25p ad=0.25p ps=2u pd=2u  ; stage unit, L=4u for output resistance
-xc1 VSS N1 VSS VSS sg13_lv_nmos w=1u l=0.96u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, shorter on odd stages to balance the threshold stage
+xc1 VSS N1 VSS VSS sg13_lv_nmos w=1u l=1.00u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, 0.02 um shorter on odd stages for the threshold stage's fall
 
 * stage 2
 xpc2 N2 N1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.075p ad=0.075p ps=1.3u pd=1.3u  ; weak, trips at 0.25 uA near ZTC
 xnc2 N2 N1 S2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; switch, strong against 0.25 uA
 xns2 S2 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.25p ad=0.25p ps=2u pd=2u  ; stage unit, L=4u for output resistance
-xc2 VSS N2 VSS VSS sg13_lv_nmos w=1u l=1.08u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, tracks oxide against Vtp
+xc2 VSS N2 VSS VSS sg13_lv_nmos w=1u l=1.02u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, tracks oxide against Vtp
 
 * stage 3
 xpc3 N3 N2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.075p ad=0.075p ps=1.3u pd=1.3u  ; weak, trips at 0.25 uA near ZTC
 xnc3 N3 N2 S3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; switch, strong against 0.25 uA
 xns3 S3 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.25p ad=0.25p ps=2u pd=2u  ; stage unit, L=4u for output resistance
-xc3 VSS N3 VSS VSS sg13_lv_nmos w=1u l=0.96u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, shorter on odd stages to balance the threshold stage
+xc3 VSS N3 VSS VSS sg13_lv_nmos w=1u l=1.00u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, 0.02 um shorter on odd stages for the threshold stage's fall
 
 * stage 4
 xpc4 N4 N3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.075p ad=0.075p ps=1.3u pd=1.3u  ; weak, trips at 0.25 uA near ZTC
 xnc4 N4 N3 S4 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; switch, strong against 0.25 uA
 xns4 S4 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.25p ad=0.25p ps=2u pd=2u  ; stage unit, L=4u for output resistance
-xc4 VSS N4 VSS VSS sg13_lv_nmos w=1u l=1.08u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, tracks oxide against Vtp
+xc4 VSS N4 VSS VSS sg13_lv_nmos w=1u l=1.02u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, tracks oxide against Vtp
 
 * stage 5
 xpc5 N5 N4 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.075p ad=0.075p ps=1.3u pd=1.3u  ; weak, trips at 0.25 uA near ZTC
 xnc5 N5 N4 S5 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; switch, strong against 0.25 uA
 xns5 S5 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.25p ad=0.25p ps=2u pd=2u  ; stage unit, L=4u for output resistance
-xc5 VSS N5 VSS VSS sg13_lv_nmos w=1u l=0.96u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, shorter on odd stages to balance the threshold stage
+xc5 VSS N5 VSS VSS sg13_lv_nmos w=1u l=1.00u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, 0.02 um shorter on odd stages for the threshold stage's fall
 
 * stage 6
 xpc6 N6 N5 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.075p ad=0.075p ps=1.3u pd=1.3u  ; weak, trips at 0.25 uA near ZTC
 xnc6 N6 N5 S6 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; switch, strong against 0.25 uA
 xns6 S6 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.25p ad=0.25p ps=2u pd=2u  ; stage unit, L=4u for output resistance
-xc6 VSS N6 VSS VSS sg13_lv_nmos w=1u l=1.08u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, tracks oxide against Vtp
+xc6 VSS N6 VSS VSS sg13_lv_nmos w=1u l=1.02u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, tracks oxide against Vtp
 
 * stage 7
 xpc7 N7 N6 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.075p ad=0.075p ps=1.3u pd=1.3u  ; weak, trips at 0.25 uA near ZTC
 xnc7 N7 N6 S7 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; switch, strong against 0.25 uA
 xns7 S7 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.25p ad=0.25p ps=2u pd=2u  ; stage unit, L=4u for output resistance
-xc7 VSS N7 VSS VSS sg13_lv_nmos w=1u l=0.96u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, shorter on odd stages to balance the threshold stage
+xc7 VSS N7 VSS VSS sg13_lv_nmos w=1u l=1.00u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, 0.02 um shorter on odd stages for the threshold stage's fall
 
 * stage 8
 xpc8 N8 N7 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.075p ad=0.075p ps=1.3u pd=1.3u  ; weak, trips at 0.25 uA near ZTC
 xnc8 N8 N7 S8 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; switch, strong against 0.25 uA
 xns8 S8 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.25p ad=0.25p ps=2u pd=2u  ; stage unit, L=4u for output resistance
-xc8 VSS N8 VSS VSS sg13_lv_nmos w=1u l=1.08u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, tracks oxide against Vtp
+xc8 VSS N8 VSS VSS sg13_lv_nmos w=1u l=1.02u as=0.5p ad=0.5p ps=3u pd=3u  ; gate cap, tracks oxide against Vtp
 
 * threshold stage, unloaded, trips the output like the stages above
+* Its node falls only on a rising input, so its sink has four units: on one unit that fall took
+* about 9 ns more at ff_hot than at ss_cold (it ends at VDD/2, not near Vtp), which shorter caps
+* on the odd stages could not follow, and rise and fall split by -4.3 to +5.1 ns over the corners.
 xpc9 N9 N8 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.075p ad=0.075p ps=1.3u pd=1.3u  ; weak, trips at 0.25 uA near ZTC
 xnc9 N9 N8 S9 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  ; switch, strong against 0.25 uA
-xns9 S9 NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.25p ad=0.25p ps=2u pd=2u  ; stage unit, L=4u for output resistance
+xns9 S9 NBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=4 as=1p ad=1p ps=8u pd=8u  ; four stage units, so the unloaded node falls in about 2 ns
 
 * output buffers
 xpob OUT N9 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.5p ad=0.5p ps=3u pd=3u  ; drives the wire to the XOR
