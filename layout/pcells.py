@@ -14,8 +14,8 @@ DEVICES = {
     "n_min": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     "n_inv": ("nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"}),
     "p_weak": ("pmos", {"w": "0.15u", "l": "0.5u", "ng": "1"}),
-    "n_cap_odd": ("nmos", {"w": "1u", "l": "0.96u", "ng": "1"}),
-    "n_cap_even": ("nmos", {"w": "1u", "l": "1.08u", "ng": "1"}),
+    "n_cap_odd": ("nmos", {"w": "1u", "l": "1.0u", "ng": "1"}),
+    "n_cap_even": ("nmos", {"w": "1u", "l": "1.02u", "ng": "1"}),
     "p_buf": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "n_buf": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
     # comparator
@@ -42,8 +42,8 @@ DEVICES = {
     "cmp_pull": ("nmos", {"w": "0.8u", "l": "0.25u", "ng": "1"}),
     "cmp_res": ("rppd", {"w": "0.5u", "l": "45u", "b": "0"}),
     # high-pass
-    "hp_cap": ("cmim", {"w": "12.9u", "l": "12.9u"}),
-    "hp_res": ("rppd", {"w": "0.5u", "l": "72u", "b": "3"}),
+    "hp_cap": ("cmim", {"w": "12.6u", "l": "12.6u"}),
+    "hp_res": ("rppd", {"w": "0.5u", "l": "51.6u", "b": "1"}),
 }
 
 library = pya.Library.library_by_name("SG13_dev")

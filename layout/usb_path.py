@@ -305,6 +305,7 @@ class Row:
 LOGIC_Y = -10.2
 X0 = 5.0
 TRIM_X = -10.6
+SINK_UNITS = 16
 
 
 def delay_line():
@@ -439,25 +440,26 @@ def delay_line():
     pins["OUT"] = (out, y + 3.0)
     pins["TOUT"] = (tout, y + 3.0)
 
-    # sinks, NBIAS diodes at both ends
-    for unit in range(13):
+    # sinks, NBIAS diodes at both ends, the threshold stage on four units joined on Metal2
+    for unit in range(SINK_UNITS):
         x = column(unit) + 0.45
         sink = block.place("sink_edge", x - 4.53, y - 0.6, flip=True)
         block.rect(M1, sink.strips[0][0], y - 0.7, sink.strips[0][2], y)
         gate = sink.gates[0]
-        if unit in (0, 12):
+        if unit in (0, SINK_UNITS - 1):
             block.rect(M1, sink.strips[1][0], y - 0.7, sink.strips[1][2], y)
             centre = (gate[0] + gate[2]) / 2
             block.poly_contact(centre, y - 0.37)
             block.rect(M1, centre - 0.13, y - 0.37, centre + 0.13, y)
             continue
         block.rect(POLY, gate[0], y - 1.46, gate[2], gate[1] + 0.05)
-        if unit in (1, 11):
+        if unit in (1, SINK_UNITS - 2):
             block.rect(M1, x - 0.13, y - 1.61, x + 0.13, y - 0.6)
             block.poly_contact(x, y - 1.61)
         else:
             block.via1(x, y - 0.85)
-    block.rect(POLY, column(1) - 4.19, y - 1.76, column(11) + 0.6, y - 1.46)
+    block.hline(M2, column(10) + 0.45, column(13) + 0.45, y - 0.85)
+    block.rect(POLY, column(1) - 4.19, y - 1.76, column(SINK_UNITS - 2) + 0.6, y - 1.46)
     tap_x = column(6) + 2.5
     block.poly_contact(tap_x, y - 1.61)
     block.stack(tap_x, y - 1.61, 3)
@@ -498,13 +500,23 @@ def delay_line():
     return block, pins
 
 
-# The lower half is symmetric about CENTRE. Each leg's two capacitor units stand one above the
-# other at an edge, P on the left and N on the right, with the comparator between them and the
-# bent resistors under it. The bottom plates (Metal5) are the comparator inputs, so nothing is
-# drawn under them and they reach the input pair on Metal5.
+# The lower half is symmetric about CENTRE. Each leg has six capacitor units: two stand one
+# above the other at an edge, P on the left and N on the right, with the comparator between
+# them and the bent resistors under it, and four lie in a row along the bottom, the outer one
+# under the column. The bottom plates (Metal5) carry the input, so their 2 fF a unit to the
+# substrate hangs on the driven pin rather than on the comparator input. The top plates
+# (TopMetal1) come down to a Metal5 spine beside the column, which takes the resistor end and
+# the lead to the input pair.
 CENTRE = 42.7
+UNIT = 12.6
+PITCH = 13.2
 CAP_X = -10.9
-CAP_Y = (-28.4, -41.9)
+CAP_Y = (-28.1, -41.3)
+ROW_Y = -54.5
+ROW_UNITS = 4
+SPINE_X = 3.1
+TAB_Y = -22.0
+TAP_Y, VCM_Y = -39.8, -40.5
 EDGE = 97.0
 LEAD_Y = -16.8
 
@@ -517,38 +529,48 @@ def highpass():
     block = Block("highpass")
     pins = {}
     for leg, side in (("P", 1), ("N", -1)):
-        x = CAP_X if side > 0 else mirror(CAP_X + 12.9)
+        x = CAP_X if side > 0 else mirror(CAP_X + UNIT)
         for y in CAP_Y:
             block.place("hp_cap", x, y)
+        row = [x + side * index * PITCH for index in range(ROW_UNITS)]
+        for unit_x in row:
+            block.place("hp_cap", unit_x, ROW_Y)
 
-        # top plates
-        block.rect(TM1, x + 0.15, CAP_Y[1] + 12.6, x + 12.75, CAP_Y[0] + 0.3)
-        edge = -11.5 if side > 0 else EDGE
-        middle = CAP_Y[0] + 6.45
-        block.rect(TM1, edge, middle - 0.82, x + 6.45 - side * 5.0, middle + 0.82)
-        pins["IN" + leg] = (edge, middle)
+        # top plates, the column and the row as one plate
+        block.rect(TM1, x, ROW_Y, x + UNIT, CAP_Y[0] + UNIT)
+        block.rect(TM1, min(row), ROW_Y, max(row) + UNIT, ROW_Y + UNIT)
 
-        # inner edge of the bottom plates
-        pins["OUT" + leg] = x + 13.5 if side > 0 else x - 0.6
+        # down to the spine
+        spine = SPINE_X if side > 0 else mirror(SPINE_X)
+        inner = x + UNIT if side > 0 else x
+        block.rect(TM1, inner, TAB_Y - 0.82, spine + side * 0.82, TAB_Y + 0.82)
+        block.rect(TOPVIA1, spine - 0.21, TAB_Y - 0.21, spine + 0.21, TAB_Y + 0.21)
+        block.rect(M5, spine - 0.5, TAB_Y - 0.5, spine + 0.5, TAB_Y + 0.5)
+        pins["OUT" + leg] = spine
+
+        # bottom plates overlap, so the column and row are one plate
+        pins["IN" + leg] = (x - 0.2 if side > 0 else x + UNIT + 0.2, CAP_Y[0] + UNIT / 2)
     pins["VCM"] = (-11.2, filter_resistors(block))
     return block, pins
 
 
 def filter_resistors(block):
-    """The bent resistors under the comparator: OUTP's ends on the left, OUTN's on the right."""
+    """The bent resistors under the comparator: OUTP's ends on the left, OUTN's on the right.
+    Each output end reaches its spine on Metal5, and the spine runs up to the lead."""
     upper = block.place("hp_res", 4.0, -35.0, turn=-1)
-    lower = block.place("hp_res", mirror(4.0), -41.5, turn=1)
+    lower = block.place("hp_res", mirror(4.0), -38.5, turn=1)
     outp, vcm_left = sorted(map(upper.sd, (0, 1)), key=lambda end: -end[1])
     outn, vcm_right = sorted(map(lower.sd, (0, 1)), key=lambda end: -end[1])
-    for (x, y), plate in ((outp, CAP_X + 13.5), (outn, mirror(CAP_X + 13.5))):
-        block.rect(M5, min(x, plate) - 0.2, y - 0.2, max(x, plate) + 0.2, y + 0.2)
+    for (x, y), spine in ((outp, SPINE_X), (outn, mirror(SPINE_X))):
+        block.rect(M5, min(x, spine) - 0.2, y - 0.2, max(x, spine) + 0.2, y + 0.2)
+        block.vline(M5, spine, y - 0.2, LEAD_Y + 0.2, 0.4)
         block.stack(x, y, 5)
     for x, y in (vcm_left, vcm_right):
         block.via1(x, y)
-        block.vline(M2, x, -43.5, y)
-    block.hline(M2, -11.2, vcm_right[0] + 0.1, -43.5)
-    block.tap(4.5, 80.5, -42.8, well=False)
-    return -43.5
+        block.vline(M2, x, VCM_Y, y)
+    block.hline(M2, -11.2, vcm_right[0] + 0.1, VCM_Y)
+    block.tap(4.5, 80.5, TAP_Y, well=False)
+    return VCM_Y
 
 
 # Comparator. Its latch nodes carry a few fF and each fF of wire on them adds most of a ns, so
@@ -952,9 +974,9 @@ def usb_path():
     upper_x, lower_x, jog = VSS_STRAP
     top.vline(M3, upper_x, jog - 0.1, LOGIC_Y)
     top.hline(M3, lower_x - 0.1, upper_x + 0.1, jog)
-    top.vline(M3, lower_x, -42.8, jog + 0.1)
+    top.vline(M3, lower_x, TAP_Y, jog + 0.1)
     top.stack(upper_x, LOGIC_Y, 3)
-    top.stack(lower_x, -42.8, 3)
+    top.stack(lower_x, TAP_Y, 3)
     for x, y in compare_pins["VSS"]:
         top.rect(M4, lower_x - 0.195, y - 0.195, lower_x + 0.195, y + 0.195)
         top.via3(lower_x, y)
@@ -979,7 +1001,7 @@ def usb_path():
     ports["TIN"] = (M4, -11.1, delay_pins["TIN"][1])
     ports["IBD"] = (M2, -11.1, delay_pins["IB"][1])
     ports["VCM"] = (M2, -11.1, filter_pins["VCM"][1])
-    ports["INP"] = (TM1, -11.1, filter_pins["INP"][1])
+    ports["INP"] = (M5, *filter_pins["INP"])
 
     # right edge ports
     for net, pin, y in (("USBD", "OUT", LOGIC_Y + 2.8), ("TOUT", "TOUT", LOGIC_Y + 3.7)):
@@ -990,7 +1012,7 @@ def usb_path():
     x, y = delay_pins["IOS"]
     top.rect(M1, x - 0.08, y - 0.13, EDGE, y + 0.13)
     ports["IOS"] = (M1, EDGE - 0.1, y)
-    ports["INN"] = (TM1, EDGE - 0.4, filter_pins["INN"][1])
+    ports["INN"] = (M5, *filter_pins["INN"])
 
     for net, (layer, x, y) in ports.items():
         top.label(layer, net, x, y)
