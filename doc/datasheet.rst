@@ -283,9 +283,9 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``flow``
    * - delay of the drawn core alone after trim (usb_path_trim_accuracy)
      - 121.25 to 128.75 ns
-     - 122.99 ns
-     - 122.99 ns
-     - 123.61 ns
+     - 123.87 ns
+     - 124.61 ns
+     - 127.07 ns
      - extracted
      - ``trim`` of usb_path.toml
 
@@ -533,8 +533,8 @@ operation, and TEST must be low before the preamble starts.
 Area
 ----
 
-The drawn core usb_path measures 6877 um2 with 552 fF of extracted wiring, no DRC error in the
-kit's deck and an LVS match of 125 devices and 17 ports (``signoff run signoff/usb_path.toml``).
+The drawn core usb_path measures 8125 um2 with 566 fF of extracted wiring, no DRC error in the
+kit's deck and an LVS match of 133 devices and 17 ports (``signoff run signoff/usb_path.toml``).
 Figure 5 shows its layout. The low-pass filter, the LSB comparator, the deglitcher, the bias
 and the logic are not drawn yet, so the area of the macro and its pin placement are not known.
 The logic synthesises to 292 um2 of sg13g2_stdcell cells (Yosys on the typical Liberty, before

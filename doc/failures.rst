@@ -569,3 +569,130 @@ carrier comparator's edges by about 30 ns, more than either side of the timing w
 once noise is added. Status: open, first attempt; the rows ``model_offset_plus`` and
 ``model_offset_minus`` are pending. The fix lies in the offset sigma (2.39 mV against the
 2 mV design target, entry "Comparator offset above its design target").
+
+High-pass passband low under its load
+-------------------------------------
+
+The model's fits of the filters in the macro gave the high-pass a passband gain of 0.878 to
+0.900 and time constants of 82.5 ns (low-pass) and 83.6 ns (high-pass) at tt, against 79.6 ns
+(``signoff sim signoff/demod.toml model``, three corners). With 0.5 pF of filter capacitance
+that is about 60 fF on each output, three times the 19 fF the filters were sized for, and it
+made the high-pass the weaker path at ff_hot (0.878 of the low-pass at equal omega-tau).
+
+Cause: three loads had been left out or read low. The comparator input, driven differentially
+over a carrier swing, is 36 fF at the operating point and 38.5 to 39.5 fF over a 35 mV swing at
+the three corners, not 13 to 21 fF, because the tail is a virtual ground for the pair's
+gate-source capacitance. The drawn wiring on each high-pass output was 18 fF, with the
+coupling between the two outputs counted twice, as the differential signal sees it (``Cw``
+lines of ``build/usb_path_extracted.spice``). The rppd unit itself (four 72 um runs) carries
+13.8 fF at each end in the kit's model, and one end sits on the output.
+
+Fix: six units of 0.24 pF (12.6 um) a leg, 1.44 pF at tt, and a resistor unit of two 51.6 um
+runs (52.9 kOhm at tt, 5.0 fF an end), in both filters. In the drawn core the top plates are
+now the outputs, so the bottom plates' substrate capacitance (1.7 fF a unit) sits on the
+driven input. The low-pass outputs carry an estimated 21 fF each in ``circuits/demod.spice``,
+the figure drawn on the high-pass outputs, so the two time constants match. The filters in
+the macro with the extracted core (``signoff sim studies/frontend.toml filters --corner
+CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - low-pass and high-pass time constant, small signal (ns)
+     - 79.58, 79.57
+     - 95.10, 95.10
+     - 65.61, 65.61
+   * - the same over the 50 mV carrier (ns)
+     - 79.61, 79.67
+     - 95.14, 95.23
+     - 65.63, 65.67
+   * - time constant mismatch over the carrier (%)
+     - 0.07
+     - 0.09
+     - 0.06
+   * - phase split, small signal and over the carrier (degrees)
+     - 90.00, 89.98
+     - 90.00, 89.97
+     - 90.00, 89.98
+   * - high-pass passband gain over the carrier
+     - 0.961
+     - 0.964
+     - 0.957
+   * - load on each output from that gain (fF)
+     - 58.5
+     - 58.8
+     - 58.8
+   * - filter capacitance over load
+     - 24.6
+     - 26.9
+     - 22.1
+
+The core grew from 6877 to 8125 um2 (``signoff run signoff/usb_path.toml``: no DRC error,
+133 devices and 17 ports matched, 566 fF of wiring). A first drawing with the bottom plates
+on the outputs carried 28 fF of wiring on each, 2 fF a unit, which would have left 18 times the
+load at ff_hot.
+
+Delay line rise and fall apart over the corners
+-----------------------------------------------
+
+In normal mode (``signoff sim studies/frontend.toml delay_edges --corner CORNER --at code=N``,
+codes 16, 23 and 8) the delay from USB to USBD was 122.12 and 124.32 ns at tt, 123.57 and
+128.99 ns at ss_cold and 124.45 and 121.00 ns at ff_hot (rise and fall), so the two edges
+differed by -2.20, -5.42 and +3.45 ns. Test mode read the same split (-1.47, -4.75 and +3.99
+ns from TIN to TOUT), and normal mode came within 1 ns of it.
+
+Cause: the threshold stage's node falls on a rising input only, through a one-unit sink into
+its own few fF, and the output inverter reads it at VDD/2. On the schematic delay line with
+equal stage caps that fall alone split the edges by +9.6, +7.8 and +11.1 ns at tt, ss_cold and
+ff_hot (``delay_codes`` deck, code 16). Caps 0.12 um shorter on the odd stages cancelled it at
+tt, but that correction follows the stage delay (largest at ss_cold) while the fall follows
+VDD (largest at ff_hot), so the split went from -4.3 to +5.1 ns over the corners. A smaller or
+lower-threshold output inverter moved it by under 1 ns, and an unstarved threshold stage
+tripped far from its zero-TC point (-8.3 ns at ff_hot).
+
+Fix: the threshold stage's sink has four units, so its node falls in about 2 ns, and the odd
+stage caps are 1.00 um against 1.02 um on the even ones, which keeps the delay at code 16
+within 2% of before. On the schematic (``delay_codes`` deck, codes 8, 16 and 23) the split is
+-1.1 to +1.2 ns at every corner, and over 1.08 to 1.32 V and -20 to 85 C the delay at code 16
+spans 6.5 to 7.9% of its mean at the three process corners, either edge, against 6.7 to 9.5%
+before, so the supply compensation holds. With the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ns)
+     - tt, code 15
+     - ss_cold, code 22
+     - ff_hot, code 7
+   * - normal mode, USB to USBD, rise and fall
+     - 123.38, 124.72
+     - 126.64, 125.67
+     - 124.28, 126.37
+   * - test mode, TIN to TOUT, rise and fall
+     - 124.03, 124.99
+     - 128.00, 126.62
+     - 124.21, 125.94
+   * - steady glitch on CARRIER's rising and falling edges
+     - 4.71, 7.01
+     - 6.37, 6.45
+     - 7.82, 10.71
+
+The steady glitch is now set by the comparators. The high-pass comparator, drawn and
+extracted, answers the filter's zero crossing 24.7 to 27.5 ns after it, and the low-pass
+comparator, still a schematic without inner wire loads, 17.9 to 20.2 ns after it, so the
+delayed path arrives 4.7 to 9.3 ns late on every edge. The filters are within 0.05 ns of a
+quarter period apart, and the trim sees none of the comparator difference. It will close when
+the low-pass comparator is drawn as its twin or given the same inner wire loads
+(``schematic_wire_loads``). Normal mode reads within 1.4 ns of test mode (1.36 ns shorter at
+ss_cold, 0.43 ns longer at ff_hot), the difference of the TOUT gates and the TIN pin's edge. Before the fix the delay line's split happened to
+offset part of the comparators' difference on falling edges at ff_hot (glitch 7.99 and 5.34
+ns, now 7.82 and 10.71 ns), and added to it at ss_cold (3.30 and 9.77 ns, now 6.37 and 6.45).
+
+With both changes the noisy link at tt (``signoff sim signoff/demod.toml link --corner tt``,
+trim code 15) lost no bit of 64, with the shortest true pulse 68.01 ns, the widest steady
+glitch 21.16 ns, the glitch mean 6.53 ns, and 8.61 and 8.56 sd of margin on the true and glitch
+sides (67.26, 20.79, 6.84, 8.27 and 8.17 in the sign-off run before).

@@ -79,11 +79,13 @@ to 10 MHz at the pins from a fixed seed, so the main rows are judged with noise.
 | routing and DRC violations of the routed logic (flow_routing) | 0 | 0 | | | routed logic | `flow` |
 | setup and hold slack, slow corner, 5% derate | 0 ns or more | 19.2 ns, 0.34 ns | | | routed logic | `flow` |
 | setup and hold slack, fast corner, 5% derate | 0 ns or more | 19.7 ns, 0.14 ns | | | routed logic | `flow` |
-| delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 122.99 ns | 122.99 ns | 123.61 ns | extracted | `signoff sim signoff/usb_path.toml trim` |
+| delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 123.87 ns | 124.61 ns | 127.07 ns | extracted | `signoff sim signoff/usb_path.toml trim` |
 
-The drawn core (`signoff run signoff/usb_path.toml`, `doc/usb_path_layout.png`): 6877 um2,
-552 fF of extracted wiring, no DRC error in the kit's deck, and an LVS match of 125 devices
-and 17 ports. The trim rows of the macro read the whole macro in test mode; the core's own
+The drawn core (`signoff run signoff/usb_path.toml`, `doc/usb_path_layout.png`): 8125 um2,
+566 fF of extracted wiring, no DRC error in the kit's deck, and an LVS match of 133 devices
+and 17 ports. Its row and these figures come from the filters sized for their load and the
+delay line's four-unit threshold sink (`doc/failures.rst`); the macro's rows above were printed
+before that change. The trim rows of the macro read the whole macro in test mode; the core's own
 row drives the core alone with bench mirrors in place of the bias cell. The logic bench, the
 reset test and the flow run once; the flow times its own slow and fast corners, and its DRC
 leaves out the density rules, which belong to the chip after fill.
