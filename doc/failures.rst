@@ -696,3 +696,15 @@ With both changes the noisy link at tt (``signoff sim signoff/demod.toml link --
 trim code 15) lost no bit of 64, with the shortest true pulse 68.01 ns, the widest steady
 glitch 21.16 ns, the glitch mean 6.53 ns, and 8.61 and 8.56 sd of margin on the true and glitch
 sides (67.26, 20.79, 6.84, 8.27 and 8.17 in the sign-off run before).
+
+Trimmed delay over supply and temperature after these changes (``signoff sim -j 1
+signoff/demod.toml delay_pvt --corner tt,ss_cold,ff_hot``, codes 15, 22 and 7): 119.33 to
+126.25 ns at tt, 119.64 to 127.67 ns at ss_cold and 121.02 to 126.64 ns at ff_hot, against 106.25
+to 143.75 ns. One point gave no value: at ss_cold, -20 C and 1.32 V the measurement deck's
+operating point failed after gmin and source stepping, with the IREF node at NaN, where the
+run before these changes found one. Status: open, it fails ``trimmed_delay_pvt`` until it
+is mended.
+
+The trim range on the schematic (``trim_range``): code 31 gives 95.0, 108.5 and 85.9 ns and
+code 0 gives 180.8, 213.8 and 147.9 ns at tt, ss_cold and ff_hot (97.3, 112.7, 87.1 and 184.6,
+216.9, 147.0 before).
