@@ -19,8 +19,10 @@ rsn sn inn 12.6
 
 xlp inp inn lpp lpn vcm 0 lowpass
 xhp inp inn hpp hpn vcm 0 highpass
-xcl lpp lpn carrier ibl vdd 0 comparator
-xch hpp hpn usb ibu vdd 0 comparator
+xcl lpp lpn carrier ibl holdl refl vdd 0 comparator
+vopenl holdl refl 0
+xch hpp hpn usb ibu holdu refu vdd 0 comparator
+vopenu holdu refu 0
 cwl1 lpp 0 5f
 cwl2 lpn 0 5f
 cwh1 hpp 0 5f

@@ -569,3 +569,37 @@ carrier comparator's edges by about 30 ns, more than either side of the timing w
 once noise is added. Status: open, first attempt; the rows ``model_offset_plus`` and
 ``model_offset_minus`` are pending. The fix lies in the offset sigma (2.39 mV against the
 2 mV design target, entry "Comparator offset above its design target").
+
+Offset loop: attempts before the bridge pump
+--------------------------------------------
+
+Each entry names the change, the figure (``loop_settle`` or ``offset`` on the comparator
+schematic, tt unless stated), the cause and the fix.
+
+* Single-ended pump, a constant up current into HOLD and twice that current switched out of
+  it, with REF from a replica diode. The loop settled at 0.33 duty, about 12 mV of offset
+  left. Cause: the up and down mirrors sat at different drain voltages and their ratio was
+  2.38 instead of 2, and the down current's node jumped 0.3 V at every switch. Fix: the bridge
+  pump, whose null does not depend on the ratio of source and sink.
+* Bridge pump into one floating 0.125 pF capacitor between HOLD and REF, with the sink on the
+  auxiliary pair's tail. The offset left was 0.47 to 0.86 mV over 30 samples, but 5 of the 30
+  runs stopped with "timestep too small" once the loop was closed, and the operating point
+  failed at ss_cold. Cause: the common level had only parasitic capacitance. Fix: a 0.25 pF
+  unit from each hold node to VSS.
+* Grounded hold capacitors with the sink still on the auxiliary tail. The offset left spread
+  from -3.7 to +3.0 mV over the samples. Cause: the tail node moves by about 25 mV with the
+  comparator's state because the auxiliary drains swing with PA and PB, so the sink current
+  differed between the pump's two states. Fix: two long followers average HOLD and REF for
+  the sink.
+* Antiparallel diode clamps between HOLD and REF (w = 1 um and then 0.15 um long devices) to
+  keep the hold difference near the auxiliary pair's range. At ff_hot they conducted at 70 mV,
+  so the correction stopped short and 5 mV was left, and with the weaker clamp the offset left
+  still moved by 5.8 mV between the two signs. Cause: subthreshold conduction at 85 C. Fix:
+  no clamp; the common-level loop and the pump's own headroom bound the hold nodes.
+* Minimum switches (w = 0.3 um, l = 0.13 um) in the bridge. The comparator benches ran, but
+  the whole-circuit supply deck stopped with "timestep too small" at a CARRIER edge at tt.
+  Fix: switches of w = 0.5 um, l = 0.5 um. The cost is a larger charge at the bridge nodes,
+  and the offset left moves by 2.8 mV between the two signs at tt against 1.7 mV before.
+
+Status: the loop settles and starts at every corner. The offset left still depends on the
+correction it holds (entry above and doc/offset_loop.rst), which stays open.

@@ -1,0 +1,128 @@
+Offset loop of the comparators
+==============================
+
+Each comparator nulls its own DC error with a slow loop on the duty cycle of its output, so
+the comparators stay untrimmed. The loop is inside the ``comparator`` cell and works the same
+way in the low-pass comparator (CARRIER) and in the high-pass one (USB).
+
+Why
+---
+
+The XOR sees the difference of the two comparators' offsets. With the measured sigma of
+2.39 mV a comparator, 3 sigma of the pair's difference is 10.1 mV. On the weaker path
+(32 mV peak, the low-pass at ss_cold and the high-pass at ff_hot) that moves one edge
+polarity by about 26 ns, which widens the steady glitches and shortens the true pulse on
+alternate reversals. It also moves the far trip point (offset plus hysteresis) to about
+14.6 mV, into the 15 to 17 mV lobe that the low-pass output makes after a reversal, so noise
+decides whether CARRIER makes that pulse. With 3 mV rms of noise the link lost bits at
+ss_cold. The window holds its noise margin while the pair's difference stays under about
+4 mV at 3 sigma on the weaker path.
+
+How it works
+------------
+
+On a sine with no DC, a comparator with symmetric hysteresis gives exactly 50% duty. An
+input-referred DC error Vos moves the duty to 1/2 - asin(Vos/A)/pi for a peak A, so the duty
+at the output measures the whole DC error of the path: the input pair, the loads, the
+hysteresis stage, any skew of the output stages and any DC on the filter output.
+
+The loop has three parts.
+
+* A bridge charge pump. One PMOS source (xpu) and one NMOS sink (xpd) are steered by OUT and
+  MID. While OUT is high the source charges HOLD and the sink discharges REF, and while OUT
+  is low the two swap. The difference HOLD - REF therefore integrates the duty error. A
+  mismatch between source and sink moves only the common level of the two nodes, so the
+  null does not depend on how well an up current matches a down current.
+* A common-level loop. Two long followers (xfa, xfb) average HOLD and REF into CMS, which
+  drives the sink. The sink then takes exactly what the source gives, with the hold nodes
+  near 0.45 V at ff_hot and 0.7 V at ss_cold.
+* An auxiliary NMOS pair (xaa, xab) with its drains on the preamplifier outputs PB and PA and
+  its gates on HOLD and REF. HOLD above REF pulls PB down, which the comparator takes as a
+  lower INP, so the feedback is negative. Its tail of 0.75 uA against the input pair's gm
+  gives about 20 mV of correction range at the input. The pair is long, so 100 mV of hold
+  difference gives 14 to 16 mV of correction.
+
+Each hold node has a 0.25 pF cap_cmim unit to VSS. The loop is an integrator with the time
+constant
+
+    tau = pi A C / (2 k Ip)
+
+where k is the correction per volt of hold difference and Ip the pump current. At A = 32 mV
+tau is about 1.5 to 2 us, and a larger amplitude makes it faster. The pump leaves a
+carrier-rate triangle on the hold difference. It turns at the comparator's own switching
+instants, so right after a trip the full hysteresis holds and it does not add to the chatter
+margin. There is no separate ripple filter: a 0.5 us RC of kit rppd and cap_cmim needs
+several hundred kOhm or several pF, well over the area that a comparator can spend.
+
+The common level of the hold nodes is set by the subcircuit's ``.ic`` line at 0.5 V when an
+operating point is solved. With OUT static at the operating point the pump drives the hold
+difference to its stops, and the solver did not find that point at ss_cold without it. The
+same line starts the correction at zero in every bench.
+
+Ports and test
+--------------
+
+The subcircuit line is ``.subckt comparator INP INN OUT IB HOLD REF VDD VSS``.
+
+====  =======================================================================
+port  use
+====  =======================================================================
+HOLD  hold node on the gate of xaa; a local net (HOLDL, HOLDU) in the macro
+REF   hold node on the gate of xab; a local net (REFL, REFU) in the macro
+====  =======================================================================
+
+Nothing outside the comparator connects to HOLD or REF. A bench opens the loop by tying HOLD
+to REF with a 0 V source, which sets the correction to zero. ``comparator_speed``,
+``filters`` and the model's comparator deck do so, and ``offset`` measures the comparator's
+own offset (``comparator_offset``) with the loop held open by a switch during the ramp. It
+then releases the switch, sends a 2 MHz sine of 32 mV peak through 10 kOhm for 12 us, and
+prints the offset left under the closed loop (``loop_residual_mv``) from the duty of the last
+two periods.
+
+Two benches check the loop at every corner. ``loop_settle`` drives the comparator through the
+low-pass filter's own impedance (149 kOhm with 0.5 pF) at 32 mV peak, with a series offset of
+-10.1 mV that steps to +10.1 mV at 12 us, and loads it with 30 fF and an inverter. It prints
+the offset left in each carrier period from the duty, and from that the time to acquire from
+zero correction, the time to settle after the step and the overshoot. ``loop_startup`` ramps
+VDD from 0 V over 10 us with IREF and the carrier present and reports how long after the ramp
+the offset left takes to settle. A period counts as settled when it is within 1 mV of the
+mean of the last two periods.
+
+Results
+-------
+
+Schematic of the comparator and the bias cell, ``signoff sim signoff/demod.toml loop_settle
+--corner CORNER`` and ``loop_startup`` likewise:
+
+=====================================  =======  =======  =======  =====
+figure                                 tt       ss_cold  ff_hot   row
+=====================================  =======  =======  =======  =====
+acquisition from zero correction       3.5 us   5 us     3 us     8 us
+settling after the 20.2 mV step        4 us     5.5 us   3 us     8 us
+overshoot                              0.01 mV  0.01 mV  0.04 mV  1 mV
+offset left at -10.1 mV                -0.24    -1.93    1.00 mV
+offset left at +10.1 mV                2.57     1.05     4.69 mV
+start-up after VDD is up               0 us     2.5 us   0 us     10 us
+=====================================  =======  =======  =======  =====
+
+The start-up figure is 0 where the loop had already settled during the ramp. With the loop
+held open, ``comparator_speed`` gives ramp answers of 8.8 to 9.2 ns, step answers of 6.4 to
+7.2 ns and 4.3 to 4.5 mV of hysteresis over the three corners
+(``signoff sim studies/design.toml comparator_speed``).
+
+The offset left is not yet flat. It moves by 2.8 to 3.7 mV between the two signs of the
+10.1 mV offset, so the pump's two states are not exactly equal. The switches' own
+capacitance at the bridge nodes (UP, DN) carries a charge proportional to HOLD - REF from one
+hold node to the other at every edge, and the source's output conductance does the same, so
+part of the correction leaks away. Minimum-length switches halved that term (1.7 mV of shift
+at tt) but stopped the whole-circuit transient at comparator edges, and were changed to
+L = 0.5 um.
+
+Cost
+----
+
+The loop adds 14 devices, two of them the 0.25 pF hold capacitors (about 330 um2 of
+cap_cmim). The auxiliary pair's 0.37 uA a side takes the place of half of each bleed, so the
+bleeds are now one unit of xndb each. The supply row at tt is 22.04 uA with both comparators
+carrying the loop (``signoff sim studies/schematic.toml supply --corner tt``), against
+21.86 uA before, 40 uA and the 25 uA stretch.
