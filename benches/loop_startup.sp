@@ -22,6 +22,9 @@ cinn inn 0 0.5p
 
 xdut inp inn out ib hold ref vdd 0 comparator
 
+* hold capacitors discharged, as the supply is
+.ic v(hold)=0 v(ref)=0
+
 * 1 TOhm from every node to ground (under 2 pA) keeps the hold nodes from stopping the solver
 .option rshunt=1e12
 
@@ -33,12 +36,13 @@ xln outb out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 
 .control
 set num_threads=1
 save v(inp) v(inn) v(out) v(vdd) v(hold) v(ref)
-tran 0.5n 20u 0 1n
+tran 0.5n 30u 0 1n
 let diff = v(inp) - v(inn)
-meas tran vdd_mean avg v(vdd) from=19u to=20u
+meas tran vdd_mean avg v(vdd) from=29u to=30u
+meas tran hold_start find v(hold) at=0
 
 * offset left in each carrier period once the supply is up
-let n = 20
+let n = 40
 let residual = vector(n)
 let correction = vector(n)
 let k = 0
@@ -52,11 +56,14 @@ while k < n
   meas tran ref_mean avg v(ref) from=$&t0 to=$&t1
   let residual[k] = 500 * (diff_max - diff_min) * sin(pi * (out_mean / vdd_mean - 0.5))
   let correction[k] = 1000 * (hold_mean - ref_mean)
+  let r = residual[k]
+  let c = correction[k]
+  echo window $&k $&r $&c
   let k = k + 1
 end
 
 * time from the supply reaching its value to the last period more than 1 mV off
-let final = (residual[18] + residual[19]) / 2
+let final = (residual[38] + residual[39]) / 2
 let last = -1
 let k = 0
 while k < n
@@ -66,7 +73,7 @@ while k < n
   let k = k + 1
 end
 let startup_us = (last + 1) * 0.5
-let hold_final = (correction[18] + correction[19]) / 2
+let hold_final = (correction[38] + correction[39]) / 2
 echo "startup_us = $&startup_us"
 echo "startup_residual_mv = $&final"
 echo "startup_hold_mv = $&hold_final"

@@ -13,25 +13,15 @@ cib ib 0 20f
 
 * differential ramp around 0.3 V, +-25 mV at 0.0067 mV/ns
 * The span leaves room for a 4 sigma offset plus the hysteresis of a badly matched sample.
-vinp inps 0 pwl(0 0.2875 2u 0.2875 9.5u 0.3125 10.5u 0.3125 18u 0.2875 19u 0.2875 19.2u 0.3)
-vinn inns 0 pwl(0 0.3125 2u 0.3125 9.5u 0.2875 10.5u 0.2875 18u 0.3125 19u 0.3125 19.2u 0.3)
-
-* 2 MHz at 32 mV peak from 19.5 us, the weaker path's amplitude
-bsinp inps inpa v = time > 19.5u ? 16m * sin(2 * pi * 2meg * (time - 19.5u)) : 0
-bsinn inns inna v = time > 19.5u ? -16m * sin(2 * pi * 2meg * (time - 19.5u)) : 0
-rinp inpa inp 10k
-rinn inna inn 10k
+vinp inps 0 pwl(0 0.2875 2u 0.2875 9.5u 0.3125 10.5u 0.3125 18u 0.2875 19u 0.2875)
+vinn inns 0 pwl(0 0.3125 2u 0.3125 9.5u 0.2875 10.5u 0.2875 18u 0.3125 19u 0.3125)
+rinp inps inp 10k
+rinn inns inn 10k
 
 xdut inp inn out ib hold ref vdd 0 comparator
 
-* 1 TOhm from every node to ground (under 2 pA) keeps the hold nodes from stopping the solver
-.option rshunt=1e12
-.ic v(hold)=0.6 v(ref)=0.6
-
-* offset loop held open by the tie during the ramp, closed from 19.5 us
-stie hold ref tie 0 tieswitch
-vtie tie 0 pwl(0 1 19.5u 1 19.501u 0)
-.model tieswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13
+* offset loop held open, correction at zero
+vopen hold ref 0
 
 * next-stage load
 cout out 0 30f
@@ -40,8 +30,8 @@ xln outb out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) v(vdd) v(hold) v(ref)
-tran 2n 31.5u
+save v(inp) v(inn) v(out) v(vdd)
+tran 2n 19u
 let diff = v(inp) - v(inn)
 let half = v(vdd) / 2
 let t_up = -1
@@ -58,14 +48,5 @@ if t_up > 2u & t_down > t_up
 else
   echo "offset bench: OUT did not trip both ways"
 end
-
-* offset left under the closed loop, from the duty over the last two periods
-meas tran vdd_mean avg v(vdd) from=30.5u to=31.5u
-meas tran out_mean avg v(out) from=30.5u to=31.5u
-meas tran diff_max max diff from=30.5u to=31.5u
-meas tran diff_min min diff from=30.5u to=31.5u
-let duty = out_mean / vdd_mean
-let residual = 500 * (diff_max - diff_min) * sin(pi * (duty - 0.5))
-echo "loop_residual_mv = $&residual"
 .endc
 .end

@@ -603,3 +603,13 @@ schematic, tt unless stated), the cause and the fix.
 
 Status: the loop settles and starts at every corner. The offset left still depends on the
 correction it holds (entry above and doc/offset_loop.rst), which stays open.
+
+Closed-loop offset in the offset deck
+-------------------------------------
+
+The ``offset`` deck first ran on past its ramp with the loop closed, to print the offset left
+beside the comparator's own offset. Over 30 mismatch samples at tt, 3 stopped with "timestep
+too small" in the closed-loop part (samples 18, 21 and 24), so ``comparator_offset`` had no
+value. Cause: the same solver stops at comparator edges as above, met by chance in 1 run of
+10. Fix: ``offset`` keeps only its ramp with the loop held open, and the closed-loop figure
+is the separate ``offset_loop`` deck, which no locked row reads.

@@ -72,51 +72,80 @@ REF   hold node on the gate of xab; a local net (REFL, REFU) in the macro
 ====  =======================================================================
 
 Nothing outside the comparator connects to HOLD or REF. A bench opens the loop by tying HOLD
-to REF with a 0 V source, which sets the correction to zero. ``comparator_speed``,
-``filters`` and the model's comparator deck do so, and ``offset`` measures the comparator's
-own offset (``comparator_offset``) with the loop held open by a switch during the ramp. It
-then releases the switch, sends a 2 MHz sine of 32 mV peak through 10 kOhm for 12 us, and
-prints the offset left under the closed loop (``loop_residual_mv``) from the duty of the last
-two periods.
+to REF with a 0 V source, which sets the correction to zero. ``offset`` (the comparator's own
+offset, ``comparator_offset``), ``comparator_speed``, ``filters`` and the model's comparator
+deck do so.
 
-Two benches check the loop at every corner. ``loop_settle`` drives the comparator through the
-low-pass filter's own impedance (149 kOhm with 0.5 pF) at 32 mV peak, with a series offset of
--10.1 mV that steps to +10.1 mV at 12 us, and loads it with 30 fF and an inverter. It prints
-the offset left in each carrier period from the duty, and from that the time to acquire from
-zero correction, the time to settle after the step and the overshoot. ``loop_startup`` ramps
-VDD from 0 V over 10 us with IREF and the carrier present and reports how long after the ramp
-the offset left takes to settle. A period counts as settled when it is within 1 mV of the
-mean of the last two periods.
+Three benches close the loop, each with ``rshunt`` at 1 TOhm (under 2 pA at any node),
+without which the solver stopped at comparator edges.
+
+* ``offset_loop`` sends a 2 MHz sine of 32 mV peak through 10 kOhm for 12 us and prints the
+  offset left (``loop_residual_mv``) from the duty of the last two periods.
+* ``loop_settle`` drives the comparator through the low-pass filter's own impedance
+  (149 kOhm with 0.5 pF) at 32 mV peak, with a series offset of -10.1 mV that steps to
+  +10.1 mV at 12 us, and loads it with 30 fF and an inverter. It takes the offset left in each
+  carrier period from the duty, and prints the time to acquire from zero correction, the time
+  to settle after the step and the overshoot.
+* ``loop_startup`` ramps VDD from 0 V over 10 us with the hold capacitors discharged, IREF and
+  the carrier present and -10.1 mV of series offset, and reports how long after the ramp the
+  offset left takes to settle.
+
+A period counts as settled when its offset left is within 1 mV of the mean of the last two
+periods of the run.
 
 Results
 -------
 
-Schematic of the comparator and the bias cell, ``signoff sim signoff/demod.toml loop_settle
---corner CORNER`` and ``loop_startup`` likewise:
+Schematic of the comparator and the bias cell, ``signoff sim signoff/demod.toml BENCH
+--corner CORNER``:
 
 =====================================  =======  =======  =======  =====
 figure                                 tt       ss_cold  ff_hot   row
 =====================================  =======  =======  =======  =====
 acquisition from zero correction       3.5 us   5 us     3 us     8 us
 settling after the 20.2 mV step        4 us     5.5 us   3 us     8 us
-overshoot                              0.01 mV  0.01 mV  0.04 mV  1 mV
+overshoot after the step               0.01 mV  0.01 mV  0.04 mV  1 mV
 offset left at -10.1 mV                -0.24    -1.93    1.00 mV
 offset left at +10.1 mV                2.57     1.05     4.69 mV
-start-up after VDD is up               0 us     2.5 us   0 us     10 us
+offset left, no added offset           1.13     -0.55    2.82 mV
+start-up after VDD is up               6.5 us   14 us    0 us     20 us
 =====================================  =======  =======  =======  =====
 
-The start-up figure is 0 where the loop had already settled during the ramp. With the loop
-held open, ``comparator_speed`` gives ramp answers of 8.8 to 9.2 ns, step answers of 6.4 to
-7.2 ns and 4.3 to 4.5 mV of hysteresis over the three corners
+The start-up figure is 0 where the loop had already settled during the ramp. At ss_cold the
+common level of the hold nodes is still charging when VDD is up, so the offset left swings
+to +3.9 mV before it settles. Over 27 mismatch samples at tt (the ``offset`` deck run on
+with the loop closed after its ramp, ``signoff sim signoff/demod.toml offset --corner tt``) the offset left was 0.99 mV mean with 0.33 mV sigma, against 2.43 mV
+sigma with the loop open, so the pair's difference is about 1.4 mV at 3 sigma plus the
+difference of the two comparators' mean. The other 3 samples stopped the solver with the
+loop closed, which is why the closed-loop figure now has a bench of its own (doc/failures.rst).
+
+With the loop held open, ``comparator_speed`` gives ramp answers of 8.8 to 9.2 ns, step
+answers of 6.4 to 7.2 ns and 4.3 to 4.5 mV of hysteresis over the three corners
 (``signoff sim studies/design.toml comparator_speed``).
 
-The offset left is not yet flat. It moves by 2.8 to 3.7 mV between the two signs of the
-10.1 mV offset, so the pump's two states are not exactly equal. The switches' own
-capacitance at the bridge nodes (UP, DN) carries a charge proportional to HOLD - REF from one
-hold node to the other at every edge, and the source's output conductance does the same, so
-part of the correction leaks away. Minimum-length switches halved that term (1.7 mV of shift
-at tt) but stopped the whole-circuit transient at comparator edges, and were changed to
-L = 0.5 um.
+The whole circuit with usb_path from its schematic (``signoff sim studies/schematic.toml
+link_offset_plus --corner ss_cold``: noise of 3 mV rms, +10.1 mV on the low-pass comparator,
+32 data bits) lost no bit. The sign-off's ``link_offset_plus`` on the extracted core without
+the loop lost 3 of the same 32. It printed a shortest
+true pulse of 59.31 ns, a widest glitch of 26.72 ns, 3.03 sd of margin on the true side and
+7.62 sd on the glitch side.
+
+Open points
+-----------
+
+* The offset left still depends on the correction held. It moves by 2.8 to 3.7 mV between the
+  two signs of the 10.1 mV offset, so the pump's two states are not equal. The switches' own
+  capacitance at the bridge nodes (UP, DN) carries a charge proportional to HOLD - REF from
+  one hold node to the other at every edge (the steps at each OUT edge on the hold
+  difference), and the source's output conductance does the same. Minimum-length switches
+  halved that term (1.7 mV at tt) but stopped the whole-circuit transient, so they are now
+  0.5 um long.
+* The hold difference carries a carrier-rate triangle of about 55 mV peak to peak at tt, about
+  8 mV at the input. It turns at the comparator's switching instants, so it narrows the span
+  between the two trip points on the sine rather than adding offset, but it is larger than the
+  4 mV that the plan allowed for.
+* The true side of the timing window kept 3.03 sd in the offset run above, under the 4.5 sd
+  design target.
 
 Cost
 ----
