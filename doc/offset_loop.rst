@@ -119,9 +119,14 @@ sigma with the loop open, so the pair's difference is about 1.4 mV at 3 sigma pl
 difference of the two comparators' mean. The other 3 samples stopped the solver with the
 loop closed, which is why the closed-loop figure now has a bench of its own (doc/failures.rst).
 
-With the loop held open, ``comparator_speed`` gives ramp answers of 8.8 to 9.2 ns, step
+With the loop held open, the comparator's own offset is 2.35 mV sigma over 30 samples at tt
+(``signoff sim signoff/demod.toml offset --corner tt``, 2.39 mV before the loop), and
+``comparator_speed`` gives ramp answers of 8.8 to 9.2 ns, step
 answers of 6.4 to 7.2 ns and 4.3 to 4.5 mV of hysteresis over the three corners
-(``signoff sim studies/design.toml comparator_speed``).
+(``signoff sim studies/design.toml comparator_speed``). The model's characterisation at tt
+with the same open loop read 4.46 mV of hysteresis and ramp answers of 8.78 and 9.00 ns, and
+its 2000-bit records at carrier -10, -5, +5 and +10% lost no bit (``signoff sim
+studies/schematic.toml model --corner tt``).
 
 The whole circuit with usb_path from its schematic (``signoff sim studies/schematic.toml
 link_offset_plus --corner ss_cold``: noise of 3 mV rms, +10.1 mV on the low-pass comparator,
