@@ -50,14 +50,15 @@ constant
 where k is the correction per volt of hold difference and Ip the pump current. At A = 32 mV
 tau is about 1.5 to 2 us, and a larger amplitude makes it faster. The pump leaves a
 carrier-rate triangle on the hold difference. It turns at the comparator's own switching
-instants, so right after a trip the full hysteresis holds and it does not add to the chatter
-margin. There is no separate ripple filter: a 0.5 us RC of kit rppd and cap_cmim needs
+instants, so right after a trip the full hysteresis holds and the margin against chatter is
+unchanged. There is no separate ripple filter: a 0.5 us RC of kit rppd and cap_cmim needs
 several hundred kOhm or several pF, well over the area that a comparator can spend.
 
 The common level of the hold nodes is set by the subcircuit's ``.ic`` line at 0.5 V when an
 operating point is solved. With OUT static at the operating point the pump drives the hold
 difference to its stops, and the solver did not find that point at ss_cold without it. The
-same line starts the correction at zero in every bench.
+same line starts the correction at zero in every bench except ``loop_startup``, which
+starts both nodes at 0 V.
 
 Ports and test
 --------------
