@@ -152,6 +152,10 @@ Open points
   4 mV that the plan allowed for.
 * The true side of the timing window kept 3.03 sd in the offset run above, under the 4.5 sd
   design target.
+* The same link with -10.1 mV (``link_offset_minus`` in ``studies/schematic.toml`` at
+  ss_cold) stopped with "timestep too small" at 43.1 us of its 47 us, so it gave no figure.
+  The sign-off's ``[spice]`` options have no ``rshunt`` yet, and the closed loop has not been
+  run there.
 
 Cost
 ----
