@@ -134,7 +134,9 @@ link_offset_plus --corner ss_cold``: noise of 3 mV rms, +10.1 mV on the low-pass
 32 data bits) lost no bit. The sign-off's ``link_offset_plus`` on the extracted core without
 the loop lost 3 of the same 32. It printed a shortest
 true pulse of 59.31 ns, a widest glitch of 26.72 ns, 3.03 sd of margin on the true side and
-7.62 sd on the glitch side.
+7.62 sd on the glitch side. The main link at tt (``signoff sim studies/schematic.toml link --corner tt``, noise
+and no added offset) lost none of 64 bits, with a shortest true pulse of 60.99 ns, a widest
+glitch of 16.71 ns, and 5.55 sd and 12.76 sd of margin on the true and glitch sides.
 
 Open points
 -----------
