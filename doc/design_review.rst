@@ -286,3 +286,68 @@ figures come from that reading. Figures in the last column name the run that gav
      - minor
      - The datasheet describes the new window.
      - ``doc/datasheet.rst``.
+   * - 30
+     - The offset runs put the whole pair difference on the low-pass comparator and ran at
+       ss_cold only. At ff_hot the high-pass path is the weaker one, and the same difference
+       on the USB comparator moves its edges further.
+     - serious
+     - The link takes the comparator as an option (``--offset-on=lsb|usb``). For the USB
+       comparator it writes a checked copy of whichever usb_path netlist the run was given,
+       the extraction included, with the input devices' gates moved behind the source
+       (``link/offset.py``). The sign-off's offset rows run on the weaker path at each extreme
+       corner: the LSB comparator at ss_cold and the USB comparator at ff_hot.
+     - ``link_offset_lsb_plus``, ``link_offset_lsb_minus``, ``link_offset_usb_plus``,
+       ``link_offset_usb_minus`` in CI; ``make link-offset-corners`` outside CI.
+       ``tests/test_offset_copy.py``. Before the loop, +10.1 mV on the USB comparator at
+       ff_hot lost 5 of 32 bits, each a glitch through the threshold at a CARRIER rise
+       (widest 55.60 ns against 45.16 ns; ``signoff sim studies/offset.toml
+       link_offset_usb_plus --corner ff_hot``, then ``scripts/lost_bits.py``).
+   * - 31
+     - The offset budget was one comparator's. The XOR sees the pair's difference, and the
+       window has room for about 10 ns of edge shift, about 4 mV of pair difference at 3
+       sigma on the weaker path, 0.95 mV sigma a comparator, against 2.39 mV.
+     - serious
+     - Each comparator nulls its own DC error with a duty-cycle loop (``doc/offset_loop.rst``),
+       so the comparators stay untrimmed and the pair's difference is what each loop leaves.
+     - ``offset`` keeps the open-loop figure (``comparator_offset``); ``offset_loop`` prints
+       what the closed loop leaves; the four offset links.
+   * - 32
+     - At -10.1 mV the far trip point (offset plus hysteresis) sits inside the 15 to 17 mV
+       lobe of the low-pass output after a reversal, so noise decides whether CARRIER makes
+       that pulse, and the bit counter slips.
+     - serious
+     - With the loop the trip points sit at the hysteresis around the nulled offset, well
+       inside the lobe. The offset runs keep their waveforms, and ``scripts/lost_bits.py``
+       names the cause of each lost bit: a glitch through the threshold, a shortened true
+       pulse, or a missing or extra CARRIER pulse.
+     - The four offset links (``--save``) and ``make lost-bits``.
+   * - 36
+     - The steady glitch was 6 to 8 ns mean without noise at every corner. The trim centres
+       TIN to TOUT in test mode, not USB to USBD in normal mode.
+     - moderate
+     - USB to USBD rise and fall differed by -2.20, -5.42 and +3.45 ns (tt, ss_cold,
+       ff_hot) because the threshold stage's sink acted on one edge only. A four-unit sink
+       and stage capacitors of 1.00 and 1.02 um bring the split to -1.33, +0.97 and -2.09 ns
+       on the extracted core, within 1.4 ns of test mode. The glitch that is left comes from
+       the comparators: the drawn USB comparator answers 24.7 to 27.5 ns after its zero
+       crossing, the schematic LSB comparator without inner wire loads 17.9 to 20.2 ns,
+       which is the open ``schematic_wire_loads`` item.
+     - ``delay_edges`` (``signoff sim studies/frontend.toml delay_edges --corner CORNER --at
+       code=N``, codes 15, 22 and 7).
+   * - 37
+     - The high-pass passband was 11% low: the filters were sized for 13 to 21 fF of load,
+       and the load as drawn is about 59 fF.
+     - moderate
+     - Six 0.24 pF units a leg (1.44 pF, 22 to 27 times the load) and a 52.9 kOhm resistor
+       unit in both filters, with the high-pass top plates on the outputs and the low-pass
+       wire estimate set to the drawn figure.
+     - ``filters`` (``signoff sim studies/frontend.toml filters --corner CORNER``): high-pass
+       gain 0.957 to 0.964, time constants within 0.09% of each other over the carrier.
+   * - 40
+     - The main job did not set itself up: ``make link`` on a fresh clone needed gdstk,
+       NumPy and matplotlib from an earlier CI run.
+     - moderate
+     - One ``requirements.txt``, which ``make all`` (and so ``make link``) installs into the
+       Python it runs and which ``.ci/run`` installs too.
+     - A fresh clone of 5ece225 in a new venv without those packages and an empty HOME:
+       ``make link`` installed them and recovered all 64 bits in 18.8 minutes.
