@@ -25,8 +25,6 @@ voffset inps inpo pwl(0 10.1m 12u 10.1m 12.01u -10.1m)
 * both hold nodes start at one level, so the correction starts at zero
 xdut inp inn out ib hold ref vdd 0 comparator
 
-* 1 TOhm from every node to ground (under 2 pA) keeps the hold nodes from stopping the solver
-.option rshunt=1e12
 .ic v(hold)=0.6 v(ref)=0.6
 
 * next-stage load

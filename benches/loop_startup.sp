@@ -25,8 +25,6 @@ xdut inp inn out ib hold ref vdd 0 comparator
 * hold capacitors discharged, as the supply is
 .ic v(hold)=0 v(ref)=0
 
-* 1 TOhm from every node to ground (under 2 pA) keeps the hold nodes from stopping the solver
-.option rshunt=1e12
 
 * next-stage load
 cout out 0 30f

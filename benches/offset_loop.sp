@@ -19,8 +19,6 @@ rinn inns inn 10k
 
 xdut inp inn out ib hold ref vdd 0 comparator
 
-* 1 TOhm from every node to ground (under 2 pA) keeps the hold nodes from stopping the solver
-.option rshunt=1e12
 
 * next-stage load
 cout out 0 30f

@@ -743,6 +743,54 @@ schematic, tt unless stated), the cause and the fix.
 Status: the loop settles and starts at every corner. The offset left still depends on the
 correction it holds (entry above and doc/offset_loop.rst), which stays open.
 
+Offset loop: the offset left and the ripple
+-------------------------------------------
+
+With the bridge pump the offset left moves with the correction held, and the pump's
+carrier-rate triangle (about 8 mV peak to peak at the input) shifts the low-pass
+comparator's slow trip after each reversal, which spreads the true XOR pulse. In the whole
+circuit on the schematic with noise and 32 data bits (``signoff sim studies/schematic.toml
+BENCH --corner CORNER``) no bit was lost, but the true side kept 2.4 to 4.1 sd (true pulse sd
+5.7 to 9.1 ns, against about 4 to 5 ns without the loop). Attempts, each on ``loop_settle``:
+
+1. Auxiliary pair 2 um by 1 um in weak inversion (about 2.4 times the correction per volt)
+   and two hold units a node. The offset left moved by 1.65 mV between -10.1 and +10.1 mV at
+   ff_hot and 1.21 mV at tt, against 3.69 and 2.81 mV, with acquisition in 2.5 to 3.5 us.
+   In the whole circuit: +10.1 mV on the LSB comparator at ss_cold lost no bit (true side 4.08
+   sd), -10.1 mV lost none (2.38 sd, shortest true pulse 46.87 ns against a 46.6 ns
+   threshold), -10.1 mV on the USB comparator at ff_hot lost none (3.16 sd), and +10.1 mV
+   there stopped with "timestep too small" at 17.9 us. Not kept: the loop is faster, so the
+   triangle is no smaller.
+2. Two hold units a node with the drawn pair (half the loop's speed, so half the triangle).
+   Acquisition at ss_cold took 8 us and settling 8.5 us against the 8 us rows, the offset left
+   moved by 3.9 mV, and -10.1 mV on the USB comparator at ff_hot stopped with "timestep too
+   small" at 17.1 us on the IREF node. Not kept.
+3. An RC between the hold nodes and the auxiliary gates (250 kOhm of rhigh and a 10 um by
+   10 um NMOS gate capacitor a side). At ss_cold and ff_hot acquisition took 8.5 us and the
+   offset left moved by 11 and 7.8 mV between the signs. The cause was not established; the
+   gate capacitor sits near its threshold at the 0.5 V hold level, which makes it nonlinear.
+   Not kept.
+
+The drawn comparator keeps the sizes of the entry above. A ripple filter of MIM capacitance
+and kit resistors at 0.5 us needs several hundred kOhm or several pF a side and was not
+drawn, so the true side under offset stays open in ``signoff/pending`` with its figures.
+
+Operating point lost at ss_cold, -20 C and 1.32 V
+-------------------------------------------------
+
+After the filters were resized and the delay line's threshold sink changed, ``delay_pvt`` at
+ss_cold, -20 C and 1.32 V stopped in the measurement deck's operating point, with every node
+at NaN after gmin and source stepping (``signoff sim signoff/demod.toml delay_pvt --corner
+ss_cold --at vdd=1.32 --at temp=-20``; the same with the comparator's offset loop and with
+the older delay line or filters put back, in a plain ngspice run of the deck). The point had
+passed before at the code then picked (23); the search now picks 22. With ``rshunt`` at
+1e12 the operating point still failed; at 1e11 and 1e10 it converged, VCM moving by 0.4 mV
+between the two. Fix: ``rshunt=1e11`` in every configuration (10 pA at 1 V against the 12 nA
+of a DAC unit and the pump's 21 nA). ``delay_pvt`` there then gave 127.96 ns, and the link at
+ss_cold with noise lost no bit of 64 (``studies/schematic.toml``). An earlier trial of
+``rshunt=1e12`` had stalled a link and the supply bench (the entry "Operating point lost at
+ss, -20 C and 1.08 V"); the whole run with 1e11 is the CI record in the README.
+
 Closed-loop offset in the offset deck
 -------------------------------------
 
