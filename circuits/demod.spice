@@ -4,10 +4,6 @@ xbias IREF INP INN VCM IBL IBU IBD VDD VSS bias
 xlp INP INN LPP LPN VCM VSS lowpass
 xcmp LPP LPN CARRIER IBL HOLDL REFL VDD VSS comparator
 xusb INP INN VCM IBU IBD TEST TIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 USBD TOUT IOS VDD VSS usb_path
-
-* The drawn core's extraction carries none of the comparator's .ic lines, so its hold nodes
-* start equal here, at their common level, and the correction starts at zero.
-.ic v(xusb.holdu)=0.5 v(xusb.refu)=0.5
 xedge CARRIER USBD IOS EDGE VDD VSS edge_detect
 xlogic CARRIER EDGE RST_N BCLK DATA VDD VSS demod_logic
 

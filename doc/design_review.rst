@@ -12,7 +12,11 @@ by hand calculation from the kit's model parameters. Cases 25 to 29 are the revi
 shorter trim measurement (two TIN periods averaged after one, in a 3.0 us record, in place of
 four after two in 6.5 us), given only the specification and the change; it ran the
 test-mode deck edge by edge at the ends of the trim range and with the code stepped on a
-powered part. Severity is serious where the case loses bits or
+powered part. Cases 30 to 32, 36, 37 and 40 came from a review of the landed model and its
+offset records. Cases 41 to 48 are the review of the comparators' offset loop
+(``doc/offset_loop.rst``), given only the specification, the plan and the change, by its
+equations and by behavioural runs of its own (ideal filters, comparators, pump and delay);
+no transistor was simulated for it. Severity is serious where the case loses bits or
 breaks a row of the specification, and moderate where it only narrows a margin. The
 failing cases were worked by reading the plan and evaluating its equations, and their
 figures come from that reading. Figures in the last column name the run that gave them. A case that is not yet covered is listed in
@@ -351,3 +355,68 @@ figures come from that reading. Figures in the last column name the run that gav
        Python it runs and which ``.ci/run`` installs too.
      - A fresh clone of 5ece225 in a new venv without those packages and an empty HOME:
        ``make link`` installed them and recovered all 64 bits in 18.8 minutes.
+   * - 41
+     - The loop adds feedback with no stability, start-up or acquisition row, and the
+       operating point that a simulator finds puts the loop on its null, so a bench that
+       starts there never shows acquisition.
+     - serious
+     - Rows of the project's own at every corner: ``loop_acquire``, ``loop_settle`` and
+       ``loop_overshoot`` (a comparator with 10.1 mV of offset and 32 mV at 2 MHz, from zero
+       correction and after a 20.2 mV step) and ``loop_startup`` (VDD ramped from 0 with the
+       hold capacitors discharged). Every link run starts its hold nodes equal (the
+       comparator's ``.ic``, and the same line in the extraction), so each offset link
+       acquires its full offset during the idle bits and the preamble.
+     - ``loop_settle`` and ``loop_startup`` at every corner in CI; the four offset links.
+   * - 42
+     - With no carrier each loop cycles around its null, so CARRIER and USB toggle at a few
+       hundred kHz and EDGE fires: BCLK runs and DATA shows ones between frames (behavioural
+       run, 40 us of noise alone: 13 to 19 CARRIER rises and 34 to 44 EDGEs longer than
+       45 ns, none without the loop).
+     - moderate
+     - None in this change. The datasheet states that BCLK and DATA carry no information
+       without a carrier, until the preamble; a carrier-detect gate on the pumps is open.
+     - Open, listed in ``signoff/pending`` (``idle_clocking``).
+   * - 43
+     - The plan said a larger amplitude makes the loop faster; tau = pi A C / (2 k Ip) grows
+       with A, so the stronger path acquires more slowly.
+     - moderate
+     - Text corrected. The acquisition row is set at 32 mV and the offset links run at the
+       corners' own amplitudes on both paths.
+     - ``loop_acquire``; the offset links.
+   * - 44
+     - The behavioural study of the loop had no noise, and noise makes the correction
+       wander (behavioural run: 1.35 to 2.5 ns sd of the pair's edge difference at tau of
+       4 and 2 us).
+     - moderate
+     - The study is labelled noiseless; the wander is judged where it acts, in the links
+       with 3 mV rms of noise.
+     - The four offset links and the three main links with noise.
+   * - 45
+     - The ripple figure was low: the triangle is pi A T / (4 tau), 6.3 mV peak to peak at
+       the input for tau = 2 us, not 4 mV.
+     - moderate
+     - Equation corrected. The drawn loop carries about 8 mV peak to peak at the input, and
+       an RC between the hold nodes and the auxiliary pair was tried and not kept
+       (``doc/failures.rst``).
+     - The offset links' true-side figures.
+   * - 46
+     - The area was understated: a 0.5 us ripple RC alone takes 700 to 1600 um2 of kit
+       resistor and MIM capacitor.
+     - moderate
+     - No ripple RC is drawn. The loop's area is read off the drawn core.
+     - ``signoff run signoff/usb_path.toml`` (the core's area).
+   * - 47
+     - The model has no loop, so its 2000-bit records judge comparators with nulled offset
+       and no ripple.
+     - moderate
+     - The model's characterisation opens the loop (HOLD tied to REF) and its offset rows
+       stay open until the model carries the loop.
+     - ``model_offset_plus`` and ``model_offset_minus`` in ``signoff/pending``.
+   * - 48
+     - Start-up and acquisition runs were not in the CPU budget: with noise, a power-up run
+       at three corners costs 14 to 27 CPU-minutes.
+     - moderate
+     - Acquisition is carried by the offset links at no extra cost, the loop's own benches
+       run on the comparator alone (about half a minute a corner), and the macro start-up
+       bench runs without noise and without a trim search.
+     - The run times that the CI log prints.
