@@ -48,17 +48,28 @@ constant
     tau = pi A C / (2 k Ip)
 
 where k is the correction per volt of hold difference and Ip the pump current. At A = 32 mV
-tau is about 1.5 to 2 us, and a larger amplitude makes it faster. The pump leaves a
-carrier-rate triangle on the hold difference. It turns at the comparator's own switching
-instants, so right after a trip the full hysteresis holds and the margin against chatter is
-unchanged. There is no separate ripple filter: a 0.5 us RC of kit rppd and cap_cmim needs
-several hundred kOhm or several pF, well over the area that a comparator can spend.
+tau is about 1.5 to 2 us. Note that tau grows with A, so the stronger path acquires more
+slowly. The pump leaves a carrier-rate triangle on the correction of pi A T / (4 tau) peak to
+peak at the input (6.3 mV for tau = 2 us; about 8 mV as built). It turns at the comparator's
+own switching instants, so right after a trip the full hysteresis holds and the margin
+against chatter is unchanged, but at a reversal the pump runs one way for an extra part of
+a half cycle, which moves the slow low-pass ramp's trip and spreads the true XOR pulse.
+There is no separate ripple filter: a 0.5 us RC of kit resistors and cap_cmim needs several
+hundred kOhm or several pF a side, and one with an NMOS gate capacitor was tried and not kept
+(``doc/failures.rst``).
 
 The common level of the hold nodes is set by the subcircuit's ``.ic`` line at 0.5 V when an
 operating point is solved. With OUT static at the operating point the pump drives the hold
 difference to its stops, and the solver did not find that point at ss_cold without it. The
 same line starts the correction at zero in every bench except ``loop_startup``, which
-starts both nodes at 0 V.
+starts both nodes at 0 V. Magic's extraction of the drawn core drops the line, so
+``layout/merge_fingers.py`` writes it into the extracted usb_path for holdu and refu. Every
+whole-circuit run therefore starts with zero correction and acquires its full offset during
+the frame's idle bits and preamble.
+
+With no carrier the loop cycles around its null: the correction sweeps the hysteresis, the
+comparator toggles at a few hundred kHz, and EDGE can fire, so BCLK and DATA carry no
+information until the preamble. A gate that stops the pumps without a carrier is not built.
 
 Ports and test
 --------------
@@ -77,8 +88,8 @@ to REF with a 0 V source, which sets the correction to zero. ``offset`` (the com
 offset, ``comparator_offset``), ``comparator_speed``, ``filters`` and the model's comparator
 deck do so.
 
-Three benches close the loop, each with ``rshunt`` at 1 TOhm (under 2 pA at any node),
-without which the solver stopped at comparator edges.
+Three benches close the loop. Like every configuration they run with ``rshunt`` at
+100 GOhm (10 pA at 1 V), without which the solver stopped at comparator edges.
 
 * ``offset_loop`` sends a 2 MHz sine of 32 mV peak through 10 kOhm for 12 us and prints the
   offset left (``loop_residual_mv``) from the duty of the last two periods.
@@ -155,9 +166,8 @@ Open points
 * The true side of the timing window kept 3.03 sd in the offset run above, under the 4.5 sd
   design target.
 * The same link with -10.1 mV (``link_offset_minus`` in ``studies/schematic.toml`` at
-  ss_cold) stopped with "timestep too small" at 43.1 us of its 47 us, so it gave no figure.
-  The sign-off's ``[spice]`` options have no ``rshunt`` yet, and the closed loop has not been
-  run there.
+  ss_cold) stopped with "timestep too small" at 43.1 us of its 47 us with ``rshunt`` at
+  1 TOhm. With 100 GOhm it ran to the end and lost no bit (``doc/failures.rst``).
 
 Cost
 ----
