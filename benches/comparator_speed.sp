@@ -21,8 +21,7 @@ vinn inns 0 pwl(0 0.316 1u 0.316 1.5u 0.306 9.5u 0.294 10u 0.294 18u 0.306 18.5u
 rinp inps inp 10k
 rinn inns inn 10k
 
-xdut inp inn out ib hold ref vddc 0 comparator
-vopen hold ref 0
+xdut inp inn out ib vddc 0 comparator
 
 * next-stage load
 cout out 0 30f

@@ -18,10 +18,7 @@ vinn inns 0 pwl(0 0.3125 2u 0.3125 9.5u 0.2875 10.5u 0.2875 18u 0.3125 19u 0.312
 rinp inps inp 10k
 rinn inns inn 10k
 
-xdut inp inn out ib hold ref vdd 0 comparator
-
-* offset loop held open, correction at zero
-vopen hold ref 0
+xdut inp inn out ib vdd 0 comparator
 
 * next-stage load
 cout out 0 30f

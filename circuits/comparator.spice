@@ -1,5 +1,5 @@
-* comparator with hysteresis and a duty-cycle offset loop
-.subckt comparator INP INN OUT IB HOLD REF VDD VSS
+* comparator with hysteresis: preamplifier, latch-type hysteresis stage, push-pull stage, buffer
+.subckt comparator INP INN OUT IB VDD VSS
 
 * bias mirrors
 xmb IB IB VDD VDD sg13_lv_pmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; 0.5 uA diode, L=2u for mirror accuracy
@@ -17,17 +17,18 @@ xm2 PB INN TAIL VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=1.96e-12 ad=1.2e-12 ps=13.9
 
 * Miller neutralisation
 * Each gate sees the opposite output through a source-drain shorted device, which cancels
-* most of the pair's gate-drain charge at a gain of 6. Cin is then 13 to 21 fF over the corners.
+* most of the pair's gate-drain charge at a gain of 6. Cin driven differentially over a
+* carrier swing is then 38.5 to 39.5 fF over the corners.
 xd1 PB INP PB VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408e-12 ad=0.408e-12 ps=3.08e-6 pd=3.08e-6 ; overlap of 1.2 um against xm1's 8 um at gain 6
 xd2 PA INN PA VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408e-12 ad=0.408e-12 ps=3.08e-6 pd=3.08e-6 ; matches xd1
 
 * preamplifier loads
-* The bleed and the offset loop's auxiliary pair take about half of each side's current, so the
-* strongly inverted diodes set a gain near 6 from a device ratio and still sit 0.15 V below TAIL.
+* The bleeds take about half of each side's current, so the strongly inverted diodes set a
+* gain near 6 from a device ratio and still sit 0.15 V below TAIL.
 xm3 PA PA VSS VSS sg13_lv_nmos w=0.3u l=5u as=0.102e-12 ad=0.102e-12 ps=1.28e-6 pd=1.28e-6 ; gm/ID 7 at 0.65 uA, 1.5 um2 for 0.7 mV at the input
 xm4 PB PB VSS VSS sg13_lv_nmos w=0.3u l=5u as=0.102e-12 ad=0.102e-12 ps=1.28e-6 pd=1.28e-6 ; matches xm3
-xbla PA BB VSS VSS sg13_lv_nmos w=0.3u l=6u as=0.102e-12 ad=0.102e-12 ps=1.28e-6 pd=1.28e-6 ; one unit of xndb, 0.31 uA, the auxiliary pair adds 0.37 uA
-xblb PB BB VSS VSS sg13_lv_nmos w=0.3u l=6u as=0.102e-12 ad=0.102e-12 ps=1.28e-6 pd=1.28e-6 ; matches xbla
+xbla PA BB VSS VSS sg13_lv_nmos w=0.6u l=6u ng=2 as=0.204e-12 ad=0.09e-12 ps=2.56e-6 pd=1.2e-6 ; two units of xndb, 0.6 uA bleed
+xblb PB BB VSS VSS sg13_lv_nmos w=0.6u l=6u ng=2 as=0.204e-12 ad=0.09e-12 ps=2.56e-6 pd=1.2e-6 ; matches xbla
 
 * hysteresis stage
 xmh TAIL2 BN VSS VSS sg13_lv_nmos w=12u l=2u ng=12 as=2.18e-12 ad=1.8e-12 ps=18.36e-6 pd=15.6e-6 ; 12 units of xnd, 3 uA
@@ -65,35 +66,4 @@ xmp1 MID STAGE2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102e-12 ad=0.102e-12 ps
 xmn1 MID STAGE2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 ; half the PMOS width
 xmp OUT MID VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; drives 30 fF plus a gate in under 1 ns
 xmn OUT MID VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; half the PMOS width
-
-* offset loop charge pump
-* One current source and one sink are steered as a bridge: OUT high charges HOLD and discharges
-* REF, OUT low the reverse. The difference HOLD - REF then integrates the duty error, and a
-* mismatch of source and sink only moves the common level.
-xpu UP IB VDD VDD sg13_lv_pmos w=0.5u l=12u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; long, tens of nA with a high output resistance
-xua HOLD MID UP VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; L=0.5u, minimum switches stopped the solver at OUT edges
-xub REF OUT UP VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; matches xua
-xda HOLD MID DN VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; as xua
-xdb REF OUT DN VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; matches xda
-
-* common level of the hold nodes
-* The followers average HOLD and REF into CMS, and the sink on CMS takes exactly what xpu gives,
-* which sets HOLD and REF near 0.45 V (ff_hot) to 0.7 V (ss_cold).
-xpd DN CMS VSS VSS sg13_lv_nmos w=0.3u l=8u as=0.102e-12 ad=0.102e-12 ps=1.28e-6 pd=1.28e-6 ; weak, so CMS and the hold level sit high enough for the auxiliary tail
-xfa VDD HOLD CMS VSS sg13_lv_nmos w=0.3u l=12u as=0.102e-12 ad=0.102e-12 ps=1.28e-6 pd=1.28e-6 ; long, so its range spans the hold difference
-xfb VDD REF CMS VSS sg13_lv_nmos w=0.3u l=12u as=0.102e-12 ad=0.102e-12 ps=1.28e-6 pd=1.28e-6 ; matches xfa
-xft CMS BN VSS VSS sg13_lv_nmos w=0.4u l=2u as=0.136e-12 ad=0.136e-12 ps=1.48e-6 pd=1.48e-6 ; 0.4 of xnd, 0.1 uA
-
-* hold capacitors
-* Both nodes start at one level, so the correction starts at zero. Without this the operating
-* point had the pump against its stops and the solver did not find it at ss_cold.
-.ic v(HOLD)=0.5 v(REF)=0.5
-xcha HOLD VSS cap_cmim w=12.9e-6 l=12.9e-6 ; 0.25 pF, the filters' unit
-xchb REF VSS cap_cmim w=12.9e-6 l=12.9e-6 ; matches xcha
-
-* auxiliary pair
-* HOLD above REF pulls PB down, which acts as a lower INP, so the loop feedback is negative.
-xaa PB HOLD ATAIL VSS sg13_lv_nmos w=0.5u l=4u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; long, a sixth of the input pair's gm
-xab PA REF ATAIL VSS sg13_lv_nmos w=0.5u l=4u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; matches xaa
-xat ATAIL BN VSS VSS sg13_lv_nmos w=3u l=2u ng=3 as=0.58e-12 ad=0.44e-12 ps=4.32e-6 pd=3.04e-6 ; 3 units of xnd, 0.75 uA for about 20 mV of range
 .ends

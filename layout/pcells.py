@@ -41,16 +41,6 @@ DEVICES = {
     "cmp_pull_diode": ("nmos", {"w": "0.2u", "l": "0.25u", "ng": "1"}),
     "cmp_pull": ("nmos", {"w": "0.8u", "l": "0.25u", "ng": "1"}),
     "cmp_res": ("rppd", {"w": "0.5u", "l": "45u", "b": "0"}),
-    # comparator offset loop
-    "loop_source": ("pmos", {"w": "0.5u", "l": "12u", "ng": "1"}),
-    "loop_switch_p": ("pmos", {"w": "0.5u", "l": "0.5u", "ng": "1"}),
-    "loop_switch_n": ("nmos", {"w": "0.5u", "l": "0.5u", "ng": "1"}),
-    "loop_sink": ("nmos", {"w": "0.3u", "l": "8u", "ng": "1"}),
-    "loop_follower": ("nmos", {"w": "0.3u", "l": "12u", "ng": "1"}),
-    "loop_follower_tail": ("nmos", {"w": "0.4u", "l": "2u", "ng": "1"}),
-    "loop_aux": ("nmos", {"w": "0.5u", "l": "4u", "ng": "1"}),
-    "loop_aux_tail": ("nmos", {"w": "3u", "l": "2u", "ng": "3"}),
-    "loop_hold": ("cmim", {"w": "12.9u", "l": "12.9u"}),
     # high-pass
     "hp_cap": ("cmim", {"w": "12.6u", "l": "12.6u"}),
     "hp_res": ("rppd", {"w": "0.5u", "l": "51.6u", "b": "1"}),

@@ -577,16 +577,10 @@ def filter_resistors(block):
 # the signal path is packed and the bias devices sit aside. A PMOS row hangs from the VDD rail
 # with the mirrors and the input pair (A B B A A B B A between dummies, xd2 and xd1 outside).
 # Under the pair the preamplifier loads stand upright (xm3, the bleed reference xndb, the
-# bleeds xbla xblb, xm4). To the right a two-tier cell holds the stage 2 loads (xm9 xm7 xm8
-# xm10 between dummies) over the stage 2 pair (xm5 xm6 between dummies, shorted xn6 and xn5
-# outside), then the push-pull and buffer columns. The tail array hangs under that cell and
+# bleeds xbla xblb xblb xbla, xm4). To the right a two-tier cell holds the stage 2 loads (xm9
+# xm7 xm8 xm10 between dummies) over the stage 2 pair (xm5 xm6 between dummies, shorted xn6 and
+# xn5 outside), then the push-pull and buffer columns. The tail array hangs under that cell and
 # the hysteresis resistors lie in a VDD well at the bottom.
-#
-# The offset loop is spread over three places. The bridge (xpu, xua xub, xda xdb) and the
-# sink xpd sit right of the buffer columns, close to MID and OUT. The auxiliary pair and its
-# tail stand right of the loads, close to PA and PB. The followers and their tail lie left of
-# the mirror row. HOLD, REF and CMS join them on Metal4 lines under the hold capacitors, which
-# lie on Metal5 and TopMetal1 over the comparator.
 CMP_VDD, CMP_TOP, CMP_GATE_P = -14.4, -15.0, -17.45
 LINE = dict(PA=-17.95, TAIL=-18.45, PB=-18.95, IB=-19.45, INP=-19.95, INN=-20.45)
 CELL = dict(GATE_P=-16.45, HA=-16.95, HB=-17.95, PA2=-18.45, STAGE2=-18.45, MID=-18.95, GATE_N=-19.45, VSS=-21.8)
@@ -594,12 +588,6 @@ LOADS_TOP, LOADS_VSS = -21.5, -28.8
 TAIL_ROW = dict(GATE=-23.9, TAIL2=-24.4, BN=-24.9)
 CMP_RES = (-30.3, -31.7)
 LEVEL = {**LINE, **CELL, **TAIL_ROW}
-LOOP_M4 = dict(CMS=-25.5, HOLD=-26.0, REF=-27.0)
-# cap_cmim units a hold node (xcha, xchb), each unit in the next slot outwards
-HOLD_UNITS = 1
-HOLD_SLOTS, REF_SLOTS = (23.1, 8.5), (37.7, 52.3)
-HOLD_Y, HOLD_TAB = -31.1, -33.2
-HOLD_VIA = dict(HOLD=24.1, REF=49.6)
 
 
 def comparator():
@@ -709,14 +697,15 @@ def comparator():
     # preamplifier loads, upright under the pair with their drains at the top
     left = CENTRE - 2.16
     loads = {}
-    for label, name, dx in (("xm3", "cmp_load", 0), ("xndb", "cmp_bleed_ref", 1.14), ("xbla", "cmp_bleed_ref", 1.65),
-                            ("xblb", "cmp_bleed_ref", 2.16), ("xm4", "cmp_load", 4.02)):
+    for label, name, dx in (("xm3", "cmp_load", 0), ("xndb", "cmp_bleed_ref", 1.14), ("a1", "cmp_bleed_ref", 1.65),
+                            ("b1", "cmp_bleed_ref", 2.16), ("b2", "cmp_bleed_ref", 2.67), ("a2", "cmp_bleed_ref", 3.18),
+                            ("xm4", "cmp_load", 4.02)):
         height = active_width(name)
         loads[label] = block.place(name, left + dx + 0.3, LOADS_TOP - height, turn=1)
     for device in loads.values():
         strip = device.strips[0]
         block.rect(M1, strip[0], LOADS_VSS, strip[2], strip[3])
-    bleeds = [loads[label] for label in ("xndb", "xbla", "xblb")]
+    bleeds = [loads[label] for label in ("xndb", "a1", "b1", "b2", "a2")]
     block.rect(POLY, bleeds[0].gates[0][0] - 0.3, bleeds[0].gates[0][1], bleeds[-1].gates[0][2], bleeds[0].gates[0][3])
     middle = (bleeds[0].gates[0][1] + bleeds[0].gates[0][3]) / 2
     bb = bleeds[0].gates[0][0] - 0.15
@@ -739,15 +728,15 @@ def comparator():
         block.rect(M1, min(pad_x, strip[0]) - 0.08, level - 0.08, max(pad_x, strip[2]) + 0.08, level + 0.08)
         if net == "PB":
             block.rect(M1, centre(strip) - 0.08, low, centre(strip) + 0.08, strip[3])
-    for label in ("xm3", "xbla"):
+    for label in ("xm3", "a1", "a2"):
         block.via1(loads[label].sd(1)[0], top)
-    for label in ("xblb", "xm4"):
+    for label in ("b1", "b2", "xm4"):
         x = loads[label].sd(1)[0]
         block.rect(M1, x - 0.08, low, x + 0.08, loads[label].strips[1][3])
         block.via1(x, low)
     pa_rise, pb_rise = left - 0.7, left + 4.82
-    block.hline(M2, pa_rise - 0.145, loads["xbla"].sd(1)[0] + 0.145, top)
-    block.hline(M2, loads["xblb"].sd(1)[0] - 0.145, pb_rise + 0.145, low)
+    block.hline(M2, pa_rise - 0.145, loads["a2"].sd(1)[0] + 0.145, top)
+    block.hline(M2, loads["b1"].sd(1)[0] - 0.145, pb_rise + 0.145, low)
     for x, y, net in ((pa_rise, top, "PA"), (pb_rise, low, "PB")):
         block.via2(x, y)
         block.vline(M3, x, y, LINE[net])
@@ -914,179 +903,6 @@ def comparator():
     block.via2(x, TAIL_ROW["BN"])
     on("BN", x)
 
-    # offset loop: bridge and sink beside the buffer columns
-    # xpu hangs from the rail with xua and xub under it, and the MID and OUT gates run down in
-    # poly to xda and xdb, which stand on the cell rail beside xpd.
-    xpu = block.place("loop_source", 67.3, CMP_TOP - active_height("loop_source"))
-    up_switch = {label: block.place("loop_switch_p", x, -16.6 - active_height("loop_switch_p"))
-                 for label, x in (("xua", 75.8), ("xub", 77.7))}
-    xpd = stand("loop_sink", 66.8)
-    down_switch = {label: stand("loop_switch_n", x) for label, x in (("xda", 75.8), ("xdb", 77.7))}
-    block.rect(NWELL, cell_right, -17.45, 80.35, CMP_VDD)
-    block.rect(M1, xpu.strips[0][0], xpu.strips[0][3] - 0.1, xpu.strips[0][2], CMP_VDD)
-    block.rect(M1, xpd.strips[0][0], cell_vss, xpd.strips[0][2], xpd.strips[0][1] + 0.1)
-
-    pad = gate(xpu.gates[0], -16.0)
-    block.stack(pad[0], pad[1], 3)
-    block.vline(M3, pad[0], LINE["IB"], pad[1])
-    block.via2(pad[0], LINE["IB"])
-    on("IB", pad[0])
-
-    up_y = -16.05
-    for device in (*up_switch.values(), xpu):
-        strip = device.strips[0] if device is not xpu else device.strips[1]
-        block.rect(M1, strip[0], min(strip[3], up_y), strip[2], max(strip[1], up_y))
-    block.hline(M1, up_switch["xua"].strips[0][0], xpu.strips[1][2], up_y, 0.16)
-
-    dn_y = -20.95
-    for x in (xpd.sd(1)[0], down_switch["xda"].sd(0)[0], down_switch["xdb"].sd(0)[0]):
-        block.via1(x, dn_y)
-    block.hline(M2, xpd.sd(1)[0], down_switch["xdb"].sd(0)[0], dn_y)
-
-    hold_drop = {}
-    for p_label, n_label, net, gate_net in (("xua", "xda", "HOLD", "MID"), ("xub", "xdb", "REF", "OUT")):
-        upper, lower = up_switch[p_label], down_switch[n_label]
-        a, b = upper.gates[0], lower.gates[0]
-        block.rect(POLY, a[0], b[3] - 0.05, a[2], a[1] + 0.05)
-        x = centre(a)
-        block.poly_contact(x, CELL["MID"])
-        block.via1(x, CELL["MID"])
-        if gate_net == "MID":
-            block.hline(M2, inputs["MID"], x, CELL["MID"])
-        else:
-            block.hline(M2, out, x + 0.1, -15.35)
-            block.vline(M2, x, CELL["MID"], -15.25)
-        drain = upper.strips[1][0], upper.strips[1][2]
-        block.rect(M1, drain[0], lower.strips[1][3] - 0.1, drain[1], upper.strips[1][1] + 0.1)
-        x = (drain[0] + drain[1]) / 2
-        block.stack(x, -20.0, 3)
-        hold_drop[net] = x
-
-    pad = gate(xpd.gates[0], -20.2)
-    block.stack(pad[0], pad[1], 3)
-    hold_drop["CMS"] = pad[0]
-    for net, x in hold_drop.items():
-        block.vline(M3, x, LOOP_M4[net], -20.0 if net != "CMS" else pad[1])
-        block.via3(x, LOOP_M4[net])
-
-    # offset loop: auxiliary pair and its tail right of the loads
-    def loop_row(rail, *entries):
-        devices, x = {}, entries[0][2]
-        for label, name, start in entries:
-            x = max(x, start)
-            devices[label] = block.place(name, x, rail + 0.6)
-            x += active_width(name) + 0.42
-        return devices
-
-    aux = loop_row(LOADS_VSS, ("xab", "loop_aux", 46.6), ("xaa", "loop_aux", 0), ("xat", "loop_aux_tail", 0))
-    xab, xaa, xat = aux["xab"], aux["xaa"], aux["xat"]
-    block.tap(46.6, xat.strips[-1][2] + 0.3, LOADS_VSS, well=False)
-    block.rect(PSD, 46.0, LOADS_VSS - 0.3, 46.8, LOADS_VSS + 0.3)
-    block.rect(M1, left + 5.5, LOADS_VSS - 0.2, 46.8, LOADS_VSS + 0.2)
-    for strip in xat.strips[0::2]:
-        block.rect(M1, strip[0], LOADS_VSS, strip[2], strip[1] + 0.1)
-    tail_y = (xab.strips[1][1] + xab.strips[1][3]) / 2
-    block.rect(M1, xab.strips[1][0], xab.strips[1][1], xaa.strips[0][2], xab.strips[1][3])
-    tail_x = [(xab.strips[1][2] + xaa.strips[0][0]) / 2, *(centre(strip) for strip in xat.strips[1::2])]
-    for x in tail_x:
-        block.via1(x, tail_y)
-    block.hline(M2, min(tail_x), max(tail_x), tail_y)
-
-    gate_y = LOADS_VSS + 2.2
-    for box in xat.gates:
-        block.rect(POLY, box[0], box[3] - 0.05, box[2], gate_y + 0.15)
-    block.rect(POLY, xat.gates[0][0], gate_y - 0.15, xat.gates[-1][2], gate_y + 0.15)
-    x = centre(xat.gates[1])
-    block.poly_contact(x, gate_y)
-    on("BN", stub(x, gate_y, TAIL_ROW["BN"]))
-    for device, net, x in ((xab, "REF", centre(xab.gates[0])), (xaa, "HOLD", xaa.gates[0][0] + 0.55)):
-        pad = gate(device.gates[0], gate_y, x - centre(device.gates[0]))
-        block.stack(*pad, 3)
-        block.rect(M3, pad[0] - 0.195, pad[1], pad[0] + 0.195, LOOP_M4[net])
-        block.via3(pad[0], LOOP_M4[net])
-
-    for device, strip, y, rise, net in ((xab, 0, -27.2, pa_rise, "PA"), (xaa, 1, -27.1, pb_rise, "PB")):
-        box = device.strips[strip]
-        x = centre(box)
-        block.rect(M1, box[0], box[1], box[2], y + 0.15)
-        block.via1(x, y)
-        if net == "PA":
-            block.hline(M2, rise, x, y)
-            block.via2(rise, y)
-            block.vline(M3, rise, y, top)
-        else:
-            level = TAIL_ROW["BN"] - 1.05
-            block.vline(M2, x, y, level + 0.1)
-            block.hline(M2, rise, x + 0.1, level)
-            block.via2(rise, level)
-            block.vline(M3, rise, level, low)
-
-    # offset loop: followers and their tail left of the mirror row
-    lower = loop_row(-30.0, ("xfa", "loop_follower", 4.8), ("xft", "loop_follower_tail", 0))
-    upper = loop_row(-27.8, ("xfb", "loop_follower", 4.8))
-    xfa, xft, xfb = lower["xfa"], lower["xft"], upper["xfb"]
-    rail_end = xft.strips[1][2] + 1.7
-    for rail in (-30.0, -27.8):
-        block.tap(4.6, rail_end, rail, well=False)
-    block.rect(M1, xft.strips[1][0], -30.0, xft.strips[1][2], xft.strips[1][1] + 0.1)
-
-    vdd_x = centre(xfb.strips[0])
-    block.rect(M1, xfb.strips[0][0], xfb.strips[0][1], xfb.strips[0][2], CMP_VDD)
-    for device in (xfa, xfb):
-        block.via1(vdd_x, (device.strips[0][1] + device.strips[0][3]) / 2)
-    block.vline(M2, vdd_x, xfa.sd(0)[1], xfb.sd(0)[1])
-
-    cms_x = centre(xfa.strips[1])
-    block.rect(M1, xfa.strips[1][0], xfa.strips[1][1], xft.strips[0][2], xfa.strips[1][3])
-    block.via1(cms_x, xfa.sd(1)[1])
-    block.stack(cms_x, xfb.sd(1)[1], 3)
-    block.vline(M2, cms_x, xfa.sd(1)[1], xfb.sd(1)[1])
-    block.vline(M3, cms_x, xfb.sd(1)[1], LOOP_M4["CMS"])
-    block.via3(cms_x, LOOP_M4["CMS"])
-
-    pad = gate(xft.gates[0], -30.0 + 1.55)
-    block.stack(*pad, 3)
-    block.vline(M3, pad[0], pad[1], TAIL_ROW["BN"])
-    block.via2(pad[0], TAIL_ROW["BN"])
-    on("BN", pad[0])
-    taps = {}
-    for device, rail, net, x in ((xfa, -30.0, "HOLD", cms_x - 0.9), (xfb, -27.8, "REF", cms_x - 1.9)):
-        pad = gate(device.gates[0], rail + 1.55, x - centre(device.gates[0]))
-        block.stack(*pad, 3)
-        block.vline(M3, x, min(pad[1], LOOP_M4[net]), max(pad[1], LOOP_M4[net]))
-        block.via3(x, LOOP_M4[net])
-        taps[net] = x
-
-    # hold capacitors on the top metals, HOLD units leftwards and REF units rightwards
-    # The Metal5 bottom plates sit on VSS and shield the core beneath. Each top plate comes
-    # down to a TopVia1 under the row, off the filter resistor below.
-    loop_ends = {"HOLD": [taps["HOLD"], hold_drop["HOLD"]], "REF": [taps["REF"], hold_drop["REF"]], "CMS": [cms_x, hold_drop["CMS"]]}
-    for net, slots in (("HOLD", HOLD_SLOTS), ("REF", REF_SLOTS)):
-        units = slots[:HOLD_UNITS]
-        for x0 in units:
-            block.place("loop_hold", x0, HOLD_Y)
-            block.via4(x0 - 0.3, cell_vss)
-            block.rect(M4, x0 - 0.445, cell_vss - 0.1, 25.0, cell_vss + 0.1)
-        plate = min(units) + 0.15, max(units) + 12.75
-        block.rect(TM1, plate[0], HOLD_Y + 0.15, plate[1], HOLD_Y + 12.75)
-        x = HOLD_VIA[net]
-        block.rect(TM1, x - 0.82, HOLD_TAB - 0.82, x + 0.82, HOLD_Y + 0.3)
-        block.rect(TOPVIA1, x - 0.21, HOLD_TAB - 0.21, x + 0.21, HOLD_TAB + 0.21)
-        block.rect(M5, x - 0.5, HOLD_TAB - 0.5, x + 0.5, HOLD_TAB + 0.5)
-        block.via4(x, HOLD_TAB)
-        block.rect(M4, x - 0.195, HOLD_TAB - 0.195, x + 0.195, HOLD_TAB + 0.195)
-        if net == "HOLD":
-            block.via3(x, HOLD_TAB)
-            block.rect(M3, x - 0.195, HOLD_TAB - 0.195, x + 0.195, HOLD_TAB + 0.195)
-            block.vline(M3, x, HOLD_TAB, LOOP_M4[net])
-            block.via3(x, LOOP_M4[net])
-        else:
-            block.vline(M4, x, HOLD_TAB, LOOP_M4[net])
-        loop_ends[net].append(x)
-    for net, xs in loop_ends.items():
-        block.hline(M4, min(xs) - 0.145, max(xs) + 0.145, LOOP_M4[net])
-    loop_vss = [(rail_end - 0.4, rail) for rail in (-30.0, -27.8)]
-
     for net, xs in spans.items():
         block.hline(M2, min(xs) - 0.145, max(xs) + 0.145, LEVEL[net])
 
@@ -1115,7 +931,7 @@ def comparator():
     # rails
     block.tap(3.9, 81.5, CMP_VDD, well=True)
     pins["IB"] = (min(spans["IB"]), LINE["IB"])
-    pins["VSS"] = [(left + 2.0, LOADS_VSS), (52.0, cell_vss), *loop_vss]
+    pins["VSS"] = [(left + 2.0, LOADS_VSS), (52.0, cell_vss)]
     return block, pins
 
 

@@ -81,8 +81,7 @@ vinn inns 0 pwl(0 0.316 1u 0.316 1.5u 0.306 9.5u 0.294 10u 0.294 18u 0.306 18.5u
 + {up + ramp:.9g} 0.284 19.6u 0.284 {down + ramp:.9g} 0.316 20.2u 0.316 20.2001u 0.285 20.6u 0.285 20.6001u 0.315 21u 0.315)
 rinp inps inp 10k
 rinn inns inn 10k
-xdut inp inn out ib hold ref vddc 0 comparator
-vopen hold ref 0
+xdut inp inn out ib vddc 0 comparator
 
 * next stage
 cout out 0 30f

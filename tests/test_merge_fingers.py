@@ -54,16 +54,3 @@ def test_capacitors_and_other_devices_kept():
 def test_unreadable_value_fails():
     with pytest.raises(ValueError):
         merge_fingers.merge(["X0 A B C D sg13_lv_nmos w=2x l=1u\n"])
-
-
-def test_hold_nodes_start_inside_the_core():
-    lines = [".subckt usb_path A VSS\n", "X0 holdu VSS cap_cmim\n", "X1 refu VSS cap_cmim\n", ".ends\n"]
-    out = merge_fingers.hold_start(lines)
-    assert out[-2] == ".ic v(holdu)=0.5 v(refu)=0.5\n" and out[-1] == ".ends\n"
-
-
-def test_hold_start_without_a_hold_net_or_ends_fails():
-    with pytest.raises(ValueError, match="refu"):
-        merge_fingers.hold_start([".subckt usb_path A\n", "X0 holdu VSS cap_cmim\n", ".ends\n"])
-    with pytest.raises(ValueError, match="ends"):
-        merge_fingers.hold_start([".subckt usb_path A\n", "X0 holdu refu cap_cmim\n"])
