@@ -35,17 +35,6 @@ only the true pulses as EDGE, and a latch holds EDGE for at least 16 ns. A secon
 about 52 ns follows each reversal by about 145 ns and also crosses the threshold, and the logic
 merges its EDGE with the first.
 
-Each comparator nulls its own DC error with a slow loop on its output's duty cycle: a bridge
-charge pump steered by the output moves the difference of two hold capacitors, and an
-auxiliary pair on the preamplifier outputs turns that difference into a correction of up to
-about 20 mV at the input. On a sine the duty cycle is 50% only with no DC error, so the loop
-takes out the pair's mismatch, the hysteresis stage's and any skew of the output stages
-together, and the comparators stay untrimmed. The hold capacitors start equal, so the loop
-acquires its offset from zero correction within 3 to 5 us of the carrier at 32 mV peak
-(``loop_settle``); the frame's idle bits and the first preamble bits cover that time. With no
-carrier the loop cycles around its null, the comparators toggle slowly and EDGE can fire, so
-BCLK and DATA carry no information until the preamble (``doc/offset_loop.rst``).
-
 The logic is clocked by the low-pass comparator's output (CARRIER), two carrier cycles a bit.
 EDGE sets a capture flop, two CARRIER flops synchronise it, and acceptance restarts the bit
 counter and marks the bit as a one. BCLK is the counter itself. Before the first reversal the

@@ -311,19 +311,20 @@ figures come from that reading. Figures in the last column name the run that gav
        window has room for about 10 ns of edge shift, about 4 mV of pair difference at 3
        sigma on the weaker path, 0.95 mV sigma a comparator, against 2.39 mV.
      - serious
-     - Each comparator nulls its own DC error with a duty-cycle loop (``doc/offset_loop.rst``),
-       so the comparators stay untrimmed and the pair's difference is what each loop leaves.
-     - ``offset`` keeps the open-loop figure (``comparator_offset``); ``offset_loop`` prints
-       what the closed loop leaves; the four offset links.
+     - A duty-cycle loop in each comparator, built and drawn, lost no bit in the four
+       offset links, but doubled the sign-off's CPU time and stalled the supply and model
+       decks, so it is not in the product (``doc/offset_loop.rst``). Open.
+     - The four offset links, listed in ``signoff/pending`` while they lose bits.
    * - 32
      - At -10.1 mV the far trip point (offset plus hysteresis) sits inside the 15 to 17 mV
        lobe of the low-pass output after a reversal, so noise decides whether CARRIER makes
        that pulse, and the bit counter slips.
      - serious
-     - With the loop the trip points sit at the hysteresis around the nulled offset, well
-       inside the lobe. The offset runs keep their waveforms, and ``scripts/lost_bits.py``
-       names the cause of each lost bit: a glitch through the threshold, a shortened true
-       pulse, or a missing or extra CARRIER pulse.
+     - The offset runs keep their waveforms, and ``scripts/lost_bits.py`` names the cause
+       of each lost bit: a glitch through the threshold, a shortened true pulse, or a
+       missing or extra CARRIER pulse. With the offset loop the trip points sat at the
+       hysteresis around the nulled offset and no CARRIER pulse was lost; the loop is not
+       kept, so the case is open.
      - The four offset links (``--save``) and ``make lost-bits``.
    * - 36
      - The steady glitch was 6 to 8 ns mean without noise at every corner. The trim centres
@@ -360,63 +361,64 @@ figures come from that reading. Figures in the last column name the run that gav
        operating point that a simulator finds puts the loop on its null, so a bench that
        starts there never shows acquisition.
      - serious
-     - Rows of the project's own at every corner: ``loop_acquire``, ``loop_settle`` and
-       ``loop_overshoot`` (a comparator with 10.1 mV of offset and 32 mV at 2 MHz, from zero
-       correction and after a 20.2 mV step) and ``loop_startup`` (VDD ramped from 0 with the
-       hold capacitors discharged). Every link run starts its hold nodes equal (the
-       comparator's ``.ic``, and the same line in the extraction), so each offset link
-       acquires its full offset during the idle bits and the preamble.
-     - ``loop_settle`` and ``loop_startup`` at every corner in CI; the four offset links.
+     - With the built loop: rows of the project's own at every corner, ``loop_acquire``,
+       ``loop_settle`` and ``loop_overshoot`` (a comparator with 10.1 mV of offset and
+       32 mV at 2 MHz, from zero correction and after a 20.2 mV step) and ``loop_startup``
+       (VDD ramped from 0 with the hold capacitors discharged), all met; every link started
+       its hold nodes equal, so each offset link acquired its full offset in the frame.
+     - Those rows at de8dc67 (``doc/offset_loop.rst``); the loop is not kept.
    * - 42
      - With no carrier each loop cycles around its null, so CARRIER and USB toggle at a few
        hundred kHz and EDGE fires: BCLK runs and DATA shows ones between frames (behavioural
        run, 40 us of noise alone: 13 to 19 CARRIER rises and 34 to 44 EDGEs longer than
        45 ns, none without the loop).
      - moderate
-     - None in this change. The datasheet states that BCLK and DATA carry no information
-       without a carrier, until the preamble; a carrier-detect gate on the pumps is open.
-     - Open, listed in ``signoff/pending`` (``idle_clocking``).
+     - None in the built loop. It also made every test-mode transient about half again as
+       long, and is one reason the loop was not kept. A next loop needs its pumps stopped
+       without a carrier.
+     - ``doc/offset_loop.rst``.
    * - 43
      - The plan said a larger amplitude makes the loop faster; tau = pi A C / (2 k Ip) grows
        with A, so the stronger path acquires more slowly.
      - moderate
-     - Text corrected. The acquisition row is set at 32 mV and the offset links run at the
-       corners' own amplitudes on both paths.
-     - ``loop_acquire``; the offset links.
+     - Text corrected. The acquisition row was set at 32 mV and the offset links ran at
+       the corners' own amplitudes on both paths.
+     - ``loop_acquire`` at de8dc67; the offset links.
    * - 44
      - The behavioural study of the loop had no noise, and noise makes the correction
        wander (behavioural run: 1.35 to 2.5 ns sd of the pair's edge difference at tau of
        4 and 2 us).
      - moderate
-     - The study is labelled noiseless; the wander is judged where it acts, in the links
+     - The study is labelled noiseless; the wander was judged where it acts, in the links
        with 3 mV rms of noise.
-     - The four offset links and the three main links with noise.
+     - The offset links and main links of the run at de8dc67.
    * - 45
      - The ripple figure was low: the triangle is pi A T / (4 tau), 6.3 mV peak to peak at
        the input for tau = 2 us, not 4 mV.
      - moderate
-     - Equation corrected. The drawn loop carries about 8 mV peak to peak at the input, and
+     - Equation corrected. The drawn loop carried about 8 mV peak to peak at the input, and
        an RC between the hold nodes and the auxiliary pair was tried and not kept
        (``doc/failures.rst``).
-     - The offset links' true-side figures.
+     - The offset links' true-side figures at de8dc67.
    * - 46
      - The area was understated: a 0.5 us ripple RC alone takes 700 to 1600 um2 of kit
        resistor and MIM capacitor.
      - moderate
-     - No ripple RC is drawn. The loop's area is read off the drawn core.
-     - ``signoff run signoff/usb_path.toml`` (the core's area).
+     - No ripple RC was drawn; the loop fitted inside the 8125 um2 core.
+     - ``signoff run signoff/usb_path.toml`` at de8dc67.
    * - 47
      - The model has no loop, so its 2000-bit records judge comparators with nulled offset
        and no ripple.
      - moderate
-     - The model's characterisation opens the loop (HOLD tied to REF) and its offset rows
-       stay open until the model carries the loop.
+     - The built loop's model characterisation opened the loop (HOLD tied to REF); a model
+       of the loop is needed with any loop that is kept.
      - ``model_offset_plus`` and ``model_offset_minus`` in ``signoff/pending``.
    * - 48
      - Start-up and acquisition runs were not in the CPU budget: with noise, a power-up run
        at three corners costs 14 to 27 CPU-minutes.
      - moderate
-     - Acquisition is carried by the offset links at no extra cost, the loop's own benches
-       run on the comparator alone (about half a minute a corner), and the macro start-up
-       bench runs without noise and without a trim search.
+     - Acquisition was carried by the offset links, the loop's own benches ran on the
+       comparator alone (about half a minute a corner), and the macro start-up bench runs
+       without noise and without a trim search. The loop itself made the whole run 281
+       CPU-minutes, which is why it is not kept.
      - The run times that the CI log prints.
