@@ -775,6 +775,22 @@ The drawn comparator keeps the sizes of the entry above. A ripple filter of MIM 
 and kit resistors at 0.5 us needs several hundred kOhm or several pF a side and was not
 drawn, so the true side under offset stays open in ``signoff/pending`` with its figures.
 
+Offset loop over the CPU budget and stalling the supply and model decks
+------------------------------------------------------------------------
+
+The whole sign-off with the loop drawn in the core (``.ci/run`` on a fresh clone of de8dc67)
+lost no bit in the four offset links and the three main links, but took 281 CPU-minutes and
+43.8 minutes on 8 cores, against 200 and 30. The supply deck stopped at 9.96 us with
+"timestep too small" on the IREF node, and the model's characterisation lost its operating
+point in its ``ac`` analysis at tt and ff_hot. Cause of the time: with no carrier each loop
+cycles around its null, so in every test-mode transient both comparators toggle at about
+1.25 MHz through their slow trip (41 s a transient against 27 s without the loop, 28 s with
+the pump sources switched off, same load), and with the carrier the pump's bridge nodes add
+steps at every comparator edge (a link at tt took 23.9 minutes against 17.5). The solver
+stops were not traced. Fix: none in time; the comparator is back to its design without the
+loop, and the loop is recorded in ``doc/offset_loop.rst``. A next attempt stops the pumps
+without a carrier and in test mode.
+
 Operating point lost at ss_cold, -20 C and 1.32 V
 -------------------------------------------------
 
