@@ -2,6 +2,10 @@
 .include $ROOT/build/logic/demod_logic_cells.spice
 .include $ROOT/circuits/demod.spice
 
+* Half the sign-off's reltol: with the resized filters the run stopped with "timestep too small"
+* at 4 to 11 us on IBL, IREF or the LSB comparator at 1e-4 (doc/failures.rst).
+.option reltol=5e-5
+
 * IREF is fed from the same supply, so i(vsup) is VDD plus IREF; 1 pF of pin and wire on IREF
 vsup vdd 0 {vdd}
 iref vdd iref {iref}

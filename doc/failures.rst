@@ -816,3 +816,14 @@ too small" in the closed-loop part (samples 18, 21 and 24), so ``comparator_offs
 value. Cause: the same solver stops at comparator edges as above, met by chance in 1 run of
 10. Fix: ``offset`` keeps only its ramp with the loop held open, and the closed-loop figure
 is the separate ``offset_loop`` deck, which no locked row reads.
+
+Supply deck stalled after the filters were resized
+--------------------------------------------------
+
+With the resized filters and the delay line's new threshold sink, ``supply`` at tt stopped
+with "timestep too small" at 4.1 us on IREF (``signoff sim signoff/demod.toml supply --corner
+tt``), with or without ``rshunt``. In plain ngspice runs of the same deck it stopped at 4.25
+to 10.7 us on IBL, IREF, CARRIER or the LSB comparator's PA with a 0.5 ns step, 10 pF on
+IREF, gmin of 1e-12 or abstol of 1e-12. It ran to the end with a 0.2 ns maximum step (7.5
+minutes, 21.765 uA) and with reltol at 5e-5 (4.4 minutes, 21.765 uA). Cause not traced
+beyond the LSB comparator's bias and edges. Fix: the supply deck sets reltol=5e-5.
