@@ -151,6 +151,14 @@ CARRIER falls reach 33.13 ns. The true pulses into - are the shorter ones (66.18
 the widest XOR pulse that starts within 70 ns of its usual lag after the transmitter's
 reversal, so a shortened true pulse is never swapped for a widened glitch in the same window.
 
+A duty-cycle offset loop in each comparator was built, drawn in the core and run through
+the whole sign-off (at de8dc67, `doc/offset_loop.rst`). With it, all four offset rows lost no
+bit (true side 3.88 to 4.76 sd, glitch side 6.25 to 7.39 sd), but that run took 281
+CPU-minutes and 43.8 minutes on 8 cores, and the supply deck and the model's characterisation
+stopped in the solver. With no carrier each loop cycles around its null, so both comparators
+toggle at about 1.25 MHz in every test-mode transient. The comparator is therefore back to its
+design without the loop, and the offset rows stay open.
+
 Bits 33 to 64 of each sign on the LSB comparator run outside CI (`make link-offset-late`): at
 +10.1 mV they lost 20 bits with slipped clocks (16 windows held one clock), and at -10.1 mV
 the run stopped with "timestep too small" at 9.75 us (listed as
