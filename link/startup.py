@@ -15,7 +15,7 @@ from . import analysis, stimulus
 from .__main__ import ROOT, deck, header_vdd, transient
 
 # the codes that the trim search picks at 1.2 V and 27 C (make link, the link rows at each corner)
-CODES = {"tt": 16, "ss_cold": 23, "ff_hot": 8}
+CODES = {"tt": 15, "ss_cold": 22, "ff_hot": 7}
 
 RAMP = 5e-6
 # RST_N is released 0.5 us after VDD is up, as the system's power-on reset would

@@ -172,7 +172,7 @@ on the weaker path at ss_cold_high and ff_hot_low, and collects one table.
 The power-up bench `startup` (`python3 -m link.startup`, 16 us, about 3 CPU-minutes a corner)
 ramps VDD from 0 over 5 us with IREF and the carrier's idle bits present, releases RST_N
 0.5 us after VDD is up, as the system's power-on reset would, and sends the 8 preamble ones.
-It holds the trim code that the search picks at the corner (16 at tt, 23 at ss_cold, 8 at
+It holds the trim code that the search picks at the corner (15 at tt, 22 at ss_cold, 7 at
 ff_hot) so that no search runs. EDGE is read against half the present supply once the supply
 is above 0.3 V. Each comparator's offset loop is read as v(HOLD) against v(REF) before the
 preamble and at the end, where the comparator has those ports; today it has none and the
