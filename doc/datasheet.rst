@@ -549,13 +549,14 @@ Open items
 
 The macro is not released. These items stand in ``signoff/pending``:
 
-* With the comparator pair's offset difference at +10.1 mV (3 sigma) on the LSB comparator and
-  3 mV rms of noise at ss_cold, the transistor link loses 3 of its first 32 PRBS data bits (the
-  sign-off's ``link_offset_lsb_plus``) and 20 of the next 32 (``make link-offset-late``). At
-  -10.1 mV it loses none of the first 32. With +10.1 mV on the USB comparator at ff_hot it loses
-  5 of the first 32 (``link_offset_usb_plus``), each a zero taken as a one after a glitch at a
-  CARRIER rise crossed the deglitch threshold. The remedy is a smaller offset or a logic that
-  accepts EDGE only near the expected bit boundary.
+* With the comparator pair's offset difference at 3 sigma (10.1 mV) on the weaker path and
+  3 mV rms of noise, the transistor link loses bits in its first 32 PRBS data bits: 1 with
+  +10.1 mV on the LSB comparator at ss_cold (none at -10.1 mV), and 2 and 6 with +10.1 and
+  -10.1 mV on the USB comparator at ff_hot. Each lost bit read is a zero taken as a one after a
+  glitch crossed the deglitch threshold; no CARRIER pulse was lost. A duty-cycle offset loop in
+  each comparator removed every such loss but doubled the simulation time of the sign-off
+  (``doc/offset_loop.rst``), so it is not in this release.
+* With no carrier, BCLK runs free and DATA carries no information until the preamble.
 * The model with the same offsets and noise loses bits over 2000 (37 at ss_cold with
   +10.1 mV, 645 at ss_cold with -10.1 mV). The cause of the difference from the transistor
   records is not found.

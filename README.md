@@ -135,19 +135,22 @@ devices moved behind the source, and stops if it finds other devices than the co
 own on the filter's output. Each row sends the first 32 PRBS data bits and keeps its
 waveforms, and `scripts/lost_bits.py` names the cause of each lost bit.
 
-| row | corner | bit errors (32 compared) | lost bits |
-|---|---|---|---|
-| offset_link_lsb_plus | ss_cold | 3 | not read (run before the waveforms were kept) |
-| offset_link_lsb_minus | ss_cold | 0 | |
-| offset_link_usb_plus | ff_hot | 5 | 5 glitches through the threshold, no CARRIER slip |
-| offset_link_usb_minus | ff_hot | not run yet | |
+| row | corner | bit errors (32 compared) | widest glitch against the threshold | lost bits (`scripts/lost_bits.py`) |
+|---|---|---|---|---|
+| offset_link_lsb_plus | ss_cold | 1 | 46.85 ns, 45.63 ns | 1 glitch through the threshold |
+| offset_link_lsb_minus | ss_cold | 0 | 41.85 ns, 45.62 ns | |
+| offset_link_usb_plus | ff_hot | 2 | 51.43 ns, 46.11 ns | 2 glitches through the threshold |
+| offset_link_usb_minus | ff_hot | 6 | 55.14 ns, 46.06 ns | 4 glitches through the threshold, 2 with no cause found |
+
+No CARRIER pulse was missing or extra in any of them. These are the runs of the design as it
+stands (filters sized for their load, `signoff sim signoff/demod.toml BENCH --corner CORNER`,
+the same figures as the last CI run).
 
 The offset moves one comparator's edges of one polarity, so the link prints the window's
 figures twice more: the true pulses after reversals into + and into -, and the steady
-glitches at rising and falling CARRIER edges. In the USB run at ff_hot the glitches at CARRIER
-rises reach 55.60 ns (mean 38.96, sd 6.60) against a 45.16 ns threshold, while those at
-CARRIER falls reach 33.13 ns. The true pulses into - are the shorter ones (66.18 ns against
-78.05 ns), and every lost bit was a zero with an EDGE from such a glitch. The true pulse is
+glitches at rising and falling CARRIER edges. Before the filters were resized, +10.1 mV on
+the USB comparator at ff_hot lost 5 bits, with the glitches at CARRIER rises reaching 55.60 ns
+against a 45.16 ns threshold and those at CARRIER falls 33.13 ns. The true pulse is
 the widest XOR pulse that starts within 70 ns of its usual lag after the transmitter's
 reversal, so a shortened true pulse is never swapped for a widened glitch in the same window.
 
