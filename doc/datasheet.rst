@@ -556,7 +556,6 @@ The macro is not released. These items stand in ``signoff/pending``:
   glitch crossed the deglitch threshold; no CARRIER pulse was lost. A duty-cycle offset loop in
   each comparator removed every such loss but doubled the simulation time of the sign-off
   (``doc/offset_loop.rst``), so it is not in this release.
-* With no carrier, BCLK runs free and DATA carries no information until the preamble.
 * The model with the same offsets and noise loses bits over 2000 (37 at ss_cold with
   +10.1 mV, 645 at ss_cold with -10.1 mV). The cause of the difference from the transistor
   records is not found.
