@@ -236,10 +236,16 @@ the open items):
 
     make test
 
-`.ci/run` installs what the tests need and runs `make test`. The last whole run, on a fresh
-clone of 015c4d2 with an empty HOME and 8 cores, took 26.4 minutes and 166 CPU-minutes (user
-plus sys of `time .ci/run`), against CI's budget of 30 minutes and 200 CPU-minutes; on
-eb3de60, which differs from it in text only, 25.0 minutes and 155 CPU-minutes.
+`.ci/run` installs what the tests need and runs `make test`, and prints each run's start and
+length from sign-off's run folders (`scripts/bench_times.py`). The last whole run, on a fresh
+clone of 2784a82 with an empty HOME and 8 cores, took 35.3 minutes and 219.9 CPU-minutes (user
+plus sys of `time .ci/run`), over CI's budget of 30 minutes and 200 CPU-minutes, and ended
+with `SIGNOFF FAIL` for demod: every failed row stands in `signoff/pending`, but the planted
+fault `lowpass_decoupling_unit` was not counted as caught because the faulted model bench
+stopped in the solver at ss_cold (it is now listed in `signoff/pending`, after that run, so a
+run of the present main is expected to end `SIGNOFF OPEN`; that run was not made).
+usb_path ended `SIGNOFF PASS`. The run before the design change, on eb3de60, took 25.0 minutes
+and 155 CPU-minutes.
 Runs kept outside CI are
 make targets, each on the extracted core:
 
