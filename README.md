@@ -63,17 +63,17 @@ to 10 MHz at the pins from a fixed seed, so the main rows are judged with noise.
 | row of the specification | limit | tt | ss_cold | ff_hot | from | run |
 |---|---|---|---|---|---|---|
 | bit errors, 64 PRBS bits at 50 mV with noise (data_typical, data_every_corner) | 0 | 0 (64 compared) | 0 (64 compared) | 0 (64 compared) | extracted | `link` |
-| trim code picked at 1.2 V, 27 C | 3 to 28 | 16 | 23 | 8 | extracted | `trim`, `link` |
-| delay after trim at 1.2 V, 27 C (trim_accuracy) | 121.25 to 128.75 ns | 123.1 ns | 127.0 ns | 123.7 ns | extracted | `trim` |
+| trim code picked at 1.2 V, 27 C | 3 to 28 | 15 | 22 | 7 | extracted | `trim`, `link` |
+| delay after trim at 1.2 V, 27 C (trim_accuracy) | 121.25 to 128.75 ns | 123.9 ns | 124.7 ns | 127.1 ns | extracted | `trim` |
 | trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt) | 106.25 to 143.75 ns | 118.0 to 124.5 ns | 118.3 to 129.7 ns | 119.4 to 124.5 ns | extracted | `delay_pvt` |
 | delay at code 31 (trim_range_short) | 125 ns or less | 97.3 ns | 112.7 ns | 87.1 ns | schematic | `trim_range` |
 | delay at code 0 (trim_range_long) | 125 ns or more | 184.6 ns | 216.9 ns | 147.0 ns | schematic | `trim_range` |
 | comparator offset sigma, 30 samples (comparator_offset) | 4 mV or less | 2.39 mV | | | schematic | `offset` |
-| supply current, VDD plus IREF, logic on transistors (supply_current) | 40 uA or less (stretch 25) | 21.9 uA | | | extracted | `supply` |
+| supply current, VDD plus IREF, logic on transistors (supply_current) | 40 uA or less (stretch 25) | 21.77 uA | | | extracted | `supply` |
 | model errors over 2000 bits with noise, carrier -5% and +5% (model_carrier_low, model_carrier_high) | 0 | 0, 0 | 0, 0 | 0, 0 | model | `model` |
 | the same at -10% and +10% (stretch) | 0 | 0, 0 | 0, 0 | 0, 0 | model | `model` |
 | fewest bits in one model record (model_bits) | 2000 or more | 2000 | 2000 | 2000 | model | `model` |
-| DATA edge times, model against transistors, 16 bits (model_agreement) | 15 ns or less | 0.90 ns | 0.96 ns | 0.82 ns | model, extracted | `agreement` |
+| DATA edge times, model against transistors, 16 bits (model_agreement) | 15 ns or less | 0.911 ns | 0.978 ns | 0.861 ns | model, extracted | `agreement` |
 | failed checks of the logic bench (logic_bench) | 0 | 0 | | | RTL around the model | `logic_bench` |
 | outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | | RTL and cells | `logic_reset` |
 | routing and DRC violations of the routed logic (flow_routing) | 0 | 0 | | | routed logic | `flow` |
@@ -84,8 +84,10 @@ to 10 MHz at the pins from a fixed seed, so the main rows are judged with noise.
 The drawn core (`signoff run signoff/usb_path.toml`, `doc/usb_path_layout.png`): 8125 um2,
 566 fF of extracted wiring, no DRC error in the kit's deck, and an LVS match of 133 devices
 and 17 ports. Its row and these figures come from the filters sized for their load and the
-delay line's four-unit threshold sink (`doc/failures.rst`); the macro's rows above were printed
-before that change. The trim rows of the macro read the whole macro in test mode; the core's own
+delay line's four-unit threshold sink (`doc/failures.rst`). In the macro's rows above, the trim
+codes, trimmed delays, supply current and agreement are from the last CI run (2784a82); the
+other figures, and the window table below, were printed before that change and were not
+updated. The trim rows of the macro read the whole macro in test mode; the core's own
 row drives the core alone with bench mirrors in place of the bias cell. The logic bench, the
 reset test and the flow run once; the flow times its own slow and fast corners, and its DRC
 leaves out the density rules, which belong to the chip after fill.
@@ -178,20 +180,19 @@ ramps VDD from 0 over 5 us with IREF and the carrier's idle bits present, releas
 It holds the trim code that the search picks at the corner (15 at tt, 22 at ss_cold, 7 at
 ff_hot) so that no search runs. EDGE is read against half the present supply once the supply
 is above 0.3 V. Each comparator's offset loop is read as v(HOLD) against v(REF) before the
-preamble and at the end, where the comparator has those ports; today it has none and the
-bench prints "not present". Figures from `signoff sim signoff/demod.toml startup --corner
-CORNER`, on the extracted core:
+preamble and at the end, where the comparator has those ports; the comparator in this design has none, and the bench
+prints "not present". Figures from the last CI run (2784a82), on the extracted core:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| EDGE pulses during the ramp and the idle bits (startup_edge_before_preamble) | 1 | 0 | 1 |
+| EDGE pulses during the ramp and the idle bits (startup_edge_before_preamble) | 0 | 0 | 1 |
 | EDGE pulses from the release of RST_N to the preamble (startup_edge_after_reset) | 0 | 0 | 0 |
 | CARRIER and USBD rises in the last 2 us of idle bits, 4 sent (startup_carrier_toggles, startup_usbd_toggles) | 4, 4 | 4, 4 | 4, 4 |
 | preamble ones lost (startup_preamble) | 0 | 0 | 0 |
-| first EDGE after the preamble's first reversal | 109.0 ns | 110.2 ns | 104.3 ns |
+| first EDGE after the preamble's first reversal | 109.2 ns | 110.6 ns | 104.5 ns |
 | v(HOLD) against v(REF) | not present | not present | not present |
 
-The EDGE pulse at tt and ff_hot comes at 0.57 and 0.50 V of supply, when CARRIER starts
+The EDGE pulse at ff_hot (also at tt before the filters were resized) comes at about 0.5 V of supply, when CARRIER starts
 toggling one carrier cycle before USBD and the XOR stays high long enough to pass the
 deglitcher. RST_N holds the capture clear then, so no bit is taken, but the row stays pending
 as written.
