@@ -305,7 +305,10 @@ figures come from that reading. Figures in the last column name the run that gav
        ``tests/test_offset_copy.py``. Before the loop, +10.1 mV on the USB comparator at
        ff_hot lost 5 of 32 bits, each a glitch through the threshold at a CARRIER rise
        (widest 55.60 ns against 45.16 ns; ``signoff sim studies/offset.toml
-       link_offset_usb_plus --corner ff_hot``, then ``scripts/lost_bits.py``).
+       link_offset_usb_plus --corner ff_hot``, then ``scripts/lost_bits.py``). With the filters
+       sized for their load the four rows lose 1, 0, 2 and 6 bits (LSB +, LSB -, USB +, USB -;
+       ``.ci/run`` at 2784a82), each bit read a glitch through the threshold or with no cause
+       found, and no CARRIER slip; open in ``signoff/pending``.
    * - 31
      - The offset budget was one comparator's. The XOR sees the pair's difference, and the
        window has room for about 10 ns of edge shift, about 4 mV of pair difference at 3
