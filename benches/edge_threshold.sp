@@ -42,7 +42,7 @@ ra na a 1k
 vb nb 0 pulse(0 {vdd} {tb} 2n 2n {wns*1e-9-2e-9} 500n)
 rb nb b 1k
 
-x1 a b ios edge vdde 0 edge_detect
+x1 a b ios vdde edge vdde 0 edge_detect
 cl edge 0 20f
 
 .save v(vdd) v(in) v(out) v(x1.xor) v(edge) i(vdde) i(vios)

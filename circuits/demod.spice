@@ -4,7 +4,7 @@ xbias IREF INP INN VCM IBL IBU IBD VDD VSS bias
 xlp INP INN LPP LPN VCM VSS lowpass
 xcmp LPP LPN CARRIER IBL VDD VSS comparator
 xusb INP INN VCM IBU IBD TEST TIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 USBD TOUT IOS VDD VSS usb_path
-xedge CARRIER USBD IOS EDGE VDD VSS edge_detect
+xedge CARRIER USBD IOS RST_N EDGE VDD VSS edge_detect
 xlogic CARRIER EDGE RST_N BCLK DATA VDD VSS demod_logic
 
 * estimated wire loads: the filter outputs, bias lines across the macro, and the XOR inputs

@@ -31,7 +31,8 @@ the two comparator outputs then line up and their XOR stays low.
 A phase reversal leaves a pulse of about 78 ns at the XOR, while comparator and delay errors
 leave glitches of 6 to 8 ns on the carrier edges. A current-starved one-shot with a threshold of
 about 46 ns, biased from the delay line's trimmed current so that it tracks the delay, passes
-only the true pulses as EDGE, and a latch holds EDGE for at least 16 ns. A second XOR pulse of
+only the true pulses as EDGE, and a latch holds EDGE for at least 16 ns. EDGE is held low
+while RST_N is low. A second XOR pulse of
 about 52 ns follows each reversal by about 145 ns and also crosses the threshold, and the logic
 merges its EDGE with the first.
 
@@ -86,7 +87,8 @@ Pins
      - delay line output in test mode, held low otherwise
    * - RST_N
      - in
-     - asynchronous reset of the logic, low active, from the system's power-on reset
+     - asynchronous reset of the logic, low active, from the system's power-on reset. It also
+       holds the deglitcher's output EDGE low.
    * - BCLK
      - out
      - bit clock, about 1 MHz
@@ -455,8 +457,9 @@ co-simulated from its RTL), counting from the first reversal of the preamble.
 
 The RTL test fails when DATA is valid for less than 90 ns before a BCLK rise, which is the
 design's own bound. In the link the shortest setup is one shortened carrier period at a
-reversal, a little under the 250 ns of the ideal carrier. RST_N low holds BCLK and DATA low.
-After RST_N rises and before the first reversal, BCLK runs free and DATA reads zeros, so the
+reversal, a little under the 250 ns of the ideal carrier. RST_N low holds BCLK, DATA and the
+deglitcher's EDGE low, so nothing that the two paths do while the supply ramps reaches the
+logic. After RST_N rises and before the first reversal, BCLK runs free and DATA reads zeros, so the
 receiver must frame the data from the preamble. The link benches send idle zeros, 8 preamble
 ones and then the data, and compare the data bits only.
 
@@ -481,22 +484,27 @@ over supply and temperature. The production procedure (``python3 -m trim``) does
    from 31 to 0 at ss_cold the reading is 0.9 ns long before that and within 0.02 ns after.
 3. Measure code 16, and predict the code from a delay proportional to 1/(26 + code), since
    the DAC's fixed share is 26 units.
-4. Measure the predicted code and its neighbours out to +-2, and walk on while the best lies
-   at the edge of that window.
-5. Pick the code nearest 125 ns and measure it again to verify.
+4. Measure the predicted code. Then take as the next code the one where the line through the
+   two readings nearest 125 ns, drawn in 1/delay against the code, meets 125 ns, kept strictly
+   between the highest code that reads above 125 ns and the lowest that reads at or below it.
+   Stop once those two codes are adjacent, or once the end of the range is reached on the
+   side of the target.
+5. Pick the closer of the two to 125 ns and measure it again to verify. Since the delay falls
+   monotonically with the code (below), this is the code nearest 125 ns of all 32.
 
-A search in simulation is one ngspice session of five to seven transients: step 5's repeat
+A search in simulation is one ngspice session of three or four transients: step 5's repeat
 is the same deck at the same code there and printed the picked code's trial again, so the
 bench takes that trial as the verifying measurement. The test path adds under 1 ns.
-The codes picked in simulation are 16 at tt, 23 at ss_cold and 8 at ff_hot, which leaves at
-least 8 codes to spare at either end.
+The codes picked in simulation are 15 at tt (codes 16, 15 and 14 measured), 22 at ss_cold
+(16, 21 and 22) and 7 at ff_hot (16, 9, 7 and 8), which leaves at least 7 codes to spare at
+either end (``signoff sim signoff/demod.toml trim --corner tt,ss_cold,ff_hot``).
 
 On the extracted core the delay falls monotonically with the code at every corner, by 1.3 to
 3.3% a code for each edge, with the largest step between codes 0 and 1 and about 2% a code near
-125 ns. The rising and falling delays differ by up to 5.1 ns (ss_cold), and the procedure judges
-the one farther from 125 ns. For example, at ss_cold code 22 gives 125.3 ns rising and 129.1 ns
-falling, code 23 gives 123.0 and 126.9 ns, and code 23 is picked because its worse edge is 2.0
-ns off against 4.1 ns.
+125 ns. The rising and falling delays of a picked code differ by up to 1.7 ns (ff_hot), and the
+procedure judges the one farther from 125 ns. For example, at ff_hot code 7 gives 125.44 ns
+rising and 127.12 ns falling, code 8 gives 122.66 and 124.10 ns, and code 7 is picked because
+its worse edge is 2.12 ns off against 2.34 ns (the same run).
 
 Figure 3 shows the delay at every code on the extracted core alone and Figure 4 the trimmed
 macro over supply and temperature, both from ``make datasheet-plots`` (``signoff sim

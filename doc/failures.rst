@@ -827,3 +827,33 @@ to 10.7 us on IBL, IREF, CARRIER or the LSB comparator's PA with a 0.5 ns step, 
 IREF, gmin of 1e-12 or abstol of 1e-12. It ran to the end with a 0.2 ns maximum step (7.5
 minutes, 21.765 uA) and with reltol at 5e-5 (4.4 minutes, 21.765 uA). Cause not traced
 beyond the LSB comparator's bias and edges. Fix: the supply deck sets reltol=5e-5.
+
+Model's trim search stalled in the edge detector's reset loop
+-------------------------------------------------------------
+
+With the planted fault ``lowpass_decoupling_unit`` applied, the model bench's trim search at
+ss_cold stopped with "timestep too small" at 23 ns of its transient at code 22, so the fault
+was not counted as caught (``.ci/run`` on a fresh clone of 2784a82). The same stop came back
+with ``signoff sim signoff/demod.toml model --corner ss_cold`` on a patched copy, and with
+ngspice alone on that run's trim deck at code 22; codes 19 to 21, 23 and 24 ran through.
+Read at the stop, with every node saved: the operating point, found by source stepping, leaves
+both comparators balanced (HA and HB at 0.620 V) with CARRIER high, so the XOR starts high and
+the latch set. The LSB comparator resolves at 6 ns, the XOR falls, the hold ramp runs down,
+and at 23 ns DONE rose by 0.28 V in one 1 ns step as RSTN began to clear the latch, after
+which no step could be taken. DONE and RSTN carried device capacitance alone, unlike the
+series nodes beside them. Fix: 0.5 fF of estimated wire on each, as on those series nodes.
+The deck then ran through (as it also did with trtol 1 in place of 7), and the faulted model
+run at ss_cold lost 1034 bits in its record with the carrier 5% low (``signoff sim
+signoff/demod.toml model --corner ss_cold`` on the patched copy).
+
+EDGE while the supply ramps at ff_hot
+-------------------------------------
+
+The start-up bench at ff_hot gave one EDGE pulse during the ramp (``startup_edge_before_preamble``,
+``.ci/run`` on a fresh clone of 2784a82). Cause: at about 0.5 V of supply CARRIER starts
+toggling one carrier cycle before USBD, so the XOR stays high past the deglitch threshold. The
+logic was in reset and took no bit, but EDGE is the deglitcher's output and must stay low.
+Fix: the deglitcher's first output gate is a NAND of its latch and the macro's RST_N, the
+pull-down pair sized to keep the gate's trip where the single 0.3 um device had it, so EDGE is
+held low while RST_N is low. ``signoff sim signoff/demod.toml startup --corner ff_hot`` then
+gave no EDGE before the preamble, none after the release of RST_N, and every preamble one.

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from trim import search
 from trim.session import Session, SpiceError
 
 from . import analysis, stimulus
-from .__main__ import ROOT, deck, header_vdd, transient
+from .__main__ import deck, header_vdd, transient
 
 # the codes that the trim search picks at 1.2 V and 27 C (make link, the link rows at each corner)
 CODES = {"tt": 15, "ss_cold": 22, "ff_hot": 7}
@@ -33,47 +32,6 @@ PROBES = ["time", "v(vdd)", "v(bclk)", "v(data)", "v(xdut.edge)", "v(xdut.xedge.
 
 def frame():
     return [0] * IDLE_BITS + [1] * stimulus.PREAMBLE_BITS + [0] * TAIL_BITS
-
-
-def ports_of(text, name):
-    match = re.search(rf"^\s*\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
-    if not match:
-        raise SpiceError(f"no subcircuit {name}")
-    return [word.upper() for word in match.group(1).split()]
-
-
-def instance_nets(text, instance, first, ports):
-    """Nets of the instance whose first node is given, in port order."""
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == instance and words[1].upper() == first:
-            nets = [word.lower() for word in words[1:-1]]
-            if len(nets) != len(ports):
-                raise SpiceError(f"instance {instance} on {first} has {len(nets)} nets for {len(ports)} ports")
-            return nets
-    raise SpiceError(f"no instance {instance} on {first}")
-
-
-def hold_probes(netlist_text, levels, usb_level=None):
-    """{comparator: (hold probe, ref probe) or a reason}, from the comparator's ports.
-
-    HOLD and REF are ports, so they are probed by the nets that they meet at the level above."""
-    ports = ports_of(netlist_text, "comparator")
-    if "HOLD" not in ports or "REF" not in ports:
-        return {"lsb": "not present", "usb": "not present"}
-    hold, ref = ports.index("HOLD"), ports.index("REF")
-    top = Path(levels[-1]).read_text()
-    out = {}
-    nets = instance_nets(top, "xcmp", "LPP", ports)
-    out["lsb"] = (f"v(xdut.{nets[hold]})", f"v(xdut.{nets[ref]})")
-    usb_level = usb_level or (ROOT / "circuits/usb_path.spice").read_text()
-    nets = instance_nets(usb_level, "xcmp", "HPP", ports)
-    drawn = re.search(r"^\s*\.subckt\s+usb_path\b(.*?)^\s*\.ends", netlist_text, re.I | re.M | re.S)
-    missing = [net for net in (nets[hold], nets[ref])
-               if drawn and not re.search(rf"(^|\s){re.escape(net)}(\s|$)", drawn.group(1), re.I | re.M)]
-    out["usb"] = (f"not present (no net {', '.join(missing)} in the extraction)" if missing
-                  else (f"v(xdut.xusb.{nets[hold]})", f"v(xdut.xusb.{nets[ref]})"))
-    return out
 
 
 def supply_rises(time, wave, vdd):
@@ -103,15 +61,13 @@ def main():
         print(f"trim_code = {code}")
         logic = search.logic_netlist()
         levels = search.levels_above(netlist)
-        holds = hold_probes(Path(netlist).read_text(), levels)
 
         bits = frame()
         bit_time = stimulus.BIT_TIME
         stop = stimulus.stop_time(bits, bit_time)
         path = Path(folder) / "startup_deck.sp"
         path.write_text(deck(header, netlist, logic, code, bits, levels=levels, supply_ramp=RAMP, reset_at=RESET_AT))
-        probes = PROBES + [p for pair in holds.values() if isinstance(pair, tuple) for p in pair]
-        waves = transient(Session(Path(folder) / "startup_ngspice.log"), path, stop, probes)
+        waves = transient(Session(Path(folder) / "startup_ngspice.log"), path, stop, PROBES)
         np.savez_compressed(Path(folder) / "startup_waves.npz", bits=bits, bit_time=bit_time, **waves)
 
         vdd = float(header_vdd(header))
@@ -142,15 +98,6 @@ def main():
         print(f"preamble recovered: {received}")
         print(f"preamble_ones_missing = {errors}")
 
-        # offset loops: HOLD against REF near the end of the idle bits and at the end
-        for name, pair in holds.items():
-            if not isinstance(pair, tuple):
-                print(f"{name}_hold_mv: {pair}")
-                continue
-            difference = waves[pair[0]] - waves[pair[1]]
-            for label, moment in (("idle_end", preamble - 0.1e-6), ("end", time[-1])):
-                value = float(np.interp(moment, time, difference))
-                print(f"{name}_hold_{label}_mv = {value * 1e3:.2f}")
     except (SpiceError, analysis.LinkError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1

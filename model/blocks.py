@@ -124,7 +124,7 @@ va na 0 0
 ra na a 1k
 vb nb 0 pulse(0 {{vdd}} 50n 2n 2n {{wns*1e-9-2e-9}} 10u)
 rb nb b 1k
-xedge a b ios edge vdd 0 edge_detect
+xedge a b ios vdd edge vdd 0 edge_detect
 cedge edge 0 20f
 .end
 """

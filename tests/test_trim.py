@@ -102,6 +102,21 @@ def test_search_finds_best_code(scale, skew):
     assert len(set(bench.calls)) == len(bench.calls)
 
 
+@pytest.mark.parametrize("scale", [100 * 42 + 13 * k for k in range(60)])
+def test_search_brackets_the_target(scale):
+    """Over delays from 100 to 178 ns at code 16 the pick is the code nearest 125 ns, with both
+    codes beside it measured on the target's side."""
+    bench = LawBench(search.FIXED_UNITS, scale)
+    result = search.search(bench)
+    delays = {c: scale / (search.FIXED_UNITS + c) for c in range(32)}
+    expected = min(range(32), key=lambda c: abs(delays[c] - 125))
+    assert result.code == expected
+    assert len(bench.calls) <= 5
+    if 0 < expected < 31:
+        side = expected + 1 if delays[expected] > 125 else expected - 1
+        assert side in bench.calls
+
+
 def test_search_walks_when_prediction_is_off():
     bench = LawBench(4.0, 125 * 20 * 1.3)
     result = search.search(bench)

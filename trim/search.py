@@ -1,4 +1,5 @@
-"""Trim search: measure code 16, predict, try the neighbours, and take the best."""
+"""Trim search: measure code 16, predict, close in by secant, and take the closer of the two
+adjacent codes whose delays lie either side of the target."""
 
 import os
 import re
@@ -11,7 +12,6 @@ from .session import Session, SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 MIDDLE_CODE = 16
 CODES = range(32)
-NEIGHBOURS = 2
 
 # Delay follows 1/(I0 + code Iunit), and the DAC's fixed share I0 is 26 units.
 FIXED_UNITS = 26.0
@@ -187,7 +187,23 @@ class TrimBench:
         return Trial(code, rise, fall)
 
 
-def search(bench):
+def secant(trials, target_ns=measure.TARGET_NS):
+    """The code at which the line through the two trials nearest the target meets it, in 1/delay,
+    which the DAC's current makes linear in the code."""
+    near = sorted(trials.values(), key=lambda t: abs(t.delay_ns - target_ns))[:2]
+    if len(near) < 2:
+        return predict(near[0].code, near[0].delay_ns, target_ns)
+    (c0, g0), (c1, g1) = [(t.code, 1.0 / t.delay_ns) for t in near]
+    if g1 == g0:
+        return near[0].code
+    estimate = c0 + (1.0 / target_ns - g0) * (c1 - c0) / (g1 - g0)
+    return int(min(max(round(estimate), CODES[0]), CODES[-1]))
+
+
+def search(bench, target_ns=measure.TARGET_NS):
+    """The delay falls as the code rises. The search stops once two adjacent codes bracket the
+    target (or the end of the range is reached on the target's side) and takes the closer one;
+    for a delay monotonic in the code that is the code nearest the target over all 32."""
     trials = {}
 
     def trial(code):
@@ -195,22 +211,20 @@ def search(bench):
             trials[code] = bench.measure(code)
         return trials[code]
 
-    first = trial(MIDDLE_CODE)
-    centre = predict(MIDDLE_CODE, first.delay_ns)
-    low, high = max(centre - NEIGHBOURS, CODES[0]), min(centre + NEIGHBOURS, CODES[-1])
-    for code in range(low, high + 1):
-        trial(code)
-
-    # walk on while the best lies on the window's edge
+    code = predict(MIDDLE_CODE, trial(MIDDLE_CODE).delay_ns, target_ns)
     while True:
-        best = min(trials.values(), key=lambda t: abs(t.delay_ns - measure.TARGET_NS))
-        step = -1 if best.code == low else 1 if best.code == high else 0
-        nxt = best.code + step
-        if step == 0 or nxt not in CODES or nxt in trials:
+        trial(code)
+        slow = [c for c, t in trials.items() if t.delay_ns > target_ns]
+        fast = [c for c, t in trials.items() if t.delay_ns <= target_ns]
+        # the bracket's ends, each open past the end of the range where no trial lies on that side
+        below = max(slow) if slow else CODES[0] - 1
+        above = min(fast) if fast else CODES[-1] + 1
+        if above - below == 1:
             break
-        trial(nxt)
-        low, high = min(low, nxt), max(high, nxt)
+        # the next code lies strictly between the bracket's ends, where no trial lies yet
+        code = min(max(secant(trials, target_ns), below + 1), above - 1)
 
+    best = min(trials.values(), key=lambda t: abs(t.delay_ns - target_ns))
     # On a tester the picked code is measured once more to verify it. In one simulated session
     # that repeat is the same deck at the same code, and it printed the trial's rise and fall
     # again at all three corners, so the trial stands as the verifying measurement.
