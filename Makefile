@@ -34,10 +34,12 @@ link: all
 
 # every configuration in signoff/ at once, so that the short ones fill the cores that the long
 # link runs leave idle; each one's output is printed whole when all have ended, then the open items
-# signoff shares its workers out among the three faults of demod.toml, so one worker in eight over
-# the cores (9 on 8) gives the model fault three and its three corners run together. Each run's
+# The three links and three agreement runs of demod.toml take six workers for about 11 minutes
+# from the start, and the four offset links start only once the rows before them have started, so
+# one worker in four over the cores (10 on 8, 2 on 2) gives the short runs four workers and the
+# offset links an earlier start; signoff shares the same workers out among the faults. Each run's
 # start and length follow, read off its run folder.
-SIGNOFF_JOBS = $$(( $$(nproc) + $$(nproc) / 8 ))
+SIGNOFF_JOBS = $$(( $$(nproc) + $$(nproc) / 4 ))
 signoff: all
 	@mkdir -p build/signoff_logs; pids=""; \
 	for config in signoff/*.toml; do \

@@ -5,7 +5,7 @@
 * Trim codes picked by the trim search at 1.2 V and 27 C: 16 at tt, 23 at ss_cold, 8 at ff_hot.
 * Run the other corners with --at code=N.
 .param code=16
-.param line=1 carrier=0 tb=10e-6 wns=50
+.param line=1 carrier=0 tb=10e-6 wns=50 ten=0 tgl=1
 
 * supplies, the edge detector on its own so that its current reads alone
 vdd vdd 0 {vdd}
@@ -42,7 +42,11 @@ ra na a 1k
 vb nb 0 pulse(0 {vdd} {tb} 2n 2n {wns*1e-9-2e-9} 500n)
 rb nb b 1k
 
-x1 a b ios vdde edge vdde 0 edge_detect
+* ENABLE (RST_N) behind 1 kOhm: released at ten with a 2 ns edge, and low for 1 ns at tgl
+ven nen 0 pwl(0 0 {ten+0.1e-9} 0 {ten+2.1e-9} {vdd} {tgl} {vdd} {tgl+0.2e-9} 0 {tgl+1.2e-9} 0 {tgl+1.4e-9} {vdd})
+ren nen en 1k
+
+x1 a b ios en edge vdde 0 edge_detect
 cl edge 0 20f
 
 .save v(vdd) v(in) v(out) v(x1.xor) v(edge) i(vdde) i(vios)
@@ -221,5 +225,51 @@ if $faults eq 0
     end
   end
 end
+
+* ENABLE released at 0 to 140 ns into a 100 ns XOR pulse at 20 ns, or (case -1) glitched low
+* for 1 ns 70 ns into it: EDGE is a whole pulse or none, and rises once
+alterparam wns=100
+alterparam tb=20e-9
+set runts = 0
+set release_narrowest = 1
+foreach case 0 25 40 55 60 70 80 100 115 118 121 125 130 140 -1
+  if $case lt 0
+    alterparam ten=0
+    alterparam tgl=90e-9
+  else
+    let tr = $case * 1e-9
+    alterparam ten=$&tr
+    alterparam tgl=1
+  end
+  reset
+  tran 0.05n 300n
+  let ew = -1
+  let er2 = -1
+  meas tran emax max v(edge) > /dev/null
+  meas tran ew trig v(edge) val=$half rise=1 targ v(edge) val=$half fall=1 > /dev/null
+  meas tran er2 when v(edge)=$half rise=2 > /dev/null
+  if emax gt $low
+    if emax lt $high
+      echo "edge_threshold: partial EDGE with ENABLE case $case"
+      let runts = $runts + 1
+      set runts = "$&runts"
+    else
+      if er2 gt 0
+        echo "edge_threshold: EDGE rose twice with ENABLE case $case"
+        let runts = $runts + 1
+        set runts = "$&runts"
+      end
+      if ew gt 0
+        if ew lt $release_narrowest
+          set release_narrowest = "$&ew"
+        end
+      end
+    end
+  end
+end
+alterparam tgl=1
+echo "release_runts = $runts"
+let release_narrowest_edge_ns = 1e9 * $release_narrowest
+echo "release_narrowest_edge_ns = $&release_narrowest_edge_ns"
 .endc
 .end

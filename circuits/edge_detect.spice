@@ -3,8 +3,9 @@
 * and a weak PMOS senses a fixed drop below VDD as each delay line stage does, so the
 * threshold keeps a share of the trimmed delay over process and temperature. A pulse that
 * outlasts it sets a latch that drives EDGE, and a small ramp on the same current keeps the
-* latch set for at least 10 ns after XOR falls. EDGE is held low while ENABLE (the logic's
-* RST_N) is low, so nothing that the paths do while the supply ramps reaches it.
+* latch set for at least 10 ns after XOR falls. The XOR is gated by ENABLE (the logic's RST_N)
+* ahead of the ramps, so while RST_N is low the latch stays reset, and a release or a glitch of
+* RST_N acts as the start or end of an XOR pulse and never cuts EDGE short.
 .subckt edge_detect A B IOS ENABLE EDGE VDD VSS
 
 * input inverters, minimum size
@@ -14,16 +15,22 @@ xmb1 BB B VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.6
 xmb2 BB B VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; twice the NMOS for equal edges
 
 * complementary XOR, PMOS twice the NMOS for equal edges
-xmx1 XOR A nx1 VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; minimum, series pair
+xmx1 XR A nx1 VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; minimum, series pair
 xmx2 nx1 B VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; minimum, series pair
-xmx3 XOR AB nx2 VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; minimum, series pair
+xmx3 XR AB nx2 VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; minimum, series pair
 xmx4 nx2 BB VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; minimum, series pair
-xmx5 XOR A px1 VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; twice the NMOS, series pair
+xmx5 XR A px1 VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; twice the NMOS, series pair
 xmx6 px1 BB VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; twice the NMOS, series pair
-xmx7 XOR AB px2 VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; twice the NMOS, series pair
+xmx7 XR AB px2 VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; twice the NMOS, series pair
 xmx8 px2 B VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; twice the NMOS, series pair
-xmxi XORB XOR VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; minimum, reset qualifier
-xmxj XORB XOR VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; twice the NMOS for equal edges
+
+* XOR gated by ENABLE
+xmxi XORB XR ng VSS sg13_lv_nmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; series pair, each twice the minimum so XORB falls as fast as an inverter's
+xmxk ng ENABLE VSS VSS sg13_lv_nmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; matches xmxi
+xmxj XORB XR VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; NAND pull-up, as the inverter's
+xmxl XORB ENABLE VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; matches xmxj
+xmxm XOR XORB VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; minimum
+xmxn XOR XORB VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; twice the NMOS for equal edges
 
 * trimmed current from the delay line
 xmd IOS IOS VSS VSS sg13_lv_nmos w=1e-6 l=6e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; diode for the delay line's 188 nA, L=6u so the copies hold their current over VDD
@@ -79,11 +86,9 @@ xmb4 nq2 Q VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.
 xmb5 QB RSTN VDD VDD sg13_lv_pmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; NAND pull-up
 xmb6 QB Q VDD VDD sg13_lv_pmos w=0.5e-6 l=0.13e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 ; NAND pull-up
 
-* output, first gate a NAND of Q and ENABLE skewed high so only a committed latch reaches EDGE
-xmo3 EN Q no VSS sg13_lv_nmos w=0.6e-6 l=0.13e-6 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6 ; in series with xmo5 pulls down as one 0.3 um device, so the trip stays above the latch's balance point
-xmo5 no ENABLE VSS VSS sg13_lv_nmos w=0.6e-6 l=0.13e-6 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6 ; matches xmo3, opens the pull-down while ENABLE is low
-xmo4 EN Q VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; strong against the series pair
-xmo6 EN ENABLE VDD VDD sg13_lv_pmos w=0.3e-6 l=0.13e-6 as=0.102e-12 ad=0.102e-12 ps=1.28e-6 pd=1.28e-6 ; holds EN high while ENABLE is low; static, so small
+* output, first inverter skewed high so only a committed latch reaches EDGE
+xmo3 EN Q VSS VSS sg13_lv_nmos w=0.3e-6 l=0.13e-6 as=0.102e-12 ad=0.102e-12 ps=1.28e-6 pd=1.28e-6 ; narrow, moves the trip above the latch's balance point
+xmo4 EN Q VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; strong against xmo3
 xmo1 EDGE EN VSS VSS sg13_lv_nmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; drives 20 fF of wire and the capture flop's clock
 xmo2 EDGE EN VDD VDD sg13_lv_pmos w=2e-6 l=0.13e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; twice the NMOS for equal edges
 
@@ -97,7 +102,7 @@ cw_ns1 ns1 VSS 0.5f
 cw_nr1 nr1 VSS 0.5f
 cw_nq1 nq1 VSS 0.5f
 cw_nq2 nq2 VSS 0.5f
-cw_no no VSS 0.5f
+cw_ng ng VSS 0.5f
 * the reset loop's sense nodes: with device capacitance alone a trim transient stopped there
 * when the latch cleared (doc/failures.rst, "Model's trim search stalled in the edge detector's reset loop")
 cw_done DONE VSS 0.5f

@@ -31,8 +31,8 @@ the two comparator outputs then line up and their XOR stays low.
 A phase reversal leaves a pulse of about 78 ns at the XOR, while comparator and delay errors
 leave glitches of 6 to 8 ns on the carrier edges. A current-starved one-shot with a threshold of
 about 46 ns, biased from the delay line's trimmed current so that it tracks the delay, passes
-only the true pulses as EDGE, and a latch holds EDGE for at least 16 ns. EDGE is held low
-while RST_N is low. A second XOR pulse of
+only the true pulses as EDGE, and a latch holds EDGE for at least 16 ns. RST_N low gates
+the XOR ahead of the one-shot, so EDGE stays low in reset. A second XOR pulse of
 about 52 ns follows each reversal by about 145 ns and also crosses the threshold, and the logic
 merges its EDGE with the first.
 
@@ -88,7 +88,7 @@ Pins
    * - RST_N
      - in
      - asynchronous reset of the logic, low active, from the system's power-on reset. It also
-       holds the deglitcher's output EDGE low.
+       gates the XOR ahead of the deglitcher's ramps, so EDGE stays low.
    * - BCLK
      - out
      - bit clock, about 1 MHz
@@ -484,27 +484,39 @@ over supply and temperature. The production procedure (``python3 -m trim``) does
    from 31 to 0 at ss_cold the reading is 0.9 ns long before that and within 0.02 ns after.
 3. Measure code 16, and predict the code from a delay proportional to 1/(26 + code), since
    the DAC's fixed share is 26 units.
-4. Measure the predicted code. Then take as the next code the one where the line through the
-   two readings nearest 125 ns, drawn in 1/delay against the code, meets 125 ns, kept strictly
-   between the highest code that reads above 125 ns and the lowest that reads at or below it.
-   Stop once those two codes are adjacent, or once the end of the range is reached on the
-   side of the target.
-5. Pick the closer of the two to 125 ns and measure it again to verify. Since the delay falls
-   monotonically with the code (below), this is the code nearest 125 ns of all 32.
+4. Measure the predicted code. Then close a bracket: between the highest code that reads
+   above 125 ns and the lowest that reads at or below it (or an end of the range), take the
+   code where the line through those two readings, drawn in 1/delay against the code, meets
+   125 ns, or the middle code if that point falls outside; while one side is still open,
+   predict from the reading nearest 125 ns by the DAC law. Stop once the two codes are
+   adjacent.
+5. Measure each neighbour of the code nearest 125 ns that is not measured yet, until the
+   nearest code has both neighbours measured, so that a step back in the delay at a DAC carry
+   beside the bracket is still found. A neighbour reached by the LSB alone (the even code
+   below an odd code, the odd code above an even one) moves both edges the same way, so it
+   is skipped where both edges of the nearest code already sit on the side it moves away
+   from. Pick that code and measure it again to verify. Since
+   the delay falls monotonically with the code (below), the pick is the code nearest 125 ns
+   of all 32.
 
 A search in simulation is one ngspice session of three or four transients: step 5's repeat
 is the same deck at the same code there and printed the picked code's trial again, so the
 bench takes that trial as the verifying measurement. The test path adds under 1 ns.
 The codes picked in simulation are 15 at tt (codes 16, 15 and 14 measured), 22 at ss_cold
-(16, 21 and 22) and 7 at ff_hot (16, 9, 7 and 8), which leaves at least 7 codes to spare at
-either end (``signoff sim signoff/demod.toml trim --corner tt,ss_cold,ff_hot``).
+(16, 21, 22 and 23) and 7 at ff_hot (16, 9, 7 and 8; code 6 skipped, as code 7 reads
+125.44 and 127.12 ns), which leaves at least 7 codes to
+spare at either end (``signoff sim signoff/demod.toml trim --corner tt,ss_cold,ff_hot``). Over the
+648 delay curves of the unit test (a + b / I, 95 to 180 ns at code 16, the MSB up to 0.9
+units short, the edges up to 5 ns apart) the search picked the nearest code with at most 6
+transients, under 3.7 on average, and with the MSB 1.5 units short, a step back at the carry, it
+found code 15 beside a bracket of 16 and 17 (``python3 -m pytest tests/test_trim.py``).
 
 On the extracted core the delay falls monotonically with the code at every corner, by 1.3 to
 3.3% a code for each edge, with the largest step between codes 0 and 1 and about 2% a code near
 125 ns. The rising and falling delays of a picked code differ by up to 1.7 ns (ff_hot), and the
 procedure judges the one farther from 125 ns. For example, at ff_hot code 7 gives 125.44 ns
-rising and 127.12 ns falling, code 8 gives 122.66 and 124.10 ns, and code 7 is picked because
-its worse edge is 2.12 ns off against 2.34 ns (the same run).
+rising and 127.12 ns falling, code 8 gives 122.63 and 124.11 ns, and code 7 is picked because
+its worse edge is 2.12 ns off against 2.37 ns (the same run).
 
 Figure 3 shows the delay at every code on the extracted core alone and Figure 4 the trimmed
 macro over supply and temperature, both from ``make datasheet-plots`` (``signoff sim

@@ -16,7 +16,11 @@ powered part. Cases 30 to 32, 36, 37 and 40 came from a review of the landed mod
 offset records. Cases 41 to 48 are the review of the comparators' offset loop
 (``doc/offset_loop.rst``), given only the specification, the plan and the change, by its
 equations and by behavioural runs of its own (ideal filters, comparators, pump and delay);
-no transistor was simulated for it. Severity is serious where the case loses bits or
+no transistor was simulated for it. Cases 49 to 56 are the review of the edge detector's
+gating by RST_N (first as a NAND at its output) and of the trim search's bracket, given only
+the specification, the plan and the change; it ran the deglitcher deck with RST_N released
+into XOR pulses, the logic on the kit's cells around a release, and the search on delay
+curves of its own. Severity is serious where the case loses bits or
 breaks a row of the specification, and moderate where it only narrows a margin. The
 failing cases were worked by reading the plan and evaluating its equations, and their
 figures come from that reading. Figures in the last column name the run that gave them. A case that is not yet covered is listed in
@@ -425,3 +429,73 @@ figures come from that reading. Figures in the last column name the run that gav
        without noise and without a trim search. The loop itself made the whole run 281
        CPU-minutes, which is why it is not kept.
      - The run times that the CI log prints.
+   * - 49
+     - With EDGE gated at the deglitcher's output, a release of RST_N while an XOR pulse has
+       set the latch lets EDGE rise late and short, and a release near the latch's decision
+       gave a 0.47 ns runt at 117.9 ns (the deglitcher deck with RST_N released into a 100 ns
+       XOR pulse, tt).
+     - serious
+     - The output is the single skewed inverter again, and the XOR is gated by RST_N ahead of
+       the ramps (a NAND and an inverter), so a release acts only as the start of an XOR
+       pulse and EDGE is a whole pulse or none.
+     - ``edge_threshold``, RST_N released 0 to 140 ns into a 100 ns XOR pulse: no runt and
+       no second rise, narrowest EDGE 20.57, 27.93 and 25.17 ns at tt, ss_cold and ff_hot
+       (``signoff sim studies/design.toml edge_threshold --corner tt,ss_cold,ff_hot``).
+   * - 50
+     - The EDGE that a release of RST_N starts reaches the capture flop while it leaves
+       reset: in co-simulation it was taken as a reversal, and on the kit's cells its clock
+       races the flop's reset recovery.
+     - serious
+     - The fix of case 49: after a release EDGE needs a whole deglitch threshold of XOR,
+       about 47 ns at tt, and rises only when the paths disagree that long.
+     - ``startup`` at every corner: no EDGE while VDD ramps, none between the release of
+       RST_N and the preamble, every preamble one (``signoff sim signoff/demod.toml startup
+       --corner tt,ss_cold,ff_hot``).
+   * - 51
+     - A glitch on RST_N while EDGE is high splits EDGE in two at the output gate.
+     - moderate
+     - The fix of case 49: a glitch is a gap in the XOR shorter than the latch's hold.
+     - ``edge_threshold``, RST_N low for 1 ns 70 ns into the XOR pulse: EDGE rose once at
+       every corner (same run as case 49).
+   * - 52
+     - The search stops at the first adjacent bracket. With the DAC's MSB 1.5 units short
+       (126.0 ns at code 16, 124.46 at 15, 122.96 at 17) it closes on 16 and 17 and picks
+       16, 1.0 ns off, where 15 is 0.54 ns off.
+     - moderate
+     - Once the bracket closes, the search measures each neighbour of the best code until
+       both are measured, skipping one reached by the LSB alone where both edges of the best
+       code sit on the side it moves away from (no carry there, so it reads worse).
+     - ``tests/test_trim.py`` (the step back at the MSB picks 15 and measures 14 and 16
+       across the carry); ``trim`` picks 15, 22 and 7 in 3, 4 and 4 transients (``signoff
+       sim signoff/demod.toml trim --corner tt,ss_cold,ff_hot``).
+   * - 53
+     - The secant through the two trials nearest the target can land on the same side
+       again and again: on curves of its own the search took up to 17 transients.
+     - moderate
+     - The secant runs through the bracket's two ends and falls back to the middle code,
+       and while one side is open the DAC law predicts from the nearest trial.
+     - ``tests/test_trim.py``: over 648 curves the nearest code in at most 6 transients,
+       under 3.7 on average.
+   * - 54
+     - The failure note, the open rows and the README still described the output gate.
+     - moderate
+     - Text corrected.
+     - ``doc/failures.rst`` (EDGE while the supply ramps at ff_hot), ``signoff/pending``,
+       README.
+   * - 55
+     - The model's deglitcher was not gated by RST_N, so around a release the model and
+       the transistors could give different first EDGEs; the model bench releases RST_N
+       at 1001 ns and the logic holds its capture clear until then.
+     - moderate
+     - The model's front end takes ENABLE and gates its XOR the same way; the model bench
+       and the logic bench drive it from RST_N.
+     - ``make logic-bench``: no failure; the model rows of ``.ci/run``.
+   * - 56
+     - Budgets: the gate puts a NAND and an inverter in the XOR path.
+     - moderate
+     - None needed: at tt the threshold moved from 47.19 to 47.20 ns, the EDGE delay from
+       47.26 to 47.33 ns, the narrowest EDGE from 17.73 to 17.85 ns and the current during
+       a glitch from 0.420 to 0.457 uA; the supply with data running reads 21.81 uA.
+     - ``edge_threshold`` at tt before and after the change (``signoff sim
+       studies/design.toml edge_threshold --corner tt``); ``supply`` at tt (``signoff sim
+       signoff/demod.toml supply --corner tt``).

@@ -828,6 +828,14 @@ IREF, gmin of 1e-12 or abstol of 1e-12. It ran to the end with a 0.2 ns maximum 
 minutes, 21.765 uA) and with reltol at 5e-5 (4.4 minutes, 21.765 uA). Cause not traced
 beyond the LSB comparator's bias and edges. Fix: the supply deck sets reltol=5e-5.
 
+With the edge detector's output gated by RST_N (a NAND at its output) the same deck stopped
+again, at 12.1 us with "trouble with node xdut.ibl" (``.ci/run`` on a fresh clone of
+2e68afd). With the gate moved ahead of the ramps (entry "EDGE while the supply ramps at
+ff_hot") it ran to the end, 21.81 uA (``signoff sim signoff/demod.toml supply --corner tt``).
+The deck has no noise, so a run of the same netlist repeats, but the stop has now moved with
+a change far from IBL twice: the deck stays fragile at that node, and a 0.2 ns largest step
+is the known way through if it stops again.
+
 Model's trim search stalled in the edge detector's reset loop
 -------------------------------------------------------------
 
@@ -853,7 +861,11 @@ The start-up bench at ff_hot gave one EDGE pulse during the ramp (``startup_edge
 ``.ci/run`` on a fresh clone of 2784a82). Cause: at about 0.5 V of supply CARRIER starts
 toggling one carrier cycle before USBD, so the XOR stays high past the deglitch threshold. The
 logic was in reset and took no bit, but EDGE is the deglitcher's output and must stay low.
-Fix: the deglitcher's first output gate is a NAND of its latch and the macro's RST_N, the
-pull-down pair sized to keep the gate's trip where the single 0.3 um device had it, so EDGE is
-held low while RST_N is low. ``signoff sim signoff/demod.toml startup --corner ff_hot`` then
-gave no EDGE before the preamble, none after the release of RST_N, and every preamble one.
+A first fix made the deglitcher's first output gate a NAND of its latch and RST_N; ``signoff
+sim signoff/demod.toml startup --corner ff_hot`` then gave no EDGE before the preamble. The
+review of that change (doc/design_review.rst, cases 49 to 51) found that a release of RST_N
+while the latch is set cuts EDGE short (a 0.47 ns runt at 117.9 ns in its run) or gives an
+EDGE that the capture flop takes as a reversal, and that a glitch on RST_N splits EDGE in two.
+Fix: the output is the single skewed inverter again, and the XOR is gated by RST_N ahead of the
+ramps (a NAND and an inverter), so while RST_N is low the latch stays reset, and a release or a
+glitch of RST_N acts only as the start or end of an XOR pulse.

@@ -31,6 +31,7 @@ module model_bench;
 
   demod_frontend frontend (
       .vin    (vin),
+      .ENABLE (RST_N),
       .CARRIER(CARRIER),
       .EDGE   (EDGE)
   );

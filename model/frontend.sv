@@ -5,9 +5,12 @@
 // over the step. Each comparator trips at its hysteresis level and answers after a delay that
 // falls from the ramp answer towards the step answer as the input slope grows, and the
 // upper-sideband answer is delayed by the trimmed line before the XOR and the deglitcher.
+// As in the edge detector, the XOR is gated by ENABLE (the logic's RST_N) ahead of the
+// deglitcher, so a release of RST_N starts an XOR pulse there.
 
 module demod_frontend (
     input  real  vin,
+    input  logic ENABLE,
     output logic CARRIER,
     output logic EDGE
 );
@@ -55,7 +58,7 @@ module demod_frontend (
   logic ready = 1'b0;
   real xor_rise_ns, xor_fall_ns;
 
-  assign xor_out = CARRIER ^ USBD;
+  assign xor_out = (CARRIER ^ USBD) & ENABLE;
 
   always @(posedge xor_out) xor_rise_ns = $realtime;
   always @(negedge xor_out) xor_fall_ns = $realtime;

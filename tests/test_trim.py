@@ -102,19 +102,103 @@ def test_search_finds_best_code(scale, skew):
     assert len(set(bench.calls)) == len(bench.calls)
 
 
-@pytest.mark.parametrize("scale", [100 * 42 + 13 * k for k in range(60)])
-def test_search_brackets_the_target(scale):
-    """Over delays from 100 to 178 ns at code 16 the pick is the code nearest 125 ns, with both
-    codes beside it measured on the target's side."""
-    bench = LawBench(search.FIXED_UNITS, scale)
+class CurveBench:
+    """Delay a + b / I(code), with I short by msb_short units from code 16 on (the MSB's carry)
+    and the rising edge slower by skew_ns."""
+
+    def __init__(self, at16_ns, fixed_ns=0.0, msb_short=0.0, skew_ns=0.0):
+        self.fixed_ns, self.msb_short, self.skew_ns, self.calls = fixed_ns, msb_short, skew_ns, []
+        self.scale = (at16_ns - fixed_ns) * self.units(16)
+
+    def units(self, code):
+        return search.FIXED_UNITS + code - (self.msb_short if code >= 16 else 0.0)
+
+    def edges(self, code):
+        base = self.fixed_ns + self.scale / self.units(code)
+        return base + self.skew_ns, base
+
+    def measure(self, code):
+        self.calls.append(code)
+        return search.Trial(code, *self.edges(code))
+
+    def nearest(self):
+        return min(range(32), key=lambda c: abs(measure.figure(*self.edges(c)) - 125))
+
+
+CURVES = [(at16, fixed, short / 10, skew) for at16 in range(95, 181, 5) for fixed in (0, 20, 40)
+          for short in range(0, 10, 3) for skew in (-5, 0, 5)]
+
+
+@pytest.mark.parametrize("at16, fixed, short, skew", CURVES)
+def test_search_picks_the_nearest_code(at16, fixed, short, skew):
+    """Monotonic curves, the MSB up to 0.9 units short: the pick is the code nearest 125 ns, in
+    at most 8 transients, none repeated."""
+    bench = CurveBench(at16, fixed, short, skew)
     result = search.search(bench)
-    delays = {c: scale / (search.FIXED_UNITS + c) for c in range(32)}
-    expected = min(range(32), key=lambda c: abs(delays[c] - 125))
-    assert result.code == expected
-    assert len(bench.calls) <= 5
-    if 0 < expected < 31:
-        side = expected + 1 if delays[expected] > 125 else expected - 1
-        assert side in bench.calls
+    assert result.code == bench.nearest()
+    assert len(bench.calls) <= 8
+    assert len(set(bench.calls)) == len(bench.calls)
+
+
+def test_search_cost_over_the_curves():
+    """Over all the curves above: at most 6 transients a search and under 3.7 on average."""
+    counts = []
+    for curve in CURVES:
+        bench = CurveBench(*curve)
+        search.search(bench)
+        counts.append(len(bench.calls))
+    assert max(counts) <= 6
+    assert sum(counts) / len(counts) < 3.7
+
+
+def test_search_finds_a_step_back_at_the_msb():
+    """1.5 units short from code 16 on: 124.46 ns at 15, 126.00 at 16 and 122.96 at 17. The
+    bracket closes on 16 and 17, and the neighbour walk finds 15."""
+    bench = CurveBench(126.0, msb_short=1.5)
+    assert search.search(bench).code == 15
+
+
+def test_walk_skips_the_even_code_below_an_odd_best_reading_slow():
+    """Code 7 reads 125.4 ns on both edges: code 6 differs from it by the LSB unit alone, so it
+    reads slower and is not measured."""
+    bench = LawBench(search.FIXED_UNITS, 125.4 * (search.FIXED_UNITS + 7))
+    result = search.search(bench)
+    assert result.code == 7
+    assert 6 not in bench.calls
+
+
+def test_walk_skips_the_odd_code_above_an_even_best_reading_fast():
+    """Code 22 reads 124.6 ns on both edges: code 23 differs from it by the LSB unit alone, so
+    it reads faster and is not measured."""
+    bench = LawBench(search.FIXED_UNITS, 124.6 * (search.FIXED_UNITS + 22))
+    result = search.search(bench)
+    assert result.code == 22
+    assert 23 not in bench.calls
+
+
+def test_walk_measures_a_neighbour_across_a_carry():
+    """Code 15 reads above the target and 16 is 1.5 units short: 16 is across the MSB's carry,
+    so it is measured, whatever 15 reads."""
+    bench = CurveBench(126.0, msb_short=1.5)
+    assert search.search(bench).code == 15
+    assert {14, 16} <= set(bench.calls)
+
+
+@pytest.mark.parametrize("code, rise, fall, worse", [
+    (7, 125.4, 125.1, {6}), (7, 125.4, 124.9, set()), (22, 124.6, 124.8, {23}), (22, 125.1, 124.8, set()),
+    (15, 126.0, 126.0, {14}), (16, 124.0, 124.0, {17})])
+def test_provably_worse_only_within_an_lsb_step(code, rise, fall, worse):
+    """Only the neighbour reached by the LSB unit alone, and only when both edges sit on the side
+    it moves away from."""
+    best = search.Trial(code, rise, fall)
+    assert {c for c in (code - 1, code + 1) if search.provably_worse(best, c, 125.0)} == worse
+
+
+def test_search_on_the_extracted_law_takes_few_transients():
+    for at16 in (104.0, 121.9, 140.0):
+        bench = CurveBench(at16)
+        search.search(bench)
+        assert len(bench.calls) <= 5
 
 
 def test_search_walks_when_prediction_is_off():

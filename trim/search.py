@@ -1,5 +1,5 @@
-"""Trim search: measure code 16, predict, close in by secant, and take the closer of the two
-adjacent codes whose delays lie either side of the target."""
+"""Trim search: measure code 16, predict, close a bracket around the target, and take the best
+code once both its neighbours are measured or provably worse."""
 
 import os
 import re
@@ -187,23 +187,38 @@ class TrimBench:
         return Trial(code, rise, fall)
 
 
-def secant(trials, target_ns=measure.TARGET_NS):
-    """The code at which the line through the two trials nearest the target meets it, in 1/delay,
-    which the DAC's current makes linear in the code."""
-    near = sorted(trials.values(), key=lambda t: abs(t.delay_ns - target_ns))[:2]
-    if len(near) < 2:
-        return predict(near[0].code, near[0].delay_ns, target_ns)
-    (c0, g0), (c1, g1) = [(t.code, 1.0 / t.delay_ns) for t in near]
-    if g1 == g0:
-        return near[0].code
-    estimate = c0 + (1.0 / target_ns - g0) * (c1 - c0) / (g1 - g0)
-    return int(min(max(round(estimate), CODES[0]), CODES[-1]))
+def next_code(trials, below, above, target_ns):
+    """A code strictly inside the bracket (below, above). With both ends measured, where the line
+    through them in 1/delay, which the DAC's current makes linear in the code, meets the target,
+    or the middle if that falls outside; with one end open, the DAC law from the nearest trial."""
+    if below >= CODES[0] and above <= CODES[-1]:
+        (c0, g0), (c1, g1) = [(c, 1.0 / trials[c].delay_ns) for c in (below, above)]
+        estimate = round(c0 + (1.0 / target_ns - g0) * (c1 - c0) / (g1 - g0))
+        return estimate if below < estimate < above else (below + above) // 2
+    nearest = min(trials.values(), key=lambda t: abs(t.delay_ns - target_ns))
+    return min(max(predict(nearest.code, nearest.delay_ns, target_ns), below + 1), above - 1)
+
+
+def provably_worse(best, code, target_ns):
+    """Whether a neighbour of the best trial reads farther from the target without a transient.
+    Between an even code and the odd code above it only the DAC's LSB unit switches, with no
+    carry, so both edges get faster from the even code to the odd one. Below an odd best code
+    whose edges both read at or above the target, the even code reads slower still; above an
+    even best code whose edges both read at or below it, the odd code reads faster still."""
+    edges = (best.rise_ns, best.fall_ns)
+    if code == best.code - 1 and best.code % 2 == 1:
+        return min(edges) >= target_ns
+    if code == best.code + 1 and best.code % 2 == 0:
+        return max(edges) <= target_ns
+    return False
 
 
 def search(bench, target_ns=measure.TARGET_NS):
-    """The delay falls as the code rises. The search stops once two adjacent codes bracket the
-    target (or the end of the range is reached on the target's side) and takes the closer one;
-    for a delay monotonic in the code that is the code nearest the target over all 32."""
+    """The delay falls as the code rises. The search closes a bracket of two adjacent codes, one
+    reading above the target and one at or below it (or an end of the range), then measures the
+    neighbours of the best code until both are measured or provably worse, so a step back at a
+    DAC carry next to the bracket is still found. For a delay monotonic in the code the pick is the code nearest
+    the target over all 32."""
     trials = {}
 
     def trial(code):
@@ -221,10 +236,16 @@ def search(bench, target_ns=measure.TARGET_NS):
         above = min(fast) if fast else CODES[-1] + 1
         if above - below == 1:
             break
-        # the next code lies strictly between the bracket's ends, where no trial lies yet
-        code = min(max(secant(trials, target_ns), below + 1), above - 1)
+        code = next_code(trials, below, above, target_ns)
 
-    best = min(trials.values(), key=lambda t: abs(t.delay_ns - target_ns))
+    while True:
+        best = min(trials.values(), key=lambda t: abs(t.delay_ns - target_ns))
+        missing = [c for c in (best.code - 1, best.code + 1)
+                   if c in CODES and c not in trials and not provably_worse(best, c, target_ns)]
+        if not missing:
+            break
+        trial(missing[0])
+
     # On a tester the picked code is measured once more to verify it. In one simulated session
     # that repeat is the same deck at the same code, and it printed the trial's rise and fall
     # again at all three corners, so the trial stands as the verifying measurement.

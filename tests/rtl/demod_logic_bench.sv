@@ -43,6 +43,7 @@ module demod_logic_bench;
 
   demod_frontend frontend (
       .vin    (vin),
+      .ENABLE (RST_N),
       .CARRIER(CARRIER),
       .EDGE   (edge_model)
   );

@@ -39,7 +39,7 @@ into the bit clock BCLK and the bit DATA that is valid at its rising edge.
 | TRIM[4:0] | in | delay trim; 0 is the longest delay, 31 the shortest, 16 the middle |
 | TEST, TIN | in | TEST = 1 routes the square wave on TIN through the delay line to TOUT |
 | TOUT | out | delay line output in test mode, held low otherwise |
-| RST_N | in | asynchronous logic reset |
+| RST_N | in | asynchronous logic reset; low also gates the XOR ahead of the deglitcher, so EDGE stays low |
 | BCLK, DATA | out | bit clock, and the bit that is valid at its rising edge |
 
 ## Results
