@@ -869,3 +869,25 @@ EDGE that the capture flop takes as a reversal, and that a glitch on RST_N split
 Fix: the output is the single skewed inverter again, and the XOR is gated by RST_N ahead of the
 ramps (a NAND and an inverter), so while RST_N is low the latch stays reset, and a release or a
 glitch of RST_N acts only as the start or end of an XOR pulse.
+In the whole run that followed, the start-up bench gave no EDGE before the preamble and none
+after the release of RST_N at any corner, and the first EDGE after the preamble's first
+reversal came at 109.3, 110.7 and 104.8 ns at tt, ss_cold and ff_hot (``.ci/run`` on a fresh
+clone of 70e0d23).
+
+Agreement record stopped at the LSB comparator's edge
+-----------------------------------------------------
+
+In the same run the agreement bench's transistor record at tt (16 data bits, no noise) stopped
+with "timestep too small, cause unrecorded" at 20.46 us, so ``model_agreement`` had no value
+at tt. ngspice alone on that run's deck stopped at the same time. Read at the stop, with every
+node saved: the edge detector was quiet, and the LSB comparator was resolving, HA falling from
+1.10 to 0.80 V and PULL rising over the last 10 ns while STAGE2 had not yet moved. This is the
+stall of attempt 5 under "Sign-off run over its time budget": the schematic comparator's
+regenerating nodes carry device capacitance alone (``schematic_wire_loads``), and the change
+of the XOR gating moved the edges onto a point the solver could not pass. On the same deck,
+each of three changes ran to the end: a 0.5 ns largest step (93 426 time points), 0.5 fF on
+each inner node of the comparator (70 655 points, CARRIER 0.48 ns later on average) and
+reltol 5e-5 in place of 1e-4 (84 719 points, every CARRIER, USBD, EDGE and DATA edge within
+0.07 ns of the 0.5 ns step run). The wire loads are the design change listed as pending, since
+the drawn core's LVS rejects ideal elements in the shared comparator. Fix: the link deck runs
+at reltol 5e-5, as the supply deck does.

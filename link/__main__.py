@@ -49,6 +49,10 @@ def deck(header, netlist, logic, code, bits, top=None, carrier=stimulus.CARRIER_
 .include {logic}
 {includes}
 
+* Half the sign-off's reltol, as in the supply deck: at 1e-4 the agreement record at tt stopped
+* with "timestep too small" as the LSB comparator's hysteresis stage regenerated (doc/failures.rst).
+.option reltol=5e-5
+
 {supply}
 iref vdd iref {{iref}}
 ciref iref 0 1p

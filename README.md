@@ -179,9 +179,7 @@ ramps VDD from 0 over 5 us with IREF and the carrier's idle bits present, releas
 0.5 us after VDD is up, as the system's power-on reset would, and sends the 8 preamble ones.
 It holds the trim code that the search picks at the corner (15 at tt, 22 at ss_cold, 7 at
 ff_hot) so that no search runs. EDGE is read against half the present supply once the supply
-is above 0.3 V. Each comparator's offset loop is read as v(HOLD) against v(REF) before the
-preamble and at the end, where the comparator has those ports; the comparator in this design has none, and the bench
-prints "not present". Figures from the last CI run (2784a82), on the extracted core:
+is above 0.3 V. Figures from the last CI run (CIRUN), on the extracted core:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -190,16 +188,13 @@ prints "not present". Figures from the last CI run (2784a82), on the extracted c
 | CARRIER and USBD rises in the last 2 us of idle bits, 4 sent (startup_carrier_toggles, startup_usbd_toggles) | 4, 4 | 4, 4 | 4, 4 |
 | preamble ones lost (startup_preamble) | 0 | 0 | 0 |
 | first EDGE after the preamble's first reversal | 109.2 ns | 110.6 ns | 104.5 ns |
-| v(HOLD) against v(REF) | not present | not present | not present |
-
-The EDGE pulse at ff_hot (also at tt before the filters were resized) comes at about 0.5 V of supply, when CARRIER starts
-toggling one carrier cycle before USBD and the XOR stays high long enough to pass the
-deglitcher. RST_N holds the capture clear then, so no bit is taken, but the row stays pending
-as written.
 
 Every bench runs with abstol 1e-13 A and gmin 1e-15 S, without which the supply deck and one
 mismatch sample stopped at comparator edges, and the offset row is met against its 4 mV
-limit but misses the 2 mV design target; see `doc/failures.rst`. Corners, crossings, noise
+limit but misses the 2 mV design target; see `doc/failures.rst`. The supply deck and every
+link deck (the link, its offset records, the agreement record and the start-up bench) run at
+reltol 5e-5, half the sign-off's, since at 1e-4 the supply deck and the agreement record at tt
+stopped as the LSB comparator regenerated. Corners, crossings, noise
 with the carrier at -5% and +5%, and the 30 mismatch samples are recorded in
 `doc/corners.rst` (one mismatch sample stalled and is a listed miss).
 
@@ -212,7 +207,7 @@ samples a breakpoint; the waveform is the same, and 6 us of the noisy link at tt
 less time (`ngspice -b` on the run's deck).
 
 What stays unmet (the offset rows above, one mismatch sample, the stalled offset record
-outside CI, the EDGE pulse during the supply ramp, the wire loads of the schematic cells' inner nodes and three design targets) stands in `signoff/pending`
+outside CI, the wire loads of the schematic cells' inner nodes and three design targets) stands in `signoff/pending`
 with its figure and reason. Design failures met so far,
 with cause and fix, are in `doc/failures.rst`, and the reviews of the architecture and of
 its changes are in `doc/design_review.rst`.
