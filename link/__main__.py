@@ -124,7 +124,7 @@ def main():
     args = parser.parse_args()
     try:
         header, netlist, folder = search.signoff_inputs()
-        logic = search.logic_netlist()
+        logic = search.logic_netlist(folder)
         bench = search.TrimBench(header, netlist, logic, folder)
         code = search.search(bench).code if args.code is None else args.code
         print(f"trim_code = {code}")

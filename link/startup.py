@@ -59,7 +59,7 @@ def main():
         if code is None:
             raise SpiceError(f"no fixed trim code for corner {corner or '(unset)'}: give --code")
         print(f"trim_code = {code}")
-        logic = search.logic_netlist()
+        logic = search.logic_netlist(folder)
         levels = search.levels_above(netlist)
 
         bits = frame()

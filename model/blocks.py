@@ -229,7 +229,7 @@ def characterise(bench, result, header_text, netlist, folder):
 def at_corner():
     """Trim search, then every block figure at the corner, printed and written for the model."""
     header, netlist, folder = search.signoff_inputs()
-    bench = search.TrimBench(header, netlist, search.logic_netlist(), folder)
+    bench = search.TrimBench(header, netlist, search.logic_netlist(folder), folder)
     result = search.search(bench)
     figures = characterise(bench, result, header, netlist, folder)
     for name, value in figures.items():

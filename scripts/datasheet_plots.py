@@ -48,7 +48,7 @@ def sweep_codes():
 
 def sweep_grid():
     header, netlist, folder = search.signoff_inputs()
-    bench = search.TrimBench(header, netlist, search.logic_netlist(), folder)
+    bench = search.TrimBench(header, netlist, search.logic_netlist(folder), folder)
     result = search.search(bench)
     print(f"code = {result.code}")
     for vdd in GRID_VDD:

@@ -18,7 +18,7 @@ def main():
         if args.core:
             bench = search.TrimBench(header, netlist, None, folder, search.core_deck)
         else:
-            bench = search.TrimBench(header, netlist, search.logic_netlist(), folder)
+            bench = search.TrimBench(header, netlist, search.logic_netlist(folder), folder)
         result = search.search(bench)
         for trial in result.trials:
             print(f"trial code {trial.code}: rise {trial.rise_ns:.2f} ns, fall {trial.fall_ns:.2f} ns")

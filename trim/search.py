@@ -262,8 +262,26 @@ def signoff_inputs():
     return header, netlist, folder
 
 
-def logic_netlist():
-    path = ROOT / "build/logic/demod_logic_cosim.spice"
-    if not path.exists():
-        raise SpiceError(f"{path} is missing: run make first")
+LIBRARY = re.compile(r'simulation="([^"]*)"')
+
+
+def logic_netlist(folder):
+    """The co-simulation netlist, written into the run folder with its library under this tree.
+
+    make names the library relative to the project's root, so that a copy of the tree, such as
+    the one signoff plants a fault in, loads the library it built and never the original's."""
+    built = ROOT / "build/logic/demod_logic_cosim.spice"
+    if not built.exists():
+        raise SpiceError(f"{built} is missing: run make first")
+    text = built.read_text()
+    names = LIBRARY.findall(text)
+    if len(names) != 1:
+        raise SpiceError(f"{built} names {len(names)} co-simulation libraries, 1 expected")
+    if Path(names[0]).is_absolute():
+        raise SpiceError(f"{built} names its library by an absolute path: run make first")
+    library = ROOT / names[0]
+    if not library.is_file():
+        raise SpiceError(f"{library} is missing: run make first")
+    path = Path(folder) / built.name
+    path.write_text(LIBRARY.sub(lambda _: f'simulation="{library}"', text))
     return path
