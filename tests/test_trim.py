@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from trim import measure, search
+from trim.session import SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -83,10 +84,16 @@ class LawBench:
     def __init__(self, fixed_units, scale, skew_ns=0.0):
         self.fixed_units, self.scale, self.skew_ns, self.calls = fixed_units, scale, skew_ns, []
 
+    def edges(self, code):
+        base = self.scale / (self.fixed_units + code)
+        return base + self.skew_ns, base
+
     def measure(self, code):
         self.calls.append(code)
-        base = self.scale / (self.fixed_units + code)
-        return search.Trial(code, base + self.skew_ns, base)
+        return search.Trial(code, *self.edges(code))
+
+    def verify(self, code, previous):
+        return search.Trial(code, *self.edges(code))
 
 
 
@@ -121,6 +128,9 @@ class CurveBench:
         self.calls.append(code)
         return search.Trial(code, *self.edges(code))
 
+    def verify(self, code, previous):
+        return search.Trial(code, *self.edges(code))
+
     def nearest(self):
         return min(range(32), key=lambda c: abs(measure.figure(*self.edges(c)) - 125))
 
@@ -132,10 +142,11 @@ CURVES = [(at16, fixed, short / 10, skew) for at16 in range(95, 181, 5) for fixe
 @pytest.mark.parametrize("at16, fixed, short, skew", CURVES)
 def test_search_picks_the_nearest_code(at16, fixed, short, skew):
     """Monotonic curves, the MSB up to 0.9 units short: the pick is the code nearest 125 ns, in
-    at most 8 transients, none repeated."""
+    at most 8 transients, none repeated. Some curves do not reach 125 ns +-3%, so the pick is
+    tested without its verify."""
     bench = CurveBench(at16, fixed, short, skew)
-    result = search.search(bench)
-    assert result.code == bench.nearest()
+    best, _ = search.pick(bench)
+    assert best.code == bench.nearest()
     assert len(bench.calls) <= 8
     assert len(set(bench.calls)) == len(bench.calls)
 
@@ -145,7 +156,7 @@ def test_search_cost_over_the_curves():
     counts = []
     for curve in CURVES:
         bench = CurveBench(*curve)
-        search.search(bench)
+        search.pick(bench)
         counts.append(len(bench.calls))
     assert max(counts) <= 6
     assert sum(counts) / len(counts) < 3.7
@@ -206,6 +217,116 @@ def test_search_walks_when_prediction_is_off():
     result = search.search(bench)
     expected = min(range(32), key=lambda c: abs(125 * 20 * 1.3 / (4 + c) - 125))
     assert result.code == expected
+
+
+class VerifyBench(LawBench):
+    """A law bench whose verify reading is off its trial by rise_off_ns and fall_off_ns."""
+
+    def __init__(self, scale, rise_off_ns=0.0, fall_off_ns=0.0):
+        super().__init__(search.FIXED_UNITS, scale)
+        self.rise_off_ns, self.fall_off_ns, self.verified = rise_off_ns, fall_off_ns, []
+
+    def verify(self, code, previous):
+        self.verified.append((code, previous))
+        rise, fall = self.edges(code)
+        return search.Trial(code, rise + self.rise_off_ns, fall + self.fall_off_ns)
+
+
+def test_verify_that_agrees_passes():
+    """Code 15 reads 124.8 ns; the verify, stepped from code 31, reads 0.03 ns longer."""
+    bench = VerifyBench(124.8 * (search.FIXED_UNITS + 15), 0.03, -0.01)
+    result = search.search(bench)
+    assert result.code == 15
+    assert bench.verified == [(15, 31)]
+    assert result.trial.delay_ns == pytest.approx(124.8)
+    assert result.verify.rise_ns == pytest.approx(124.83)
+    assert result.difference_ns == pytest.approx(0.03)
+    assert 15 in bench.calls and bench.calls.count(15) == 1
+
+
+@pytest.mark.parametrize("rise_off, fall_off", [(0.06, 0.0), (0.0, -0.06), (0.5, 0.5)])
+def test_verify_that_disagrees_fails(rise_off, fall_off):
+    bench = VerifyBench(124.8 * (search.FIXED_UNITS + 15), rise_off, fall_off)
+    assert search.REPEATABILITY_NS < 0.06
+    with pytest.raises(search.VerifyError, match="over the .* repeatability"):
+        search.search(bench)
+
+
+@pytest.mark.parametrize("at_end_ns, code", [(130.0, 31), (119.0, 0)])
+def test_verify_outside_the_band_fails(at_end_ns, code):
+    """A part whose range ends short of 125 ns +-3%: the verify agrees with its trial and still
+    fails."""
+    bench = VerifyBench(at_end_ns * (search.FIXED_UNITS + code))
+    with pytest.raises(search.VerifyError, match="outside 121.25 to 128.75 ns"):
+        search.search(bench)
+    assert bench.verified == [(code, search.far_code(code))]
+
+
+def test_verify_at_the_band_edge_passes():
+    bench = VerifyBench(128.7 * (search.FIXED_UNITS + 31))
+    assert search.search(bench).verify.delay_ns == pytest.approx(128.7)
+
+
+def test_far_code():
+    assert [search.far_code(code) for code in (0, 7, 15, 16, 22, 31)] == [31, 31, 31, 0, 0, 0]
+
+
+def test_verify_window_opens_after_the_settling_time():
+    """The code steps with TIN's first rise and every edge before the window reads 0.9 ns long.
+    A trial's window would read the fall long; the verify's reads the settled edges."""
+    time, tin, tout = measure.load(CASES / "delay_verify_settling.csv")
+    assert time[-1] == pytest.approx(search.VERIFY_STOP)
+    first_edge = search.VERIFY_START + measure.WINDOW_LEAD * PERIOD
+    assert first_edge - search.VERIFY_STEP_AT == pytest.approx(measure.CODE_SETTLE_TIME)
+    assert measure.edge_delays(time, tin, tout, VDD, PERIOD)[1] == pytest.approx(126.1, abs=0.05)
+    rise, fall = measure.edge_delays(time, tin, tout, VDD, PERIOD, search.VERIFY_START)
+    assert rise == pytest.approx(124.6, abs=0.05)
+    assert fall == pytest.approx(125.2, abs=0.05)
+
+
+def test_longest_delay_fits_the_verify_record():
+    time, tin, tout = measure.load(CASES / "delay_verify_longest.csv")
+    rise, fall = measure.edge_delays(time, tin, tout, VDD, PERIOD, search.VERIFY_START)
+    assert rise == pytest.approx(217.0, abs=0.05)
+    assert fall == pytest.approx(211.0, abs=0.05)
+
+
+def test_verify_deck_steps_every_pin():
+    _, held = search.code_pins(15)
+    _, stepped = search.code_pins(15, 31)
+    assert "pwl" not in held
+    start, end = f"{search.VERIFY_STEP_AT:g}", f"{search.VERIFY_STEP_AT + search.PIN_EDGE:g}"
+    for bit in range(5):
+        level, after = f"{{vdd*p{bit}}}", f"{{vdd*b{bit}}}"
+        assert f"vt{bit} nt{bit} 0 pwl(0 {level} {start} {level} {end} {after})" in stepped
+
+
+def test_logic_netlist_names_the_library_of_its_own_tree(tmp_path, monkeypatch):
+    built = tmp_path / "build/logic"
+    built.mkdir(parents=True)
+    (built / "demod_logic_cosim.so").write_bytes(b"")
+    (built / "demod_logic_cosim.spice").write_text(
+        '.model logic_core d_cosim(simulation="build/logic/demod_logic_cosim.so" delay=150e-12)\n')
+    folder = tmp_path / "run"
+    folder.mkdir()
+    monkeypatch.setattr(search, "ROOT", tmp_path)
+    written = search.logic_netlist(folder)
+    assert written.parent == folder
+    assert f'simulation="{built / "demod_logic_cosim.so"}"' in written.read_text()
+
+
+@pytest.mark.parametrize("line, message", [
+    ('simulation="/elsewhere/build/logic/demod_logic_cosim.so"', "absolute path"),
+    ('simulation="build/logic/other.so"', "other.so is missing"),
+    ("no library", "0 co-simulation libraries"),
+])
+def test_logic_netlist_refuses_a_library_it_cannot_resolve(tmp_path, monkeypatch, line, message):
+    built = tmp_path / "build/logic"
+    built.mkdir(parents=True)
+    (built / "demod_logic_cosim.spice").write_text(f".model logic_core d_cosim({line})\n")
+    monkeypatch.setattr(search, "ROOT", tmp_path)
+    with pytest.raises(SpiceError, match=message):
+        search.logic_netlist(tmp_path)
 
 
 def test_predict_clamps():

@@ -23,6 +23,11 @@ def main():
         for trial in result.trials:
             print(f"trial code {trial.code}: rise {trial.rise_ns:.2f} ns, fall {trial.fall_ns:.2f} ns")
         print(f"code = {result.code}")
+        print(f"verify from code {search.far_code(result.code)}: rise {result.verify.rise_ns:.3f} ns, "
+              f"fall {result.verify.fall_ns:.3f} ns")
+        print(f"trial_ns = {result.trial.delay_ns:.3f}")
+        print(f"verify_ns = {result.verify.delay_ns:.3f}")
+        print(f"verify_difference_ns = {result.difference_ns:.3f}")
         vdd = float(os.environ.get("SIGNOFF_VDD", search.TRIM_VDD))
         temp = float(os.environ.get("SIGNOFF_TEMP", search.TRIM_TEMP))
         final = result.verify

@@ -3,12 +3,20 @@
 import numpy as np
 
 TARGET_NS = 125.0
-# In simulation every edge after the operating point, the first included, reads within 0.02 ns
-# of the sixth, so two periods are averaged after the first rising edge. The window is set a
-# quarter period early so that its ends lie 250 ns clear of any TIN edge.
+TOLERANCE_PCT = 3.0
+
+# A trial starts from an operating point found with its code already on the pins, which is the
+# settled part, so its window opens after the first TIN rise alone. In simulation every edge
+# after the operating point, the first included, reads within 0.02 ns of the sixth, so two
+# periods are averaged. The window is set a quarter period early so that its ends lie 250 ns
+# clear of any TIN edge.
 SETTLE_PERIODS = 1
 MEASURED_PERIODS = 2
 WINDOW_LEAD = 0.25
+
+# After a code step on a running part the first measured edge comes this long after the step.
+# It is the wait that the datasheet gives the integrator.
+CODE_SETTLE_TIME = 2e-6
 
 
 class WaveformError(ValueError):
@@ -38,12 +46,18 @@ def check(time, tin, tout):
         raise WaveformError("time does not increase")
 
 
-def edge_delays(time, tin, tout, vdd, period):
-    """Mean rising and falling delays in ns over the measured periods."""
+def trial_start(period):
+    return (SETTLE_PERIODS - WINDOW_LEAD) * period
+
+
+def edge_delays(time, tin, tout, vdd, period, start=None):
+    """Mean rising and falling delays in ns over the measured periods, in a window that opens at
+    start (by default a trial's)."""
     time, tin, tout = (np.asarray(a, dtype=float) for a in (time, tin, tout))
     check(time, tin, tout)
     level = vdd / 2
-    start = (SETTLE_PERIODS - WINDOW_LEAD) * period
+    if start is None:
+        start = trial_start(period)
     stop = start + MEASURED_PERIODS * period
     result = {}
     for name, rising in (("rise", True), ("fall", False)):
@@ -66,6 +80,10 @@ def edge_delays(time, tin, tout, vdd, period):
 def figure(rise_ns, fall_ns, target_ns=TARGET_NS):
     """The edge delay farther from the target."""
     return rise_ns if abs(rise_ns - target_ns) >= abs(fall_ns - target_ns) else fall_ns
+
+
+def band(target_ns=TARGET_NS):
+    return target_ns * (1 - TOLERANCE_PCT / 100), target_ns * (1 + TOLERANCE_PCT / 100)
 
 
 def load(path):

@@ -1,5 +1,5 @@
-"""Trim search: measure code 16, predict, close a bracket around the target, and take the best
-code once both its neighbours are measured or provably worse."""
+"""Trim search: measure code 16, predict, close a bracket around the target, take the best
+code once both its neighbours are measured or provably worse, then program it again and verify."""
 
 import os
 import re
@@ -17,9 +17,18 @@ CODES = range(32)
 FIXED_UNITS = 26.0
 
 TIN_PERIOD = 1e-6
+TIN_FIRST_RISE = 0.5e-6
 # the last measured edge's answer may come up to half a period later
-STOP_TIME = (measure.SETTLE_PERIODS + measure.MEASURED_PERIODS) * TIN_PERIOD
+STOP_TIME = measure.trial_start(TIN_PERIOD) + (measure.MEASURED_PERIODS + measure.WINDOW_LEAD) * TIN_PERIOD
 STEP_TIME = 1e-9
+PIN_EDGE = 2e-9
+
+# The verify steps the code with TIN's first rise, so that its first measured edge, a TIN rise,
+# comes exactly the settling time later.
+VERIFY_STEP_AT = TIN_FIRST_RISE
+VERIFY_START = VERIFY_STEP_AT + measure.CODE_SETTLE_TIME - measure.WINDOW_LEAD * TIN_PERIOD
+VERIFY_STOP = VERIFY_START + (measure.MEASURED_PERIODS + measure.WINDOW_LEAD) * TIN_PERIOD
+REPEATABILITY_NS = 0.05
 # In test mode the logic is held in reset and its outputs never move, so ngspice's cut of trtol
 # to 1 for its bridges only adds time points. At the default of 7 the delay reads within 0.15 ns
 # of a tighter reference, as at 1 (doc/failures.rst).
@@ -53,15 +62,27 @@ def levels_above(netlist, top=None):
     return levels + [top or ROOT / "circuits/demod.spice"]
 
 
-def code_pins(code):
-    bits = "\n".join(f".param b{i}={{floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)})}}" for i in range(5))
-    drivers = "\n".join(f"vt{i} nt{i} 0 {{vdd*b{i}}}\nrt{i} nt{i} trim{i} 1k" for i in range(5))
-    return f".param code={code}\n{bits}", drivers
+def bit_params(name, prefix):
+    return "\n".join(f".param {prefix}{i}={{floor({name}/{2 ** i})-2*floor({name}/{2 ** (i + 1)})}}" for i in range(5))
 
 
-def test_mode_deck(header, netlist, logic, code):
+def code_pins(code, previous=None):
+    """TRIM[4:0] behind 1 kOhm. With previous, the pins hold that code through the operating point
+    and step to code at VERIFY_STEP_AT."""
+    params = f".param code={code}\n{bit_params('code', 'b')}"
+    if previous is None:
+        levels = [f"{{vdd*b{i}}}" for i in range(5)]
+    else:
+        params += f"\n.param previous={previous}\n{bit_params('previous', 'p')}"
+        levels = [f"pwl(0 {{vdd*p{i}}} {VERIFY_STEP_AT:g} {{vdd*p{i}}} {VERIFY_STEP_AT + PIN_EDGE:g} {{vdd*b{i}}})"
+                  for i in range(5)]
+    drivers = "\n".join(f"vt{i} nt{i} 0 {level}\nrt{i} nt{i} trim{i} 1k" for i, level in enumerate(levels))
+    return params, drivers
+
+
+def test_mode_deck(header, netlist, logic, code, previous=None):
     includes = "\n".join(f".include {path}" for path in levels_above(netlist))
-    params, drivers = code_pins(code)
+    params, drivers = code_pins(code, previous)
     return f"""* delay trim in test mode
 {header}
 {params}
@@ -90,9 +111,9 @@ cdata data 0 50f
 """
 
 
-def core_deck(header, netlist, logic, code):
+def core_deck(header, netlist, logic, code, previous=None):
     """usb_path alone in test mode, fed as the macro feeds it: half IREF into each bias line."""
-    params, drivers = code_pins(code)
+    params, drivers = code_pins(code, previous)
     return f"""* delay trim of the core alone in test mode
 {header}
 {params}
@@ -138,11 +159,37 @@ class Trial:
         return measure.figure(self.rise_ns, self.fall_ns)
 
 
+class VerifyError(SpiceError):
+    pass
+
+
 @dataclass
 class Result:
+    """The picked code with its trial and the verify reading of that code programmed again."""
     code: int
+    trial: Trial
     verify: Trial
     trials: list = field(default_factory=list)
+
+    @property
+    def difference_ns(self):
+        return max(abs(self.verify.rise_ns - self.trial.rise_ns), abs(self.verify.fall_ns - self.trial.fall_ns))
+
+    def check(self, target_ns=measure.TARGET_NS):
+        readings = (f"code {self.code}: verify rise {self.verify.rise_ns:.3f} ns, fall {self.verify.fall_ns:.3f} ns, "
+                    f"trial rise {self.trial.rise_ns:.3f} ns, fall {self.trial.fall_ns:.3f} ns")
+        if self.difference_ns > REPEATABILITY_NS:
+            raise VerifyError(f"{readings}: {self.difference_ns:.3f} ns apart, over the "
+                              f"{REPEATABILITY_NS} ns repeatability")
+        low, high = measure.band(target_ns)
+        if not low <= self.verify.delay_ns <= high:
+            raise VerifyError(f"{readings}: verify reads {self.verify.delay_ns:.3f} ns, outside "
+                              f"{low:.2f} to {high:.2f} ns")
+
+
+def far_code(code):
+    """The end of the range farther from code, for the largest step that a tester can make."""
+    return CODES[-1] if code - CODES[0] < CODES[-1] - code else CODES[0]
 
 
 class TrimBench:
@@ -153,10 +200,17 @@ class TrimBench:
         self.header_text = header_text
         self.netlist, self.logic, self.make_deck = netlist, logic, make_deck
         self.session = Session(self.folder / "trim_ngspice.log")
-        deck = self.folder / "trim_deck.sp"
-        deck.write_text(make_deck(corner_header(header_text, TRIM_VDD, TRIM_TEMP), netlist, logic, MIDDLE_CODE))
-        self.session.load(deck, TEST_MODE_TRTOL)
+        self.deck = self.folder / "trim_deck.sp"
+        self.deck.write_text(make_deck(self.trim_header(), netlist, logic, MIDDLE_CODE))
+        self.load(self.deck)
         self.vdd, self.temp = TRIM_VDD, TRIM_TEMP
+
+    def trim_header(self):
+        return corner_header(self.header_text, TRIM_VDD, TRIM_TEMP)
+
+    def load(self, deck):
+        self.session.load(deck, TEST_MODE_TRTOL)
+        self.loaded = deck
 
     def measure_at(self, code, vdd, temp):
         """The picked code at another supply and temperature, from a deck written for them.
@@ -167,22 +221,34 @@ class TrimBench:
         transient's own converge from it (doc/failures.rst)."""
         deck = self.folder / "measure_deck.sp"
         deck.write_text(self.make_deck(corner_header(self.header_text, vdd, temp), self.netlist, self.logic, code))
-        self.session.load(deck, TEST_MODE_TRTOL)
+        self.load(deck)
         self.vdd, self.temp = vdd, temp
         self.session.command("op")
         return self.run(code)
 
     def measure(self, code):
+        if self.loaded != self.deck:
+            self.load(self.deck)
+            self.vdd, self.temp = TRIM_VDD, TRIM_TEMP
         # reset restores the deck's .temp, so the temperature is set after it
         self.session.command(f"alterparam code={code}")
         self.session.command("reset")
         self.session.command(f"option temp={self.temp}")
         return self.run(code)
 
-    def run(self, code):
-        self.session.command(f"tran {STEP_TIME} {STOP_TIME}")
+    def verify(self, code, previous):
+        """code programmed as a tester would: the part runs at previous from its operating point,
+        the pins step to code, and the window opens once the settling time has passed."""
+        deck = self.folder / "verify_deck.sp"
+        deck.write_text(self.make_deck(self.trim_header(), self.netlist, self.logic, code, previous))
+        self.load(deck)
+        self.vdd, self.temp = TRIM_VDD, TRIM_TEMP
+        return self.run(code, VERIFY_STOP, VERIFY_START)
+
+    def run(self, code, stop=STOP_TIME, start=None):
+        self.session.command(f"tran {STEP_TIME} {stop}")
         rise, fall = measure.edge_delays(self.session.vector("time"), self.session.vector("v(tin)"),
-                                         self.session.vector("v(tout)"), self.vdd, TIN_PERIOD)
+                                         self.session.vector("v(tout)"), self.vdd, TIN_PERIOD, start)
         self.session.command("destroy all")
         return Trial(code, rise, fall)
 
@@ -213,12 +279,12 @@ def provably_worse(best, code, target_ns):
     return False
 
 
-def search(bench, target_ns=measure.TARGET_NS):
+def pick(bench, target_ns=measure.TARGET_NS):
     """The delay falls as the code rises. The search closes a bracket of two adjacent codes, one
     reading above the target and one at or below it (or an end of the range), then measures the
     neighbours of the best code until both are measured or provably worse, so a step back at a
-    DAC carry next to the bracket is still found. For a delay monotonic in the code the pick is the code nearest
-    the target over all 32."""
+    DAC carry next to the bracket is still found. For a delay monotonic in the code the pick is
+    the code nearest the target over all 32. Returns the best trial and every trial by code."""
     trials = {}
 
     def trial(code):
@@ -246,10 +312,16 @@ def search(bench, target_ns=measure.TARGET_NS):
             break
         trial(missing[0])
 
-    # On a tester the picked code is measured once more to verify it. In one simulated session
-    # that repeat is the same deck at the same code, and it printed the trial's rise and fall
-    # again at all three corners, so the trial stands as the verifying measurement.
-    return Result(best.code, best, sorted(trials.values(), key=lambda t: t.code))
+    return best, sorted(trials.values(), key=lambda t: t.code)
+
+
+def search(bench, target_ns=measure.TARGET_NS):
+    """Pick a code, then program it from the far end of the range and check the reading against
+    its trial and the band. A failed verify raises VerifyError, which stops the bench."""
+    best, trials = pick(bench, target_ns)
+    result = Result(best.code, best, bench.verify(best.code, far_code(best.code)), trials)
+    result.check(target_ns)
+    return result
 
 
 def signoff_inputs():

@@ -10,12 +10,13 @@ EDGE = 2e-9
 STOP = 6.5e-6
 
 
-def corners(start, rise_delay, fall_delay, stop=STOP):
-    """Breakpoints of a square wave whose edges start at start + k period/2."""
+def corners(start, rise_delay, fall_delay, stop=STOP, settled_at=0.0, unsettled=0.0):
+    """Breakpoints of a square wave whose edges start at start + k period/2, each edge before
+    settled_at later by unsettled."""
     points = [(0.0, 0.0)]
     time, high = start, False
     while time < stop:
-        delay = fall_delay if high else rise_delay
+        delay = (fall_delay if high else rise_delay) + (unsettled if time < settled_at else 0.0)
         begin = time + delay
         if begin + EDGE < stop:
             points += [(begin, VDD if high else 0.0), (begin + EDGE, 0.0 if high else VDD)]
@@ -31,9 +32,9 @@ def level(points, time):
     return points[-1][1]
 
 
-def write(name, rise_ns, fall_ns, columns=("time", "tin", "tout"), stop=STOP):
+def write(name, rise_ns, fall_ns, columns=("time", "tin", "tout"), stop=STOP, settled_at=0.0, unsettled_ns=0.0):
     tin = corners(0.5e-6, 0.0, 0.0, stop)
-    tout = corners(0.5e-6, rise_ns * 1e-9, fall_ns * 1e-9, stop)
+    tout = corners(0.5e-6, rise_ns * 1e-9, fall_ns * 1e-9, stop, settled_at, unsettled_ns * 1e-9)
     times = sorted({t for t, _ in tin} | {t for t, _ in tout} | {stop})
     with open(HERE / name, "w") as handle:
         handle.write(",".join(columns) + "\n")
@@ -50,6 +51,9 @@ def main():
     # the search's own record length with the longest delay of the range, and one cut too short
     write("delay_longest_record.csv", 217.0, 211.0, stop=3.0e-6)
     write("delay_cut_short.csv", 217.0, 211.0, stop=2.7e-6)
+    # the verify's record: the code stepped at 0.5 us, every edge before the window reading 0.9 ns long
+    write("delay_verify_settling.csv", 124.6, 125.2, stop=4.5e-6, settled_at=2.25e-6, unsettled_ns=0.9)
+    write("delay_verify_longest.csv", 217.0, 211.0, stop=4.5e-6)
     with open(HERE / "delay_garbled.csv", "w") as handle:
         handle.write("time,tin,tout\n0,0,0\n1e-9,0.6,x\n2e-9,1.2\n")
 
