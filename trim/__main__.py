@@ -28,6 +28,7 @@ def main():
         print(f"trial_ns = {result.trial.delay_ns:.3f}")
         print(f"verify_ns = {result.verify.delay_ns:.3f}")
         print(f"verify_difference_ns = {result.difference_ns:.3f}")
+        print(f"cpu: {len(result.trials)} trials {result.cpu_s[0]:.1f} s, verify {result.cpu_s[1]:.1f} s")
         vdd = float(os.environ.get("SIGNOFF_VDD", search.TRIM_VDD))
         temp = float(os.environ.get("SIGNOFF_TEMP", search.TRIM_TEMP))
         final = result.verify

@@ -3,6 +3,7 @@ code once both its neighbours are measured or provably worse, then program it ag
 
 import os
 import re
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -170,6 +171,8 @@ class Result:
     trial: Trial
     verify: Trial
     trials: list = field(default_factory=list)
+    # CPU seconds of the trials and of the verify, ngspice included
+    cpu_s: tuple = (0.0, 0.0)
 
     @property
     def difference_ns(self):
@@ -318,8 +321,11 @@ def pick(bench, target_ns=measure.TARGET_NS):
 def search(bench, target_ns=measure.TARGET_NS):
     """Pick a code, then program it from the far end of the range and check the reading against
     its trial and the band. A failed verify raises VerifyError, which stops the bench."""
+    start = time.process_time()
     best, trials = pick(bench, target_ns)
+    picked = time.process_time()
     result = Result(best.code, best, bench.verify(best.code, far_code(best.code)), trials)
+    result.cpu_s = (picked - start, time.process_time() - picked)
     result.check(target_ns)
     return result
 
