@@ -244,10 +244,10 @@ def test_verify_that_agrees_passes():
     assert 15 in bench.calls and bench.calls.count(15) == 1
 
 
-@pytest.mark.parametrize("rise_off, fall_off", [(0.06, 0.0), (0.0, -0.06), (0.5, 0.5)])
+@pytest.mark.parametrize("rise_off, fall_off", [(0.09, 0.0), (0.0, -0.09), (0.5, 0.5)])
 def test_verify_that_disagrees_fails(rise_off, fall_off):
     bench = VerifyBench(124.8 * (search.FIXED_UNITS + 15), rise_off, fall_off)
-    assert search.REPEATABILITY_NS < 0.06
+    assert search.REPEATABILITY_NS < 0.09
     with pytest.raises(search.VerifyError, match="over the .* repeatability"):
         search.search(bench)
 
@@ -371,3 +371,20 @@ def test_session_keeps_trtol_only_when_asked():
     kept, default = done.stdout.strip().splitlines()
     assert "Override trtol to 7" in kept
     assert "Reducing trtol to 1" in default
+
+
+def test_each_edge_reads_the_settling_edge_by_edge():
+    time, tin, tout = measure.load(CASES / "delay_verify_settling.csv")
+    edges = measure.each_edge(time, tin, tout, VDD, PERIOD, 0.0, 4.0e-6)
+    assert [name for _, name, _ in edges[:4]] == ["rise", "fall", "rise", "fall"]
+    for edge, name, delay in edges:
+        settled = 124.6 if name == "rise" else 125.2
+        assert delay == pytest.approx(settled + (0.9 if edge < 2.25e-6 else 0.0), abs=0.01)
+
+
+def test_repeatability_readings_pair_edges_of_a_kind():
+    from trim import repeatability
+    edges = [(1.0, "fall", 125.0), (1.5, "rise", 124.0), (2.0, "fall", 125.2), (2.5, "rise", 124.1),
+             (3.0, "fall", 125.1)]
+    assert repeatability.readings(edges, "fall") == pytest.approx([125.1, 125.15])
+    assert repeatability.readings(edges, "rise") == pytest.approx([124.05])

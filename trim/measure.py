@@ -6,10 +6,10 @@ TARGET_NS = 125.0
 TOLERANCE_PCT = 3.0
 
 # A trial starts from an operating point found with its code already on the pins, which is the
-# settled part, so its window opens after the first TIN rise alone. In simulation every edge
-# after the operating point, the first included, reads within 0.02 ns of the sixth, so two
-# periods are averaged. The window is set a quarter period early so that its ends lie 250 ns
-# clear of any TIN edge.
+# settled part, so its window opens after the first TIN rise alone. In simulation the edges
+# after the operating point read within 0.06 ns of each other (python3 -m trim.repeatability),
+# so two periods are averaged. The window is set a quarter period early so that its ends lie
+# 250 ns clear of any TIN edge.
 SETTLE_PERIODS = 1
 MEASURED_PERIODS = 2
 WINDOW_LEAD = 0.25
@@ -75,6 +75,23 @@ def edge_delays(time, tin, tout, vdd, period, start=None):
             delays.append(later[0] - edge)
         result[name] = 1e9 * float(np.mean(delays))
     return result["rise"], result["fall"]
+
+
+def each_edge(time, tin, tout, vdd, period, start, stop):
+    """Every TIN edge from start to stop with its own delay: (time, "rise" or "fall", ns)."""
+    time, tin, tout = (np.asarray(a, dtype=float) for a in (time, tin, tout))
+    check(time, tin, tout)
+    edges = []
+    for name, rising in (("rise", True), ("fall", False)):
+        answer = crossings(time, tout, vdd / 2, rising)
+        for edge in crossings(time, tin, vdd / 2, rising):
+            if not start <= edge < stop:
+                continue
+            later = answer[(answer > edge) & (answer < edge + period)]
+            if len(later) == 0:
+                raise WaveformError(f"no TOUT {name} edge within a period of the TIN edge at {edge * 1e9:.1f} ns")
+            edges.append((edge, name, 1e9 * (later[0] - edge)))
+    return sorted(edges)
 
 
 def figure(rise_ns, fall_ns, target_ns=TARGET_NS):

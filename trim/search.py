@@ -29,7 +29,11 @@ PIN_EDGE = 2e-9
 VERIFY_STEP_AT = TIN_FIRST_RISE
 VERIFY_START = VERIFY_STEP_AT + measure.CODE_SETTLE_TIME - measure.WINDOW_LEAD * TIN_PERIOD
 VERIFY_STOP = VERIFY_START + (measure.MEASURED_PERIODS + measure.WINDOW_LEAD) * TIN_PERIOD
-REPEATABILITY_NS = 0.05
+# Two-period readings of a settled code, in a record from its operating point and in one after a
+# step, spread over 0.032, 0.074 and 0.055 ns at tt, ss_cold and ff_hot, all on the rising edge
+# (python3 -m trim.repeatability). The solver's time points fall differently on each edge, and
+# a verify that differs from its trial by more than the largest spread is a fault.
+REPEATABILITY_NS = 0.08
 # In test mode the logic is held in reset and its outputs never move, so ngspice's cut of trtol
 # to 1 for its bridges only adds time points. At the default of 7 the delay reads within 0.15 ns
 # of a tighter reference, as at 1 (doc/failures.rst).
