@@ -477,11 +477,8 @@ over supply and temperature. The production procedure (``python3 -m trim``) does
 
 1. Drive TEST = 1 and a 1 MHz square wave on TIN.
 2. Measure the rising and falling delays from TIN to TOUT at 50% of VDD, averaged over two
-   periods from 0.75 us after the start (the second and third rises, the first and second
-   falls), and take the edge delay that is farther from 125 ns. In simulation every edge
-   reads within 0.02 ns of the sixth. On a tester that steps the code on a powered part,
-   wait 2 us after each code change before the first measured edge: with the code stepped
-   from 31 to 0 at ss_cold the reading is 0.9 ns long before that and within 0.02 ns after.
+   periods, and take the edge delay that is farther from 125 ns. After every code change,
+   let 2 us pass before the first measured edge.
 3. Measure code 16, and predict the code from a delay proportional to 1/(26 + code), since
    the DAC's fixed share is 26 units.
 4. Measure the predicted code. Then close a bracket: between the highest code that reads
@@ -495,21 +492,90 @@ over supply and temperature. The production procedure (``python3 -m trim``) does
    beside the bracket is still found. A neighbour reached by the LSB alone (the even code
    below an odd code, the odd code above an even one) moves both edges the same way, so it
    is skipped where both edges of the nearest code already sit on the side it moves away
-   from. Pick that code and measure it again to verify. Since
-   the delay falls monotonically with the code (below), the pick is the code nearest 125 ns
-   of all 32.
+   from. Pick the nearest code. Since the delay falls monotonically with the code (below),
+   the pick is the code nearest 125 ns of all 32.
+6. Verify the pick. Program the end of the range farther from it (code 31 for a pick of 15
+   or less, code 0 otherwise), then step the pins to the picked code on the running part and
+   measure as in step 2, with the first measured edge 2 us after the step. The part fails
+   trim if either edge differs from the pick's own reading by more than 0.08 ns, or if the
+   reading lies outside 121.25 to 128.75 ns.
 
-A search in simulation is one ngspice session of three or four transients: step 5's repeat
-is the same deck at the same code there and printed the picked code's trial again, so the
-bench takes that trial as the verifying measurement. The test path adds under 1 ns.
-The codes picked in simulation are 15 at tt (codes 16, 15 and 14 measured), 22 at ss_cold
-(16, 21, 22 and 23) and 7 at ff_hot (16, 9, 7 and 8; code 6 skipped, as code 7 reads
-125.44 and 127.12 ns), which leaves at least 7 codes to
-spare at either end (``signoff sim signoff/demod.toml trim --corner tt,ss_cold,ff_hot``). Over the
-648 delay curves of the unit test (a + b / I, 95 to 180 ns at code 16, the MSB up to 0.9
-units short, the edges up to 5 ns apart) the search picked the nearest code with at most 6
-transients, under 3.7 on average, and with the MSB 1.5 units short, a step back at the carry, it
-found code 15 beside a bracket of 16 and 17 (``python3 -m pytest tests/test_trim.py``).
+In simulation, steps 3 to 5 are one ngspice session of three or four transients, each from an
+operating point found with the code already on the TRIM pins. That is the settled part, so
+their window opens 0.75 us after the start (the second and third rises, the first and second
+falls) and needs no wait. The verify is a deck of its own in the same session, in which the
+pins hold the far code through the operating point and step to the pick with TIN's first
+rise at 0.5 us. Its window takes the rises at 2.5 and 3.5 us and the falls at 3.0 and 4.0 us,
+so its first measured edge comes exactly the 2 us of step 2 after the step. A failed verify
+stops the bench with an error, so every row of that bench fails. The test path adds under
+1 ns.
+
+The 2 us covers the largest code step. With the code stepped from 31 to 0 at ss_cold, a
+window opened 0.75 us after the step reads 0.9 ns long, and one opened 2 us after it reads
+within 0.02 ns (design review, case 28). After the verify's own steps (31 to 15 at tt, 0 to
+22 at ss_cold, 31 to 7 at ff_hot), the rising edge reads 0.14 ns long at tt and 0.22 ns long
+at ff_hot 1 us after the step, and every edge 1.5 us after it reads within 0.023 ns of the
+settled mean, which is inside the solver's spread of single edges. From 2 us on the readings
+no longer move with the time since the step, and what is left is that spread, described next (``signoff sim studies/trim.toml trim_repeatability --corner CORNER``,
+run at tt, ss_cold and ff_hot).
+
+The 0.08 ns of step 6 is the measurement's repeatability in simulation. In the same runs the
+two-period readings of the settled pick, from its operating point and from 2 us after a step,
+spread over 0.032, 0.074 and 0.055 ns at tt, ss_cold and ff_hot, each time on the rising edge,
+because the solver's time points fall differently on each edge. A single edge reads within
+0.06 ns of the others from the operating point.
+
+The search and its verify at each corner are listed below (``signoff sim signoff/demod.toml
+trim --corner CORNER``, one corner at a time, extracted usb_path). CPU is what the bench
+process spent in the trials and in the verify, ngspice included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes measured
+     - Pick
+     - Trial rise, fall (ns)
+     - Verify from
+     - Verify rise, fall (ns)
+     - Difference (ns)
+     - CPU trials, verify (s)
+   * - tt
+     - 16, 15, 14
+     - 15
+     - 123.90, 124.92
+     - 31
+     - 123.907, 124.924
+     - 0.007
+     - 30.4, 13.5
+   * - ss_cold
+     - 16, 21, 22, 23
+     - 22
+     - 125.19, 124.70
+     - 0
+     - 125.163, 124.692
+     - 0.028
+     - 35.0, 14.7
+   * - ff_hot
+     - 16, 9, 7, 8
+     - 7
+     - 125.44, 127.12
+     - 31
+     - 125.401, 127.120
+     - 0.041
+     - 34.3, 12.2
+
+The verify is a 4.5 us record against 3.0 us for a trial, with eight TIN edges to simulate
+against five, so it adds 36 to 44% to the CPU time of a search, 12 to 15 s. The search runs
+in 34 runs of a whole CI pass (``trim`` and ``link`` at three corners, ``delay_pvt`` at twelve
+points, the four offset links, ``model`` and ``agreement`` at three corners, the core's
+``trim`` in ``signoff/usb_path.toml`` and the faulted model at three corners), which puts the
+verify's cost at about 8 CPU-minutes a pass. The picks leave at least 7 codes to spare at
+either end. At ff_hot code 6 is skipped, as code 7 reads 125.44 and 127.12 ns. Over the 648
+delay curves of the unit test (a + b / I, 95 to 180 ns at code 16, the MSB up to 0.9 units
+short, the edges up to 5 ns apart) the search picked the nearest code with at most 6
+transients, under 3.7 on average, and with the MSB 1.5 units short, a step back at the carry,
+it found code 15 beside a bracket of 16 and 17 (``python3 -m pytest tests/test_trim.py``).
 
 On the extracted core the delay falls monotonically with the code at every corner, by 1.3 to
 3.3% a code for each edge, with the largest step between codes 0 and 1 and about 2% a code near

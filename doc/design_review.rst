@@ -13,7 +13,9 @@ shorter trim measurement (two TIN periods averaged after one, in a 3.0 us record
 four after two in 6.5 us), given only the specification and the change; it ran the
 test-mode deck edge by edge at the ends of the trim range and with the code stepped on a
 powered part. Cases 30 to 32, 36, 37 and 40 came from a review of the landed model and its
-offset records. Cases 41 to 48 are the review of the comparators' offset loop
+offset records. Cases 35 and 39 came from a
+reading of the trim procedure and of how a planted fault's copy of the tree loads the logic,
+and were worked with bench runs at the conditions named in their rows. Cases 41 to 48 are the review of the comparators' offset loop
 (``doc/offset_loop.rst``), given only the specification, the plan and the change, by its
 equations and by behavioural runs of its own (ideal filters, comparators, pump and delay);
 no transistor was simulated for it. Cases 49 to 56 are the review of the edge detector's
@@ -333,6 +335,24 @@ figures come from that reading. Figures in the last column name the run that gav
        hysteresis around the nulled offset and no CARRIER pulse was lost; the loop is not
        kept, so the case is open.
      - The four offset links (``--save``) and ``make lost-bits``.
+   * - 35
+     - The trim procedure does not verify. The search took the picked code's own trial as
+       its verify reading, and that window opened 0.75 us after the code was applied while
+       the datasheet asked for 2 us after a code change, so no run showed that the 2 us is
+       enough or that the pick reads the same when it is programmed again.
+     - moderate
+     - After the pick, a deck of its own steps the TRIM pins from the far end of the range
+       (31 or 0) to the pick on the running part, and its first measured edge comes exactly
+       2 us later, the datasheet's one settling figure. The bench stops with an error if
+       either edge differs from the trial by more than 0.08 ns, the largest spread of
+       two-period readings of a settled code (``trim_repeatability``), or if the reading
+       lies outside 121.25 to 128.75 ns. It adds 12 to 15 s of CPU to trials of 30 to 35 s.
+     - ``trim`` at tt, ss_cold and ff_hot (``signoff sim signoff/demod.toml trim --corner
+       CORNER``): codes 15, 22 and 7, verify 0.007, 0.028 and 0.041 ns from the trials.
+       ``trim_repeatability`` (``signoff sim studies/trim.toml trim_repeatability --corner
+       CORNER``): 1 us after the step the rising edge still read 0.14 to 0.22 ns long at tt
+       and ff_hot. ``tests/test_trim.py``: a verify 0.09 ns off its trial fails, one outside
+       the band fails, and one 0.03 ns off passes.
    * - 36
      - The steady glitch was 6 to 8 ns mean without noise at every corner. The trim centres
        TIN to TOUT in test mode, not USB to USBD in normal mode.
@@ -355,6 +375,23 @@ figures come from that reading. Figures in the last column name the run that gav
        wire estimate set to the drawn figure.
      - ``filters`` (``signoff sim studies/frontend.toml filters --corner CORNER``): high-pass
        gain 0.957 to 0.964, time constants within 0.09% of each other over the carrier.
+   * - 39
+     - A fault's copy loads the original logic. The co-simulation netlist named the logic's
+       library by its absolute path, so in the copy of the tree where signoff plants a
+       fault, the link, trim, model and agreement benches loaded the library built in the
+       original tree, and a planted fault in the logic would have been judged on the
+       unpatched logic.
+     - moderate
+     - ``logic.mk`` names the library relative to the project's root, and each bench writes
+       the netlist into its run folder with the library under its own tree
+       (``trim/search.py``, ``logic_netlist``). A library that is missing, or named by an
+       absolute path, stops the bench.
+     - The tree copied to another folder, with the original's library moved aside:
+       ``trim`` at tt ran there (code 15, 123.907 ns), and its process mapped the copy's
+       library; with the copy's library moved aside as well, the bench stopped and named
+       the missing file. The planted fault ``lowpass_decoupling_unit`` in a patched copy still
+       failed ``model_carrier_low`` at ss_cold with 1034 bits lost, on the copy's library
+       (``signoff sim signoff/demod.toml model --corner ss_cold``). ``tests/test_trim.py``.
    * - 40
      - The main job did not set itself up: ``make link`` on a fresh clone needed gdstk,
        NumPy and matplotlib from an earlier CI run.

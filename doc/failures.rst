@@ -869,3 +869,30 @@ EDGE that the capture flop takes as a reversal, and that a glitch on RST_N split
 Fix: the output is the single skewed inverter again, and the XOR is gated by RST_N ahead of the
 ramps (a NAND and an inverter), so while RST_N is low the latch stays reset, and a release or a
 glitch of RST_N acts only as the start or end of an XOR pulse.
+
+Trim verify was the pick's own trial
+------------------------------------
+
+The trim search returned the picked code's trial as its verify reading, on the grounds that a
+repeat of the same deck at the same code printed the same figures. No measurement programmed
+the code again, and the only settling figure, the datasheet's 2 us after a code change, had no
+run in the procedure behind it (design review, case 35). The measurement's comment also said
+that every edge reads within 0.02 ns of the sixth, which holds for the falling edges only: the
+rising edge of the picked code at ss_cold spreads over 0.053 ns from its operating point
+(``signoff sim studies/trim.toml trim_repeatability --corner ss_cold``). Fix: the search
+verifies the pick from a step on the running part, waits the datasheet's 2 us to its first
+measured edge, and stops the bench if the reading moves by more than 0.08 ns or leaves
+125 ns +-3% (``trim/search.py``). The verify read within 0.041 ns of the trials at the three
+corners (``signoff sim signoff/demod.toml trim --corner CORNER``).
+
+A copy of the tree loaded the original's logic
+----------------------------------------------
+
+``build/logic/demod_logic_cosim.spice`` named the logic's co-simulation library by its
+absolute path, so every bench run in a copy of the tree, such as the one signoff plants a
+fault in, loaded the library of the original tree (design review, case 39). Nothing failed,
+because no planted fault has touched the co-simulated logic yet, but such a fault would have
+been run on the unpatched logic. Fix: ``logic.mk`` names the library relative to the project's
+root, and the benches write the netlist into their run folder with the library under their own
+tree. A copy with the original's library moved aside ran ``trim`` at tt and mapped its own
+library.
