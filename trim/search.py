@@ -31,8 +31,8 @@ VERIFY_START = VERIFY_STEP_AT + measure.CODE_SETTLE_TIME - measure.WINDOW_LEAD *
 VERIFY_STOP = VERIFY_START + (measure.MEASURED_PERIODS + measure.WINDOW_LEAD) * TIN_PERIOD
 # Two-period readings of a settled code, in a record from its operating point and in one after a
 # step, spread over 0.032, 0.074 and 0.055 ns at tt, ss_cold and ff_hot, all on the rising edge
-# (python3 -m trim.repeatability). The solver's time points fall differently on each edge, and
-# a verify that differs from its trial by more than the largest spread is a fault.
+# (python3 -m trim.repeatability), because the solver's time points fall differently on each
+# edge. A verify further than that from its trial fails.
 REPEATABILITY_NS = 0.08
 # In test mode the logic is held in reset and its outputs never move, so ngspice's cut of trtol
 # to 1 for its bridges only adds time points. At the default of 7 the delay reads within 0.15 ns
