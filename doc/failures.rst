@@ -892,7 +892,6 @@ reltol 5e-5 in place of 1e-4 (84 719 points, every CARRIER, USBD, EDGE and DATA 
 the drawn core's LVS rejects ideal elements in the shared comparator. Fix: the link deck runs
 at reltol 5e-5, as the supply deck does.
 
-
 Trim verify was the pick's own trial
 ------------------------------------
 
