@@ -3,7 +3,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all python-packages tables check pytest link signoff test clean study-offset study-carrier study-phase study-carrier-noise \
-	plot-reversal crossings link-mismatch link-quiet link-offset-late offset-loop-study link-offset-corners lost-bits startup
+	plot-reversal crossings link-mismatch link-mismatch-sample link-mismatch-noise link-quiet link-offset-late offset-loop-study link-offset-corners lost-bits startup
 
 all: python-packages logic-cosim logic-cells
 
@@ -126,6 +126,22 @@ link-quiet: all
 # outside CI: the link over 30 fixed-seed mismatch samples at typical, each with its own trim search (32 data bits a sample)
 link-mismatch: all
 	signoff sim -j $$(nproc) studies/link.toml link_mismatch --corner tt --samples 30 --out build/link_mismatch
+
+# outside CI: one sample of link-mismatch alone, e.g. make link-mismatch-sample SAMPLE=24
+SAMPLE ?= 1
+link-mismatch-sample: all
+	signoff sim studies/link.toml link_mismatch_sample -D mismatch_sample=$(SAMPLE) --corner tt \
+		--out build/link_mismatch_sample$(SAMPLE)
+
+# outside CI: the same 30 samples with 3 mV rms of noise at ss_cold (about 15 CPU-minutes a
+# sample), then their table for doc/corners.rst
+MISMATCH_NOISE_RUNS := build/link_mismatch_noise
+MISMATCH_JOBS ?= $$(nproc)
+link-mismatch-noise: all
+	signoff sim -j $(MISMATCH_JOBS) studies/link.toml link_mismatch_noise --corner ss_cold --samples 30 \
+		--out $(MISMATCH_NOISE_RUNS); simulated=$$?; \
+	$(PYTHON) scripts/mismatch_table.py $(MISMATCH_NOISE_RUNS) > $(MISMATCH_NOISE_RUNS)/table.rst; tabled=$$?; \
+	cat $(MISMATCH_NOISE_RUNS)/table.rst; exit $$(( simulated || tabled ))
 
 # outside CI: the runs behind the datasheet's plots (the link at three corners with its waveforms,
 # the delay per code and over supply and temperature), then the plots in doc/

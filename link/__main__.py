@@ -10,7 +10,7 @@ from trim import search
 from trim.measure import WaveformError
 from trim.session import SpiceError
 
-from . import analysis, offset, stimulus
+from . import analysis, offset, sample, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVEL_SHARE = 0.5
@@ -119,11 +119,17 @@ def main():
                         help="PRBS-7 data bits after the preamble")
     parser.add_argument("--first-data-bit", type=int, default=0,
                         help="start the data at this bit of the PRBS-7 sequence")
+    parser.add_argument("--mismatch-sample", type=int,
+                        help="draw the kit's mismatch as signoff does for this sample number, in a run "
+                             "without samples, so that one sample of a study can be run alone")
     parser.add_argument("--save", action="store_true",
                         help="write the waveforms around the XOR to link_waves.npz in the run folder")
     args = parser.parse_args()
     try:
         header, netlist, folder = search.signoff_inputs()
+        if args.mismatch_sample is not None:
+            header = sample.sample_header(header, args.mismatch_sample)
+            print(f"mismatch: sample {args.mismatch_sample}")
         logic = search.logic_netlist()
         bench = search.TrimBench(header, netlist, logic, folder)
         code = search.search(bench).code if args.code is None else args.code
@@ -166,7 +172,7 @@ def main():
         rises = analysis.crossings(time, carrier_wave, level, True)
         falls = analysis.crossings(time, carrier_wave, level, False)
         report_groups(pulses, stimulus.reversal_signs(bits), rises, falls)
-    except (SpiceError, WaveformError, analysis.LinkError, offset.OffsetError) as error:
+    except (SpiceError, WaveformError, analysis.LinkError, offset.OffsetError, sample.SampleError) as error:
         print(f"link: {error}", file=sys.stderr)
         return 1
     return 0
