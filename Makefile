@@ -144,13 +144,18 @@ link-mismatch-noise: all
 	cat $(MISMATCH_NOISE_RUNS)/table.rst; exit $$(( simulated || tabled ))
 
 # outside CI: the runs behind the datasheet's plots (the link at three corners with its waveforms,
-# the delay per code and over supply and temperature), then the plots in doc/
+# the delay per code and over supply and temperature), then the plots in doc/ and the BCLK and
+# DATA timing table (build/datasheet/bclk_timing.rst)
 DATASHEET_RUNS := build/datasheet
+DATASHEET_JOBS ?= 2
 .PHONY: datasheet-plots
-datasheet-plots: all
-	signoff sim -j 2 studies/link.toml link_waves --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/link
-	signoff sim -j 2 studies/datasheet.toml delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/delay
+datasheet-plots: all check-rtl
+	signoff sim -j $(DATASHEET_JOBS) studies/link.toml link_waves --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/link
+	signoff sim -j $(DATASHEET_JOBS) studies/datasheet.toml delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/delay
 	$(PYTHON) scripts/plot_reversal.py $(DATASHEET_RUNS)/link/spec/link_waves/tt/link_waves.npz \
 		$(DATASHEET_RUNS)/reversal_tt.png --title "link, tt, extracted usb_path"
 	$(PYTHON) scripts/datasheet_plots.py plot --link $(DATASHEET_RUNS)/link --delay $(DATASHEET_RUNS)/delay \
 		--reversal $(DATASHEET_RUNS)/reversal_tt.png --out doc
+	$(PYTHON) scripts/bclk_timing.py --rtl build/logic/check_rtl.log --link $(DATASHEET_RUNS)/link \
+		> $(DATASHEET_RUNS)/bclk_timing.rst
+	cat $(DATASHEET_RUNS)/bclk_timing.rst
