@@ -55,39 +55,39 @@ deglitcher, the bias and the logic are not drawn yet and are simulated from thei
 schematics with the estimated wire loads of `circuits/demod.spice`. The column *from* says
 *extracted* where a transistor bench simulates the extracted usb_path, *schematic* where it
 holds no part of it, and *model* for the real-number model, which takes its parameters from
-the transistor blocks at the corner in the same run. Every figure was printed by the whole
-sign-off of `.ci/run` (`make test`) on a fresh clone; a bench reruns alone with `signoff sim
-signoff/demod.toml BENCH --corner CORNER`. The link bench runs with 3 mV rms of white noise
+the transistor blocks at the corner in the same run. Every figure in the table was printed
+by the whole sign-off of `.ci/run` (`make test`) on a fresh clone of 70e0d23 with 8 cores, as
+printed; a bench reruns alone with `signoff sim signoff/demod.toml BENCH --corner CORNER`. The link bench runs with 3 mV rms of white noise
 to 10 MHz at the pins from a fixed seed, so the main rows are judged with noise.
 
 | row of the specification | limit | tt | ss_cold | ff_hot | from | run |
 |---|---|---|---|---|---|---|
 | bit errors, 64 PRBS bits at 50 mV with noise (data_typical, data_every_corner) | 0 | 0 (64 compared) | 0 (64 compared) | 0 (64 compared) | extracted | `link` |
 | trim code picked at 1.2 V, 27 C | 3 to 28 | 15 | 22 | 7 | extracted | `trim`, `link` |
-| delay after trim at 1.2 V, 27 C (trim_accuracy) | 121.25 to 128.75 ns | 123.9 ns | 124.7 ns | 127.1 ns | extracted | `trim` |
-| trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt) | 106.25 to 143.75 ns | 118.0 to 124.5 ns | 118.3 to 129.7 ns | 119.4 to 124.5 ns | extracted | `delay_pvt` |
-| delay at code 31 (trim_range_short) | 125 ns or less | 97.3 ns | 112.7 ns | 87.1 ns | schematic | `trim_range` |
-| delay at code 0 (trim_range_long) | 125 ns or more | 184.6 ns | 216.9 ns | 147.0 ns | schematic | `trim_range` |
-| comparator offset sigma, 30 samples (comparator_offset) | 4 mV or less | 2.39 mV | | | schematic | `offset` |
-| supply current, VDD plus IREF, logic on transistors (supply_current) | 40 uA or less (stretch 25) | 21.77 uA | | | extracted | `supply` |
+| delay after trim at 1.2 V, 27 C (trim_accuracy) | 121.25 to 128.75 ns | 123.900 ns | 124.701 ns | 127.118 ns | extracted | `trim` |
+| trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt) | 106.25 to 143.75 ns | 119.332 to 126.234 ns | 119.633 to 127.676 ns | 120.990 to 126.616 ns | extracted | `delay_pvt` |
+| delay at code 31 (trim_range_short) | 125 ns or less | 95.0268 ns | 108.466 ns | 85.8679 ns | schematic | `trim_range` |
+| delay at code 0 (trim_range_long) | 125 ns or more | 180.74 ns | 213.719 ns | 147.853 ns | schematic | `trim_range` |
+| comparator offset sigma, 30 samples (comparator_offset) | 4 mV or less | 2.387807 mV | | | schematic | `offset` |
+| supply current, VDD plus IREF, logic on transistors (supply_current) | 40 uA or less (stretch 25) | 21.8066 uA | | | extracted | `supply` |
 | model errors over 2000 bits with noise, carrier -5% and +5% (model_carrier_low, model_carrier_high) | 0 | 0, 0 | 0, 0 | 0, 0 | model | `model` |
 | the same at -10% and +10% (stretch) | 0 | 0, 0 | 0, 0 | 0, 0 | model | `model` |
 | fewest bits in one model record (model_bits) | 2000 or more | 2000 | 2000 | 2000 | model | `model` |
-| DATA edge times, model against transistors, 16 bits (model_agreement) | 15 ns or less | 0.911 ns | 0.978 ns | 0.861 ns | model, extracted | `agreement` |
+| DATA edge times, model against transistors, 16 bits (model_agreement) | 15 ns or less | no value: stopped at 20.46 us | 0.952 ns | 0.861 ns | model, extracted | `agreement` |
 | failed checks of the logic bench (logic_bench) | 0 | 0 | | | RTL around the model | `logic_bench` |
 | outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | | RTL and cells | `logic_reset` |
 | routing and DRC violations of the routed logic (flow_routing) | 0 | 0 | | | routed logic | `flow` |
-| setup and hold slack, slow corner, 5% derate | 0 ns or more | 19.2 ns, 0.34 ns | | | routed logic | `flow` |
-| setup and hold slack, fast corner, 5% derate | 0 ns or more | 19.7 ns, 0.14 ns | | | routed logic | `flow` |
-| delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 123.87 ns | 124.61 ns | 127.07 ns | extracted | `signoff sim signoff/usb_path.toml trim` |
+| setup and hold slack, slow corner, 5% derate | 0 ns or more | 19.215 ns, 0.342 ns | | | routed logic | `flow` |
+| setup and hold slack, fast corner, 5% derate | 0 ns or more | 19.659 ns, 0.143 ns | | | routed logic | `flow` |
+| delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 123.866 ns | 124.614 ns | 127.065 ns | extracted | `trim` of `signoff/usb_path.toml` |
 
 The drawn core (`signoff run signoff/usb_path.toml`, `doc/usb_path_layout.png`): 8125 um2,
 566 fF of extracted wiring, no DRC error in the kit's deck, and an LVS match of 133 devices
 and 17 ports. Its row and these figures come from the filters sized for their load and the
-delay line's four-unit threshold sink (`doc/failures.rst`). In the macro's rows above, the trim
-codes, trimmed delays, supply current and agreement are from the last CI run (2784a82); the
-other figures, and the window table below, were printed before that change and were not
-updated. The trim rows of the macro read the whole macro in test mode; the core's own
+delay line's four-unit threshold sink (`doc/failures.rst`). That CI run ended `SIGNOFF FAIL`
+for demod: besides the open rows of `signoff/pending`, the agreement run at tt stopped with
+"timestep too small" at 20.46 us of its transistor link (`agreement/tt/command.log`), so
+model_agreement has no value at tt. The trim rows of the macro read the whole macro in test mode; the core's own
 row drives the core alone with bench mirrors in place of the bias cell. The logic bench, the
 reset test and the flow run once; the flow times its own slow and fast corners, and its DRC
 leaves out the density rules, which belong to the chip after fill.
@@ -105,30 +105,38 @@ The link bench also prints both sides of the timing window (ns; design targets: 
 pulse above the threshold and every other pulse below it, 4.5 sd on each side with noise,
 EDGE at least 10 ns). The first three lines are the link without noise
 (`signoff sim studies/link.toml link_waves --corner tt,ss_cold,ff_hot`, the same deck as
-`make link-quiet`), the next three the sign-off's `link` with noise, and the last three
-offset runs with the noise (`link_offset_lsb_plus` and `link_offset_lsb_minus` at ss_cold, as
-they ran under their earlier names and before the true pulse was picked by its lag, and
-`link_offset_usb_plus` at ff_hot, `signoff sim studies/offset.toml link_offset_usb_plus --corner
-ff_hot`):
+`make link-quiet`), the next three the sign-off's `link` with noise, and the last four the
+sign-off's offset rows with the noise, over PRBS data bits 1 to 32. The lines with noise were
+printed by `.ci/run` on a fresh clone of 70e0d23.
 
 | run | bit errors (bits compared) | shortest true pulse | true pulse mean, sd | threshold seen in the run | true side margin (ns; sd) | widest steady glitch | steady glitch mean, sd | glitch side margin (ns; sd) | widest second pulse (merged by the logic) | narrowest EDGE |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0 (64) | 76.70 | 77.72, 1.00 | 46.80 | 29.90; 30.90 | 8.03 | 6.08, 1.73 | 38.76; 23.60 | 52.18 | 20.86 |
 | ss_cold | 0 (64) | 78.01 | 80.62, 2.45 | 45.90 | 32.11; 14.19 | 11.24 | 7.71, 3.02 | 34.66; 12.65 | 54.12 | 20.24 |
 | ff_hot | 0 (64) | 77.61 | 79.43, 1.90 | 45.64 | 31.97; 17.81 | 9.48 | 7.84, 1.50 | 36.16; 25.13 | 54.53 | 23.26 |
-| tt, noise | 0 (64) | 67.26 | 77.29, 3.68 | 46.84 | 20.42; 8.27 | 20.79 | 6.84, 4.90 | 26.06; 8.17 | 62.85 | 18.67 |
-| ss_cold, noise | 0 (64) | 70.50 | 80.26, 4.47 | 45.97 | 24.52; 7.67 | 23.75 | 7.86, 5.33 | 22.22; 7.15 | 61.69 | 16.87 |
-| ff_hot, noise | 0 (64) | 67.52 | 78.93, 3.98 | 45.68 | 21.84; 8.35 | 24.01 | 8.15, 5.36 | 21.67; 6.99 | 67.84 | 18.00 |
-| ss_cold, noise, +10.1 mV on LSB, data bits 1 to 32 | 3 (32) | 15.67 | 98.30, 26.18 | 44.99 | -29.31; 2.04 | 164.22 | 30.91, 13.65 | -119.23; 1.03 | 47.00 | 17.23 |
-| ss_cold, noise, -10.1 mV on LSB, data bits 1 to 32 | 0 (32) | 20.42 | 91.12, 22.41 | 44.88 | -24.46; 2.06 | 157.32 | 24.03, 13.66 | -112.44; 1.53 | 57.46 | 22.12 |
-| ff_hot, noise, +10.1 mV on USB, data bits 1 to 32 | 5 (32) | 66.18 | 79.05, 4.85 | 45.16 | 21.02; 6.99 | 55.60 | 30.66, 11.00 | -10.44; 1.32 | 87.87 | 17.26 |
+| tt, noise | 0 (64) | 68.02 | 78.08, 3.55 | 47.54 | 20.48; 8.61 | 21.14 | 6.56, 4.78 | 26.40; 8.58 | 62.93 | 17.98 |
+| ss_cold, noise | 0 (64) | 67.61 | 79.92, 4.04 | 46.56 | 21.05; 8.25 | 19.34 | 6.83, 4.52 | 27.22; 8.80 | 63.43 | 17.10 |
+| ff_hot, noise | 0 (64) | 73.66 | 82.07, 3.10 | 46.71 | 26.95; 11.41 | 27.86 | 9.21, 5.88 | 18.85; 6.38 | 65.76 | 18.08 |
+| ss_cold, noise, +10.1 mV on LSB | 1 (32) | 0.00 | 65.90, 40.90 | 45.56 | -45.56; 0.50 | 46.81 | 26.29, 7.82 | -1.24; 2.47 | 128.69 | 17.37 |
+| ss_cold, noise, -10.1 mV on LSB | 0 (32) | 0.00 | 65.37, 41.47 | 45.56 | -45.56; 0.48 | 41.80 | 25.60, 7.84 | 3.76; 2.55 | 124.98 | 20.65 |
+| ff_hot, noise, +10.1 mV on USB | 2 (32) | 72.32 | 82.11, 3.41 | 46.29 | 26.03; 10.50 | 51.42 | 26.06, 11.68 | -5.13; 1.73 | 86.13 | 17.94 |
+| ff_hot, noise, -10.1 mV on USB | 6 (32) | 75.32 | 81.98, 3.98 | 46.24 | 29.08; 8.99 | 55.16 | 28.80, 12.01 | -8.93; 1.45 | 86.35 | 17.99 |
 
-With noise the true side keeps 7.67 to 8.35 sd and the glitch side 6.99 to 8.17 sd at the three
-corners, against the 4.5 sd design target; the model keeps 5.76 sd or more on each side at
-carrier -5% and +5% and 4.67 sd at -10%.
+With noise the true side keeps 8.25 to 11.41 sd and the glitch side 6.38 to 8.80 sd at the three
+corners, against the 4.5 sd design target. The model keeps 6.63 sd or more on the true side and
+7.06 sd or more on the glitch side at carrier -5% and +5%, and at -10% its sides fall to 5.30
+and 4.62 sd (`model` in the same CI run).
 
-The offset rows put the pair's offset difference at plus and minus 3 sigma (10.1 mV) on the
-weaker path at each extreme corner, as a source in series with the positive input of one
+In the two LSB lines the true pulse reads 0.00 ns, and the true pulse mean and sd take that
+zero in, so they are not margins. On five reversals at +10.1 mV and seven at -10.1 mV no XOR
+pulse starts within 70 ns of the usual lag (about 44 ns), where the bench looks for the true
+pulse. Either one pulse of 113 to 129 ns starts 144 to 145 ns after the reversal, or a pulse
+of 35 to 38 ns at 107 to 110 ns is followed by one of 78 to 87 ns at 170 to 185 ns, and EDGE
+rises 191 to 230 ns after the reversal (read off each run's `link_waves.npz` of that CI run).
+The bit is still taken, since the logic accepts an EDGE anywhere in the bit.
+
+The offset rows put the pair's offset difference at plus and minus 3 sigma (10.1 mV, 3 times
+sqrt(2) times the 2.39 mV sigma of one comparator) on the weaker path at each extreme corner, as a source in series with the positive input of one
 comparator: the LSB comparator at ss_cold and the USB comparator at ff_hot (`--offset-on`).
 The comparator then sees its filter output (LPP or HPP) minus the offset, the same sign as the
 model's. The USB comparator sits in the drawn core, so `link/offset.py` writes a copy of the
@@ -139,14 +147,14 @@ waveforms, and `scripts/lost_bits.py` names the cause of each lost bit.
 
 | row | corner | bit errors (32 compared) | widest glitch against the threshold | lost bits (`scripts/lost_bits.py`) |
 |---|---|---|---|---|
-| offset_link_lsb_plus | ss_cold | 1 | 46.85 ns, 45.63 ns | 1 glitch through the threshold |
-| offset_link_lsb_minus | ss_cold | 0 | 41.85 ns, 45.62 ns | |
-| offset_link_usb_plus | ff_hot | 2 | 51.43 ns, 46.11 ns | 2 glitches through the threshold |
-| offset_link_usb_minus | ff_hot | 6 | 55.14 ns, 46.06 ns | 4 glitches through the threshold, 2 with no cause found |
+| offset_link_lsb_plus | ss_cold | 1 | 46.81 ns, 45.56 ns | 1 glitch through the threshold |
+| offset_link_lsb_minus | ss_cold | 0 | 41.80 ns, 45.56 ns | |
+| offset_link_usb_plus | ff_hot | 2 | 51.42 ns, 46.29 ns | 2 glitches through the threshold |
+| offset_link_usb_minus | ff_hot | 6 | 55.16 ns, 46.24 ns | 4 glitches through the threshold, 2 with no cause found |
 
-No CARRIER pulse was missing or extra in any of them. These are the runs of the design as it
-stands (filters sized for their load, `signoff sim signoff/demod.toml BENCH --corner CORNER`,
-the same figures as the last CI run).
+No CARRIER pulse was missing or extra in any of them. The figures were printed by `.ci/run` on
+a fresh clone of 70e0d23, and the causes are `scripts/lost_bits.py` on that run's
+`link_waves.npz`.
 
 The offset moves one comparator's edges of one polarity, so the link prints the window's
 figures twice more: the true pulses after reversals into + and into -, and the steady
@@ -168,9 +176,8 @@ Bits 33 to 64 of each sign on the LSB comparator run outside CI (`make link-offs
 +10.1 mV they lost 20 bits with slipped clocks (16 windows held one clock), and at -10.1 mV
 the run stopped with "timestep too small" at 9.75 us (listed as
 `link_offset_late_minus_stall`); the same records with the noise as a PWL source lost 20 and
-0. The model with the same offsets loses 37 and 645 of 2000 bits at ss_cold, and its rows are
-pending too. The two LSB lines of the table above were sorted while the true pulse was the
-widest one in the window, so their window figures are not margins (a 164 ns "glitch").
+0. The model with the same offsets loses 8 and 7 of 2000 bits at ss_cold and 0 and 1 at tt
+(`.ci/run` on a fresh clone of 70e0d23), and its rows are pending too.
 `make link-offset-corners` runs both signs on both comparators at every corner and +3 sigma
 on the weaker path at ss_cold_high and ff_hot_low, and collects one table.
 
@@ -181,25 +188,26 @@ It holds the trim code that the search picks at the corner (15 at tt, 22 at ss_c
 ff_hot) so that no search runs. EDGE is read against half the present supply once the supply
 is above 0.3 V. Each comparator's offset loop is read as v(HOLD) against v(REF) before the
 preamble and at the end, where the comparator has those ports; the comparator in this design has none, and the bench
-prints "not present". Figures from the last CI run (2784a82), on the extracted core:
+prints "not present". Figures from `.ci/run` on a fresh clone of 70e0d23, on the extracted core:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| EDGE pulses during the ramp and the idle bits (startup_edge_before_preamble) | 0 | 0 | 1 |
+| EDGE pulses during the ramp and the idle bits (startup_edge_before_preamble) | 0 | 0 | 0 |
 | EDGE pulses from the release of RST_N to the preamble (startup_edge_after_reset) | 0 | 0 | 0 |
 | CARRIER and USBD rises in the last 2 us of idle bits, 4 sent (startup_carrier_toggles, startup_usbd_toggles) | 4, 4 | 4, 4 | 4, 4 |
 | preamble ones lost (startup_preamble) | 0 | 0 | 0 |
-| first EDGE after the preamble's first reversal | 109.2 ns | 110.6 ns | 104.5 ns |
+| first EDGE after the preamble's first reversal | 109.3 ns | 110.7 ns | 104.8 ns |
 | v(HOLD) against v(REF) | not present | not present | not present |
 
-The EDGE pulse at ff_hot (also at tt before the filters were resized) comes at about 0.5 V of supply, when CARRIER starts
-toggling one carrier cycle before USBD and the XOR stays high long enough to pass the
-deglitcher. RST_N holds the capture clear then, so no bit is taken, but the row stays pending
-as written.
+Before RST_N gated the XOR (at 2784a82) one EDGE pulse rose at ff_hot at about 0.5 V of
+supply, when CARRIER starts toggling one carrier cycle before USBD and the XOR stays high long
+enough to pass the deglitcher. With the gate no EDGE rises before the release at any corner.
 
-Every bench runs with abstol 1e-13 A and gmin 1e-15 S, without which the supply deck and one
-mismatch sample stopped at comparator edges, and the offset row is met against its 4 mV
-limit but misses the 2 mV design target; see `doc/failures.rst`. Corners, crossings, noise
+Every bench of `signoff/demod.toml` and of the studies runs with abstol 1e-13 A and gmin
+1e-15 S, without which the supply deck and one mismatch sample stopped at comparator edges.
+`signoff/usb_path.toml` sets only `method=gear reltol=1e-4`, so the core's own trim runs at
+ngspice's default abstol and gmin. The offset row is met against its 4 mV limit but misses
+the 2 mV design target (`doc/failures.rst`). Corners, crossings, noise
 with the carrier at -5% and +5%, and the 30 mismatch samples are recorded in
 `doc/corners.rst` (one mismatch sample stalled and is a listed miss).
 
@@ -212,8 +220,9 @@ samples a breakpoint; the waveform is the same, and 6 us of the noisy link at tt
 less time (`ngspice -b` on the run's deck).
 
 What stays unmet (the offset rows above, one mismatch sample, the stalled offset record
-outside CI, the EDGE pulse during the supply ramp, the wire loads of the schematic cells' inner nodes and three design targets) stands in `signoff/pending`
-with its figure and reason. Design failures met so far,
+outside CI, the wire loads of the schematic cells' inner nodes and three design targets)
+stands in `signoff/pending` with its figure and reason. The agreement run that stopped at tt
+in the last CI run is not listed there yet. Design failures met so far,
 with cause and fix, are in `doc/failures.rst`, and the reviews of the architecture and of
 its changes are in `doc/design_review.rst`.
 
@@ -239,14 +248,13 @@ the open items):
 
 `.ci/run` installs what the tests need and runs `make test`, and prints each run's start and
 length from sign-off's run folders (`scripts/bench_times.py`). The last whole run, on a fresh
-clone of 2784a82 with an empty HOME and 8 cores, took 35.3 minutes and 219.9 CPU-minutes (user
-plus sys of `time .ci/run`), over CI's budget of 30 minutes and 200 CPU-minutes, and ended
-with `SIGNOFF FAIL` for demod: every failed row stands in `signoff/pending`, but the planted
-fault `lowpass_decoupling_unit` was not counted as caught because the faulted model bench
-stopped in the solver at ss_cold (it is now listed in `signoff/pending`, after that run, so a
-run of the present main is expected to end `SIGNOFF OPEN`; that run was not made).
-usb_path ended `SIGNOFF PASS`. The run before the design change, on eb3de60, took 25.0 minutes
-and 155 CPU-minutes.
+clone of 70e0d23 with 8 cores, took 22.2 minutes and 141.9 CPU-minutes (user plus sys of
+`time .ci/run`), inside CI's budget of 30 minutes and 200 CPU-minutes. It ended with
+`SIGNOFF FAIL` for demod: every failed row but one stands in `signoff/pending`, and the one
+that does not is model_agreement, whose transistor link at tt stopped with "timestep too
+small" at 20.46 us. All three planted faults of demod were caught, and usb_path ended
+`SIGNOFF PASS`.
+
 Runs kept outside CI are
 make targets, each on the extracted core:
 
