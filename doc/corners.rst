@@ -161,8 +161,11 @@ comparator's input offset moved by +10.1 and -10.1 mV, 3 sigma of the pair's mea
 offset difference) at ss_cold, all with the extracted usb_path, from ``signoff sim
 signoff/demod.toml BENCH --corner CORNER``. The margins in sd are the distance from the
 threshold measured in the same run, in units of the pulse population's own sd. The noisy
-link has since become the configuration's ``link`` bench (``link_noise`` is gone), and the
-whole sign-off of ``.ci/run`` printed the same noisy figures from it, to 0.01 ns.
+link has since become the configuration's ``link`` bench (``link_noise`` is gone). The rows
+below are those of the earlier design and were not rerun. With noise the present design
+printed other figures in ``.ci/run`` on a fresh clone of 70e0d23 (at ss_cold a shortest true
+pulse of 67.61 ns against 70.53 ns here, and a narrowest EDGE of 17.10 ns against 17.03 ns),
+and those are in the README's window table.
 
 .. list-table::
    :header-rows: 1

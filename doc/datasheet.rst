@@ -148,8 +148,11 @@ estimated wire loads. In the column *from*, *extracted* marks a transistor bench
 the extracted usb_path, *schematic* one that holds no part of it, and *model* a figure of the
 real-number model, whose parameters the same run takes from the transistor blocks at the
 corner. Every figure below was printed by one whole ``signoff run signoff/demod.toml``, the
-sign-off that ``.ci/run`` runs (``make test`` on a fresh clone, 8 cores), except the core row,
-which comes from ``signoff run signoff/usb_path.toml`` in the same CI run. Each bench can be
+sign-off that ``.ci/run`` runs (``make test`` on a fresh clone of 70e0d23, 8 cores), except the
+core row, which comes from ``signoff run signoff/usb_path.toml`` in the same CI run. That run
+ended ``SIGNOFF FAIL``: the agreement bench at tt stopped with "timestep too small" at 20.46 us
+of its transistor link, so model_agreement has no figure at tt, and the offset rows are open
+(section Open items). Each bench can be
 rerun alone with ``signoff sim signoff/demod.toml BENCH --corner CORNER``. The link bench runs
 with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
 
@@ -173,49 +176,49 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``link``
    * - trim code picked at 1.2 V and 27 C (design target, not a row)
      - 3 to 28
-     - 16
-     - 23
-     - 8
+     - 15
+     - 22
+     - 7
      - extracted
      - ``trim``, ``link``
    * - delay after trim at 1.2 V and 27 C (trim_accuracy)
      - 121.25 to 128.75 ns
-     - 123.1 ns
-     - 127.0 ns
-     - 123.7 ns
+     - 123.900 ns
+     - 124.701 ns
+     - 127.118 ns
      - extracted
      - ``trim``
    * - trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt)
      - 106.25 to 143.75 ns
-     - 118.0 to 124.5 ns
-     - 118.3 to 129.7 ns
-     - 119.4 to 124.5 ns
+     - 119.332 to 126.234 ns
+     - 119.633 to 127.676 ns
+     - 120.990 to 126.616 ns
      - extracted
      - ``delay_pvt``
    * - delay at code 31 (trim_range_short)
      - 125 ns or less
-     - 97.3 ns
-     - 112.7 ns
-     - 87.1 ns
+     - 95.0268 ns
+     - 108.466 ns
+     - 85.8679 ns
      - schematic
      - ``trim_range``
    * - delay at code 0 (trim_range_long)
      - 125 ns or more
-     - 184.6 ns
-     - 216.9 ns
-     - 147.0 ns
+     - 180.74 ns
+     - 213.719 ns
+     - 147.853 ns
      - schematic
      - ``trim_range``
    * - comparator offset sigma, 30 mismatch samples (comparator_offset)
      - 4 mV or less
-     - 2.39 mV
+     - 2.387807 mV
      - tt only
      - tt only
      - schematic
      - ``offset``
    * - supply current, VDD plus IREF, logic on transistors (supply_current)
      - 40 uA or less (stretch 25)
-     - 21.9 uA
+     - 21.8066 uA
      - tt only
      - tt only
      - extracted
@@ -243,9 +246,9 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``model``
    * - recovered-data edge times, model against transistors, 16 bits (model_agreement)
      - 15 ns or less
-     - 0.90 ns
-     - 0.96 ns
-     - 0.82 ns
+     - no value (stopped at 20.46 us)
+     - 0.952 ns
+     - 0.861 ns
      - model and extracted
      - ``agreement``
    * - failed checks of the self-checking logic bench (logic_bench)
@@ -271,23 +274,23 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``flow``
    * - worst setup and hold slack, 5% derate, slow corner (flow_setup_slow, flow_hold_slow)
      - 0 ns or more
-     - 19.2 ns, 0.34 ns
+     - 19.215 ns, 0.342 ns
      - one run
      - one run
      - routed logic
      - ``flow``
    * - the same, fast corner (flow_setup_fast, flow_hold_fast)
      - 0 ns or more
-     - 19.7 ns, 0.14 ns
+     - 19.659 ns, 0.143 ns
      - one run
      - one run
      - routed logic
      - ``flow``
    * - delay of the drawn core alone after trim (usb_path_trim_accuracy)
      - 121.25 to 128.75 ns
-     - 123.87 ns
-     - 124.61 ns
-     - 127.07 ns
+     - 123.866 ns
+     - 124.614 ns
+     - 127.065 ns
      - extracted
      - ``trim`` of usb_path.toml
 
@@ -299,9 +302,9 @@ script times its own slow and fast corners, and its setup slack is set by the 20
 the asynchronous paths (the register paths keep about 226 ns). The flow's DRC runs the kit's
 deck without its density rules, which belong to the chip after fill.
 
-The model's window keeps, with noise, at least 5.76 sd on the true side and 7.42 sd on the
-glitch side at carrier -5% over the three corners, and 7.37 and 7.24 sd at +5%; at -10% the
-sides fall to 4.67 and 4.70 sd (``model``). Its true pulse runs about 5 ns short of the
+The model's window keeps, with noise, at least 6.63 sd on the true side and 7.29 sd on the
+glitch side at carrier -5% over the three corners, and 8.57 and 7.06 sd at +5%. At -10% the
+sides fall to 5.30 and 4.62 sd (``model`` in the same CI run). Its true pulse runs about 5 ns short of the
 transistors' (72.6 against 77.7 ns at tt without noise). Agreement rests on the five DATA
 edges of its 16 bits.
 
@@ -373,10 +376,10 @@ are the distance from the threshold in units of the population's own sd.
    measured in the run (EDGE rise minus XOR rise on the true pulses). The numbers are the
    margins to the shortest true pulse and to the widest steady glitch.
 
-With 3 mV rms of white noise to 10 MHz at the pins (``link`` of the sign-off, fixed seed) the
-link loses no bit at any corner, and the true side keeps 7.67 to 8.35 sd and the glitch side
-6.99 to 8.17 sd (shortest true pulse 67.3 to 70.5 ns, widest steady glitch 20.8 to 24.0 ns,
-threshold 45.7 to 46.8 ns). With the carrier at -5% and +5% and the same noise at ss_cold and
+With 3 mV rms of white noise to 10 MHz at the pins (``link`` of the sign-off, fixed seed, in
+the CI run of the section Results) the link loses no bit at any corner, and the true side keeps
+8.25 to 11.41 sd and the glitch side 6.38 to 8.80 sd (shortest true pulse 67.61 to 73.66 ns,
+widest steady glitch 19.34 to 27.86 ns, threshold 46.56 to 47.54 ns). With the carrier at -5% and +5% and the same noise at ss_cold and
 ff_hot (``make study-carrier-noise``) no bit is lost and each side keeps 5.25 sd or more. Over
 30 mismatch samples at tt (``make link-mismatch``, 32 data bits each) 29 samples lost no bit
 and one stopped in the solver. These studies are recorded in ``doc/corners.rst``.
@@ -384,9 +387,9 @@ and one stopped in the solver. These studies are recorded in ``doc/corners.rst``
 Supply current
 --------------
 
-The macro draws 21.9 uA from VDD and IREF together at tt, 1.2 V and 27 C, averaged over 8 us of
-running data with the logic as the kit's transistor-level standard cells (``signoff sim
-signoff/demod.toml supply --corner tt``, extracted usb_path). The design budget is 8 uA for
+The macro draws 21.8066 uA from VDD and IREF together at tt, 1.2 V and 27 C, averaged over 8 us
+of running data with the logic as the kit's transistor-level standard cells (``supply`` in the
+CI run of the section Results, extracted usb_path). The design budget is 8 uA for
 each comparator, 4 uA for the delay line, 2 uA for the deglitcher, 2 uA plus IREF for the bias,
 and under 1 uA for the logic.
 
