@@ -77,8 +77,8 @@ figures come from that reading. Figures in the last column name the run that gav
        an edge window in the logic once locked.
      - ``link`` runs with 3 mV rms noise at every corner in CI. ``model`` at every corner
        (2000 bits with noise, carrier -5, +5, -10 and +10%): 0 errors, with the window's
-       true and glitch sides at 6.70 and 7.53 sd at tt and 5.78 and 7.77 sd at ss_cold
-       (carrier -5%).
+       true and glitch sides at 6.96 and 7.29 sd at tt and 6.63 and 7.41 sd at ss_cold
+       (carrier -5%, ``.ci/run`` on a fresh clone of 70e0d23).
    * - 5
      - A counter on CARRIER rises cannot put BCLK half a bit after the boundary, since
        reversals add or drop half a carrier cycle.
@@ -163,7 +163,8 @@ figures come from that reading. Figures in the last column name the run that gav
      - ``edge_threshold`` at 1.08, 1.2 and 1.32 V at every corner: 43.2 to 49.2 ns, 6 to
        7.5% lower at 1.32 V than at 1.08 V, 4.6 to 5.5% against the trimmed delay
        (``doc/failures.rst``, open against the 5% target). The link prints the threshold
-       it sees: 45.6 to 46.8 ns at the three corners (``link``, extracted core).
+       it sees: 46.56 to 47.54 ns at the three corners (``link`` with noise, extracted core,
+       ``.ci/run`` on a fresh clone of 70e0d23).
    * - 13
      - The link bench leaves the second XOR pulse out of every figure, although it takes
        the one-shot's ramp to within 20 mV of its trip at ss_cold.
@@ -201,8 +202,9 @@ figures come from that reading. Figures in the last column name the run that gav
        seed) prints the mean and sd of the true pulses and steady glitches and each side's
        margin in sd. The faster comparator lengthens the true pulse.
      - ``link`` at every corner in CI runs with the noise, with the extracted core:
-       0 errors; the true side keeps 7.7 to 8.3 sd and the glitch side 6.9 to 8.2 sd
-       (true pulse 77.3 to 80.3 ns mean, 3.7 to 4.5 ns sd; ``doc/corners.rst``). At carrier
+       0 errors; the true side keeps 8.25 to 11.41 sd and the glitch side 6.38 to 8.80 sd
+       (true pulse 78.08 to 82.07 ns mean, 3.10 to 4.04 ns sd; ``.ci/run`` on a fresh clone
+       of 70e0d23). At carrier
        -5% and +5% at ss_cold and ff_hot (``make study-carrier-noise``): 0 errors, each
        side 5.25 sd or more.
    * - 17
@@ -311,7 +313,7 @@ figures come from that reading. Figures in the last column name the run that gav
        (widest 55.60 ns against 45.16 ns; ``signoff sim studies/offset.toml
        link_offset_usb_plus --corner ff_hot``, then ``scripts/lost_bits.py``). With the filters
        sized for their load the four rows lose 1, 0, 2 and 6 bits (LSB +, LSB -, USB +, USB -;
-       ``.ci/run`` at 2784a82), each bit read a glitch through the threshold or with no cause
+       ``.ci/run`` on a fresh clone of 70e0d23), each bit read a glitch through the threshold or with no cause
        found, and no CARRIER slip; open in ``signoff/pending``.
    * - 31
      - The offset budget was one comparator's. The XOR sees the pair's difference, and the
