@@ -262,6 +262,8 @@ make targets, each on the extracted core:
 |---|---|
 | `make crossings` | each block's shortest bench and the link (32 data bits) at the four crossings of the specification's ranges (`doc/corners.rst`) |
 | `make link-mismatch` | the link (32 data bits) over 30 fixed-seed mismatch samples at tt, each with its own trim search |
+| `make link-mismatch-sample SAMPLE=N` | sample N of `make link-mismatch` alone (signoff gives sample N the ngspice seed N, and the link draws that sample's mismatch itself) |
+| `make link-mismatch-noise` | the same 30 samples with 3 mV rms of noise at ss_cold, each with its own trim search and its waveforms kept, then their table (`scripts/mismatch_table.py`, `build/link_mismatch_noise/table.rst`); about 15 CPU-minutes a sample |
 | `make study-offset` | the link at tt with the comparator pair's offset difference fixed at +8, -8 and +10.3 mV |
 | `make study-carrier` | the link with the carrier at -5% and +5% at every corner |
 | `make study-carrier-noise` | the same with 3 mV rms of noise, at ss_cold and ff_hot |
@@ -273,7 +275,7 @@ make targets, each on the extracted core:
 | `make link-offset-corners` | the four offset benches of the sign-off (each sign on each comparator, with noise, 32 data bits) at every corner, `link_offset_lsb_plus` at ss_cold_high and `link_offset_usb_plus` at ff_hot_low, then one table of bit errors, window figures by polarity and lost bits (`build/link_offset_corners/summary.md`) |
 | `make lost-bits` | the cause of each lost bit in the saved link runs under `LOST_BITS_RUNS` (by default those of `make link-offset-corners`) |
 | `make startup` | the power-up bench at every corner |
-| `make datasheet-plots` | the link at every corner with its waveforms, the delay per code and the trimmed delay over supply and temperature (`studies/datasheet.toml`), then the datasheet's plots in doc/ |
+| `make datasheet-plots` | the link at every corner with its waveforms, the delay per code and the trimmed delay over supply and temperature (`studies/datasheet.toml`), then the datasheet's plots in doc/ and its BCLK and DATA timing table (`scripts/bclk_timing.py`) |
 | `make layout`, `make layout-png` | the drawn core (build/usb_path.gds), its extraction, and `doc/usb_path_layout.png` |
 
 The block design benches (`comparator_speed`, `delay_codes`, `edge_threshold`) run on the
