@@ -869,3 +869,14 @@ EDGE that the capture flop takes as a reversal, and that a glitch on RST_N split
 Fix: the output is the single skewed inverter again, and the XOR is gated by RST_N ahead of the
 ramps (a NAND and an inverter), so while RST_N is low the latch stays reset, and a release or a
 glitch of RST_N acts only as the start or end of an XOR pulse.
+
+Agreement link stops at tt
+--------------------------
+
+In ``.ci/run`` on a fresh clone of 70e0d23 the transistor link of ``agreement`` at tt (16 bits,
+no noise, code 15) stopped with "timestep too small" at 20.46 us, so model_agreement had no
+value at tt and demod ended ``SIGNOFF FAIL``. The same bench ran through at ss_cold and ff_hot
+(0.952 and 0.861 ns). The last line that ngspice logged before the stop was the kit's warning
+that the low-pass filter's resistor (``xdut.xlp.xrp``) exceeds its vmax. Cause: not found. The
+stop is at nearly the time of the mismatch sample's stop below (20.71 us), with the same solver
+options. Status: open, not yet listed in ``signoff/pending``.
