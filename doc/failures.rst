@@ -877,7 +877,6 @@ In ``.ci/run`` on a fresh clone of 70e0d23 the transistor link of ``agreement`` 
 no noise, code 15) stopped with "timestep too small" at 20.46 us, so model_agreement had no
 value at tt and demod ended ``SIGNOFF FAIL``. The same bench ran through at ss_cold and ff_hot
 (0.952 and 0.861 ns). The last line that ngspice logged before the stop was the kit's warning
-that the low-pass filter's resistor (``xdut.xlp.xrp``) exceeds its vmax. Cause: not found. The
-stop is at nearly the time of the mismatch sample's stop (entry "Mismatch sample stalls at a
-comparator edge", 20.71 us), with the same solver
-options. Status: open, not yet listed in ``signoff/pending``.
+that the low-pass filter's resistor (``xdut.xlp.xrp``) exceeds its vmax. Cause: not found.
+The stop comes at nearly the time of the mismatch sample's (entry "Mismatch sample stalls at a
+comparator edge", 20.71 us). Status: open, not yet listed in ``signoff/pending``.
