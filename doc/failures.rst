@@ -328,11 +328,19 @@ Core trim read at the default tolerance
 ---------------------------------------
 
 ``signoff/usb_path.toml`` first ran at ngspice's default ``reltol=1e-3``, where the trim
-procedure on the extracted core alone picked codes 15, 23 and 7 and read 126.88, 122.23 and
-127.11 ns at tt, ss_cold and ff_hot (``signoff sim signoff/usb_path.toml trim``). At
-``reltol=1e-4``, the tolerance of every other configuration, the same extraction gave codes
-16, 23 and 8 and 122.95, 122.97 and 123.61 ns (the same command). Cause: at 1e-3 the edge times of the slowly ramping starved stages move
-by several ns, a step of 3 to 4% of the delay. Fix: usb_path.toml runs at ``reltol=1e-4``.
+procedure on the first extraction of the core alone picked codes 15, 23 and 7 and read 126.88,
+122.23 and 127.11 ns at tt, ss_cold and ff_hot (``signoff sim signoff/usb_path.toml trim``).
+At ``reltol=1e-4``, the tolerance of every other configuration, the same extraction gave codes
+16, 23 and 8 (the same command). Cause: at 1e-3 the edge times of the slowly ramping starved
+stages move by several ns, a step of 3 to 4% of the delay. Fix: usb_path.toml runs at
+``reltol=1e-4``.
+
+On the extraction of 70e0d23 the two tolerances lie closer. At ``reltol=1e-4`` the core alone
+picked codes 15, 22 and 7 and read 123.866, 124.614 and 127.065 ns (``.ci/run`` on a fresh
+clone of 70e0d23). At 1e-3 it picked 15 and 22 and read 123.557 and 124.423 ns at tt and
+ss_cold, and at ff_hot the transient stopped with "timestep too small" at 0.62 us on node
+NREF (``signoff sim`` of ``trim`` on a copy of usb_path.toml with ``options = "method=gear"``,
+at 25c9f93). The core's configuration sets no abstol or gmin, unlike ``signoff/demod.toml``.
 
 Link loses bits with 3 sigma of offset difference and noise
 -----------------------------------------------------------
@@ -359,10 +367,10 @@ moves; the steps before it were 1 ns. This is the solver trouble of the supply b
 now in a link deck with the logic as a co-simulated model. The same sample with
 ``abstol=1e-13 gmin=1e-15`` added to its header ran through with no bit lost (figures in
 ``doc/corners.rst``). Status: open. The link benches in CI keep the configuration's options,
-under which all their runs have gone through. Every configuration now runs with the supply
-deck's tolerances, and a whole sign-off ran through with them (entry "Sign-off run over its
-time budget"); the 30-sample study has not been rerun whole with them, so sample 24 stays a
-listed miss.
+under which all their runs have gone through. Every configuration but
+``signoff/usb_path.toml`` now runs with the supply deck's tolerances, and a whole sign-off ran
+through with them (entry "Sign-off run over its time budget"); the 30-sample study has not
+been rerun whole with them, so sample 24 stays a listed miss.
 
 Reversal plot showed no reversal
 --------------------------------
