@@ -572,16 +572,19 @@ Open items
 
 The macro is not released. These items stand in ``signoff/pending``:
 
-* With the comparator pair's offset difference at 3 sigma (10.1 mV) on the weaker path and
-  3 mV rms of noise, the transistor link loses bits in its first 32 PRBS data bits: 1 with
+* With the comparator pair's offset difference at 3 sigma of that difference (10.1 mV, from
+  2.39 mV sigma a comparator) on the weaker path and 3 mV rms of noise, the transistor link
+  loses bits in its first 32 PRBS data bits: 1 with
   +10.1 mV on the LSB comparator at ss_cold (none at -10.1 mV), and 2 and 6 with +10.1 and
   -10.1 mV on the USB comparator at ff_hot. Each lost bit read is a zero taken as a one after a
   glitch crossed the deglitch threshold; no CARRIER pulse was lost. A duty-cycle offset loop in
   each comparator removed every such loss but doubled the simulation time of the sign-off
   (``doc/offset_loop.rst``), so it is not in this release.
-* The model with the same offsets and noise loses bits over 2000 (37 at ss_cold with
-  +10.1 mV, 645 at ss_cold with -10.1 mV). The cause of the difference from the transistor
-  records is not found.
+* The model with the same offsets and noise loses bits over 2000 (8 at ss_cold with
+  +10.1 mV, 7 at ss_cold and 1 at tt with -10.1 mV, in the CI run of the section Results). The
+  cause of the difference from the transistor records is not found.
+* In that CI run the agreement bench's transistor link at tt stopped in the solver at 20.46 us,
+  so model_agreement has no figure at tt.
 * One of the 30 mismatch samples of ``make link-mismatch`` stopped with "timestep too small".
   Rerun with tighter solver tolerances it lost no bit.
 * Bits 33 to 64 of the offset record at -10.1 mV (``make link-offset-late``) stopped in the
