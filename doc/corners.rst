@@ -412,7 +412,7 @@ sample    code    errors    shortest true   threshold   true margin   widest gli
 21        14      0         76.51           44.98       31.52         8.73            36.25           53.49           23.74
 22        17      0         80.36           47.96       32.40         17.62           30.34           61.38           17.95
 23        16      0         78.37           44.40       33.97         14.25           30.15           58.62           29.63
-24        16      stalled   -               -           -             -               -               -               -
+24        14      0         69.99           50.88       19.11         19.91           30.97           63.78           30.86
 25        14      0         74.27           49.06       25.21         3.62            45.44           49.18           18.80
 26        15      0         70.79           47.09       23.71         7.59            39.50           53.57           25.74
 27        15      0         75.13           44.52       30.61         7.56            36.96           50.65           22.75
@@ -421,22 +421,34 @@ sample    code    errors    shortest true   threshold   true margin   widest gli
 30        15      0         72.03           48.40       23.63         6.26            42.14           50.04           18.95
 ========  ======  ========  ==============  ==========  ============  ==============  ==============  ==============  ===============
 
-29 of the 30 samples recovered all 32 bits. Over those 29 the true side keeps 18.15 ns or
+29 of the 30 samples recovered all 32 bits on that design. Over those 29 the true side keeps 18.15 ns or
 more (sample 15: shortest true pulse 66.18 ns, code 18) and the glitch side 24.61 ns or more
 (sample 16: widest steady glitch 23.14 ns); thresholds span 44.40 to 49.51 ns, the narrowest
 EDGE is 17.19 ns, and the trim search picked codes 12 to 19. Mismatch moves the two
 comparators' edges apart, so the steady glitches widen (widest 3.6 to 24.0 ns against 8.0 ns
 at tt without mismatch) and the true pulses spread (sd up to 9.0 ns within one sample).
 
-Sample 24's transient stopped at 20.71 us with "timestep too small" (trim code 16 picked
-before it). Its link deck rerun by ngspice alone stopped at the same time, with the LSB
-comparator's hysteresis stage switching (node HB falling, STAGE2 starting to rise) as a
-delay stage of usb_path moved; the same sample rerun with the supply deck's tolerances
-added to its header (``abstol=1e-13 gmin=1e-15``; ``python3 -m link --code 16 --data-bits=32``
-on the sample's own header and netlist) recovered all 32 bits: shortest true pulse 75.74 ns,
-threshold 46.31 ns, widest steady glitch 13.91 ns, widest second pulse 58.98 ns, narrowest
-EDGE 30.84 ns. Sample 24 stays a listed miss in ``signoff/pending``
-(``doc/failures.rst``).
+Rows 1 to 23 and 25 to 30 ran on the design recorded at fa85836, with ngspice's default
+abstol and gmin. There sample 24's transient stopped at 20.71 us with "timestep too small"
+(trim code 16 picked before it). Its link deck rerun by ngspice alone stopped at the same
+time, with the LSB comparator's hysteresis stage switching (node HB falling, STAGE2 starting
+to rise) as a delay stage of usb_path moved; the same sample rerun with the supply deck's
+tolerances added to its header (``abstol=1e-13 gmin=1e-15``; ``python3 -m link --code 16
+--data-bits=32`` on the sample's own header and netlist) recovered all 32 bits: shortest true
+pulse 75.74 ns, threshold 46.31 ns, widest steady glitch 13.91 ns, widest second pulse
+58.98 ns, narrowest EDGE 30.84 ns.
+
+Row 24 is sample 24 run alone on the design of 70e0d23 with the configuration's present
+options (``make link-mismatch-sample SAMPLE=24`` at eb9544f, which runs ``signoff sim
+studies/link.toml link_mismatch_sample -D mismatch_sample=24 --corner tt``). It ran through,
+its trim search picked code 14, and it lost none of its 32 bits. It comes from a later design
+than the other rows (without mismatch that design picks code 15 at tt, where the rows' design
+picked 16), so it is not one of a set with them. signoff numbers the samples of a run from 1
+and gives sample N the ngspice seed N, and ``--samples`` takes 2 or more, so the sample is
+drawn by the link itself (``--mismatch-sample``): it loads the kit's mismatch sections and
+sets the seed in the run's header. That header is the one signoff writes for sample 24, line
+for line (checked against the ``offset`` bench's sample 24 in ``.ci/run`` on a fresh clone of
+70e0d23).
 
 Earlier, on the schematic with the first comparator and deglitcher, six samples at tt lost
 no bit.
