@@ -372,6 +372,13 @@ under which all their runs have gone through. Every configuration but
 through with them (entry "Sign-off run over its time budget"); the 30-sample study has not
 been rerun whole with them, so sample 24 stays a listed miss.
 
+On the design of 70e0d23 sample 24 alone at tt ran through and lost no bit (``make
+link-mismatch-sample SAMPLE=24``, code 14). The same 30 samples with 3 mV rms of noise at
+ss_cold (``make link-mismatch-noise``) stopped twice with "timestep too small": sample 14 at
+36.21 us, after the kit's vmax warning on the LSB comparator's resistor ``xdut.xcmp.xrb``, and
+sample 24 at 7.98 us (``doc/corners.rst``). Cause: not found; neither deck was rerun with its
+nodes saved. Status: open, both listed misses of that study.
+
 Reversal plot showed no reversal
 --------------------------------
 
