@@ -382,7 +382,12 @@ the CI run of the section Results) the link loses no bit at any corner, and the 
 widest steady glitch 19.34 to 27.86 ns, threshold 46.56 to 47.54 ns). With the carrier at -5% and +5% and the same noise at ss_cold and
 ff_hot (``make study-carrier-noise``) no bit is lost and each side keeps 5.25 sd or more. Over
 30 mismatch samples at tt (``make link-mismatch``, 32 data bits each) 29 samples lost no bit
-and one stopped in the solver. These studies are recorded in ``doc/corners.rst``.
+on an earlier design and one stopped in the solver, and that one, run alone on this design,
+lost no bit. The same 30 samples with 3 mV rms of noise at ss_cold (``make
+link-mismatch-noise``) lost no bit in the 28 that ran through, but 7 of them keep less than
+4.5 sd on the true side (2.05 sd at the least, a true pulse 1.03 ns above the threshold) and 2
+on the glitch side (2.70 sd at the least), and 2 samples stopped in the solver. These studies
+are recorded in ``doc/corners.rst``.
 
 Supply current
 --------------
@@ -585,8 +590,10 @@ The macro is not released. These items stand in ``signoff/pending``:
   cause of the difference from the transistor records is not found.
 * In that CI run the agreement bench's transistor link at tt stopped in the solver at 20.46 us,
   so model_agreement has no figure at tt.
-* One of the 30 mismatch samples of ``make link-mismatch`` stopped with "timestep too small".
-  Rerun with tighter solver tolerances it lost no bit.
+* One of the 30 mismatch samples of ``make link-mismatch`` stopped with "timestep too small"
+  on an earlier design. Run alone on this design it lost no bit. With noise at ss_cold two of
+  the 30 samples (14 and 24) stopped the same way, and the others keep less than the 4.5 sd
+  design target in 7 samples on the true side and 2 on the glitch side.
 * Bits 33 to 64 of the offset record at -10.1 mV (``make link-offset-late``) stopped in the
   solver with "timestep too small"; with the noise as a PWL source the same record lost no bit.
 * The inner nodes of the comparator and of the edge detector are simulated with device

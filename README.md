@@ -208,8 +208,11 @@ Every bench of `signoff/demod.toml` and of the studies runs with abstol 1e-13 A 
 `signoff/usb_path.toml` sets only `method=gear reltol=1e-4`, so the core's own trim runs at
 ngspice's default abstol and gmin. The offset row is met against its 4 mV limit but misses
 the 2 mV design target (`doc/failures.rst`). Corners, crossings, noise
-with the carrier at -5% and +5%, and the 30 mismatch samples are recorded in
-`doc/corners.rst` (one mismatch sample stalled and is a listed miss).
+with the carrier at -5% and +5%, and the 30 mismatch samples at tt without noise and at
+ss_cold with noise are recorded in `doc/corners.rst`. At tt one sample stalled on an earlier
+design and ran through alone on this one; at ss_cold with noise two samples stalled, and the
+28 others lost no bit but keep as little as 2.05 sd on the true side and 2.70 sd on the glitch
+side.
 
 Two solver settings keep the sign-off inside its time. The trim procedure loads its test-mode
 decks with ngspice's default trtol of 7, which ngspice otherwise cuts to 1 for the whole
