@@ -222,10 +222,11 @@ link's noise is a function of time in a B source, since a PWL source makes each 
 samples a breakpoint; the waveform is the same, and 6 us of the noisy link at tt ran in 18%
 less time (`ngspice -b` on the run's deck).
 
-What stays unmet (the offset rows above, one mismatch sample, the stalled offset record
+What stays unmet (the offset rows above, the mismatch samples that stalled, the stalled offset record
 outside CI, the wire loads of the schematic cells' inner nodes and three design targets)
 stands in `signoff/pending` with its figure and reason. The agreement run that stopped at tt
-in the last CI run is not listed there yet. Design failures met so far,
+in the last CI run, and the two samples that stalled with noise at ss_cold, are not listed
+there yet. Design failures met so far,
 with cause and fix, are in `doc/failures.rst`, and the reviews of the architecture and of
 its changes are in `doc/design_review.rst`.
 
