@@ -114,15 +114,19 @@ figures come from that reading. Figures in the last column name the run that gav
      - serious
      - The offset difference of the pair belongs on both sides of the window, and the
        model and link benches must run with the pair's offset at plus and minus 3 sigma.
-     - ``make study-offset`` (outside CI, tt, code 16, no noise): with +4 and -4 mV the
-       widest glitch grows from 1.8 to 22.0 ns and the narrowest EDGE falls from 15.9 to
-       3.7 ns, with -4 and +4 mV to 21.7 and 2.3 ns, with +5.2 and -5.2 mV (3 sigma of the
-       difference, from 2.43 mV sigma in ``offset``) to 28.1 and 21.9 ns. All three
-       recovered the 64 bits. The glitch side then keeps 19 to 25 ns against the 29 ns
-       that noise needs, so the case holds. With noise, ``link_offset_plus`` loses 6 of
-       64 bits at ss_cold and ``link_offset_minus`` none; the model's 2000-bit records
-       lose 39 (+10.1 mV) and 645 (-10.1 mV) at ss_cold and at most 2 at tt and ff_hot.
-       Open: ``offset_link_plus``, ``model_offset_plus`` and ``model_offset_minus`` are
+     - ``signoff sim studies/offset.toml link_plus_minus --corner tt`` (outside CI, +4 and
+       -4 mV, that is +8 mV of pair difference on the LSB comparator, code 15, no noise,
+       at eb9544f on the design of 70e0d23): 0 errors in 64 bits. The widest steady glitch
+       is 25.28 ns (at CARRIER falls, 15.96 ns at rises) against a 47.12 ns threshold, so
+       the glitch side keeps 21.84 ns against the 29 ns that noise needs, and the case
+       does not hold. The true pulses after reversals into + shorten to 55.66 ns (8.54 ns
+       above the threshold) while those into - are 94.15 ns, and the narrowest EDGE is
+       26.47 ns. With noise and 10.1 mV (3 sigma of the pair's difference) on the weaker
+       path the four offset rows lose 1, 0, 2 and 6 of 32 bits (LSB +, LSB -, USB +,
+       USB -), and the model's 2000-bit records lose 8 and 7 at ss_cold, 0 and 1 at tt
+       and none at ff_hot (+10.1 and -10.1 mV; ``.ci/run`` on a fresh clone of 70e0d23).
+       Open: ``offset_link_lsb_plus``, ``offset_link_usb_plus``,
+       ``offset_link_usb_minus``, ``model_offset_plus`` and ``model_offset_minus`` are
        pending.
    * - 10
      - At ss_cold with the carrier 5% low the window is closed by about 18 ns, not 6:
