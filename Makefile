@@ -156,6 +156,7 @@ datasheet-plots: all check-rtl
 		$(DATASHEET_RUNS)/reversal_tt.png --title "link, tt, extracted usb_path"
 	$(PYTHON) scripts/datasheet_plots.py plot --link $(DATASHEET_RUNS)/link --delay $(DATASHEET_RUNS)/delay \
 		--reversal $(DATASHEET_RUNS)/reversal_tt.png --out doc
-	$(PYTHON) scripts/bclk_timing.py --rtl build/logic/check_rtl.log --link $(DATASHEET_RUNS)/link \
+	$(PYTHON) scripts/bclk_timing.py --rtl build/logic/check_rtl.log \
+		$(foreach corner,tt ss_cold ff_hot,$(corner)=$(DATASHEET_RUNS)/link/spec/link_waves/$(corner)/link_waves.npz) \
 		> $(DATASHEET_RUNS)/bclk_timing.rst
 	cat $(DATASHEET_RUNS)/bclk_timing.rst

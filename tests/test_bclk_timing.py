@@ -93,7 +93,21 @@ def test_table_cells(tmp_path):
     log = tmp_path / "check_rtl.log"
     log.write_text(RTL_LOG)
     run = bclk_timing.timing(record())
-    text = bclk_timing.table(bclk_timing.rtl_figures(log), [run, run, run])
+    text = bclk_timing.table(bclk_timing.rtl_figures(log), [run, run], ["tt", "ss_cold"])
+    assert "   :widths: 40 15 15 15\n" in text
+    assert "     - RTL test\n     - link, tt\n     - link, ss_cold\n" in text
     assert "     - 0.75 to 1.59 us\n     - 0.750 to 1.250 us" in text
     assert "   * - DATA valid before the BCLK rise\n     - 250 ns or more\n     - 250 ns or more" in text
     assert "   * - DATA held after the BCLK rise\n     -\n     - 750 ns or more" in text
+
+
+def test_command_line(tmp_path, capsys, monkeypatch):
+    log = tmp_path / "check_rtl.log"
+    log.write_text(RTL_LOG)
+    np.savez(tmp_path / "link_waves.npz", **record())
+    monkeypatch.setattr("sys.argv", ["bclk_timing", "--rtl", str(log), f"tt={tmp_path / 'link_waves.npz'}"])
+    assert bclk_timing.main() == 0
+    assert "     - link, tt\n" in capsys.readouterr().out
+    for runs in ([str(tmp_path / "link_waves.npz")], [f"tt={tmp_path / 'missing.npz'}"]):
+        monkeypatch.setattr("sys.argv", ["bclk_timing", "--rtl", str(log), *runs])
+        assert bclk_timing.main() == 1
