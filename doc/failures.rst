@@ -885,13 +885,18 @@ Fix: the output is the single skewed inverter again, and the XOR is gated by RST
 ramps (a NAND and an inverter), so while RST_N is low the latch stays reset, and a release or a
 glitch of RST_N acts only as the start or end of an XOR pulse.
 
-Agreement link stops at tt
+Noise-free link stops at tt
 --------------------------
 
 In ``.ci/run`` on a fresh clone of 70e0d23 the transistor link of ``agreement`` at tt (16 bits,
-no noise, code 15) stopped with "timestep too small" at 20.46 us, so model_agreement had no
+no noise, code 15) stopped with "timestep too small" at 20.4644 us, so model_agreement had no
 value at tt and demod ended ``SIGNOFF FAIL``. The same bench ran through at ss_cold and ff_hot
 (0.952 and 0.861 ns). The last line that ngspice logged before the stop was the kit's warning
-that the low-pass filter's resistor (``xdut.xlp.xrp``) exceeds its vmax. Cause: not found.
-The stop comes at nearly the time of the mismatch sample's (entry "Mismatch sample stalls at a
-comparator edge", 20.71 us). Status: open, not yet listed in ``signoff/pending``.
+that the low-pass filter's resistor (``xdut.xlp.xrp``) exceeds its vmax. The link without
+noise and with 64 data bits stopped at the same time, 20.4644 us (``signoff sim
+studies/link.toml link_waves --corner tt`` at eb9544f, code 15), while the link with noise ran
+through at tt in the CI run. The first 20 us of the two frames are the same bits, so the stop
+belongs to the noise-free link at tt on this design, and ``make link-quiet``, ``make
+plot-reversal`` and ``make datasheet-plots`` meet it too. Cause: not found. It comes at nearly
+the time of the mismatch sample's stop (entry "Mismatch sample stalls at a comparator edge",
+20.71 us). Status: open, not yet listed in ``signoff/pending``.
