@@ -520,15 +520,17 @@ transients, under 3.7 on average, and with the MSB 1.5 units short, a step back 
 found code 15 beside a bracket of 16 and 17 (``python3 -m pytest tests/test_trim.py``).
 
 On the extracted core the delay falls monotonically with the code at every corner, by 1.3 to
-3.3% a code for each edge, with the largest step between codes 0 and 1 and about 2% a code near
-125 ns. The rising and falling delays of a picked code differ by up to 1.7 ns (ff_hot), and the
+3.2% a code for each edge, with the largest step at the long end (codes 0 to 1, or 1 to 2 for
+the falling edge at ff_hot) and about 2% a code near 125 ns (``delay_code_sweep``, below). The rising and falling delays of a picked code differ by up to 1.7 ns (ff_hot), and the
 procedure judges the one farther from 125 ns. For example, at ff_hot code 7 gives 125.44 ns
 rising and 127.12 ns falling, code 8 gives 122.63 and 124.11 ns, and code 7 is picked because
 its worse edge is 2.12 ns off against 2.37 ns (the same run).
 
 Figure 3 shows the delay at every code on the extracted core alone and Figure 4 the trimmed
-macro over supply and temperature, both from ``make datasheet-plots`` (``signoff sim
-studies/datasheet.toml delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot``).
+macro over supply and temperature, both from ``signoff sim studies/datasheet.toml
+delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot`` at eb9544f (the design of 70e0d23),
+the delay runs of ``make datasheet-plots``, drawn by ``scripts/datasheet_plots.py plot`` without
+its link runs (section Timing window).
 
 .. figure:: datasheet_delay_codes.png
 
@@ -543,12 +545,12 @@ studies/datasheet.toml delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot``)
    1.08, 1.2 and 1.32 V and -20, 27 and 85 C (``delay_grid``, extracted usb_path). The dashed
    lines are the limits of 125 ns +-15%.
 
-With the code held, the trimmed delay stays within 118.2 to 124.8 ns at tt, 118.3 to 129.8 ns at
-ss_cold and 119.3 to 125.5 ns at ff_hot over the nine points, against the limits of 106.25 to
-143.75 ns. The largest drift is at ss_cold, where the delay rises by 11.5 ns from 85 C to -20 C at
-1.08 V. The four outer points at each corner are the ones that the row trimmed_delay_pvt
-judges (``delay_pvt``), and the grid's range over them agrees with that row's figures in the
-results table.
+With the code held, the trimmed delay stays within 119.332 to 126.563 ns at tt, 119.633 to
+127.676 ns at ss_cold and 120.990 to 127.327 ns at ff_hot over the nine points, against the
+limits of 106.25 to 143.75 ns. The largest drift is at ss_cold, where the delay rises by 8.0 ns
+from 85 C to -20 C at 1.08 V. The four outer points at each corner are the ones that the row
+trimmed_delay_pvt judges (``delay_pvt``), and the grid printed the same four figures at each
+corner as that row in the results table.
 
 Test mode
 ---------

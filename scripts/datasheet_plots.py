@@ -206,18 +206,24 @@ def plot_window(link_folder, path):
 
 def plot(args):
     out = Path(args.out)
+    with_link = args.link is not None
+    if with_link != (args.reversal is not None):
+        raise RecordError("--link and --reversal go together; leave both out for the delay plots alone")
 
     # every record is read before any PNG is written, so that a bad run leaves doc/ as it was
     for corner in CORNERS:
-        read_figures(run_log(args.link, "link_waves", corner), WINDOW_NAMES)
+        if with_link:
+            read_figures(run_log(args.link, "link_waves", corner), WINDOW_NAMES)
         read_figures(run_log(args.delay, "delay_code_sweep", corner), CODE_NAMES)
         read_figures(run_log(args.delay, "delay_grid", corner), GRID_NAMES)
-    if not Path(args.reversal).is_file():
+    if with_link and not Path(args.reversal).is_file():
         raise RecordError(f"{args.reversal} is missing: run scripts/plot_reversal.py first")
-    palette_png(args.reversal, out / "datasheet_reversal.png")
+    if with_link:
+        palette_png(args.reversal, out / "datasheet_reversal.png")
     plot_codes(args.delay, out / "datasheet_delay_codes.png")
     plot_grid(args.delay, out / "datasheet_delay_pvt.png")
-    plot_window(args.link, out / "datasheet_window.png")
+    if with_link:
+        plot_window(args.link, out / "datasheet_window.png")
 
 
 def main():
@@ -226,9 +232,9 @@ def main():
     commands.add_parser("sweep-codes", help="every trim code on the core alone (a signoff command bench)")
     commands.add_parser("sweep-grid", help="trim, then the picked code over supply and temperature (a signoff command bench)")
     plotting = commands.add_parser("plot", help="write the PNGs from the runs' logs")
-    plotting.add_argument("--link", required=True, help="run folder of link_waves at tt, ss_cold and ff_hot")
+    plotting.add_argument("--link", help="run folder of link_waves at tt, ss_cold and ff_hot")
     plotting.add_argument("--delay", required=True, help="run folder of delay_code_sweep and delay_grid")
-    plotting.add_argument("--reversal", required=True, help="PNG from scripts/plot_reversal.py, kept as a palette PNG")
+    plotting.add_argument("--reversal", help="PNG from scripts/plot_reversal.py, kept as a palette PNG")
     plotting.add_argument("--out", required=True, help="folder for the PNGs")
     args = parser.parse_args()
     try:

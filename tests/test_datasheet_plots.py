@@ -1,5 +1,6 @@
 """Record reading of the datasheet plots."""
 
+import argparse
 import importlib.util
 from pathlib import Path
 
@@ -48,3 +49,16 @@ def test_missing_repeated_or_garbled_figure_fails(tmp_path, text):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(datasheet_plots.RecordError):
         datasheet_plots.read_figures(tmp_path / "absent.log", ["threshold_ns"])
+
+
+def test_link_without_reversal_fails(tmp_path):
+    args = argparse.Namespace(link=str(tmp_path), reversal=None, delay=str(tmp_path), out=str(tmp_path / "out"))
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.plot(args)
+
+
+def test_delay_plots_alone_need_the_delay_runs(tmp_path):
+    args = argparse.Namespace(link=None, reversal=None, delay=str(tmp_path), out=str(tmp_path / "out"))
+    with pytest.raises(datasheet_plots.RecordError):
+        datasheet_plots.plot(args)
+    assert not (tmp_path / "out").exists()
