@@ -313,10 +313,12 @@ Timing window
 
 The link bench prints both sides of the timing window: the shortest true XOR pulse must stay
 above the deglitch threshold, and the widest steady glitch below it. The design targets are
-4.5 sd on each side with 3 mV rms of noise and an EDGE of at least 10 ns. Figure 2 and the
-table below come from ``signoff sim studies/link.toml link_waves --corner tt,ss_cold,ff_hot``
-(the ``link`` bench with its waveforms kept, extracted usb_path), run by ``make
-datasheet-plots``. Times in ns.
+4.5 sd on each side with 3 mV rms of noise and an EDGE of at least 10 ns. The table below
+comes from ``signoff sim -j 3 studies/link.toml link_waves --corner tt,ss_cold,ff_hot`` at
+eb9544f, the design of 70e0d23 (the ``link`` bench without noise and with its waveforms kept,
+extracted usb_path, the link runs of ``make datasheet-plots``). At tt that link stopped with
+"timestep too small" at 20.4644 us, as the agreement bench's link did in CI
+(``doc/failures.rst``, Noise-free link stops at tt), so tt has no row. Times in ns.
 
 .. list-table::
    :header-rows: 1
@@ -332,49 +334,39 @@ datasheet-plots``. Times in ns.
      - glitch side margin (ns; sd)
      - widest second pulse (merged by the logic)
      - narrowest EDGE
-   * - tt (16)
+   * - ss_cold (22)
      - 0 (64)
-     - 76.70
-     - 77.72, 1.00
-     - 46.80
-     - 29.90; 30.90
-     - 8.03
-     - 6.08, 1.73 (273)
-     - 38.76; 23.60
-     - 52.18
-     - 20.86
-   * - ss_cold (23)
+     - 79.83
+     - 80.24, 0.40
+     - 46.51
+     - 33.33; 84.25
+     - 6.78
+     - 6.00, 1.22 (273)
+     - 39.72; 33.29
+     - 50.77
+     - 21.54
+   * - ff_hot (7)
      - 0 (64)
-     - 78.01
-     - 80.62, 2.45
-     - 45.90
-     - 32.11; 14.19
-     - 11.24
-     - 7.71, 3.02 (256)
-     - 34.66; 12.65
-     - 54.12
-     - 20.24
-   * - ff_hot (8)
-     - 0 (64)
-     - 77.61
-     - 79.43, 1.90
-     - 45.64
-     - 31.97; 17.81
-     - 9.48
-     - 7.84, 1.50 (273)
-     - 36.16; 25.13
-     - 54.53
-     - 23.26
+     - 81.55
+     - 82.49, 0.92
+     - 46.65
+     - 34.89; 39.16
+     - 10.71
+     - 9.14, 1.43 (273)
+     - 35.95; 26.20
+     - 54.78
+     - 23.95
 
-These figures agree within 0.05 ns with those of the ``link`` runs recorded in
-``doc/corners.rst``, which were run with ngspice's default abstol and gmin. The margins in sd
-are the distance from the threshold in units of the population's own sd.
+The margins in sd are the distance from the threshold in units of the population's own sd.
+Figure 2 was drawn by ``make datasheet-plots`` at 8876585 from an earlier design, with a tt
+run, and was not redrawn, because the script draws all three corners or none.
 
 .. figure:: datasheet_window.png
 
-   Figure 2. Both sides of the timing window at each corner. The black line is the threshold
-   measured in the run (EDGE rise minus XOR rise on the true pulses). The numbers are the
-   margins to the shortest true pulse and to the widest steady glitch.
+   Figure 2. Both sides of the timing window at each corner, earlier design (8876585). The
+   black line is the threshold measured in the run (EDGE rise minus XOR rise on the true
+   pulses). The numbers are the margins to the shortest true pulse and to the widest steady
+   glitch.
 
 With 3 mV rms of white noise to 10 MHz at the pins (``link`` of the sign-off, fixed seed, in
 the CI run of the section Results) the link loses no bit at any corner, and the true side keeps
