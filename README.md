@@ -103,17 +103,18 @@ sigma. `agreement` sends the same 16 bits through the transistor link and the mo
 
 The link bench also prints both sides of the timing window (ns; design targets: the true
 pulse above the threshold and every other pulse below it, 4.5 sd on each side with noise,
-EDGE at least 10 ns). The first three lines are the link without noise
-(`signoff sim studies/link.toml link_waves --corner tt,ss_cold,ff_hot`, the same deck as
-`make link-quiet`), the next three the sign-off's `link` with noise, and the last four the
+EDGE at least 10 ns). The first three lines are the link without noise (`signoff sim
+studies/link.toml link_waves --corner tt,ss_cold,ff_hot` at eb9544f, the design of 70e0d23,
+the same deck as `make link-quiet`), where tt stopped with "timestep too small" at 20.4644 us
+(`doc/failures.rst`), the next three the sign-off's `link` with noise, and the last four the
 sign-off's offset rows with the noise, over PRBS data bits 1 to 32. The lines with noise were
 printed by `.ci/run` on a fresh clone of 70e0d23.
 
 | run | bit errors (bits compared) | shortest true pulse | true pulse mean, sd | threshold seen in the run | true side margin (ns; sd) | widest steady glitch | steady glitch mean, sd | glitch side margin (ns; sd) | widest second pulse (merged by the logic) | narrowest EDGE |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 (64) | 76.70 | 77.72, 1.00 | 46.80 | 29.90; 30.90 | 8.03 | 6.08, 1.73 | 38.76; 23.60 | 52.18 | 20.86 |
-| ss_cold | 0 (64) | 78.01 | 80.62, 2.45 | 45.90 | 32.11; 14.19 | 11.24 | 7.71, 3.02 | 34.66; 12.65 | 54.12 | 20.24 |
-| ff_hot | 0 (64) | 77.61 | 79.43, 1.90 | 45.64 | 31.97; 17.81 | 9.48 | 7.84, 1.50 | 36.16; 25.13 | 54.53 | 23.26 |
+| tt | stopped at 20.4644 us | | | | | | | | | |
+| ss_cold | 0 (64) | 79.83 | 80.24, 0.40 | 46.51 | 33.33; 84.25 | 6.78 | 6.00, 1.22 | 39.72; 33.29 | 50.77 | 21.54 |
+| ff_hot | 0 (64) | 81.55 | 82.49, 0.92 | 46.65 | 34.89; 39.16 | 10.71 | 9.14, 1.43 | 35.95; 26.20 | 54.78 | 23.95 |
 | tt, noise | 0 (64) | 68.02 | 78.08, 3.55 | 47.54 | 20.48; 8.61 | 21.14 | 6.56, 4.78 | 26.40; 8.58 | 62.93 | 17.98 |
 | ss_cold, noise | 0 (64) | 67.61 | 79.92, 4.04 | 46.56 | 21.05; 8.25 | 19.34 | 6.83, 4.52 | 27.22; 8.80 | 63.43 | 17.10 |
 | ff_hot, noise | 0 (64) | 73.66 | 82.07, 3.10 | 46.71 | 26.95; 11.41 | 27.86 | 9.21, 5.88 | 18.85; 6.38 | 65.76 | 18.08 |
