@@ -20,12 +20,12 @@ IREF --> bias: mirrors to both comparators, delay DAC, deglitch, VCM    trimmed 
 A first-order low-pass and a first-order high-pass, built from the same rppd and cap_cmim
 units with their corner at the carrier, put the two paths 90 degrees apart. The high-pass
 path is delayed by a quarter period (125 ns) so that in steady state the XOR of the two
-comparator outputs stays low. A phase reversal leaves a pulse of 77 to 81 ns (mean) at the
-XOR, while comparator and delay errors leave glitches of 6 to 8 ns (mean, `link` at the three
-corners). A current-starved one-shot with a threshold of 43 to 49 ns over the corners and
+comparator outputs stays low. A phase reversal leaves a pulse of 78 to 82 ns (mean) at the
+XOR, while comparator and delay errors leave glitches of 7 to 9 ns (mean, `link` with noise at
+the three corners in the CI run below). A current-starved one-shot with a threshold of 43 to 49 ns over the corners and
 supplies (`edge_threshold`), biased from the delay line's trimmed current, passes only the
 true pulses as EDGE, and a latch holds EDGE for at least 16 ns. The second XOR pulse that
-follows each reversal (51 to 53 ns mean) also crosses the threshold, and the logic merges
+follows each reversal (51 to 54 ns mean) also crosses the threshold, and the logic merges
 its EDGE with the first. The logic, clocked by the low-pass comparator (CARRIER), turns EDGE
 into the bit clock BCLK and the bit DATA that is valid at its rising edge.
 
