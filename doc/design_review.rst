@@ -150,12 +150,17 @@ figures come from that reading. Figures in the last column name the run that gav
      - serious
      - No change to the logic. The coil turns the transmitter's reversal into a step at
        the pins, and wherever the transmitter reverses, the low-pass comparator cuts a
-       level short there rather than holding one. Closed by the runs.
-     - ``make study-phase`` (outside CI) moved the transmitter's reversal 15, 45 and 90
-       degrees after its zero crossing: 0 errors in 64 bits at ss_cold and ff_hot, with
-       shortest true pulses of 76 to 104 ns, longer than at 0 degrees (run with the
-       latched deglitcher and the first comparator). The review's own runs at tt gave 79 to
-       105 ns. ``make logic-sweep`` maps the held level against the logic.
+       level short there rather than holding one. Closed for the link bench's coil pair;
+       the logic is unchanged, so an input network that makes CARRIER hold a level at a
+       reversal must be checked, as the datasheet says.
+     - ``signoff sim studies/link.toml link_phase90 --corner ss_cold`` (outside CI, the
+       transmitter's reversal 90 degrees after its zero crossing, which puts the reversal
+       at the pins about 7 degrees before a zero crossing, no noise, at eb9544f on the
+       design of 70e0d23): 0 errors in 64 bits at code 22, shortest true pulse 92.63 ns
+       against a 46.86 ns threshold, widest steady glitch 6.60 ns, narrowest EDGE
+       63.58 ns. Earlier, ``make study-phase`` (15, 45 and 90 degrees at ss_cold and
+       ff_hot) lost no bit with the latched deglitcher and the first comparator. ``make
+       logic-sweep`` maps the held level against the logic.
    * - 12
      - The deglitch threshold follows VDD: its ramp trips near VDD/2 while its current is
        held off VDD. ``edge_threshold`` gave 42.9 ns at tt and 1.08 V, 41.4 ns at ff_hot and

@@ -133,9 +133,11 @@ phase reversal, a bit has only 1.5 CARRIER rises, BCLK can toggle at most once a
 every other bit of a run of ones is lost (``make logic-sweep``, reported and not counted).
 Cause: the rule needs the reversal to cut a level short. The link bench's coil turns the
 transmitter's reversal into a step near a carrier peak, and there the low-pass comparator
-cuts its level short, which the logic handles (``link`` at tt: 0 errors). Status: open as a
-design review case, because another coil or a reversal near a zero crossing at the pins
-would break it.
+cuts its level short, which the logic handles (``link`` at tt: 0 errors). With the
+transmitter's reversal 90 degrees after its zero crossing, about 7 degrees before a zero
+crossing at the pins, the link at ss_cold also lost no bit (``signoff sim studies/link.toml
+link_phase90 --corner ss_cold`` at eb9544f). Status: closed for the link bench's coil pair, as
+design review case 11 says; the logic is unchanged, so another input network must be checked.
 
 EDGE runts from the second XOR pulse
 ------------------------------------
