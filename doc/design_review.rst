@@ -20,7 +20,9 @@ no transistor was simulated for it. Cases 49 to 56 are the review of the edge de
 gating by RST_N (first as a NAND at its output) and of the trim search's bracket, given only
 the specification, the plan and the change; it ran the deglitcher deck with RST_N released
 into XOR pulses, the logic on the kit's cells around a release, and the search on delay
-curves of its own. Severity is serious where the case loses bits or
+curves of its own. Case 38 is a reading of the README, the datasheet and the other documents
+against the runs that printed their figures, chiefly one whole ``.ci/run``; it reran what cases
+9 and 11 rested on. Severity is serious where the case loses bits or
 breaks a row of the specification, and moderate where it only narrows a margin. The
 failing cases were worked by reading the plan and evaluating its equations, and their
 figures come from that reading. Figures in the last column name the run that gave them. A case that is not yet covered is listed in
@@ -366,6 +368,42 @@ figures come from that reading. Figures in the last column name the run that gav
        wire estimate set to the drawn figure.
      - ``filters`` (``signoff sim studies/frontend.toml filters --corner CORNER``): high-pass
        gain 0.957 to 0.964, time constants within 0.09% of each other over the carrier.
+   * - 38
+     - Figures that don't match their run. Read against the CI run of one commit, the
+       documents gave as printed figures that were rounded or came from other runs: the
+       core's trim at reltol 1e-4 (122.95 and 122.97 ns where 122.990 and 122.991 were
+       printed), the trimmed delay at ff_hot (125.5 ns against 125.419), the model's sides
+       at -10% (4.70 sd against 4.69), case 4's 7.77 sd (7.76 printed), and
+       ``doc/corners.rst``'s noisy link "to 0.01 ns" (17.03 against 17.00 ns). The README
+       and ``signoff/pending`` said that every configuration sets abstol and gmin, which
+       ``signoff/usb_path.toml`` does not. 10.1 mV was called 3 sigma of 2.39 mV, which is
+       one comparator's sigma. Case 11 was closed here and open in ``doc/failures.rst``.
+       The datasheet's model true pulse (72.6 ns at tt without noise) named no noise-free
+       model run, its BCLK and DATA table came from no committed script, and cases 9 and
+       11 rested on runs of an earlier design.
+     - moderate
+     - Every figure that names a CI run now matches ``.ci/run`` on a fresh clone of
+       70e0d23 to its printed digit and names it, and figures from studies name their
+       command, corner and commit. The core's tolerance note is restated from that run and
+       a run at the default reltol. ``signoff/usb_path.toml`` keeps its options, and the
+       README and ``doc/failures.rst`` say that it sets no abstol or gmin (the pending row
+       ``link_mismatch_sample_24`` still says every configuration does). 10.1 mV is 3 sigma
+       of the pair's difference. Case 11 is closed for the link bench's coil pair in both
+       places. The model has a noise-free record (``model --quiet``). The timing table is
+       written by ``scripts/bclk_timing.py`` from the RTL test's log and saved link runs.
+       Cases 9 and 11 are restated from reruns.
+     - ``.ci/run`` on a fresh clone of 70e0d23 (the README's results, window and offset
+       tables, the datasheet's results and noise figures, cases 4, 12, 16 and 30). ``signoff
+       sim`` of ``trim`` on a copy of usb_path.toml at the default reltol, tt, ss_cold and
+       ff_hot: 123.557 and 124.423 ns, and a stop at ff_hot. ``signoff sim
+       studies/datasheet.toml model_quiet --corner tt``: model true pulse 74.06 ns mean.
+       ``signoff sim studies/datasheet.toml delay_code_sweep delay_grid --corner
+       tt,ss_cold,ff_hot``: trimmed delay at ff_hot 120.990 to 127.327 ns over nine points.
+       ``signoff sim studies/link.toml link_waves --corner tt,ss_cold,ff_hot`` and
+       ``link_noise_waves --corner tt``, then ``scripts/bclk_timing.py``. ``signoff sim
+       studies/offset.toml link_plus_minus --corner tt`` (case 9) and ``signoff sim
+       studies/link.toml link_phase90 --corner ss_cold`` (case 11). All outside CI at
+       eb9544f, the design of 70e0d23. ``tests/test_bclk_timing.py``.
    * - 40
      - The main job did not set itself up: ``make link`` on a fresh clone needed gdstk,
        NumPy and matplotlib from an earlier CI run.
