@@ -304,8 +304,12 @@ deck without its density rules, which belong to the chip after fill.
 
 The model's window keeps, with noise, at least 6.63 sd on the true side and 7.29 sd on the
 glitch side at carrier -5% over the three corners, and 8.57 and 7.06 sd at +5%. At -10% the
-sides fall to 5.30 and 4.62 sd (``model`` in the same CI run). Its true pulse runs about 5 ns short of the
-transistors' (72.6 against 77.7 ns at tt without noise). Agreement rests on the five DATA
+sides fall to 5.30 and 4.62 sd (``model`` in the same CI run). Its true pulse runs about
+5 ns short of the transistors' without noise: 75.43 and 77.74 ns mean at ss_cold and ff_hot
+against 80.24 and 82.49 ns (``signoff sim studies/datasheet.toml model_quiet --corner CORNER``,
+a 2000-bit record at the nominal carrier without noise, and the link table of the section
+Timing window, both on the design of 70e0d23). At tt the model gives 74.06 ns, and the
+transistor link without noise has no figure there. Agreement rests on the five DATA
 edges of its 16 bits.
 
 Timing window
