@@ -42,15 +42,17 @@ counter and marks the bit as a one. BCLK is the counter itself. Before the first
 counter runs free and DATA reads zeros.
 
 Figure 1 shows the nodes around three preamble reversals at tt, where USBD is the delayed
-high-pass path. It was made by ``make datasheet-plots``, which runs ``signoff sim
-studies/link.toml link_waves --corner tt`` (extracted usb_path, the other blocks from their
-schematics) and plots the run with ``scripts/plot_reversal.py``. The figures of this section
-are those of the section Timing window.
+high-pass path. It is ``scripts/plot_reversal.py`` on the waveforms of ``signoff sim
+studies/link.toml link_noise_waves --corner tt`` at eb9544f (the link with 3 mV rms of noise,
+extracted usb_path, the other blocks from their schematics), since the same link without
+noise stops at tt on this design (section Timing window). The figures of this section are
+those of the section Timing window.
 
 .. figure:: datasheet_reversal.png
 
    Figure 1. Pins, low-pass output, CARRIER, delayed path (USBD), XOR, EDGE, BCLK and DATA
-   around three reversals (dashed lines: bit boundaries of the transmitter), tt.
+   around three reversals (dashed lines: bit boundaries of the transmitter), tt, 3 mV rms of
+   noise.
 
 Pins
 ----
@@ -415,9 +417,15 @@ rises.
 The table gives two sources. The directed RTL test (``make check-rtl``,
 ``tests/rtl/demod_logic_tb.sv``) runs the logic against an ideal carrier at eight phases, with
 each way of holding a level at a reversal and with a second EDGE 115 and 170 ns after the
-first. The link columns were read from the ``link_waves.npz`` of each corner's run of
-``signoff sim studies/link.toml link_waves`` (64 data bits, extracted usb_path, the logic
-co-simulated from its RTL), counting from the first reversal of the preamble.
+first; it prints the period, the latency and the setup, but not the high, low and hold times.
+The link columns come from the ``link_waves.npz`` of link runs with 64 data bits on the
+extracted usb_path and the logic co-simulated from its RTL, counted from the first reversal of
+the preamble: ``signoff sim studies/link.toml link_waves`` at ss_cold and ff_hot, and, since
+that run stops at tt (section Timing window), ``link_noise_waves`` at tt, the same link with
+3 mV rms of noise, all at eb9544f on the design of 70e0d23. The table was written by
+``scripts/bclk_timing.py --rtl build/logic/check_rtl.log "tt with noise=..." ss_cold=...
+ff_hot=...`` on those runs (``make datasheet-plots`` runs the same script on its three
+noise-free link runs).
 
 .. list-table::
    :header-rows: 1
@@ -425,43 +433,43 @@ co-simulated from its RTL), counting from the first reversal of the preamble.
 
    * - parameter
      - RTL test
-     - link, tt
+     - link, tt with noise
      - link, ss_cold
      - link, ff_hot
    * - BCLK period
      - 0.75 to 1.59 us
-     - 0.738 to 1.406 us
-     - 0.736 to 1.412 us
-     - 0.741 to 1.401 us
+     - 0.733 to 1.405 us
+     - 0.736 to 1.411 us
+     - 0.742 to 1.400 us
    * - BCLK high
      -
-     - 407 to 512 ns
-     - 413 to 514 ns
-     - 401 to 509 ns
+     - 398 to 522 ns
+     - 412 to 514 ns
+     - 400 to 508 ns
    * - BCLK low
      -
-     - 238 to 1000 ns
+     - 235 to 1001 ns
      - 236 to 999 ns
-     - 241 to 1000 ns
+     - 242 to 1000 ns
    * - DATA valid before the BCLK rise
      - 250 ns or more
-     - 238 ns or more
+     - 225 ns or more
      - 236 ns or more
-     - 241 ns or more
+     - 242 ns or more
    * - DATA held after the BCLK rise
-     - until the BCLK fall
-     - 407 ns or more
-     - 413 ns or more
-     - 401 ns or more
+     -
+     - 398 ns or more
+     - 412 ns or more
+     - 400 ns or more
    * - latency, bit boundary at the transmitter to the BCLK rise of that bit
      - 1.00 to 1.72 us
-     - 1.063 to 1.469 us
-     - 1.065 to 1.477 us
-     - 1.059 to 1.460 us
+     - 1.056 to 1.473 us
+     - 1.064 to 1.475 us
+     - 1.059 to 1.459 us
 
 The RTL test fails when DATA is valid for less than 90 ns before a BCLK rise, which is the
 design's own bound. In the link the shortest setup is one shortened carrier period at a
-reversal, a little under the 250 ns of the ideal carrier. RST_N low holds BCLK, DATA and the
+reversal, a little under the 250 ns of the ideal carrier (225 ns at tt with noise). RST_N low holds BCLK, DATA and the
 deglitcher's EDGE low, so nothing that the two paths do while the supply ramps reaches the
 logic. After RST_N rises and before the first reversal, BCLK runs free and DATA reads zeros, so the
 receiver must frame the data from the preamble. The link benches send idle zeros, 8 preamble
