@@ -28,12 +28,12 @@ high-pass (upper-sideband) path is delayed by a quarter carrier period (125 ns) 
 current-starved inverter chain whose bias is set by a 5-bit DAC (TRIM[4:0]). In steady state
 the two comparator outputs then line up and their XOR stays low.
 
-A phase reversal leaves a pulse of about 78 ns at the XOR, while comparator and delay errors
-leave glitches of 6 to 8 ns on the carrier edges. A current-starved one-shot with a threshold of
-about 46 ns, biased from the delay line's trimmed current so that it tracks the delay, passes
+A phase reversal leaves a pulse of about 80 ns at the XOR, while comparator and delay errors
+leave glitches of 6 to 9 ns on the carrier edges. A current-starved one-shot with a threshold of
+about 47 ns, biased from the delay line's trimmed current so that it tracks the delay, passes
 only the true pulses as EDGE, and a latch holds EDGE for at least 16 ns. RST_N low gates
 the XOR ahead of the one-shot, so EDGE stays low in reset. A second XOR pulse of
-about 52 ns follows each reversal by about 145 ns and also crosses the threshold, and the logic
+51 to 54 ns follows each reversal by about 145 ns and also crosses the threshold, and the logic
 merges its EDGE with the first.
 
 The logic is clocked by the low-pass comparator's output (CARRIER), two carrier cycles a bit.
