@@ -43,7 +43,7 @@ counter runs free and DATA reads zeros.
 
 Figure 1 shows the nodes around three preamble reversals at tt, where USBD is the delayed
 high-pass path. It is ``scripts/plot_reversal.py`` on the waveforms of ``signoff sim
-studies/link.toml link_noise_waves --corner tt`` at eb9544f (the link with 3 mV rms of noise,
+studies/link.toml link_noise_waves --corner tt`` at 307a9a8 (the link with 3 mV rms of noise,
 extracted usb_path, the other blocks from their schematics), since the same link without
 noise stops at tt on this design (section Timing window). The figures of this section are
 those of the section Timing window.
@@ -422,7 +422,7 @@ The link columns come from the ``link_waves.npz`` of link runs with 64 data bits
 extracted usb_path and the logic co-simulated from its RTL, counted from the first reversal of
 the preamble: ``signoff sim studies/link.toml link_waves`` at ss_cold and ff_hot, and, since
 that run stops at tt (section Timing window), ``link_noise_waves`` at tt, the same link with
-3 mV rms of noise, all at eb9544f on the design of 70e0d23. The table was written by
+3 mV rms of noise (at eb9544f and 307a9a8, both the design of 70e0d23). The table was written by
 ``scripts/bclk_timing.py --rtl build/logic/check_rtl.log "tt with noise=..." ss_cold=...
 ff_hot=...`` on those runs (``make datasheet-plots`` runs the same script on its three
 noise-free link runs).
@@ -532,7 +532,7 @@ its worse edge is 2.12 ns off against 2.37 ns (the same run).
 
 Figure 3 shows the delay at every code on the extracted core alone and Figure 4 the trimmed
 macro over supply and temperature, both from ``signoff sim studies/datasheet.toml
-delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot`` at eb9544f (the design of 70e0d23),
+delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot`` at 289b9a9 (the design of 70e0d23),
 the delay runs of ``make datasheet-plots``, drawn by ``scripts/datasheet_plots.py plot`` without
 its link runs (section Timing window).
 

@@ -396,14 +396,16 @@ figures come from that reading. Figures in the last column name the run that gav
        tables, the datasheet's results and noise figures, cases 4, 12, 16 and 30). ``signoff
        sim`` of ``trim`` on a copy of usb_path.toml at the default reltol, tt, ss_cold and
        ff_hot: 123.557 and 124.423 ns, and a stop at ff_hot. ``signoff sim
-       studies/datasheet.toml model_quiet --corner tt``: model true pulse 74.06 ns mean.
+       studies/datasheet.toml model_quiet --corner CORNER``: model true pulse 74.06, 75.43 and
+       77.74 ns mean at tt, ss_cold and ff_hot.
        ``signoff sim studies/datasheet.toml delay_code_sweep delay_grid --corner
        tt,ss_cold,ff_hot``: trimmed delay at ff_hot 120.990 to 127.327 ns over nine points.
        ``signoff sim studies/link.toml link_waves --corner tt,ss_cold,ff_hot`` and
        ``link_noise_waves --corner tt``, then ``scripts/bclk_timing.py``. ``signoff sim
        studies/offset.toml link_plus_minus --corner tt`` (case 9) and ``signoff sim
-       studies/link.toml link_phase90 --corner ss_cold`` (case 11). All outside CI at
-       eb9544f, the design of 70e0d23. ``tests/test_bclk_timing.py``.
+       studies/link.toml link_phase90 --corner ss_cold`` (case 11). All outside CI on the
+       design of 70e0d23 (commits 25c9f93 to cfeacf1 of the records branch, which change
+       documents, scripts and study options only). ``tests/test_bclk_timing.py``.
    * - 40
      - The main job did not set itself up: ``make link`` on a fresh clone needed gdstk,
        NumPy and matplotlib from an earlier CI run.
