@@ -391,7 +391,9 @@ figures come from that reading. Figures in the last column name the run that gav
        of the pair's difference. Case 11 is closed for the link bench's coil pair in both
        places. The model has a noise-free record (``model --quiet``). The timing table is
        written by ``scripts/bclk_timing.py`` from the RTL test's log and saved link runs.
-       Cases 9 and 11 are restated from reruns.
+       Cases 9 and 11 are restated from reruns. The reruns found that the link without
+       noise stops at tt at 20.46 us, as the agreement bench did in that CI run, so the
+       window and timing tables have no noise-free tt column (``doc/failures.rst``).
      - ``.ci/run`` on a fresh clone of 70e0d23 (the README's results, window and offset
        tables, the datasheet's results and noise figures, cases 4, 12, 16 and 30). ``signoff
        sim`` of ``trim`` on a copy of usb_path.toml at the default reltol, tt, ss_cold and
