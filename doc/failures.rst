@@ -888,7 +888,7 @@ ramps (a NAND and an inverter), so while RST_N is low the latch stays reset, and
 glitch of RST_N acts only as the start or end of an XOR pulse.
 
 Noise-free link stops at tt
---------------------------
+---------------------------
 
 In ``.ci/run`` on a fresh clone of 70e0d23 the transistor link of ``agreement`` at tt (16 bits,
 no noise, code 15) stopped with "timestep too small" at 20.4644 us, so model_agreement had no
