@@ -17,17 +17,17 @@ INP/INN -----+                                                         |        
 IREF --> bias: mirrors to both comparators, delay DAC, deglitch, VCM    trimmed current ---+
 ```
 
-A first-order low-pass and a first-order high-pass, built from the same rppd and cap_cmim
-units with their corner at the carrier, put the two paths 90 degrees apart. The high-pass
-path is delayed by a quarter period (125 ns) so that in steady state the XOR of the two
-comparator outputs stays low. A phase reversal leaves a pulse of 78 to 82 ns (mean) at the
-XOR, while comparator and delay errors leave glitches of 7 to 9 ns (mean, `link` with noise at
-the three corners in the CI run below). A current-starved one-shot with a threshold of 43 to 49 ns over the corners and
-supplies (`edge_threshold`), biased from the delay line's trimmed current, passes only the
-true pulses as EDGE, and a latch holds EDGE for at least 16 ns. The second XOR pulse that
-follows each reversal (51 to 54 ns mean) also crosses the threshold, and the logic merges
-its EDGE with the first. The logic, clocked by the low-pass comparator (CARRIER), turns EDGE
-into the bit clock BCLK and the bit DATA that is valid at its rising edge.
+A first-order low-pass and a first-order high-pass, built from the same rppd and cap_cmim units
+with their corner at the carrier, put the two paths 90 degrees apart. The high-pass path is
+delayed by a quarter period (125 ns) so that in steady state the XOR of the two comparator
+outputs stays low. A phase reversal leaves a pulse of 78 to 82 ns (mean) at the XOR, while
+comparator and delay errors leave glitches of 7 to 9 ns (mean, `link` with noise at the three
+corners in the CI run below). A current-starved one-shot with a threshold of 43 to 49 ns over
+the corners and supplies (`edge_threshold`), biased from the delay line's trimmed current,
+passes only the true pulses as EDGE, and a latch holds EDGE for at least 16 ns. The second XOR
+pulse that follows each reversal (51 to 54 ns mean) also crosses the threshold, and the logic
+merges its EDGE with the first. The logic, clocked by the low-pass comparator (CARRIER), turns
+EDGE into the bit clock BCLK and the bit DATA that is valid at its rising edge.
 
 ## Pins
 
@@ -48,17 +48,17 @@ The datasheet for integrators, with the pins, operating conditions, results at e
 the timing window, BCLK and DATA timing, trim and test mode, is `doc/datasheet.rst`; its
 plots are made by `make datasheet-plots`.
 
-The drawn core usb_path (the high-pass filter, the USB comparator, the test mux and the
-delay line) is signed off alone in `signoff/usb_path.toml` and simulated as its extraction
-in every run of `signoff/demod.toml`. The low-pass path, the LSB comparator, the
-deglitcher, the bias and the logic are not drawn yet and are simulated from their
-schematics with the estimated wire loads of `circuits/demod.spice`. The column *from* says
-*extracted* where a transistor bench simulates the extracted usb_path, *schematic* where it
-holds no part of it, and *model* for the real-number model, which takes its parameters from
-the transistor blocks at the corner in the same run. Every figure in the table was printed
-by the whole sign-off of `.ci/run` (`make test`) on a fresh clone of 70e0d23 with 8 cores, as
-printed; a bench reruns alone with `signoff sim signoff/demod.toml BENCH --corner CORNER`. The link bench runs with 3 mV rms of white noise
-to 10 MHz at the pins from a fixed seed, so the main rows are judged with noise.
+The drawn core usb_path (the high-pass filter, the USB comparator, the test mux and the delay
+line) is signed off alone in `signoff/usb_path.toml` and simulated as its extraction in every
+run of `signoff/demod.toml`. The low-pass path, the LSB comparator, the deglitcher, the bias and
+the logic are not drawn yet and are simulated from their schematics with the estimated wire
+loads of `circuits/demod.spice`. The column *from* says *extracted* where a transistor bench
+simulates the extracted usb_path, *schematic* where it holds no part of it, and *model* for the
+real-number model, which takes its parameters from the transistor blocks at the corner in the
+same run. Every figure in the table was printed by the whole sign-off of `.ci/run` (`make test`)
+on a fresh clone of 70e0d23 with 8 cores; a bench reruns alone with `signoff sim
+signoff/demod.toml BENCH --corner CORNER`. The link bench runs with 3 mV rms of white noise to
+10 MHz at the pins from a fixed seed, so the main rows are judged with noise.
 
 | row of the specification | limit | tt | ss_cold | ff_hot | from | run |
 |---|---|---|---|---|---|---|
@@ -81,16 +81,16 @@ to 10 MHz at the pins from a fixed seed, so the main rows are judged with noise.
 | setup and hold slack, fast corner, 5% derate | 0 ns or more | 19.659 ns, 0.143 ns | | | routed logic | `flow` |
 | delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 123.866 ns | 124.614 ns | 127.065 ns | extracted | `trim` of `signoff/usb_path.toml` |
 
-The drawn core (`signoff run signoff/usb_path.toml`, `doc/usb_path_layout.png`): 8125 um2,
-566 fF of extracted wiring, no DRC error in the kit's deck, and an LVS match of 133 devices
-and 17 ports. Its row and these figures come from the filters sized for their load and the
-delay line's four-unit threshold sink (`doc/failures.rst`). That CI run ended `SIGNOFF FAIL`
-for demod: besides the open rows of `signoff/pending`, the agreement run at tt stopped with
-"timestep too small" at 20.46 us of its transistor link (`agreement/tt/command.log`), so
-model_agreement has no value at tt. The trim rows of the macro read the whole macro in test mode; the core's own
-row drives the core alone with bench mirrors in place of the bias cell. The logic bench, the
-reset test and the flow run once; the flow times its own slow and fast corners, and its DRC
-leaves out the density rules, which belong to the chip after fill.
+The drawn core (`signoff run signoff/usb_path.toml`, `doc/usb_path_layout.png`): 8125 um2, 566
+fF of extracted wiring, no DRC error in the kit's deck, and an LVS match of 133 devices and 17
+ports. Its row and these figures come from the filters sized for their load and the delay line's
+four-unit threshold sink (`doc/failures.rst`). That CI run ended `SIGNOFF FAIL` for demod:
+besides the open rows of `signoff/pending`, the agreement run at tt stopped with "timestep too
+small" at 20.46 us of its transistor link (`agreement/tt/command.log`), so model_agreement has
+no value at tt. The trim rows of the macro read the whole macro in test mode; the core's own row
+drives the core alone with bench mirrors in place of the bias cell. The logic bench, the reset
+test and the flow run once; the flow times its own slow and fast corners, and its DRC leaves out
+the density rules, which belong to the chip after fill.
 
 The real-number model (`model/`) runs the link bench's transmitter and coil pair, both
 first-order filters, the two comparators with their hysteresis and step and ramp answers,
@@ -137,14 +137,14 @@ rises 191 to 230 ns after the reversal (read off each run's `link_waves.npz` of 
 The bit is still taken, since the logic accepts an EDGE anywhere in the bit.
 
 The offset rows put the pair's offset difference at plus and minus 3 sigma (10.1 mV, 3 times
-sqrt(2) times the 2.39 mV sigma of one comparator) on the weaker path at each extreme corner, as a source in series with the positive input of one
-comparator: the LSB comparator at ss_cold and the USB comparator at ff_hot (`--offset-on`).
-The comparator then sees its filter output (LPP or HPP) minus the offset, the same sign as the
-model's. The USB comparator sits in the drawn core, so `link/offset.py` writes a copy of the
-usb_path netlist of the run, extracted or schematic, with the gates of the comparator's input
-devices moved behind the source, and stops if it finds other devices than the comparator's
-own on the filter's output. Each row sends the first 32 PRBS data bits and keeps its
-waveforms, and `scripts/lost_bits.py` names the cause of each lost bit.
+sqrt(2) times the 2.39 mV sigma of one comparator) on the weaker path at each extreme corner, as
+a source in series with the positive input of one comparator: the LSB comparator at ss_cold and
+the USB comparator at ff_hot (`--offset-on`). The comparator then sees its filter output (LPP or
+HPP) minus the offset, the same sign as the model's. The USB comparator sits in the drawn core,
+so `link/offset.py` writes a copy of the usb_path netlist of the run, extracted or schematic,
+with the gates of the comparator's input devices moved behind the source, and stops if it finds
+other devices than the comparator's own on the filter's output. Each row sends the first 32 PRBS
+data bits and keeps its waveforms, and `scripts/lost_bits.py` names the cause of each lost bit.
 
 | row | corner | bit errors (32 compared) | widest glitch against the threshold | lost bits (`scripts/lost_bits.py`) |
 |---|---|---|---|---|
@@ -183,12 +183,12 @@ the run stopped with "timestep too small" at 9.75 us (listed as
 on the weaker path at ss_cold_high and ff_hot_low, and collects one table.
 
 The power-up bench `startup` (`python3 -m link.startup`, 16 us, about 3 CPU-minutes a corner)
-ramps VDD from 0 over 5 us with IREF and the carrier's idle bits present, releases RST_N
-0.5 us after VDD is up, as the system's power-on reset would, and sends the 8 preamble ones.
-It holds the trim code that the search picks at the corner (15 at tt, 22 at ss_cold, 7 at
-ff_hot) so that no search runs. EDGE is read against half the present supply once the supply
-is above 0.3 V. Each comparator's offset loop is read as v(HOLD) against v(REF) before the
-preamble and at the end, where the comparator has those ports; the comparator in this design has none, and the bench
+ramps VDD from 0 over 5 us with IREF and the carrier's idle bits present, releases RST_N 0.5 us
+after VDD is up, as the system's power-on reset would, and sends the 8 preamble ones. It holds
+the trim code that the search picks at the corner (15 at tt, 22 at ss_cold, 7 at ff_hot) so that
+no search runs. EDGE is read against half the present supply once the supply is above 0.3 V.
+Each comparator's offset loop is read as v(HOLD) against v(REF) before the preamble and at the
+end, where the comparator has those ports; the comparator in this design has none, and the bench
 prints "not present". Figures from `.ci/run` on a fresh clone of 70e0d23, on the extracted core:
 
 | figure | tt | ss_cold | ff_hot |
@@ -223,19 +223,19 @@ link's noise is a function of time in a B source, since a PWL source makes each 
 samples a breakpoint; the waveform is the same, and 6 us of the noisy link at tt ran in 18%
 less time (`ngspice -b` on the run's deck).
 
-What stays unmet (the offset rows above, the mismatch samples that stalled, the stalled offset record
-outside CI, the wire loads of the schematic cells' inner nodes and three design targets)
-stands in `signoff/pending` with its figure and reason. The agreement run that stopped at tt
-in the last CI run, and the two samples that stalled with noise at ss_cold, are not listed
-there yet. Design failures met so far,
-with cause and fix, are in `doc/failures.rst`, and the reviews of the architecture and of
-its changes are in `doc/design_review.rst`.
+What stays unmet (the offset rows above, mismatch sample 24 at tt, the stalled offset
+record outside CI, the wire loads of the schematic cells' inner nodes and three design targets)
+stands in `signoff/pending` with its figure and reason. The agreement run that stopped at tt in
+the last CI run, and the two samples that stalled with noise at ss_cold, are not listed there
+yet. Design failures met so far, with cause and fix, are in `doc/failures.rst`, and the reviews
+of the architecture and of its changes are in `doc/design_review.rst`.
 
 ## Use
 
-The main job trims the delay at 1.2 V and 27 C and then sends 8 preamble ones and 64
-PRBS-7 bits through the coil pair at 50 mV peak with 3 mV rms of noise, at typical, with the
-drawn and extracted usb_path, printing the sent and the recovered bits (17 to 20 minutes, as the sign-off's `link` at tt took in the last runs):
+The main job trims the delay at 1.2 V and 27 C and then sends 8 preamble ones and 64 PRBS-7 bits
+through the coil pair at 50 mV peak with 3 mV rms of noise, at typical, with the drawn and
+extracted usb_path, printing the sent and the recovered bits (17 to 20 minutes, as the
+sign-off's `link` at tt took in the last runs):
 
     make link
 
@@ -292,14 +292,14 @@ The project needs the sign-off command `signoff`, installed on the machine. Only
 line `SIGNOFF PASS` is a sign-off. Until every row is built and met it ends with
 `SIGNOFF OPEN`, which lists what stands in `signoff/pending`.
 
-It also uses ngspice 45 with its shared library (the trim procedure drives one ngspice
-session through it), Verilator (through ngspice's vlnggen, and for the model), Yosys with
-read_slang, Icarus Verilog (the logic bench and reset test), OpenROAD-flow-scripts in
-`$FLOW_HOME` with the kit's platform (the logic's flow) and the kit's KLayout DRC deck, KLayout (the kit's PCells, run by `layout/pcells.py`, and the layout picture),
-Python 3.11 with NumPy, pytest, gdstk (the layout script) and matplotlib (plots), at the versions
-in `requirements.txt`, and the
-IHP SG13G2 kit under `$PDK_ROOT`. DRC, LVS and extraction are signoff's own (KLayout's kit
-deck, Magic and netgen).
+It also uses ngspice 45 with its shared library (the trim procedure drives one ngspice session
+through it), Verilator (through ngspice's vlnggen, and for the model), Yosys with read_slang,
+Icarus Verilog (the logic bench and reset test), OpenROAD-flow-scripts in `$FLOW_HOME` with the
+kit's platform (the logic's flow) and the kit's KLayout DRC deck, KLayout (the kit's PCells, run
+by `layout/pcells.py`, and the layout picture), Python 3.11 with NumPy, pytest, gdstk (the
+layout script) and matplotlib (plots), at the versions in `requirements.txt`, and the IHP SG13G2
+kit under `$PDK_ROOT`. DRC, LVS and extraction are signoff's own (KLayout's kit deck, Magic and
+netgen).
 
 ## Layout of the sources
 
