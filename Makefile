@@ -3,7 +3,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all python-packages tables check pytest link signoff test clean study-offset study-carrier study-phase study-carrier-noise \
-	plot-reversal crossings link-mismatch link-quiet link-offset-late offset-loop-study link-offset-corners lost-bits startup
+	plot-reversal crossings link-mismatch link-mismatch-sample link-mismatch-noise link-quiet link-offset-late offset-loop-study link-offset-corners lost-bits startup
 
 all: python-packages logic-cosim logic-cells
 
@@ -127,14 +127,36 @@ link-quiet: all
 link-mismatch: all
 	signoff sim -j $$(nproc) studies/link.toml link_mismatch --corner tt --samples 30 --out build/link_mismatch
 
+# outside CI: one sample of link-mismatch alone, e.g. make link-mismatch-sample SAMPLE=24
+SAMPLE ?= 1
+link-mismatch-sample: all
+	signoff sim studies/link.toml link_mismatch_sample -D mismatch_sample=$(SAMPLE) --corner tt \
+		--out build/link_mismatch_sample$(SAMPLE)
+
+# outside CI: the same 30 samples with 3 mV rms of noise at ss_cold (about 15 CPU-minutes a
+# sample), then their table for doc/corners.rst
+MISMATCH_NOISE_RUNS := build/link_mismatch_noise
+MISMATCH_JOBS ?= $$(nproc)
+link-mismatch-noise: all
+	signoff sim -j $(MISMATCH_JOBS) studies/link.toml link_mismatch_noise --corner ss_cold --samples 30 \
+		--out $(MISMATCH_NOISE_RUNS); simulated=$$?; \
+	$(PYTHON) scripts/mismatch_table.py $(MISMATCH_NOISE_RUNS) > $(MISMATCH_NOISE_RUNS)/table.rst; tabled=$$?; \
+	cat $(MISMATCH_NOISE_RUNS)/table.rst; exit $$(( simulated || tabled ))
+
 # outside CI: the runs behind the datasheet's plots (the link at three corners with its waveforms,
-# the delay per code and over supply and temperature), then the plots in doc/
+# the delay per code and over supply and temperature), then the plots in doc/ and the BCLK and
+# DATA timing table (build/datasheet/bclk_timing.rst)
 DATASHEET_RUNS := build/datasheet
+DATASHEET_JOBS ?= 2
 .PHONY: datasheet-plots
-datasheet-plots: all
-	signoff sim -j 2 studies/link.toml link_waves --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/link
-	signoff sim -j 2 studies/datasheet.toml delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/delay
+datasheet-plots: all check-rtl
+	signoff sim -j $(DATASHEET_JOBS) studies/link.toml link_waves --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/link
+	signoff sim -j $(DATASHEET_JOBS) studies/datasheet.toml delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/delay
 	$(PYTHON) scripts/plot_reversal.py $(DATASHEET_RUNS)/link/spec/link_waves/tt/link_waves.npz \
 		$(DATASHEET_RUNS)/reversal_tt.png --title "link, tt, extracted usb_path"
 	$(PYTHON) scripts/datasheet_plots.py plot --link $(DATASHEET_RUNS)/link --delay $(DATASHEET_RUNS)/delay \
 		--reversal $(DATASHEET_RUNS)/reversal_tt.png --out doc
+	$(PYTHON) scripts/bclk_timing.py --rtl build/logic/check_rtl.log \
+		$(foreach corner,tt ss_cold ff_hot,$(corner)=$(DATASHEET_RUNS)/link/spec/link_waves/$(corner)/link_waves.npz) \
+		> $(DATASHEET_RUNS)/bclk_timing.rst
+	cat $(DATASHEET_RUNS)/bclk_timing.rst

@@ -161,8 +161,11 @@ comparator's input offset moved by +10.1 and -10.1 mV, 3 sigma of the pair's mea
 offset difference) at ss_cold, all with the extracted usb_path, from ``signoff sim
 signoff/demod.toml BENCH --corner CORNER``. The margins in sd are the distance from the
 threshold measured in the same run, in units of the pulse population's own sd. The noisy
-link has since become the configuration's ``link`` bench (``link_noise`` is gone), and the
-whole sign-off of ``.ci/run`` printed the same noisy figures from it, to 0.01 ns.
+link has since become the configuration's ``link`` bench (``link_noise`` is gone). The rows
+below are those of the earlier design and were not rerun. With noise the present design
+printed other figures in ``.ci/run`` on a fresh clone of 70e0d23 (at ss_cold a shortest true
+pulse of 67.61 ns against 70.53 ns here, and a narrowest EDGE of 17.10 ns against 17.03 ns),
+and those are in the README's window table.
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +412,7 @@ sample    code    errors    shortest true   threshold   true margin   widest gli
 21        14      0         76.51           44.98       31.52         8.73            36.25           53.49           23.74
 22        17      0         80.36           47.96       32.40         17.62           30.34           61.38           17.95
 23        16      0         78.37           44.40       33.97         14.25           30.15           58.62           29.63
-24        16      stalled   -               -           -             -               -               -               -
+24        14      0         69.99           50.88       19.11         19.91           30.97           63.78           30.86
 25        14      0         74.27           49.06       25.21         3.62            45.44           49.18           18.80
 26        15      0         70.79           47.09       23.71         7.59            39.50           53.57           25.74
 27        15      0         75.13           44.52       30.61         7.56            36.96           50.65           22.75
@@ -418,22 +421,116 @@ sample    code    errors    shortest true   threshold   true margin   widest gli
 30        15      0         72.03           48.40       23.63         6.26            42.14           50.04           18.95
 ========  ======  ========  ==============  ==========  ============  ==============  ==============  ==============  ===============
 
-29 of the 30 samples recovered all 32 bits. Over those 29 the true side keeps 18.15 ns or
+29 of the 30 samples recovered all 32 bits on that design. Over those 29 the true side keeps 18.15 ns or
 more (sample 15: shortest true pulse 66.18 ns, code 18) and the glitch side 24.61 ns or more
 (sample 16: widest steady glitch 23.14 ns); thresholds span 44.40 to 49.51 ns, the narrowest
 EDGE is 17.19 ns, and the trim search picked codes 12 to 19. Mismatch moves the two
 comparators' edges apart, so the steady glitches widen (widest 3.6 to 24.0 ns against 8.0 ns
 at tt without mismatch) and the true pulses spread (sd up to 9.0 ns within one sample).
 
-Sample 24's transient stopped at 20.71 us with "timestep too small" (trim code 16 picked
-before it). Its link deck rerun by ngspice alone stopped at the same time, with the LSB
-comparator's hysteresis stage switching (node HB falling, STAGE2 starting to rise) as a
-delay stage of usb_path moved; the same sample rerun with the supply deck's tolerances
-added to its header (``abstol=1e-13 gmin=1e-15``; ``python3 -m link --code 16 --data-bits=32``
-on the sample's own header and netlist) recovered all 32 bits: shortest true pulse 75.74 ns,
-threshold 46.31 ns, widest steady glitch 13.91 ns, widest second pulse 58.98 ns, narrowest
-EDGE 30.84 ns. Sample 24 stays a listed miss in ``signoff/pending``
-(``doc/failures.rst``).
+Rows 1 to 23 and 25 to 30 ran on the design recorded at fa85836, with ngspice's default
+abstol and gmin. There sample 24's transient stopped at 20.71 us with "timestep too small"
+(trim code 16 picked before it). Its link deck rerun by ngspice alone stopped at the same
+time, with the LSB comparator's hysteresis stage switching (node HB falling, STAGE2 starting
+to rise) as a delay stage of usb_path moved; the same sample rerun with the supply deck's
+tolerances added to its header (``abstol=1e-13 gmin=1e-15``; ``python3 -m link --code 16
+--data-bits=32`` on the sample's own header and netlist) recovered all 32 bits: shortest true
+pulse 75.74 ns, threshold 46.31 ns, widest steady glitch 13.91 ns, widest second pulse
+58.98 ns, narrowest EDGE 30.84 ns.
+
+Row 24 is sample 24 run alone on the design of 70e0d23 with the configuration's present
+options (``make link-mismatch-sample SAMPLE=24`` at eb9544f, which runs ``signoff sim
+studies/link.toml link_mismatch_sample -D mismatch_sample=24 --corner tt``). It ran through,
+its trim search picked code 14, and it lost none of its 32 bits. It comes from a later design
+than the other rows (without mismatch that design picks code 15 at tt, where the rows' design
+picked 16), so it is not one of a set with them. signoff numbers the samples of a run from 1
+and gives sample N the ngspice seed N, and ``--samples`` takes 2 or more, so the sample is
+drawn by the link itself (``--mismatch-sample``): it loads the kit's mismatch sections and
+sets the seed in the run's header. That header is the one signoff writes for sample 24, line
+for line (checked against the ``offset`` bench's sample 24 in ``.ci/run`` on a fresh clone of
+70e0d23).
 
 Earlier, on the schematic with the first comparator and deglitcher, six samples at tt lost
 no bit.
+
+Mismatch with noise at ss_cold
+------------------------------
+
+``make link-mismatch-noise`` runs ``link_mismatch_noise`` (``studies/link.toml``) over the
+same 30 fixed-seed samples at ss_cold with 3 mV rms of white noise to 10 MHz at the pins. Every
+sample takes the sign-off link's noise seed (20261), so the samples differ by their mismatch
+alone. Each runs its own trim search at 1.2 V and 27 C, then 8 preamble ones and 32 PRBS-7 data
+bits on the extracted usb_path, and keeps its waveforms. The run below is ``make
+link-mismatch-noise MISMATCH_JOBS=5`` at 25c9f93, the design of 70e0d23 (``signoff sim -j 5
+studies/link.toml link_mismatch_noise --corner ss_cold --samples 30``), which took 84 minutes
+on 5 workers, 8 to 20 minutes a sample on a shared machine. The table is as
+``scripts/mismatch_table.py`` wrote it from that run's folder, and the script's lines for the
+two samples that stopped are told in the paragraph below it. Times are in ns. The true margin is the shortest true
+pulse less the threshold, the glitch margin the threshold less the widest steady glitch, and
+the margins in sd are the distances of the true pulse mean and the steady glitch mean from the
+threshold over each population's own sd, as the link bench prints them. Errors are of 32 data
+bits.
+
+.. generated by scripts/mismatch_table.py from build/link_mismatch_noise
+
+======  ====  =======  =============  =========  ===========  ==============  =============  =============  ================  =============  ==============
+sample  code  errors   shortest true  threshold  true margin  true margin sd  widest glitch  glitch margin  glitch margin sd  widest second  narrowest EDGE
+======  ====  =======  =============  =========  ===========  ==============  =============  =============  ================  =============  ==============
+1       25    0        68.86          44.51      24.35        8.10            19.48          25.03          8.18              64.72          16.24
+2       21    0        59.22          44.57      14.65        4.54            24.40          20.17          6.51              68.82          18.17
+3       22    0        66.01          44.99      21.03        6.95            18.09          26.90          10.30             62.55          18.14
+4       22    0        67.80          44.94      22.87        7.52            23.14          21.79          6.87              66.68          16.80
+5       19    0        66.27          48.36      17.91        6.67            17.94          30.41          10.02             61.55          18.37
+6       20    0        43.64          42.61      1.03         2.05            27.61          14.99          4.87              77.45          17.83
+7       21    0        62.54          49.54      12.99        3.71            21.95          27.59          7.78              61.43          18.14
+8       24    0        67.28          46.13      21.15        5.15            19.71          26.42          8.86              58.13          18.34
+9       23    0        63.48          43.53      19.95        6.87            24.17          19.36          6.50              59.26          16.70
+10      19    0        72.87          43.35      29.52        9.75            23.84          19.50          6.01              69.84          20.35
+11      18    0        62.73          44.91      17.82        6.40            18.31          26.60          10.21             62.73          17.48
+12      19    0        69.81          48.21      21.59        5.94            19.74          28.47          8.95              60.57          16.90
+13      21    0        66.87          48.17      18.70        5.09            22.26          25.91          8.50              64.38          17.30
+14      19    stopped  -              -          -            -               -              -              -                 -              -
+15      22    0        67.23          48.24      19.00        5.67            39.85          8.38           2.70              82.44          20.64
+16      24    0        70.62          48.97      21.66        6.85            20.13          28.84          8.44              63.52          19.81
+17      22    0        72.90          48.40      24.50        8.49            30.27          18.13          4.96              72.51          19.00
+18      25    0        61.10          46.69      14.42        3.99            24.82          21.87          6.84              72.32          20.09
+19      22    0        55.64          47.21      8.43         2.63            29.35          17.86          5.42              69.11          22.40
+20      25    0        67.43          45.36      22.07        4.48            27.95          17.41          4.99              67.49          16.13
+21      21    0        61.77          46.40      15.37        3.77            25.16          21.24          6.21              64.40          19.08
+22      23    0        67.85          48.29      19.56        7.04            21.10          27.19          8.84              65.64          18.86
+23      23    0        65.98          49.48      16.50        6.19            15.94          33.54          11.80             58.88          18.19
+24      22    stopped  -              -          -            -               -              -              -                 -              -
+25      18    0        62.66          47.03      15.63        5.97            19.47          27.57          8.58              63.64          18.21
+26      24    0        72.14          47.49      24.65        6.92            25.45          22.04          6.62              68.02          17.60
+27      24    0        59.80          47.46      12.34        2.80            27.93          19.53          5.91              66.75          21.99
+28      23    0        68.13          46.68      21.45        7.42            19.15          27.52          8.96              63.65          19.07
+29      24    0        70.10          46.67      23.43        7.96            25.80          20.87          6.10              63.67          17.32
+30      22    0        70.38          46.75      23.63        6.90            33.70          13.06          3.87              76.84          16.56
+======  ====  =======  =============  =========  ===========  ==============  =============  =============  ================  =============  ==============
+
+28 of the 30 samples ran through and recovered all 32 bits, with trim codes 18 to 25. Two
+stopped with "timestep too small" after their trim search: sample 14 at 36.21 us (code 19) and
+sample 24 at 7.98 us (code 22). The last line that ngspice logged before the stop of sample 14
+was the kit's vmax warning on the LSB comparator's resistor ``xdut.xcmp.xrb``. Sample 24 is the
+sample that stopped at tt on the earlier design, and that ran through at tt on this one (row 24
+of the table above). Both are listed misses (``doc/failures.rst``).
+
+Over the 28 the true side keeps 1.03 ns or more (sample 6) and the glitch side 8.38 ns or more
+(sample 15). Against the 4.5 sd design target, seven samples fall short on the true side (6, 7,
+18, 19, 20, 21 and 27, down to 2.05 sd) and two on the glitch side (15 at 2.70 sd and 30 at
+3.87 sd). The thresholds span 42.61 to 49.54 ns and the narrowest EDGE is 16.13 ns. Every second
+pulse crosses the threshold (58.13 to 82.44 ns) and is merged by the logic. For comparison, the
+sign-off's ``link`` at ss_cold without mismatch keeps 8.25 sd on the true side and 8.80 sd on
+the glitch side with the same noise (``.ci/run`` on a fresh clone of 70e0d23).
+
+Sample 6, the worst, was read off its ``link_waves.npz`` (bits 5 to 7 plotted with
+``scripts/plot_reversal.py``, and the XOR pulses and EDGEs of each reversal listed). Its
+mismatch splits the reversals by sign. Into plus the true pulse is 88 to 97 ns. Into minus it
+starts 80 to 100 ns after the reversal and is 44 to 71 ns wide, because the low-pass output's
+lobe after those reversals only just crosses the LSB comparator's trip point. After the
+reversal at 6.0 us the lobe reaches -12.0 mV and CARRIER is low for only 82 ns (6.100 to
+6.182 us), so the XOR gives a 43.64 ns pulse from 6.100 us and a 77.5 ns pulse from 6.183 us.
+The first raised an EDGE of 17.8 ns, 42.9 ns after its start, and the second raised another
+that the logic merged. After the reversal at 5.0 us (into plus) the lobe reaches +14.3 mV and
+CARRIER holds its level for 178 ns. The 1.03 ns figure is therefore a real true pulse within
+1 ns of the threshold, and that bit was also carried by the second pulse.

@@ -28,12 +28,12 @@ high-pass (upper-sideband) path is delayed by a quarter carrier period (125 ns) 
 current-starved inverter chain whose bias is set by a 5-bit DAC (TRIM[4:0]). In steady state
 the two comparator outputs then line up and their XOR stays low.
 
-A phase reversal leaves a pulse of about 78 ns at the XOR, while comparator and delay errors
-leave glitches of 6 to 8 ns on the carrier edges. A current-starved one-shot with a threshold of
-about 46 ns, biased from the delay line's trimmed current so that it tracks the delay, passes
+A phase reversal leaves a pulse of about 80 ns at the XOR, while comparator and delay errors
+leave glitches of 6 to 9 ns on the carrier edges. A current-starved one-shot with a threshold of
+about 47 ns, biased from the delay line's trimmed current so that it tracks the delay, passes
 only the true pulses as EDGE, and a latch holds EDGE for at least 16 ns. RST_N low gates
 the XOR ahead of the one-shot, so EDGE stays low in reset. A second XOR pulse of
-about 52 ns follows each reversal by about 145 ns and also crosses the threshold, and the logic
+51 to 54 ns follows each reversal by about 145 ns and also crosses the threshold, and the logic
 merges its EDGE with the first.
 
 The logic is clocked by the low-pass comparator's output (CARRIER), two carrier cycles a bit.
@@ -42,15 +42,17 @@ counter and marks the bit as a one. BCLK is the counter itself. Before the first
 counter runs free and DATA reads zeros.
 
 Figure 1 shows the nodes around three preamble reversals at tt, where USBD is the delayed
-high-pass path. It was made by ``make datasheet-plots``, which runs ``signoff sim
-studies/link.toml link_waves --corner tt`` (extracted usb_path, the other blocks from their
-schematics) and plots the run with ``scripts/plot_reversal.py``. The figures of this section
-are those of the section Timing window.
+high-pass path. It is ``scripts/plot_reversal.py`` on the waveforms of ``signoff sim
+studies/link.toml link_noise_waves --corner tt`` at 307a9a8 (the link with 3 mV rms of noise,
+extracted usb_path, the other blocks from their schematics), since the same link without
+noise stops at tt on this design (section Timing window). The figures of this section are
+those of the section Timing window.
 
 .. figure:: datasheet_reversal.png
 
    Figure 1. Pins, low-pass output, CARRIER, delayed path (USBD), XOR, EDGE, BCLK and DATA
-   around three reversals (dashed lines: bit boundaries of the transmitter), tt.
+   around three reversals (dashed lines: bit boundaries of the transmitter), tt, 3 mV rms of
+   noise.
 
 Pins
 ----
@@ -148,8 +150,11 @@ estimated wire loads. In the column *from*, *extracted* marks a transistor bench
 the extracted usb_path, *schematic* one that holds no part of it, and *model* a figure of the
 real-number model, whose parameters the same run takes from the transistor blocks at the
 corner. Every figure below was printed by one whole ``signoff run signoff/demod.toml``, the
-sign-off that ``.ci/run`` runs (``make test`` on a fresh clone, 8 cores), except the core row,
-which comes from ``signoff run signoff/usb_path.toml`` in the same CI run. Each bench can be
+sign-off that ``.ci/run`` runs (``make test`` on a fresh clone of 70e0d23, 8 cores), except the
+core row, which comes from ``signoff run signoff/usb_path.toml`` in the same CI run. That run
+ended ``SIGNOFF FAIL``: the agreement bench at tt stopped with "timestep too small" at 20.46 us
+of its transistor link, so model_agreement has no figure at tt, and the offset rows are open
+(section Open items). Each bench can be
 rerun alone with ``signoff sim signoff/demod.toml BENCH --corner CORNER``. The link bench runs
 with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
 
@@ -173,49 +178,49 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``link``
    * - trim code picked at 1.2 V and 27 C (design target, not a row)
      - 3 to 28
-     - 16
-     - 23
-     - 8
+     - 15
+     - 22
+     - 7
      - extracted
      - ``trim``, ``link``
    * - delay after trim at 1.2 V and 27 C (trim_accuracy)
      - 121.25 to 128.75 ns
-     - 123.1 ns
-     - 127.0 ns
-     - 123.7 ns
+     - 123.900 ns
+     - 124.701 ns
+     - 127.118 ns
      - extracted
      - ``trim``
    * - trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt)
      - 106.25 to 143.75 ns
-     - 118.0 to 124.5 ns
-     - 118.3 to 129.7 ns
-     - 119.4 to 124.5 ns
+     - 119.332 to 126.234 ns
+     - 119.633 to 127.676 ns
+     - 120.990 to 126.616 ns
      - extracted
      - ``delay_pvt``
    * - delay at code 31 (trim_range_short)
      - 125 ns or less
-     - 97.3 ns
-     - 112.7 ns
-     - 87.1 ns
+     - 95.0268 ns
+     - 108.466 ns
+     - 85.8679 ns
      - schematic
      - ``trim_range``
    * - delay at code 0 (trim_range_long)
      - 125 ns or more
-     - 184.6 ns
-     - 216.9 ns
-     - 147.0 ns
+     - 180.74 ns
+     - 213.719 ns
+     - 147.853 ns
      - schematic
      - ``trim_range``
    * - comparator offset sigma, 30 mismatch samples (comparator_offset)
      - 4 mV or less
-     - 2.39 mV
+     - 2.387807 mV
      - tt only
      - tt only
      - schematic
      - ``offset``
    * - supply current, VDD plus IREF, logic on transistors (supply_current)
      - 40 uA or less (stretch 25)
-     - 21.9 uA
+     - 21.8066 uA
      - tt only
      - tt only
      - extracted
@@ -243,9 +248,9 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``model``
    * - recovered-data edge times, model against transistors, 16 bits (model_agreement)
      - 15 ns or less
-     - 0.90 ns
-     - 0.96 ns
-     - 0.82 ns
+     - no value (stopped at 20.46 us)
+     - 0.952 ns
+     - 0.861 ns
      - model and extracted
      - ``agreement``
    * - failed checks of the self-checking logic bench (logic_bench)
@@ -271,23 +276,23 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``flow``
    * - worst setup and hold slack, 5% derate, slow corner (flow_setup_slow, flow_hold_slow)
      - 0 ns or more
-     - 19.2 ns, 0.34 ns
+     - 19.215 ns, 0.342 ns
      - one run
      - one run
      - routed logic
      - ``flow``
    * - the same, fast corner (flow_setup_fast, flow_hold_fast)
      - 0 ns or more
-     - 19.7 ns, 0.14 ns
+     - 19.659 ns, 0.143 ns
      - one run
      - one run
      - routed logic
      - ``flow``
    * - delay of the drawn core alone after trim (usb_path_trim_accuracy)
      - 121.25 to 128.75 ns
-     - 123.87 ns
-     - 124.61 ns
-     - 127.07 ns
+     - 123.866 ns
+     - 124.614 ns
+     - 127.065 ns
      - extracted
      - ``trim`` of usb_path.toml
 
@@ -299,10 +304,14 @@ script times its own slow and fast corners, and its setup slack is set by the 20
 the asynchronous paths (the register paths keep about 226 ns). The flow's DRC runs the kit's
 deck without its density rules, which belong to the chip after fill.
 
-The model's window keeps, with noise, at least 5.76 sd on the true side and 7.42 sd on the
-glitch side at carrier -5% over the three corners, and 7.37 and 7.24 sd at +5%; at -10% the
-sides fall to 4.67 and 4.70 sd (``model``). Its true pulse runs about 5 ns short of the
-transistors' (72.6 against 77.7 ns at tt without noise). Agreement rests on the five DATA
+The model's window keeps, with noise, at least 6.63 sd on the true side and 7.29 sd on the
+glitch side at carrier -5% over the three corners, and 8.57 and 7.06 sd at +5%. At -10% the
+sides fall to 5.30 and 4.62 sd (``model`` in the same CI run). Its true pulse runs about
+5 ns short of the transistors' without noise: 75.43 and 77.74 ns mean at ss_cold and ff_hot
+against 80.24 and 82.49 ns (``signoff sim studies/datasheet.toml model_quiet --corner CORNER``,
+a 2000-bit record at the nominal carrier without noise, and the link table of the section
+Timing window, both on the design of 70e0d23). At tt the model gives 74.06 ns, and the
+transistor link without noise has no figure there. Agreement rests on the five DATA
 edges of its 16 bits.
 
 Timing window
@@ -310,10 +319,12 @@ Timing window
 
 The link bench prints both sides of the timing window: the shortest true XOR pulse must stay
 above the deglitch threshold, and the widest steady glitch below it. The design targets are
-4.5 sd on each side with 3 mV rms of noise and an EDGE of at least 10 ns. Figure 2 and the
-table below come from ``signoff sim studies/link.toml link_waves --corner tt,ss_cold,ff_hot``
-(the ``link`` bench with its waveforms kept, extracted usb_path), run by ``make
-datasheet-plots``. Times in ns.
+4.5 sd on each side with 3 mV rms of noise and an EDGE of at least 10 ns. The table below
+comes from ``signoff sim -j 3 studies/link.toml link_waves --corner tt,ss_cold,ff_hot`` at
+eb9544f, the design of 70e0d23 (the ``link`` bench without noise and with its waveforms kept,
+extracted usb_path, the link runs of ``make datasheet-plots``). At tt that link stopped with
+"timestep too small" at 20.4644 us, as the agreement bench's link did in CI
+(``doc/failures.rst``, Noise-free link stops at tt), so tt has no row. Times in ns.
 
 .. list-table::
    :header-rows: 1
@@ -329,64 +340,59 @@ datasheet-plots``. Times in ns.
      - glitch side margin (ns; sd)
      - widest second pulse (merged by the logic)
      - narrowest EDGE
-   * - tt (16)
+   * - ss_cold (22)
      - 0 (64)
-     - 76.70
-     - 77.72, 1.00
-     - 46.80
-     - 29.90; 30.90
-     - 8.03
-     - 6.08, 1.73 (273)
-     - 38.76; 23.60
-     - 52.18
-     - 20.86
-   * - ss_cold (23)
+     - 79.83
+     - 80.24, 0.40
+     - 46.51
+     - 33.33; 84.25
+     - 6.78
+     - 6.00, 1.22 (273)
+     - 39.72; 33.29
+     - 50.77
+     - 21.54
+   * - ff_hot (7)
      - 0 (64)
-     - 78.01
-     - 80.62, 2.45
-     - 45.90
-     - 32.11; 14.19
-     - 11.24
-     - 7.71, 3.02 (256)
-     - 34.66; 12.65
-     - 54.12
-     - 20.24
-   * - ff_hot (8)
-     - 0 (64)
-     - 77.61
-     - 79.43, 1.90
-     - 45.64
-     - 31.97; 17.81
-     - 9.48
-     - 7.84, 1.50 (273)
-     - 36.16; 25.13
-     - 54.53
-     - 23.26
+     - 81.55
+     - 82.49, 0.92
+     - 46.65
+     - 34.89; 39.16
+     - 10.71
+     - 9.14, 1.43 (273)
+     - 35.95; 26.20
+     - 54.78
+     - 23.95
 
-These figures agree within 0.05 ns with those of the ``link`` runs recorded in
-``doc/corners.rst``, which were run with ngspice's default abstol and gmin. The margins in sd
-are the distance from the threshold in units of the population's own sd.
+The margins in sd are the distance from the threshold in units of the population's own sd.
+Figure 2 was drawn by ``make datasheet-plots`` at 8876585 from an earlier design, with a tt
+run, and was not redrawn, because the script draws all three corners or none.
 
 .. figure:: datasheet_window.png
 
-   Figure 2. Both sides of the timing window at each corner. The black line is the threshold
-   measured in the run (EDGE rise minus XOR rise on the true pulses). The numbers are the
-   margins to the shortest true pulse and to the widest steady glitch.
+   Figure 2. Both sides of the timing window at each corner, earlier design (8876585). The
+   black line is the threshold measured in the run (EDGE rise minus XOR rise on the true
+   pulses). The numbers are the margins to the shortest true pulse and to the widest steady
+   glitch.
 
-With 3 mV rms of white noise to 10 MHz at the pins (``link`` of the sign-off, fixed seed) the
-link loses no bit at any corner, and the true side keeps 7.67 to 8.35 sd and the glitch side
-6.99 to 8.17 sd (shortest true pulse 67.3 to 70.5 ns, widest steady glitch 20.8 to 24.0 ns,
-threshold 45.7 to 46.8 ns). With the carrier at -5% and +5% and the same noise at ss_cold and
+With 3 mV rms of white noise to 10 MHz at the pins (``link`` of the sign-off, fixed seed, in
+the CI run of the section Results) the link loses no bit at any corner, and the true side keeps
+8.25 to 11.41 sd and the glitch side 6.38 to 8.80 sd (shortest true pulse 67.61 to 73.66 ns,
+widest steady glitch 19.34 to 27.86 ns, threshold 46.56 to 47.54 ns). With the carrier at -5% and +5% and the same noise at ss_cold and
 ff_hot (``make study-carrier-noise``) no bit is lost and each side keeps 5.25 sd or more. Over
 30 mismatch samples at tt (``make link-mismatch``, 32 data bits each) 29 samples lost no bit
-and one stopped in the solver. These studies are recorded in ``doc/corners.rst``.
+on an earlier design and one stopped in the solver, and that one, run alone on this design,
+lost no bit. The same 30 samples with 3 mV rms of noise at ss_cold (``make
+link-mismatch-noise``) lost no bit in the 28 that ran through, but 7 of them keep less than
+4.5 sd on the true side (2.05 sd at the least, a true pulse 1.03 ns above the threshold) and 2
+on the glitch side (2.70 sd at the least), and 2 samples stopped in the solver. These studies
+are recorded in ``doc/corners.rst``.
 
 Supply current
 --------------
 
-The macro draws 21.9 uA from VDD and IREF together at tt, 1.2 V and 27 C, averaged over 8 us of
-running data with the logic as the kit's transistor-level standard cells (``signoff sim
-signoff/demod.toml supply --corner tt``, extracted usb_path). The design budget is 8 uA for
+The macro draws 21.8066 uA from VDD and IREF together at tt, 1.2 V and 27 C, averaged over 8 us
+of running data with the logic as the kit's transistor-level standard cells (``supply`` in the
+CI run of the section Results, extracted usb_path). The design budget is 8 uA for
 each comparator, 4 uA for the delay line, 2 uA for the deglitcher, 2 uA plus IREF for the bias,
 and under 1 uA for the logic.
 
@@ -411,9 +417,15 @@ rises.
 The table gives two sources. The directed RTL test (``make check-rtl``,
 ``tests/rtl/demod_logic_tb.sv``) runs the logic against an ideal carrier at eight phases, with
 each way of holding a level at a reversal and with a second EDGE 115 and 170 ns after the
-first. The link columns were read from the ``link_waves.npz`` of each corner's run of
-``signoff sim studies/link.toml link_waves`` (64 data bits, extracted usb_path, the logic
-co-simulated from its RTL), counting from the first reversal of the preamble.
+first; it prints the period, the latency and the setup, but not the high, low and hold times.
+The link columns come from the ``link_waves.npz`` of link runs with 64 data bits on the
+extracted usb_path and the logic co-simulated from its RTL, counted from the first reversal of
+the preamble: ``signoff sim studies/link.toml link_waves`` at ss_cold and ff_hot, and, since
+that run stops at tt (section Timing window), ``link_noise_waves`` at tt, the same link with
+3 mV rms of noise (at eb9544f and 307a9a8, both the design of 70e0d23). The table was written by
+``scripts/bclk_timing.py --rtl build/logic/check_rtl.log "tt with noise=..." ss_cold=...
+ff_hot=...`` on those runs (``make datasheet-plots`` runs the same script on its three
+noise-free link runs).
 
 .. list-table::
    :header-rows: 1
@@ -421,43 +433,43 @@ co-simulated from its RTL), counting from the first reversal of the preamble.
 
    * - parameter
      - RTL test
-     - link, tt
+     - link, tt with noise
      - link, ss_cold
      - link, ff_hot
    * - BCLK period
      - 0.75 to 1.59 us
-     - 0.738 to 1.406 us
-     - 0.736 to 1.412 us
-     - 0.741 to 1.401 us
+     - 0.733 to 1.405 us
+     - 0.736 to 1.411 us
+     - 0.742 to 1.400 us
    * - BCLK high
      -
-     - 407 to 512 ns
-     - 413 to 514 ns
-     - 401 to 509 ns
+     - 398 to 522 ns
+     - 412 to 514 ns
+     - 400 to 508 ns
    * - BCLK low
      -
-     - 238 to 1000 ns
+     - 235 to 1001 ns
      - 236 to 999 ns
-     - 241 to 1000 ns
+     - 242 to 1000 ns
    * - DATA valid before the BCLK rise
      - 250 ns or more
-     - 238 ns or more
+     - 225 ns or more
      - 236 ns or more
-     - 241 ns or more
+     - 242 ns or more
    * - DATA held after the BCLK rise
-     - until the BCLK fall
-     - 407 ns or more
-     - 413 ns or more
-     - 401 ns or more
+     -
+     - 398 ns or more
+     - 412 ns or more
+     - 400 ns or more
    * - latency, bit boundary at the transmitter to the BCLK rise of that bit
      - 1.00 to 1.72 us
-     - 1.063 to 1.469 us
-     - 1.065 to 1.477 us
-     - 1.059 to 1.460 us
+     - 1.056 to 1.473 us
+     - 1.064 to 1.475 us
+     - 1.059 to 1.459 us
 
 The RTL test fails when DATA is valid for less than 90 ns before a BCLK rise, which is the
 design's own bound. In the link the shortest setup is one shortened carrier period at a
-reversal, a little under the 250 ns of the ideal carrier. RST_N low holds BCLK, DATA and the
+reversal, a little under the 250 ns of the ideal carrier (225 ns at tt with noise). RST_N low holds BCLK, DATA and the
 deglitcher's EDGE low, so nothing that the two paths do while the supply ramps reaches the
 logic. After RST_N rises and before the first reversal, BCLK runs free and DATA reads zeros, so the
 receiver must frame the data from the preamble. The link benches send idle zeros, 8 preamble
@@ -578,15 +590,17 @@ transients, under 3.7 on average, and with the MSB 1.5 units short, a step back 
 it found code 15 beside a bracket of 16 and 17 (``python3 -m pytest tests/test_trim.py``).
 
 On the extracted core the delay falls monotonically with the code at every corner, by 1.3 to
-3.3% a code for each edge, with the largest step between codes 0 and 1 and about 2% a code near
-125 ns. The rising and falling delays of a picked code differ by up to 1.7 ns (ff_hot), and the
+3.2% a code for each edge, with the largest step at the long end (codes 0 to 1, or 1 to 2 for
+the falling edge at ff_hot) and about 2% a code near 125 ns (``delay_code_sweep``, below). The rising and falling delays of a picked code differ by up to 1.7 ns (ff_hot), and the
 procedure judges the one farther from 125 ns. For example, at ff_hot code 7 gives 125.44 ns
 rising and 127.12 ns falling, code 8 gives 122.63 and 124.11 ns, and code 7 is picked because
 its worse edge is 2.12 ns off against 2.37 ns (the same run).
 
 Figure 3 shows the delay at every code on the extracted core alone and Figure 4 the trimmed
-macro over supply and temperature, both from ``make datasheet-plots`` (``signoff sim
-studies/datasheet.toml delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot``).
+macro over supply and temperature, both from ``signoff sim studies/datasheet.toml
+delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot`` at 289b9a9 (the design of 70e0d23),
+the delay runs of ``make datasheet-plots``, drawn by ``scripts/datasheet_plots.py plot`` without
+its link runs (section Timing window).
 
 .. figure:: datasheet_delay_codes.png
 
@@ -601,12 +615,12 @@ studies/datasheet.toml delay_code_sweep delay_grid --corner tt,ss_cold,ff_hot``)
    1.08, 1.2 and 1.32 V and -20, 27 and 85 C (``delay_grid``, extracted usb_path). The dashed
    lines are the limits of 125 ns +-15%.
 
-With the code held, the trimmed delay stays within 118.2 to 124.8 ns at tt, 118.3 to 129.8 ns at
-ss_cold and 119.3 to 125.5 ns at ff_hot over the nine points, against the limits of 106.25 to
-143.75 ns. The largest drift is at ss_cold, where the delay rises by 11.5 ns from 85 C to -20 C at
-1.08 V. The four outer points at each corner are the ones that the row trimmed_delay_pvt
-judges (``delay_pvt``), and the grid's range over them agrees with that row's figures in the
-results table.
+With the code held, the trimmed delay stays within 119.332 to 126.563 ns at tt, 119.633 to
+127.676 ns at ss_cold and 120.990 to 127.327 ns at ff_hot over the nine points, against the
+limits of 106.25 to 143.75 ns. The largest drift is at ss_cold, where the delay rises by 8.0 ns
+from 85 C to -20 C at 1.08 V. The four outer points at each corner are the ones that the row
+trimmed_delay_pvt judges (``delay_pvt``), and the grid printed the same four figures at each
+corner as that row in the results table.
 
 Test mode
 ---------
@@ -635,18 +649,23 @@ Open items
 
 The macro is not released. These items stand in ``signoff/pending``:
 
-* With the comparator pair's offset difference at 3 sigma (10.1 mV) on the weaker path and
-  3 mV rms of noise, the transistor link loses bits in its first 32 PRBS data bits: 1 with
+* With the comparator pair's offset difference at 3 sigma of that difference (10.1 mV, from
+  2.39 mV sigma a comparator) on the weaker path and 3 mV rms of noise, the transistor link
+  loses bits in its first 32 PRBS data bits: 1 with
   +10.1 mV on the LSB comparator at ss_cold (none at -10.1 mV), and 2 and 6 with +10.1 and
   -10.1 mV on the USB comparator at ff_hot. Each lost bit read is a zero taken as a one after a
   glitch crossed the deglitch threshold; no CARRIER pulse was lost. A duty-cycle offset loop in
   each comparator removed every such loss but doubled the simulation time of the sign-off
   (``doc/offset_loop.rst``), so it is not in this release.
-* The model with the same offsets and noise loses bits over 2000 (37 at ss_cold with
-  +10.1 mV, 645 at ss_cold with -10.1 mV). The cause of the difference from the transistor
-  records is not found.
-* One of the 30 mismatch samples of ``make link-mismatch`` stopped with "timestep too small".
-  Rerun with tighter solver tolerances it lost no bit.
+* The model with the same offsets and noise loses bits over 2000 (8 at ss_cold with
+  +10.1 mV, 7 at ss_cold and 1 at tt with -10.1 mV, in the CI run of the section Results). The
+  cause of the difference from the transistor records is not found.
+* In that CI run the agreement bench's transistor link at tt stopped in the solver at 20.46 us,
+  so model_agreement has no figure at tt.
+* One of the 30 mismatch samples of ``make link-mismatch`` stopped with "timestep too small"
+  on an earlier design. Run alone on this design it lost no bit. With noise at ss_cold two of
+  the 30 samples (14 and 24) stopped the same way, and the others keep less than the 4.5 sd
+  design target in 7 samples on the true side and 2 on the glitch side.
 * Bits 33 to 64 of the offset record at -10.1 mV (``make link-offset-late``) stopped in the
   solver with "timestep too small"; with the noise as a PWL source the same record lost no bit.
 * The inner nodes of the comparator and of the edge detector are simulated with device

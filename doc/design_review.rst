@@ -22,7 +22,9 @@ no transistor was simulated for it. Cases 49 to 56 are the review of the edge de
 gating by RST_N (first as a NAND at its output) and of the trim search's bracket, given only
 the specification, the plan and the change; it ran the deglitcher deck with RST_N released
 into XOR pulses, the logic on the kit's cells around a release, and the search on delay
-curves of its own. Severity is serious where the case loses bits or
+curves of its own. Case 38 is a reading of the README, the datasheet and the other documents
+against the runs that printed their figures, chiefly one whole ``.ci/run``; it reran what cases
+9 and 11 rested on. Severity is serious where the case loses bits or
 breaks a row of the specification, and moderate where it only narrows a margin. The
 failing cases were worked by reading the plan and evaluating its equations, and their
 figures come from that reading. Figures in the last column name the run that gave them. A case that is not yet covered is listed in
@@ -79,8 +81,8 @@ figures come from that reading. Figures in the last column name the run that gav
        an edge window in the logic once locked.
      - ``link`` runs with 3 mV rms noise at every corner in CI. ``model`` at every corner
        (2000 bits with noise, carrier -5, +5, -10 and +10%): 0 errors, with the window's
-       true and glitch sides at 6.70 and 7.53 sd at tt and 5.78 and 7.77 sd at ss_cold
-       (carrier -5%).
+       true and glitch sides at 6.96 and 7.29 sd at tt and 6.63 and 7.41 sd at ss_cold
+       (carrier -5%, ``.ci/run`` on a fresh clone of 70e0d23).
    * - 5
      - A counter on CARRIER rises cannot put BCLK half a bit after the boundary, since
        reversals add or drop half a carrier cycle.
@@ -116,15 +118,19 @@ figures come from that reading. Figures in the last column name the run that gav
      - serious
      - The offset difference of the pair belongs on both sides of the window, and the
        model and link benches must run with the pair's offset at plus and minus 3 sigma.
-     - ``make study-offset`` (outside CI, tt, code 16, no noise): with +4 and -4 mV the
-       widest glitch grows from 1.8 to 22.0 ns and the narrowest EDGE falls from 15.9 to
-       3.7 ns, with -4 and +4 mV to 21.7 and 2.3 ns, with +5.2 and -5.2 mV (3 sigma of the
-       difference, from 2.43 mV sigma in ``offset``) to 28.1 and 21.9 ns. All three
-       recovered the 64 bits. The glitch side then keeps 19 to 25 ns against the 29 ns
-       that noise needs, so the case holds. With noise, ``link_offset_plus`` loses 6 of
-       64 bits at ss_cold and ``link_offset_minus`` none; the model's 2000-bit records
-       lose 39 (+10.1 mV) and 645 (-10.1 mV) at ss_cold and at most 2 at tt and ff_hot.
-       Open: ``offset_link_plus``, ``model_offset_plus`` and ``model_offset_minus`` are
+     - ``signoff sim studies/offset.toml link_plus_minus --corner tt`` (outside CI, +4 and
+       -4 mV, that is +8 mV of pair difference on the LSB comparator, code 15, no noise,
+       at eb9544f on the design of 70e0d23): 0 errors in 64 bits. The widest steady glitch
+       is 25.28 ns (at CARRIER falls, 15.96 ns at rises) against a 47.12 ns threshold, so
+       the glitch side keeps 21.84 ns against the 29 ns that noise needs, and the case
+       does not hold. The true pulses after reversals into + shorten to 55.66 ns (8.54 ns
+       above the threshold) while those into - are 94.15 ns, and the narrowest EDGE is
+       26.47 ns. With noise and 10.1 mV (3 sigma of the pair's difference) on the weaker
+       path the four offset rows lose 1, 0, 2 and 6 of 32 bits (LSB +, LSB -, USB +,
+       USB -), and the model's 2000-bit records lose 8 and 7 at ss_cold, 0 and 1 at tt
+       and none at ff_hot (+10.1 and -10.1 mV; ``.ci/run`` on a fresh clone of 70e0d23).
+       Open: ``offset_link_lsb_plus``, ``offset_link_usb_plus``,
+       ``offset_link_usb_minus``, ``model_offset_plus`` and ``model_offset_minus`` are
        pending.
    * - 10
      - At ss_cold with the carrier 5% low the window is closed by about 18 ns, not 6:
@@ -148,12 +154,17 @@ figures come from that reading. Figures in the last column name the run that gav
      - serious
      - No change to the logic. The coil turns the transmitter's reversal into a step at
        the pins, and wherever the transmitter reverses, the low-pass comparator cuts a
-       level short there rather than holding one. Closed by the runs.
-     - ``make study-phase`` (outside CI) moved the transmitter's reversal 15, 45 and 90
-       degrees after its zero crossing: 0 errors in 64 bits at ss_cold and ff_hot, with
-       shortest true pulses of 76 to 104 ns, longer than at 0 degrees (run with the
-       latched deglitcher and the first comparator). The review's own runs at tt gave 79 to
-       105 ns. ``make logic-sweep`` maps the held level against the logic.
+       level short there rather than holding one. Closed for the link bench's coil pair;
+       the logic is unchanged, so an input network that makes CARRIER hold a level at a
+       reversal must be checked, as the datasheet says.
+     - ``signoff sim studies/link.toml link_phase90 --corner ss_cold`` (outside CI, the
+       transmitter's reversal 90 degrees after its zero crossing, which puts the reversal
+       at the pins about 7 degrees before a zero crossing, no noise, at eb9544f on the
+       design of 70e0d23): 0 errors in 64 bits at code 22, shortest true pulse 92.63 ns
+       against a 46.86 ns threshold, widest steady glitch 6.60 ns, narrowest EDGE
+       63.58 ns. Earlier, ``make study-phase`` (15, 45 and 90 degrees at ss_cold and
+       ff_hot) lost no bit with the latched deglitcher and the first comparator. ``make
+       logic-sweep`` maps the held level against the logic.
    * - 12
      - The deglitch threshold follows VDD: its ramp trips near VDD/2 while its current is
        held off VDD. ``edge_threshold`` gave 42.9 ns at tt and 1.08 V, 41.4 ns at ff_hot and
@@ -165,7 +176,8 @@ figures come from that reading. Figures in the last column name the run that gav
      - ``edge_threshold`` at 1.08, 1.2 and 1.32 V at every corner: 43.2 to 49.2 ns, 6 to
        7.5% lower at 1.32 V than at 1.08 V, 4.6 to 5.5% against the trimmed delay
        (``doc/failures.rst``, open against the 5% target). The link prints the threshold
-       it sees: 45.6 to 46.8 ns at the three corners (``link``, extracted core).
+       it sees: 46.56 to 47.54 ns at the three corners (``link`` with noise, extracted core,
+       ``.ci/run`` on a fresh clone of 70e0d23).
    * - 13
      - The link bench leaves the second XOR pulse out of every figure, although it takes
        the one-shot's ramp to within 20 mV of its trip at ss_cold.
@@ -203,8 +215,9 @@ figures come from that reading. Figures in the last column name the run that gav
        seed) prints the mean and sd of the true pulses and steady glitches and each side's
        margin in sd. The faster comparator lengthens the true pulse.
      - ``link`` at every corner in CI runs with the noise, with the extracted core:
-       0 errors; the true side keeps 7.7 to 8.3 sd and the glitch side 6.9 to 8.2 sd
-       (true pulse 77.3 to 80.3 ns mean, 3.7 to 4.5 ns sd; ``doc/corners.rst``). At carrier
+       0 errors; the true side keeps 8.25 to 11.41 sd and the glitch side 6.38 to 8.80 sd
+       (true pulse 78.08 to 82.07 ns mean, 3.10 to 4.04 ns sd; ``.ci/run`` on a fresh clone
+       of 70e0d23). At carrier
        -5% and +5% at ss_cold and ff_hot (``make study-carrier-noise``): 0 errors, each
        side 5.25 sd or more.
    * - 17
@@ -313,7 +326,7 @@ figures come from that reading. Figures in the last column name the run that gav
        (widest 55.60 ns against 45.16 ns; ``signoff sim studies/offset.toml
        link_offset_usb_plus --corner ff_hot``, then ``scripts/lost_bits.py``). With the filters
        sized for their load the four rows lose 1, 0, 2 and 6 bits (LSB +, LSB -, USB +, USB -;
-       ``.ci/run`` at 2784a82), each bit read a glitch through the threshold or with no cause
+       ``.ci/run`` on a fresh clone of 70e0d23), each bit read a glitch through the threshold or with no cause
        found, and no CARRIER slip; open in ``signoff/pending``.
    * - 31
      - The offset budget was one comparator's. The XOR sees the pair's difference, and the
@@ -375,6 +388,46 @@ figures come from that reading. Figures in the last column name the run that gav
        wire estimate set to the drawn figure.
      - ``filters`` (``signoff sim studies/frontend.toml filters --corner CORNER``): high-pass
        gain 0.957 to 0.964, time constants within 0.09% of each other over the carrier.
+   * - 38
+     - Figures that don't match their run. Read against the CI run of one commit, the
+       documents gave as printed figures that were rounded or came from other runs: the
+       core's trim at reltol 1e-4 (122.95 and 122.97 ns where 122.990 and 122.991 were
+       printed), the trimmed delay at ff_hot (125.5 ns against 125.419), the model's sides
+       at -10% (4.70 sd against 4.69), case 4's 7.77 sd (7.76 printed), and
+       ``doc/corners.rst``'s noisy link "to 0.01 ns" (17.03 against 17.00 ns). The README
+       and ``signoff/pending`` said that every configuration sets abstol and gmin, which
+       ``signoff/usb_path.toml`` does not. 10.1 mV was called 3 sigma of 2.39 mV, which is
+       one comparator's sigma. Case 11 was closed here and open in ``doc/failures.rst``.
+       The datasheet's model true pulse (72.6 ns at tt without noise) named no noise-free
+       model run, its BCLK and DATA table came from no committed script, and cases 9 and
+       11 rested on runs of an earlier design.
+     - moderate
+     - Every figure that names a CI run now matches ``.ci/run`` on a fresh clone of
+       70e0d23 to its printed digit and names it, and figures from studies name their
+       command, corner and commit. The core's tolerance note is restated from that run and
+       a run at the default reltol. ``signoff/usb_path.toml`` keeps its options, and the
+       README and ``doc/failures.rst`` say that it sets no abstol or gmin (the pending row
+       ``link_mismatch_sample_24`` still says every configuration does). 10.1 mV is 3 sigma
+       of the pair's difference. Case 11 is closed for the link bench's coil pair in both
+       places. The model has a noise-free record (``model --quiet``). The timing table is
+       written by ``scripts/bclk_timing.py`` from the RTL test's log and saved link runs.
+       Cases 9 and 11 are restated from reruns. The reruns found that the link without
+       noise stops at tt at 20.46 us, as the agreement bench did in that CI run, so the
+       window and timing tables have no noise-free tt column (``doc/failures.rst``).
+     - ``.ci/run`` on a fresh clone of 70e0d23 (the README's results, window and offset
+       tables, the datasheet's results and noise figures, cases 4, 12, 16 and 30). ``signoff
+       sim`` of ``trim`` on a copy of usb_path.toml at the default reltol, tt, ss_cold and
+       ff_hot: 123.557 and 124.423 ns, and a stop at ff_hot. ``signoff sim
+       studies/datasheet.toml model_quiet --corner CORNER``: model true pulse 74.06, 75.43 and
+       77.74 ns mean at tt, ss_cold and ff_hot.
+       ``signoff sim studies/datasheet.toml delay_code_sweep delay_grid --corner
+       tt,ss_cold,ff_hot``: trimmed delay at ff_hot 120.990 to 127.327 ns over nine points.
+       ``signoff sim studies/link.toml link_waves --corner tt,ss_cold,ff_hot`` and
+       ``link_noise_waves --corner tt``, then ``scripts/bclk_timing.py``. ``signoff sim
+       studies/offset.toml link_plus_minus --corner tt`` (case 9) and ``signoff sim
+       studies/link.toml link_phase90 --corner ss_cold`` (case 11). All outside CI on the
+       design of 70e0d23 (commits 25c9f93 to cfeacf1 of the records branch, which change
+       documents, scripts and study options only). ``tests/test_bclk_timing.py``.
    * - 39
      - A fault's copy loads the original logic. The co-simulation netlist named the logic's
        library by its absolute path, so in the copy of the tree where signoff plants a

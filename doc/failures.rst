@@ -133,9 +133,11 @@ phase reversal, a bit has only 1.5 CARRIER rises, BCLK can toggle at most once a
 every other bit of a run of ones is lost (``make logic-sweep``, reported and not counted).
 Cause: the rule needs the reversal to cut a level short. The link bench's coil turns the
 transmitter's reversal into a step near a carrier peak, and there the low-pass comparator
-cuts its level short, which the logic handles (``link`` at tt: 0 errors). Status: open as a
-design review case, because another coil or a reversal near a zero crossing at the pins
-would break it.
+cuts its level short, which the logic handles (``link`` at tt: 0 errors). With the
+transmitter's reversal 90 degrees after its zero crossing, about 7 degrees before a zero
+crossing at the pins, the link at ss_cold also lost no bit (``signoff sim studies/link.toml
+link_phase90 --corner ss_cold`` at eb9544f). Status: closed for the link bench's coil pair, as
+design review case 11 says; the logic is unchanged, so another input network must be checked.
 
 EDGE runts from the second XOR pulse
 ------------------------------------
@@ -328,11 +330,19 @@ Core trim read at the default tolerance
 ---------------------------------------
 
 ``signoff/usb_path.toml`` first ran at ngspice's default ``reltol=1e-3``, where the trim
-procedure on the extracted core alone picked codes 15, 23 and 7 and read 126.88, 122.23 and
-127.11 ns at tt, ss_cold and ff_hot (``signoff sim signoff/usb_path.toml trim``). At
-``reltol=1e-4``, the tolerance of every other configuration, the same extraction gave codes
-16, 23 and 8 and 122.95, 122.97 and 123.61 ns (the same command). Cause: at 1e-3 the edge times of the slowly ramping starved stages move
-by several ns, a step of 3 to 4% of the delay. Fix: usb_path.toml runs at ``reltol=1e-4``.
+procedure on the first extraction of the core alone picked codes 15, 23 and 7 and read 126.88,
+122.23 and 127.11 ns at tt, ss_cold and ff_hot (``signoff sim signoff/usb_path.toml trim``).
+At ``reltol=1e-4``, the tolerance of every other configuration, the same extraction gave codes
+16, 23 and 8 (the same command). Cause: at 1e-3 the edge times of the slowly ramping starved
+stages move by several ns, a step of 3 to 4% of the delay. Fix: usb_path.toml runs at
+``reltol=1e-4``.
+
+On the extraction of 70e0d23 the two tolerances lie closer. At ``reltol=1e-4`` the core alone
+picked codes 15, 22 and 7 and read 123.866, 124.614 and 127.065 ns (``.ci/run`` on a fresh
+clone of 70e0d23). At 1e-3 it picked 15 and 22 and read 123.557 and 124.423 ns at tt and
+ss_cold, and at ff_hot the transient stopped with "timestep too small" at 0.62 us on node
+NREF (``signoff sim`` of ``trim`` on a copy of usb_path.toml with ``options = "method=gear"``,
+at 25c9f93). The core's configuration sets no abstol or gmin, unlike ``signoff/demod.toml``.
 
 Link loses bits with 3 sigma of offset difference and noise
 -----------------------------------------------------------
@@ -359,10 +369,17 @@ moves; the steps before it were 1 ns. This is the solver trouble of the supply b
 now in a link deck with the logic as a co-simulated model. The same sample with
 ``abstol=1e-13 gmin=1e-15`` added to its header ran through with no bit lost (figures in
 ``doc/corners.rst``). Status: open. The link benches in CI keep the configuration's options,
-under which all their runs have gone through. Every configuration now runs with the supply
-deck's tolerances, and a whole sign-off ran through with them (entry "Sign-off run over its
-time budget"); the 30-sample study has not been rerun whole with them, so sample 24 stays a
-listed miss.
+under which all their runs have gone through. Every configuration but
+``signoff/usb_path.toml`` now runs with the supply deck's tolerances, and a whole sign-off ran
+through with them (entry "Sign-off run over its time budget"); the 30-sample study has not
+been rerun whole with them, so sample 24 stays a listed miss.
+
+On the design of 70e0d23 sample 24 alone at tt ran through and lost no bit (``make
+link-mismatch-sample SAMPLE=24``, code 14). The same 30 samples with 3 mV rms of noise at
+ss_cold (``make link-mismatch-noise``) stopped twice with "timestep too small": sample 14 at
+36.21 us, after the kit's vmax warning on the LSB comparator's resistor ``xdut.xcmp.xrb``, and
+sample 24 at 7.98 us (``doc/corners.rst``). Cause: not found; neither deck was rerun with its
+nodes saved. Status: open, both listed misses of that study.
 
 Reversal plot showed no reversal
 --------------------------------
@@ -910,8 +927,11 @@ each of three changes ran to the end: a 0.5 ns largest step (93 426 time points)
 each inner node of the comparator (70 655 points, CARRIER 0.48 ns later on average) and
 reltol 5e-5 in place of 1e-4 (84 719 points, every CARRIER, USBD, EDGE and DATA edge within
 0.07 ns of the 0.5 ns step run). The wire loads are the design change listed as pending, since
-the drawn core's LVS rejects ideal elements in the shared comparator. Fix: the link deck runs
-at reltol 5e-5, as the supply deck does.
+the drawn core's LVS rejects ideal elements in the shared comparator. The link without noise
+and with 64 data bits stopped at the same 20.4644 us at tt (``signoff sim studies/link.toml
+link_waves --corner tt`` on the design of 70e0d23), since its first 20 us are the same bits, so
+``make link-quiet``, ``make plot-reversal`` and ``make datasheet-plots`` met it too. Fix: the
+link deck runs at reltol 5e-5, as the supply deck does.
 
 Trim verify was the pick's own trial
 ------------------------------------
