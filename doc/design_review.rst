@@ -407,7 +407,7 @@ figures come from that reading. Figures in the last column name the run that gav
        command, corner and commit. The core's tolerance note is restated from that run and
        a run at the default reltol. ``signoff/usb_path.toml`` keeps its options, and the
        README and ``doc/failures.rst`` say that it sets no abstol or gmin (the pending row
-       ``link_mismatch_sample_24`` still says every configuration does). 10.1 mV is 3 sigma
+       that said every configuration does is gone, since sample 24 ran through alone). 10.1 mV is 3 sigma
        of the pair's difference. Case 11 is closed for the link bench's coil pair in both
        places. The model has a noise-free record (``model --quiet``). The timing table is
        written by ``scripts/bclk_timing.py`` from the RTL test's log and saved link runs.
