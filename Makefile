@@ -138,3 +138,17 @@ datasheet-plots: all
 		$(DATASHEET_RUNS)/reversal_tt.png --title "link, tt, extracted usb_path"
 	$(PYTHON) scripts/datasheet_plots.py plot --link $(DATASHEET_RUNS)/link --delay $(DATASHEET_RUNS)/delay \
 		--reversal $(DATASHEET_RUNS)/reversal_tt.png --out doc
+
+# outside CI: model bit errors against the comparator pair's offset difference on each path, 0 to
+# 5 sigma both ways, 2000 bits each with the link's noise, at every corner; then the table and
+# the plot in doc/
+MODEL_SWEEP_RUNS := build/model_offset_sweep
+.PHONY: model-offset-sweep model-agreement-quiet
+model-offset-sweep: all
+	signoff sim -j 2 studies/model.toml model_offset_sweep --corner tt,ss_cold,ff_hot --out $(MODEL_SWEEP_RUNS)
+	$(PYTHON) scripts/model_offset_plot.py $(MODEL_SWEEP_RUNS)
+
+# outside CI: the agreement bench and the four offset links' agreement without noise, at every corner
+model-agreement-quiet: all
+	signoff sim -j 2 studies/model.toml agreement_quiet agreement_quiet_lsb_plus agreement_quiet_lsb_minus \
+		agreement_quiet_usb_plus agreement_quiet_usb_minus --corner tt,ss_cold,ff_hot --out build/model_agreement_quiet

@@ -82,7 +82,7 @@ logic-sweep: $(LOGIC_RTL) $(LOGIC_TB)
 LOGIC_RUN_DIR ?= $(LOGIC_BUILD)/checks
 LOGIC_KIT_VERILOG := $(LOGIC_STDCELL)/verilog/sg13g2_stdcell.v $(LOGIC_STDCELL)/verilog/sg13g2_udp.v
 LOGIC_RESET_TB := tests/rtl/demod_logic_reset_tb.sv
-LOGIC_MODEL := model/link_source.sv model/frontend.sv
+LOGIC_MODEL := model/pwl.sv model/comparator.sv model/link_source.sv model/frontend.sv
 LOGIC_BENCH_TB := tests/rtl/demod_logic_bench.sv
 LOGIC_BENCH_CARRIERS := -10 0 10
 LOGIC_MODEL_STEP := 0.2

@@ -121,12 +121,18 @@ def main():
                         help="start the data at this bit of the PRBS-7 sequence")
     parser.add_argument("--save", action="store_true",
                         help="write the waveforms around the XOR to link_waves.npz in the run folder")
+    parser.add_argument("--model", action="store_true",
+                        help="then characterise the blocks at the corner and run the model on the same bits, noise, "
+                             "offset and trim code, and compare the two edge by edge")
     args = parser.parse_args()
+    if args.model and args.phase_deg:
+        parser.error("the model's transmitter reverses at its zero crossing only: --model takes no --phase-deg")
     try:
         header, netlist, folder = search.signoff_inputs()
         logic = search.logic_netlist()
         bench = search.TrimBench(header, netlist, logic, folder)
-        code = search.search(bench).code if args.code is None else args.code
+        result = search.search(bench) if args.code is None else None
+        code = result.code if result else args.code
         print(f"trim_code = {code}")
 
         bits = stimulus.frame(args.data_bits, args.first_data_bit)
@@ -135,6 +141,7 @@ def main():
         shift = stimulus.reversal_shift(args.phase_deg, carrier)
         stop = stimulus.stop_time(bits, bit_time)
         levels = search.levels_above(netlist)
+        original = netlist
         if args.offset_mv:
             netlist, levels = offset.write_copies(folder, netlist, levels, args.offset_mv, args.offset_on)
             print(f"offset: {args.offset_mv:g} mV on the {args.offset_on.upper()} comparator")
@@ -143,6 +150,9 @@ def main():
         path.write_text(deck(header, netlist, logic, code, bits, None, carrier, shift, noise, levels))
 
         probes = PROBES + (PLOT_PROBES if args.save else [])
+        if args.model:
+            from model import agreement
+            probes += [p for p in agreement.PROBES if p not in probes]
         waves = transient(bench.session, path, stop, probes)
         vdd = float(header_vdd(header))
         if args.save:
@@ -166,10 +176,29 @@ def main():
         rises = analysis.crossings(time, carrier_wave, level, True)
         falls = analysis.crossings(time, carrier_wave, level, False)
         report_groups(pulses, stimulus.reversal_signs(bits), rises, falls)
+        if args.model:
+            report_model(bench, code, result, header, original, folder, bits, args, noise, waves, vdd, stop, bit_time)
     except (SpiceError, WaveformError, analysis.LinkError, offset.OffsetError) as error:
         print(f"link: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def report_model(bench, code, result, header, netlist, folder, bits, args, noise, waves, vdd, stop, bit_time):
+    """The model on this run's own frame, noise, offset and code, and its agreement with the transistors.
+
+    netlist is the run's own, without the offset source: the model puts the offset in itself."""
+    from model import agreement, comparator, measure, run
+    try:
+        events, model_stop, errors, seen, received, _ = agreement.model_record(
+            bench, code, header, netlist, folder, bits, stimulus.data_slice(args.data_bits),
+            args.carrier_pct, noise, args.offset_on, args.offset_mv, result.verify if result else None, "link", "model_")
+        print(f"model recovered bits: {received}")
+        print(f"model_bit_errors = {errors}")
+        print(f"model_bits_compared = {seen}")
+        agreement.print_figures(agreement.compare(waves, vdd, events, min(stop, model_stop), bits, bit_time))
+    except (measure.MeasureError, run.ModelError, comparator.FitError) as error:
+        raise analysis.LinkError(f"model: {error}") from None
 
 
 def report_window(pulses):

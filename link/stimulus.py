@@ -99,5 +99,13 @@ def pwl_text(points, separator=" "):
     return separator.join(f"{t:.12g}{separator}{v:.6g}" for t, v in points)
 
 
+def write_pwl(path, points):
+    """The same points with the same digits, one time and value a line, for the model to read."""
+    with open(path, "w") as out:
+        for t, v in points:
+            out.write(f"{t:.12g} {v:.6g}\n")
+    return path
+
+
 def stop_time(bits, bit_time=BIT_TIME):
     return len(bits) * bit_time

@@ -1,44 +1,54 @@
-"""Characterise the blocks at the corner, then run the model over 2000 PRBS bits with noise."""
+"""Characterise the blocks at the corner, then run the model over 2000 PRBS bits with the link's noise."""
 
 import sys
 
-from link import analysis
+from link import analysis, stimulus
 from trim.measure import WaveformError
 from trim.session import SpiceError
 
-from . import blocks, measure, run
+from . import blocks, comparator, measure, run
 
 DATA_BITS = 2000
+# 3 sigma of the comparator pair's measured offset difference
 OFFSET_MV = 10.1
 
-# name, carrier error in percent, offset difference of the pair in mV
-RECORDS = [("low5", -5.0, 0.0), ("high5", 5.0, 0.0), ("low10", -10.0, 0.0), ("high10", 10.0, 0.0),
-           ("offset_plus", 0.0, OFFSET_MV), ("offset_minus", 0.0, -OFFSET_MV)]
+# name, carrier error in percent, comparator that takes the offset, offset difference in mV
+RECORDS = [("low5", -5.0, "lsb", 0.0), ("high5", 5.0, "lsb", 0.0), ("low10", -10.0, "lsb", 0.0),
+           ("high10", 10.0, "lsb", 0.0),
+           ("offset_lsb_plus", 0.0, "lsb", OFFSET_MV), ("offset_lsb_minus", 0.0, "lsb", -OFFSET_MV),
+           ("offset_usb_plus", 0.0, "usb", OFFSET_MV), ("offset_usb_minus", 0.0, "usb", -OFFSET_MV)]
 
 
 def main():
     try:
         _, _, figures, parameters, folder = blocks.at_corner()
-        compared = []
+        bits = stimulus.frame(DATA_BITS)
+        compared = stimulus.data_slice(DATA_BITS)
+        noise_files = {}
+        carrier_bits = []
         windows = []
-        for name, carrier_pct, lsb_offset_mv in RECORDS:
-            events, stop = run.simulate(folder, name, parameters, figures["offset_mv"], DATA_BITS, carrier_pct,
-                                        run.NOISE_MV, lsb_offset_mv)
-            errors, seen, lag, _, pulses = run.record_figures(events, stop, DATA_BITS)
+        for name, carrier_pct, offset_on, offset_mv in RECORDS:
+            if carrier_pct not in noise_files:
+                noise_files[carrier_pct] = run.noise_file(folder, f"carrier_{carrier_pct:+g}",
+                                                          run.noise_points(bits, carrier_pct))
+            events, stop = run.simulate(folder, name, parameters, figures[run.OWN_OFFSET], bits, carrier_pct,
+                                        noise_files[carrier_pct], offset_on, offset_mv)
+            errors, seen, lag, _, pulses = run.record_figures(events, stop, bits, compared)
             print(f"errors_{name} = {errors}")
             print(f"bits_{name} = {seen}")
             print(f"latency_{name} = {lag}")
-            if not lsb_offset_mv:
-                compared.append(seen)
+            if not offset_mv:
+                carrier_bits.append(seen)
             try:
                 windows += run.window_lines(pulses, name)
             except analysis.LinkError as error:
                 print(f"model: no window for {name}: {error}", file=sys.stderr)
         # the fewest bits of a carrier record; the offset records have rows of their own
-        print(f"bits = {min(compared)}")
+        print(f"bits = {min(carrier_bits)}")
         for line in windows:
             print(line)
-    except (SpiceError, WaveformError, measure.MeasureError, run.ModelError, analysis.LinkError) as error:
+    except (SpiceError, WaveformError, measure.MeasureError, run.ModelError, analysis.LinkError,
+            comparator.FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,22 +1,19 @@
 `timescale 1ns / 1ps
 
 // Model link: the link bench's frame through the coil pair, the analog model and the product logic.
-// Every edge of XOR, EDGE, BCLK and DATA and every bit boundary goes to the events file, and
-// the Python side counts the errors and the window from it.
+// The frame comes as a line of 0 and 1 from the Python driver, so both benches send the same bits.
+// Every edge of CARRIER, USBD, XOR, EDGE, BCLK and DATA and every bit boundary goes to the events
+// file, and the Python side counts the errors and the window from it.
 
 module model_bench;
 
-  localparam int LEAD_BITS = 4;
-  localparam int PREAMBLE_BITS = 8;
-  localparam int TAIL_BITS = 3;
   localparam real RESET_NS = 1001.0;
 
-  int data_bits = 2000;
+  string frame_path = "";
+  string frame;
   string events_path = "model_events.txt";
   int events;
-  int total_bits;
   int sent;
-  logic [6:0] prbs;
 
   logic next_bit;
   logic bit_start;
@@ -44,29 +41,25 @@ module model_bench;
       .DATA   (DATA)
   );
 
-  // idle zeros, preamble ones, PRBS-7 data (x^7 + x^6 + 1 from all ones), idle zeros
   function automatic logic frame_bit(input int index);
-    logic fresh;
-    if (index < LEAD_BITS) return 1'b0;
-    if (index < LEAD_BITS + PREAMBLE_BITS) return 1'b1;
-    if (index < LEAD_BITS + PREAMBLE_BITS + data_bits) begin
-      fresh = prbs[6] ^ prbs[5];
-      prbs = {prbs[5:0], fresh};
-      return fresh;
-    end
-    return 1'b0;
+    return index < frame.len() && frame[index] == "1";
   endfunction
 
   initial begin
-    void'($value$plusargs("data_bits=%d", data_bits));
+    int fd;
+    void'($value$plusargs("frame=%s", frame_path));
     void'($value$plusargs("events=%s", events_path));
+    fd = $fopen(frame_path, "r");
+    if (fd == 0) $fatal(1, "model_bench: cannot read the frame '%s'", frame_path);
+    if ($fgets(frame, fd) == 0) $fatal(1, "model_bench: the frame %s is empty", frame_path);
+    $fclose(fd);
+    if (frame.len() > 0 && frame[frame.len() - 1] == "\n") frame = frame.substr(0, frame.len() - 2);
+    if (frame.len() < 2) $fatal(1, "model_bench: the frame %s holds fewer than two bits", frame_path);
+    for (int index = 0; index < frame.len(); index++)
+      if (frame[index] != "0" && frame[index] != "1")
+        $fatal(1, "model_bench: the frame %s holds '%s' at bit %0d", frame_path, frame.substr(index, index), index);
     events = $fopen(events_path, "w");
-    if (events == 0) begin
-      $display("model_bench: cannot write %s", events_path);
-      $finish;
-    end
-    total_bits = LEAD_BITS + PREAMBLE_BITS + data_bits + TAIL_BITS;
-    prbs = 7'h7F;
+    if (events == 0) $fatal(1, "model_bench: cannot write %s", events_path);
     sent = 0;
     next_bit = frame_bit(0);
     RST_N = 1'b0;
@@ -75,7 +68,7 @@ module model_bench;
 
   // the source took next_bit at this boundary; present the following one
   always @(posedge bit_start) begin
-    if (sent == total_bits) begin
+    if (sent == frame.len()) begin
       $fdisplay(events, "S %.4f", $realtime);
       $fclose(events);
       $finish;
@@ -85,6 +78,8 @@ module model_bench;
     next_bit = frame_bit(sent);
   end
 
+  always @(CARRIER) $fdisplay(events, "L %.4f %0d", $realtime, CARRIER);
+  always @(frontend.USBD) $fdisplay(events, "U %.4f %0d", $realtime, frontend.USBD);
   always @(frontend.xor_out) $fdisplay(events, "X %.4f %0d", $realtime, frontend.xor_out);
   always @(EDGE) $fdisplay(events, "E %.4f %0d", $realtime, EDGE);
   always @(BCLK) $fdisplay(events, "C %.4f %0d", $realtime, BCLK);

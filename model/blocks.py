@@ -1,5 +1,6 @@
 """Characterisation of the blocks at the run's corner, in the trim search's ngspice session."""
 
+import math
 import os
 from pathlib import Path
 
@@ -8,11 +9,26 @@ import numpy as np
 from link import stimulus
 from trim import search
 
-from . import measure, run
+from . import comparator, measure, run
 
 CARRIER_HZ = stimulus.CARRIER_HZ
 RAMP_MV_NS = 0.44
 RAMP_SIDE_V = 32e-3
+# slow ramps of the comparator deck: 24 mV over 8 us
+SLOW_MV_NS = 24.0 / 8000.0
+
+# Excursions of the comparator's input past a trip level: from 3 mV short of it, a half-sine
+# of half a carrier period that peaks this far past it, then back. Each is led by a reset
+# past the other trip level, so every case starts in the same state.
+EXCURSION_PEAKS_MV = [0.3, 0.5, 1.0, 2.0]
+EXCURSION_REST_MV = 3.0
+EXCURSION_RESET_MV = 8.0
+EXCURSION_NS = 250.0
+EXCURSION_POINTS = 50
+EXCURSION_EDGE_NS = 20.0
+EXCURSION_RESET_NS = 180.0
+EXCURSION_SETTLE_NS = 300.0
+EXCURSION_HOLD_NS = 250.0
 
 # The macro's logic does not load CARRIER or EDGE (the co-simulation bridges have no input
 # capacitance), so a stub of resistors takes its place and the analysis needs no d_cosim.
@@ -79,6 +95,64 @@ vinp inps 0 pwl(0 0.284 1u 0.284 1.5u 0.294 9.5u 0.306 10u 0.306 18u 0.294 18.5u
 + {up + ramp:.9g} 0.316 19.6u 0.316 {down + ramp:.9g} 0.284 20.2u 0.284 20.2001u 0.315 20.6u 0.315 20.6001u 0.285 21u 0.285)
 vinn inns 0 pwl(0 0.316 1u 0.316 1.5u 0.306 9.5u 0.294 10u 0.294 18u 0.306 18.5u 0.316 19u 0.316
 + {up + ramp:.9g} 0.284 19.6u 0.284 {down + ramp:.9g} 0.316 20.2u 0.316 20.2001u 0.285 20.6u 0.285 20.6001u 0.315 21u 0.315)
+rinp inps inp 10k
+rinn inns inn 10k
+xdut inp inn out ib vddc 0 comparator
+
+* next stage
+cout out 0 30f
+xlp outb out vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xln outb out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+.end
+"""
+
+
+def excursion_segments(trip_up_mv, trip_down_mv):
+    """Differential input points (ns, mV) and the cases, rising excursions first."""
+    points, cases, now = [(0.0, trip_down_mv - EXCURSION_RESET_MV)], [], 0.0
+    for rising in (True, False):
+        sign = 1.0 if rising else -1.0
+        trip, other = (trip_up_mv, trip_down_mv) if rising else (trip_down_mv, trip_up_mv)
+        rest = trip - sign * EXCURSION_REST_MV
+        for peak in EXCURSION_PEAKS_MV:
+            now += EXCURSION_EDGE_NS
+            points.append((now, other - sign * EXCURSION_RESET_MV))
+            now += EXCURSION_RESET_NS
+            points.append((now, other - sign * EXCURSION_RESET_MV))
+            now += EXCURSION_EDGE_NS
+            points.append((now, rest))
+            now += EXCURSION_SETTLE_NS
+            points.append((now, rest))
+            start = now
+            for k in range(1, EXCURSION_POINTS + 1):
+                share = k / EXCURSION_POINTS
+                height = (EXCURSION_REST_MV + peak) * math.sin(math.pi * share)
+                points.append((start + share * EXCURSION_NS, rest + sign * height))
+            now = start + EXCURSION_NS + EXCURSION_HOLD_NS
+            points.append((now, rest))
+            name = f"{'rise' if rising else 'fall'} {'+' if rising else '-'}{peak:g} mV"
+            cases.append((name, rising, start, now))
+    return points, cases
+
+
+def excursion_deck(header, netlist, points):
+    """The comparator cell as in comparator_deck, driven by the excursions about VCM."""
+    vcm = 0.3
+    positive = " ".join(f"{t * 1e-9:.9g} {vcm + d * 0.5e-3:.7f}" for t, d in points)
+    negative = " ".join(f"{t * 1e-9:.9g} {vcm - d * 0.5e-3:.7f}" for t, d in points)
+    return f"""* model characterisation: comparator excursions just past its trip levels
+{header}
+.include {netlist}
+
+vdd vdd 0 {{vdd}}
+vddc vddc 0 {{vdd}}
+iref vdd biasn {{0.5*iref}}
+xmd biasn biasn 0 0 sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmm ib biasn 0 0 sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+cib ib 0 20f
+
+vinp inps 0 pwl({positive})
+vinn inns 0 pwl({negative})
 rinp inps inp 10k
 rinn inns inn 10k
 xdut inp inn out ib vddc 0 comparator
@@ -176,6 +250,40 @@ class Blocks:
                  "step_rise_ns": (up, True, (20.2e-6, 20.6e-6)), "step_fall_ns": (down, False, (20.6e-6, 21e-6))}
         for name, (trip, rising, span) in spans.items():
             figures[name] = 1e9 * measure.answer(time, diff, out, trip, half, rising, span)
+
+        # the transistors' output times that the law is fitted to
+        events = {}
+        windows = {"slow_rise": (True, (1e-6, 10e-6)), "slow_fall": (False, (10e-6, 18.5e-6)),
+                   "ramp_rise": (True, (19e-6, 19.6e-6)), "ramp_fall": (False, (19.6e-6, 20.2e-6)),
+                   "step_rise": (True, (20.2e-6, 20.6e-6)), "step_fall": (False, (20.6e-6, 21e-6))}
+        for name, (rising, (start, stop)) in windows.items():
+            output = measure.first_crossing(time, out, half, rising, start, stop) * 1e9
+            if name.startswith("slow"):
+                start, stop = output * 1e-9 - 1.5e-6, output * 1e-9 + 1.5e-6
+            events[name] = comparator.Event(name, rising, start * 1e9, stop * 1e9, output, SLOW_MV_NS)
+        deck_ns, deck_mv = time * 1e9, diff * 1e3
+
+        points, windows = excursion_segments(up * 1e3, down * 1e3)
+        self.load("model_excursions.sp", excursion_deck(self.header_text, self.netlist, points))
+        self.session.command("save v(inp) v(inn) v(out)")
+        self.session.command(f"tran 0.05n {points[-1][0] * 1e-9:.6g} 0 0.5n")
+        time, inp, inn, out = self.vectors("time", "v(inp)", "v(inn)", "v(out)")
+        self.session.command("destroy all")
+        excursion_ns, excursion_mv = time * 1e9, (inp - inn) * 1e3
+        cases = [comparator.Case(name, rising, start, stop,
+                                 measure.crossing_or_none(time, out, half, rising, start * 1e-9, stop * 1e-9))
+                 for name, rising, start, stop in windows]
+
+        law, _ = comparator.best_fit(deck_ns, deck_mv, events, (up * 1e3, down * 1e3), excursion_ns, excursion_mv,
+                                     cases)
+        figures.update({"start_hysteresis_mv": law.hysteresis, "start_offset_mv": law.offset,
+                        "rise_charge_mv_ns": law.rise_charge, "fall_charge_mv_ns": law.fall_charge,
+                        "leak_ns": law.leak, "floor_mv_ns": law.floor, "latch_rise_ns": law.latch_rise, "latch_fall_ns": law.latch_fall})
+
+        # the model's own comparator on both recorded inputs, against the transistors
+        deck_edges = comparator.bench_outputs(self.folder, "deck", law, deck_ns, deck_mv)
+        excursion_edges = comparator.bench_outputs(self.folder, "excursions", law, excursion_ns, excursion_mv)
+        figures.update(comparator.agreement(events, deck_edges, cases, excursion_edges))
         return figures
 
     def deglitch(self):
@@ -204,26 +312,35 @@ class Blocks:
                 "narrowest_edge_ns": narrowest * 1e9, "deglitch_trials": len(trials)}
 
 
-def delay(bench, result):
-    """Rise and fall delay of the picked code at the run's supply and temperature."""
+def delay(bench, code, verify=None):
+    """Rise and fall delay of the code at the run's supply and temperature; verify is the search's
+    own trial of the code at 1.2 V and 27 C, when there is one."""
     vdd = float(os.environ.get("SIGNOFF_VDD", search.TRIM_VDD))
     temp = float(os.environ.get("SIGNOFF_TEMP", search.TRIM_TEMP))
-    final = result.verify
-    if (vdd, temp) != (search.TRIM_VDD, search.TRIM_TEMP):
-        final = bench.measure_at(result.code, vdd, temp)
+    # measure_at loads its own deck, since another deck may be loaded by now
+    if verify is None or (vdd, temp) != (search.TRIM_VDD, search.TRIM_TEMP):
+        final = bench.measure_at(code, vdd, temp)
+    else:
+        final = verify
     return {"delay_rise_ns": final.rise_ns, "delay_fall_ns": final.fall_ns}
 
 
-def characterise(bench, result, header_text, netlist, folder):
+def characterise(bench, code, header_text, netlist, folder, verify=None):
     """Every block figure that the model takes, at the run's corner."""
-    blocks = Blocks(bench, header_text, netlist, result.code, folder)
-    figures = {"trim_code": result.code}
-    figures.update(delay(bench, result))
+    blocks = Blocks(bench, header_text, netlist, code, folder)
+    figures = {"trim_code": code}
+    figures.update(delay(bench, code, verify))
     figures.update(blocks.filters())
     figures.update(blocks.comparator())
     figures.update(blocks.deglitch())
-    figures["ramp_slope_mv_ns"] = RAMP_MV_NS
     return figures
+
+
+def report(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}" if isinstance(value, float) else f"{prefix}{name} = {value}")
+    print(f"{prefix}lp_corner_mhz = {measure.corner_mhz(figures['lp_tau_ns'] * 1e-9):.4f}")
+    print(f"{prefix}hp_corner_mhz = {measure.corner_mhz(figures['hp_tau_ns'] * 1e-9):.4f}")
 
 
 def at_corner():
@@ -231,9 +348,6 @@ def at_corner():
     header, netlist, folder = search.signoff_inputs()
     bench = search.TrimBench(header, netlist, search.logic_netlist(), folder)
     result = search.search(bench)
-    figures = characterise(bench, result, header, netlist, folder)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"lp_corner_mhz = {measure.corner_mhz(figures['lp_tau_ns'] * 1e-9):.4f}")
-    print(f"hp_corner_mhz = {measure.corner_mhz(figures['hp_tau_ns'] * 1e-9):.4f}")
+    figures = characterise(bench, result.code, header, netlist, folder, result.verify)
+    report(figures)
     return bench, result, figures, run.write_parameters(folder, figures), folder

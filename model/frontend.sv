@@ -2,11 +2,10 @@
 
 // Real-number model of the analog path from the pins to CARRIER and EDGE.
 // Both first-order filters are stepped at a fixed time step with the input taken as linear
-// over the step. Each comparator trips at its hysteresis level and answers after a delay that
-// falls from the ramp answer towards the step answer as the input slope grows, and the
-// upper-sideband answer is delayed by the trimmed line before the XOR and the deglitcher.
-// As in the edge detector, the XOR is gated by ENABLE (the logic's RST_N) ahead of the
-// deglitcher, so a release of RST_N starts an XOR pulse there.
+// over the step. Each comparator integrates its overdrive past the trip level with a leak and
+// decides when the integral reaches a charge (demod_comparator), and the upper-sideband answer
+// is delayed by the trimmed line before the XOR and the deglitcher. As in the edge detector,
+// the XOR is gated by ENABLE (the logic's RST_N), so a release of RST_N starts an XOR pulse.
 
 module demod_frontend (
     input  real  vin,
@@ -14,6 +13,8 @@ module demod_frontend (
     output logic CARRIER,
     output logic EDGE
 );
+
+  import demod_comparator::*;
 
   // typical figures (model bench at tt), replaced by the characterisation through plusargs
   real step_ns = 0.2;
@@ -24,11 +25,12 @@ module demod_frontend (
   real hysteresis_mv = 4.63;
   real lsb_offset_mv = 0.0;
   real usb_offset_mv = 0.0;
-  real step_rise_ns = 6.24;
-  real step_fall_ns = 6.38;
-  real ramp_rise_ns = 8.53;
-  real ramp_fall_ns = 8.69;
-  real ramp_slope_mv_ns = 0.44;
+  real rise_charge_mv_ns = 1.2;
+  real fall_charge_mv_ns = 1.2;
+  real leak_ns = 0.0;
+  real floor_mv_ns = 0.0;
+  real latch_rise_ns = 6.0;
+  real latch_fall_ns = 6.1;
   real delay_rise_ns = 123.31;
   real delay_fall_ns = 124.65;
   real threshold_ns = 47.21;
@@ -39,9 +41,10 @@ module demod_frontend (
   real input_mv, input_previous_mv;
   real lp_mv;
   real hp_track_mv, hp_mv;
-  real lsb_in_mv, lsb_previous_mv;
-  real usb_in_mv, usb_previous_mv;
+  real lsb_in_mv, lsb_previous_mv, lsb_charge;
+  real usb_in_mv, usb_previous_mv, usb_charge;
   logic lsb_level, usb_level;
+  real decay, level_share, ramp_share;
   real carrier_last_ns, usbd_last_ns, edge_last_ns;
 
   // pending edges in time order, each toggling its output
@@ -75,26 +78,6 @@ module demod_frontend (
     return gain * to - gain * (to - from) * tau / step * (1.0 - decay) + (state - gain * from) * decay;
   endfunction
 
-  // A finite gain-bandwidth integrates the overdrive, so the answer past the step answer
-  // goes as one over the square root of the slope. Slopes under a sixteenth of the ramp are
-  // held there so that a noisy, nearly flat crossing does not give an unbounded delay.
-  function automatic real answer_ns(input logic rising, input real slope_mv_ns);
-    real step_answer, ramp_answer, slope;
-    step_answer = rising ? step_rise_ns : step_fall_ns;
-    ramp_answer = rising ? ramp_rise_ns : ramp_fall_ns;
-    slope = larger(slope_mv_ns, ramp_slope_mv_ns / 16.0);
-    return step_answer + (ramp_answer - step_answer) * $sqrt(ramp_slope_mv_ns / slope);
-  endfunction
-
-  // time within the last step at which the input reached the trip level
-  function automatic real trip_ns(input real now, input real from, input real to, input real level);
-    real share;
-    share = (to == from) ? 1.0 : (level - from) / (to - from);
-    if (share < 0.0) share = 0.0;
-    if (share > 1.0) share = 1.0;
-    return now - step_ns * (1.0 - share);
-  endfunction
-
   initial begin
     void'($value$plusargs("step_ns=%f", step_ns));
     void'($value$plusargs("lp_tau_ns=%f", lp_tau_ns));
@@ -104,16 +87,19 @@ module demod_frontend (
     void'($value$plusargs("hysteresis_mv=%f", hysteresis_mv));
     void'($value$plusargs("lsb_offset_mv=%f", lsb_offset_mv));
     void'($value$plusargs("usb_offset_mv=%f", usb_offset_mv));
-    void'($value$plusargs("step_rise_ns=%f", step_rise_ns));
-    void'($value$plusargs("step_fall_ns=%f", step_fall_ns));
-    void'($value$plusargs("ramp_rise_ns=%f", ramp_rise_ns));
-    void'($value$plusargs("ramp_fall_ns=%f", ramp_fall_ns));
-    void'($value$plusargs("ramp_slope_mv_ns=%f", ramp_slope_mv_ns));
+    void'($value$plusargs("rise_charge_mv_ns=%f", rise_charge_mv_ns));
+    void'($value$plusargs("fall_charge_mv_ns=%f", fall_charge_mv_ns));
+    void'($value$plusargs("leak_ns=%f", leak_ns));
+    void'($value$plusargs("floor_mv_ns=%f", floor_mv_ns));
+    void'($value$plusargs("latch_rise_ns=%f", latch_rise_ns));
+    void'($value$plusargs("latch_fall_ns=%f", latch_fall_ns));
     void'($value$plusargs("delay_rise_ns=%f", delay_rise_ns));
     void'($value$plusargs("delay_fall_ns=%f", delay_fall_ns));
     void'($value$plusargs("threshold_ns=%f", threshold_ns));
     void'($value$plusargs("edge_delay_ns=%f", edge_delay_ns));
     void'($value$plusargs("edge_hold_ns=%f", edge_hold_ns));
+
+    step_coefficients(leak_ns, step_ns, decay, level_share, ramp_share);
 
     // at rest, both comparators low
     input_previous_mv = 0.0;
@@ -124,6 +110,8 @@ module demod_frontend (
     usb_previous_mv = -usb_offset_mv;
     lsb_level = 1'b0;
     usb_level = 1'b0;
+    lsb_charge = rest_charge(-lsb_offset_mv - hysteresis_mv, leak_ns, floor_mv_ns);
+    usb_charge = rest_charge(-usb_offset_mv - hysteresis_mv, leak_ns, floor_mv_ns);
     carrier_last_ns = 0.0;
     usbd_last_ns = 0.0;
     edge_last_ns = 0.0;
@@ -152,7 +140,7 @@ module demod_frontend (
   end
 
   task automatic advance(input real now);
-    real level, trip, answer, when;
+    real decided, when;
 
     // filters: the high-pass output is the input less its own low-passed copy
     input_mv = 1e3 * vin;
@@ -163,26 +151,23 @@ module demod_frontend (
 
     // lower-sideband comparator to CARRIER
     lsb_in_mv = lp_mv - lsb_offset_mv;
-    level = lsb_level ? -hysteresis_mv : hysteresis_mv;
-    if (lsb_level ? lsb_in_mv < level : lsb_in_mv > level) begin
-      trip = trip_ns(now, lsb_previous_mv, lsb_in_mv, level);
-      answer = answer_ns(!lsb_level, (lsb_in_mv - lsb_previous_mv) * (lsb_level ? -1.0 : 1.0) / step_ns);
-      when = larger(trip + answer, carrier_last_ns + step_ns);
+    decide(now, step_ns, lsb_previous_mv, lsb_in_mv, hysteresis_mv, rise_charge_mv_ns, fall_charge_mv_ns,
+           floor_mv_ns, decay, level_share, ramp_share, lsb_level, lsb_charge, decided);
+    if (decided >= 0.0) begin
+      when = larger(decided + (lsb_level ? latch_rise_ns : latch_fall_ns), carrier_last_ns + step_ns);
       carrier_last_ns = when;
-      lsb_level = !lsb_level;
       carrier_edges.push_back(when);
     end
     lsb_previous_mv = lsb_in_mv;
 
     // upper-sideband comparator and the trimmed delay to USBD
     usb_in_mv = hp_mv - usb_offset_mv;
-    level = usb_level ? -hysteresis_mv : hysteresis_mv;
-    if (usb_level ? usb_in_mv < level : usb_in_mv > level) begin
-      trip = trip_ns(now, usb_previous_mv, usb_in_mv, level);
-      answer = answer_ns(!usb_level, (usb_in_mv - usb_previous_mv) * (usb_level ? -1.0 : 1.0) / step_ns);
-      usb_level = !usb_level;
-      usb_edges.push_back(trip + answer);
-      when = larger(trip + answer + (usb_level ? delay_rise_ns : delay_fall_ns), usbd_last_ns + step_ns);
+    decide(now, step_ns, usb_previous_mv, usb_in_mv, hysteresis_mv, rise_charge_mv_ns, fall_charge_mv_ns,
+           floor_mv_ns, decay, level_share, ramp_share, usb_level, usb_charge, decided);
+    if (decided >= 0.0) begin
+      when = decided + (usb_level ? latch_rise_ns : latch_fall_ns);
+      usb_edges.push_back(when);
+      when = larger(when + (usb_level ? delay_rise_ns : delay_fall_ns), usbd_last_ns + step_ns);
       usbd_last_ns = when;
       usbd_edges.push_back(when);
     end

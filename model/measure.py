@@ -55,6 +55,13 @@ def first_crossing(time, wave, level, rising, start, stop):
     return float(found[0])
 
 
+def crossing_or_none(time, wave, level, rising, start, stop):
+    """The first crossing in the span (s), in ns, or None where there is none."""
+    found = analysis.crossings(time, wave, level, rising)
+    found = found[(found >= start) & (found < stop)]
+    return float(found[0]) * 1e9 if len(found) else None
+
+
 def trip_levels(time, diff, out, half, rise_span, fall_span):
     """Input (V) at which OUT rose on a slow upward ramp and fell on a slow downward one."""
     time, (diff, out) = _wave(time, diff, out)
@@ -137,8 +144,9 @@ def pulse_edges(time, xor, edge, half):
 # model records
 
 def read_events(path):
-    """Events of a model record: {'B': [(t, bit)], 'C': [(t, level)], ...} in seconds, and the stop time."""
-    events = {kind: [] for kind in "BCDXE"}
+    """Events of a model record and its stop time, in seconds: bit boundaries B (t, bit), and the
+    levels (t, level) of CARRIER (L), USBD (U), XOR (X), EDGE (E), BCLK (C) and DATA (D)."""
+    events = {kind: [] for kind in "BLUXECD"}
     stop = None
     try:
         lines = open(path).read().splitlines()
@@ -223,23 +231,3 @@ def edge_times(time, wave, level):
     rises = [(float(t), True) for t in analysis.crossings(time, wave, level, True)]
     falls = [(float(t), False) for t in analysis.crossings(time, wave, level, False)]
     return sorted(rises + falls)
-
-
-def edge_error(first, second, start, stop):
-    """Largest distance from an edge of one record inside the window to the nearest like edge of the other.
-
-    Each side is matched against the other, so a missing or extra edge shows as a large distance."""
-    worst, seen = 0.0, 0
-    for own, other in ((first, second), (second, first)):
-        for when, rising in own:
-            if not start <= when < stop:
-                continue
-            seen += 1
-            like = [t for t, r in other if r == rising]
-            if not like:
-                raise MeasureError(f"no {'rising' if rising else 'falling'} edge to match the one at "
-                                   f"{when * 1e9:.1f} ns")
-            worst = max(worst, min(abs(t - when) for t in like))
-    if seen == 0:
-        raise MeasureError("no DATA edge inside the compared window")
-    return worst

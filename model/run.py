@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 from link import analysis, stimulus
-from link.__main__ import SETTLED, TRUE_WINDOW, report_window
+from link.__main__ import NOISE_SEED, SETTLED, TRUE_WINDOW, report_window
 
 from . import measure
 
@@ -14,12 +14,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build/model/model_bench"
 STEP_NS = 0.2
 NOISE_MV = 3.0
-NOISE_SEED = 20261
 
-# block figures that the frontend reads
-FRONTEND_KEYS = ["lp_tau_ns", "lp_gain", "hp_tau_ns", "hp_gain", "hysteresis_mv", "step_rise_ns", "step_fall_ns",
-                 "ramp_rise_ns", "ramp_fall_ns", "ramp_slope_mv_ns", "delay_rise_ns", "delay_fall_ns",
-                 "threshold_ns", "edge_delay_ns", "edge_hold_ns"]
+# frontend plusarg and the block figure that sets it
+FRONTEND = {"lp_tau_ns": "lp_tau_ns", "lp_gain": "lp_gain", "hp_tau_ns": "hp_tau_ns", "hp_gain": "hp_gain",
+            "hysteresis_mv": "start_hysteresis_mv", "rise_charge_mv_ns": "rise_charge_mv_ns",
+            "fall_charge_mv_ns": "fall_charge_mv_ns", "leak_ns": "leak_ns", "floor_mv_ns": "floor_mv_ns",
+            "latch_rise_ns": "latch_rise_ns",
+            "latch_fall_ns": "latch_fall_ns", "delay_rise_ns": "delay_rise_ns", "delay_fall_ns": "delay_fall_ns",
+            "threshold_ns": "threshold_ns", "edge_delay_ns": "edge_delay_ns", "edge_hold_ns": "edge_hold_ns"}
+OWN_OFFSET = "start_offset_mv"
 
 
 class ModelError(RuntimeError):
@@ -29,48 +32,75 @@ class ModelError(RuntimeError):
 def link_plusargs():
     """The link bench's transmitter and coil pair."""
     return [f"+source_ohm={stimulus.SOURCE_OHM:.6g}", f"+coil_h={stimulus.COIL_H:.6e}", f"+coil_q={stimulus.COIL_Q:.6g}",
-            f"+coupling={stimulus.COUPLING:.6g}", f"+pin_peak_mv={stimulus.PIN_PEAK_V * 1e3:.6g}",
-            f"+noise_band_hz={stimulus.NOISE_BAND_HZ:.6e}"]
+            f"+coupling={stimulus.COUPLING:.6g}", f"+pin_peak_mv={stimulus.PIN_PEAK_V * 1e3:.6g}"]
 
 
 def write_parameters(folder, figures):
     """The block figures as plusargs, one a line, in the run folder."""
-    missing = [key for key in FRONTEND_KEYS + ["offset_mv"] if key not in figures]
+    missing = [key for key in list(FRONTEND.values()) + [OWN_OFFSET] if key not in figures]
     if missing:
         raise ModelError(f"no block figure for {', '.join(missing)}")
-    lines = [f"+{key}={figures[key]:.6g}" for key in FRONTEND_KEYS] + link_plusargs() + [f"+step_ns={STEP_NS:g}"]
+    lines = [f"+{name}={figures[key]:.6g}" for name, key in FRONTEND.items()]
+    lines += link_plusargs() + [f"+step_ns={STEP_NS:g}"]
     path = Path(folder) / "model_parameters.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def simulate(folder, name, parameters, offset_mv, data_bits, carrier_pct=0.0, noise_mv=0.0,
-             lsb_offset_mv=0.0, seed=NOISE_SEED):
-    """One record; the comparator pair's own offset is offset_mv, and lsb_offset_mv adds to the LSB side."""
+def bit_time(carrier_pct=0.0):
+    return 2 / (stimulus.CARRIER_HZ * (1 + carrier_pct / 100))
+
+
+def noise_points(bits, carrier_pct=0.0, noise_mv=NOISE_MV, seed=NOISE_SEED):
+    """The noise that the link bench puts at the pins for this frame and carrier."""
+    return stimulus.noise_pwl(noise_mv * 1e-3, stimulus.stop_time(bits, bit_time(carrier_pct)), seed)
+
+
+def noise_file(folder, name, points):
+    return stimulus.write_pwl(Path(folder) / f"noise_{name}.pwl", points)
+
+
+def simulate(folder, name, parameters, own_offset_mv, bits, carrier_pct=0.0, noise=None, offset_on="lsb",
+             offset_mv=0.0):
+    """One record of the frame bits. noise is a file of the link's noise points (noise_file), which
+    the model subtracts at the pins as the link does, or None.
+
+    Both comparators take the cell's own offset, and the one named by offset_on sees its filter
+    output minus offset_mv as well, as the link's series source makes it."""
     if not BINARY.exists():
         raise ModelError(f"{BINARY} is missing: run make first")
-    events = Path(folder) / f"model_{name}.events"
+    if offset_on not in ("lsb", "usb"):
+        raise ModelError(f"no comparator {offset_on}: lsb or usb")
+    folder = Path(folder)
+    events = folder / f"model_{name}.events"
     events.unlink(missing_ok=True)
+    frame = folder / f"model_{name}.frame"
+    frame.write_text("".join(str(int(b)) for b in bits) + "\n")
     arguments = [str(BINARY)] + Path(parameters).read_text().split() + [
-        f"+data_bits={data_bits}", f"+events={events}", f"+carrier_pct={carrier_pct:g}", f"+noise_mv={noise_mv:g}",
-        f"+seed={seed}", f"+usb_offset_mv={offset_mv:.6g}", f"+lsb_offset_mv={offset_mv + lsb_offset_mv:.6g}"]
+        f"+frame={frame}", f"+events={events}", f"+carrier_pct={carrier_pct:g}",
+        f"+lsb_offset_mv={own_offset_mv + (offset_mv if offset_on == 'lsb' else 0.0):.6g}",
+        f"+usb_offset_mv={own_offset_mv + (offset_mv if offset_on == 'usb' else 0.0):.6g}"]
+    if noise is not None:
+        if not Path(noise).exists():
+            raise ModelError(f"the noise file {noise} is missing")
+        arguments.append(f"+noise={noise}")
     done = subprocess.run(arguments, capture_output=True, text=True)
-    (Path(folder) / f"model_{name}.log").write_text(done.stdout + done.stderr)
+    (folder / f"model_{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise ModelError(f"model record {name} exited with {done.returncode}")
     return measure.read_events(events)
 
 
-def record_figures(events, stop, data_bits):
-    """Errors, bits compared and the window of one record, checked against the link's frame."""
-    bits, bit_time, origin = measure.sent_bits(events)
-    if bits != stimulus.frame(data_bits):
-        raise measure.MeasureError("the record's sent bits are not the link bench's frame")
-    errors, compared, lag, received = measure.record_errors(events, stop, stimulus.data_slice(data_bits))
-    reversals = [origin + i * bit_time for i, b in enumerate(bits) if b]
+def record_figures(events, stop, bits, compared):
+    """Errors, bits compared, latency, recovered bits and the window of one record of the frame bits."""
+    sent, bit_period, origin = measure.sent_bits(events)
+    if sent != list(bits):
+        raise measure.MeasureError("the record's sent bits are not the frame")
+    errors, seen, lag, received = measure.record_errors(events, stop, compared)
+    reversals = [origin + i * bit_period for i, b in enumerate(sent) if b]
     pulses = analysis.classify(measure.event_pulses(events["X"], stop), measure.event_pulses(events["E"], stop),
                                reversals, TRUE_WINDOW, SETTLED)
-    return errors, compared, lag, received, pulses
+    return errors, seen, lag, received, pulses
 
 
 def window_lines(pulses, suffix):

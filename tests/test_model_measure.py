@@ -197,32 +197,7 @@ def test_uneven_boundaries_fail():
         measure.record_errors(events, stop, COMPARED)
 
 
-# edge matching
-
-SPICE_EDGES = [(10e-6, True), (12e-6, False), (15e-6, True), (16e-6, False)]
-MODEL_EDGES = [(10.004e-6, True), (11.990e-6, False), (15.002e-6, True), (16.003e-6, False)]
-
-
-def test_edge_error_is_the_largest_difference_in_either_order():
-    assert measure.edge_error(SPICE_EDGES, MODEL_EDGES, 9e-6, 20e-6) == pytest.approx(10e-9, abs=1e-12)
-    assert measure.edge_error(MODEL_EDGES, SPICE_EDGES, 9e-6, 20e-6) == pytest.approx(10e-9, abs=1e-12)
-
-
-def test_edge_error_compares_like_edges_only():
-    swapped = [(t, not rising) for t, rising in MODEL_EDGES]
-    assert measure.edge_error(SPICE_EDGES, swapped, 9e-6, 20e-6) > 0.9e-6
-
-
-def test_missing_edge_shows_as_a_large_error():
-    assert measure.edge_error(SPICE_EDGES, MODEL_EDGES[:2] + MODEL_EDGES[3:], 9e-6, 20e-6) > 0.9e-6
-
-
-def test_edge_error_needs_edges():
-    with pytest.raises(measure.MeasureError):
-        measure.edge_error(SPICE_EDGES, MODEL_EDGES, 30e-6, 40e-6)
-    with pytest.raises(measure.MeasureError):
-        measure.edge_error(SPICE_EDGES, [], 9e-6, 20e-6)
-
+# edges
 
 def test_edge_times_from_a_waveform():
     time = np.arange(0, 20e-6, 1e-9)
@@ -232,19 +207,13 @@ def test_edge_times_from_a_waveform():
     assert [t for t, _ in found] == pytest.approx([10e-6, 12e-6, 15e-6, 16e-6], abs=1e-9)
 
 
-# parameters and agreement
+# parameters
 
 def test_parameters_need_every_block_figure(tmp_path):
     from model import run
-    figures = {key: 1.0 for key in run.FRONTEND_KEYS + ["offset_mv"]}
+    figures = {key: 1.0 for key in list(run.FRONTEND.values()) + [run.OWN_OFFSET]}
     text = run.write_parameters(tmp_path, figures).read_text()
-    assert "+lp_tau_ns=1\n" in text and "+step_ns=" in text
+    assert "+lp_tau_ns=1\n" in text and "+step_ns=" in text and "+hysteresis_mv=1\n" in text
     del figures["threshold_ns"]
     with pytest.raises(run.ModelError):
         run.write_parameters(tmp_path, figures)
-
-
-def test_model_edges_keep_changes_only():
-    from model.agreement import model_edges
-    changes = [(0.0, 0), (1e-6, 1), (1.5e-6, 1), (2e-6, 0)]
-    assert model_edges(changes) == [(1e-6, True), (2e-6, False)]
