@@ -1,9 +1,11 @@
 """The same frame and noise through the transistor link and through the model at the corner, edge by edge."""
 
 import argparse
+import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from time import process_time
 
 import numpy as np
 
@@ -121,9 +123,9 @@ def pair_pulses(first, second, reversals, window=TRUE_WINDOW, limit=PAIR_LIMIT):
 def compare(waves, vdd, events, stop, bits, bit_time, start=SETTLED):
     """Agreement figures of a transistor record and a model record of the same frame."""
     figures, unpaired = {}, 0
-    time = waves["time"]
+    spice_time = waves["time"]
     for name, kind, probe in CLASSES:
-        spice = measure.edge_times(time, waves[probe], vdd / 2)
+        spice = measure.edge_times(spice_time, waves[probe], vdd / 2)
         pairing = pair_edges(spice, model_edges(events[kind]), start, stop)
         figures[f"{name}_edge_error_ns"] = pairing.error * 1e9
         figures[f"{name}_edges_compared"] = pairing.compared
@@ -131,7 +133,7 @@ def compare(waves, vdd, events, stop, bits, bit_time, start=SETTLED):
         unpaired += pairing.unpaired
     figures["unpaired_edges"] = unpaired
     reversals = [i * bit_time for i, b in enumerate(bits) if b and i * bit_time >= start]
-    spice_pulses = analysis.pulses(time, waves[XOR_PROBE], vdd / 2)
+    spice_pulses = analysis.pulses(spice_time, waves[XOR_PROBE], vdd / 2)
     pairing = pair_pulses(spice_pulses, measure.event_pulses(events["X"], stop), reversals)
     figures["xor_width_error_ns"] = pairing.error * 1e9
     figures["xor_pulses_compared"] = pairing.compared
@@ -149,13 +151,19 @@ def print_figures(figures):
 def model_record(bench, code, header, netlist, folder, bits, compared, carrier_pct=0.0, noise=None,
                  offset_on="lsb", offset_mv=0.0, verify=None, name="agreement", prefix=""):
     """Characterise the blocks at the corner and run the model on the link's own frame and noise:
-    (events, stop, errors, bits compared, recovered bits, block figures)."""
+    (events, stop, errors, bits compared, recovered bits, block figures). The CPU time of each
+    part is printed, ngspice's included, since it runs in this process."""
+    started = process_time()
     figures = blocks.characterise(bench, code, header, netlist, folder, verify)
     blocks.report(figures, prefix)
+    print(f"{prefix}characterisation_cpu_s = {process_time() - started:.1f}")
     parameters = run.write_parameters(folder, figures)
     noise_path = run.noise_file(folder, name, noise) if noise is not None else None
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
     events, stop = run.simulate(folder, name, parameters, figures[run.OWN_OFFSET], bits, carrier_pct, noise_path,
                                 offset_on, offset_mv)
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{prefix}record_cpu_s = {finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime:.1f}")
     errors, seen, _, received, _ = run.record_figures(events, stop, bits, compared)
     return events, stop, errors, seen, received, figures
 

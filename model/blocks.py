@@ -3,6 +3,7 @@
 import math
 import os
 from pathlib import Path
+from time import process_time
 
 import numpy as np
 
@@ -348,6 +349,8 @@ def at_corner():
     header, netlist, folder = search.signoff_inputs()
     bench = search.TrimBench(header, netlist, search.logic_netlist(), folder)
     result = search.search(bench)
+    started = process_time()
     figures = characterise(bench, result.code, header, netlist, folder, result.verify)
     report(figures)
+    print(f"characterisation_cpu_s = {process_time() - started:.1f}")
     return bench, result, figures, run.write_parameters(folder, figures), folder

@@ -282,7 +282,7 @@ def bench_outputs(folder, name, law, time_ns, input_mv, step=STEP_NS):
                                 zip((np.asarray(time_ns) * 1e-9).tolist(), (np.asarray(input_mv) * 1e-3).tolist()))
     events = folder / f"comparator_{name}.events"
     events.unlink(missing_ok=True)
-    arguments = [str(BENCH), f"+input={source}", f"+events={events}", f"+stop_ns={float(time_ns[-1]):.6f}",
+    arguments = [str(BENCH), f"+input={source}", f"+events={events}", f"+stop_ns={float(time_ns[-1]) - 1.0:.6f}",
                  f"+step_ns={step:g}", f"+hysteresis_mv={law.hysteresis:.6g}", f"+offset_mv={law.offset:.6g}",
                  f"+rise_charge_mv_ns={law.rise_charge:.6g}", f"+fall_charge_mv_ns={law.fall_charge:.6g}",
                  f"+leak_ns={law.leak:.6g}", f"+floor_mv_ns={law.floor:.6g}", f"+latch_rise_ns={law.latch_rise:.6g}",

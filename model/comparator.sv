@@ -15,17 +15,17 @@ package demod_comparator;
       decay = 1.0;
       level_share = step_ns;
       ramp_share = step_ns / 2.0;
-      return;
-    end
-    x = step_ns / leak_ns;
-    decay = $exp(-x);
-    // series for a slow leak, where the closed form cancels
-    if (x < 1e-3) begin
-      level_share = step_ns * (1.0 - x / 2.0 + x * x / 6.0);
-      ramp_share = step_ns * (0.5 - x / 6.0 + x * x / 24.0);
     end else begin
-      level_share = leak_ns * (1.0 - decay);
-      ramp_share = leak_ns - leak_ns * leak_ns * (1.0 - decay) / step_ns;
+      x = step_ns / leak_ns;
+      decay = $exp(-x);
+      // series for a slow leak, where the closed form cancels
+      if (x < 1e-3) begin
+        level_share = step_ns * (1.0 - x / 2.0 + x * x / 6.0);
+        ramp_share = step_ns * (0.5 - x / 6.0 + x * x / 24.0);
+      end else begin
+        level_share = leak_ns * (1.0 - decay);
+        ramp_share = leak_ns - leak_ns * leak_ns * (1.0 - decay) / step_ns;
+      end
     end
   endtask
 

@@ -170,7 +170,7 @@ def test_the_bench_stops_on_a_garbled_or_short_waveform(tmp_path, text, monkeypa
     source = tmp_path / "comparator_bad.pwl"
     monkeypatch.setattr(comparator.stimulus, "write_pwl", lambda path, points: source.write_text(text) and source)
     with pytest.raises(comparator.FitError):
-        comparator.bench_outputs(tmp_path, "bad", LAW, np.array([0.0, 2.0]), np.array([-20.0, 30.0]))
+        comparator.bench_outputs(tmp_path, "bad", LAW, np.array([0.0, 5.0]), np.array([-20.0, 30.0]))
 
 
 @pytest.mark.parametrize("text", ["O 12.5 1\n", "O 12.5 1\nS twelve\n", "O 12.5 2\nS 30\n", "X 12.5 1\nS 30\n"])

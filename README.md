@@ -93,13 +93,22 @@ reset test and the flow run once; the flow times its own slow and fast corners, 
 leaves out the density rules, which belong to the chip after fill.
 
 The real-number model (`model/`) runs the link bench's transmitter and coil pair, both
-first-order filters, the two comparators with their hysteresis and step and ramp answers,
-the trimmed delay and the deglitcher around the product logic, built once by Verilator.
-`model` characterises the blocks at its corner (the filters at 2 MHz, the comparator's trip
-points and answers to a step and a 0.44 mV/ns ramp, the delay at the picked code, the
-deglitch threshold and EDGE hold), then sends 2000 PRBS bits with 3 mV rms noise at carrier
--5, +5, -10 and +10%, and with the comparator pair's offset difference at plus and minus 3
-sigma. `agreement` sends the same 16 bits through the transistor link and the model.
+first-order filters, the two comparators, the trimmed delay and the deglitcher around the
+product logic, built once by Verilator. It sends the link bench's own frame and subtracts the
+link's own noise samples at the pins (the same `noise_pwl` waveform, seed and length, read from
+a file in the run folder), so one seed gives one waveform in both. Each comparator integrates
+its overdrive past its trip level with a leak, down to a floor, and decides when the integral
+reaches a charge, then answers after a latch delay (`model/comparator.sv`). `model`
+characterises the blocks at its corner (the filters at 2 MHz, the comparator's trip points,
+its answers to a 0.44 mV/ns ramp and a step, and its answers to half-sine excursions 0.3, 0.5,
+1 and 2 mV past each trip point, the delay at the picked code, the deglitch threshold and EDGE
+hold), fits the comparator's law to them and reruns the fitted comparator on the same inputs,
+then sends 2000 PRBS bits with 3 mV rms noise at carrier -5, +5, -10 and +10%, and with the
+comparator pair's offset difference at plus and minus 3 sigma on each comparator.
+`agreement` sends the same 16 bits and the same noise through the transistor link and the
+model and compares CARRIER, USBD, EDGE, BCLK and DATA edge by edge and the XOR pulses of each
+reversal by width, and each offset link does the same on its own bits, noise and offset
+(`--model`).
 
 The link bench also prints both sides of the timing window (ns; design targets: the true
 pulse above the threshold and every other pulse below it, 4.5 sd on each side with noise,
