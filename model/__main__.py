@@ -31,7 +31,7 @@ def main():
             if carrier_pct not in noise_files:
                 noise_files[carrier_pct] = run.noise_file(folder, f"carrier_{carrier_pct:+g}",
                                                           run.noise_points(bits, carrier_pct))
-            events, stop = run.simulate(folder, name, parameters, figures[run.OWN_OFFSET], bits, carrier_pct,
+            events, stop = run.simulate(folder, name, parameters, figures, bits, carrier_pct,
                                         noise_files[carrier_pct], offset_on, offset_mv)
             errors, seen, lag, _, pulses = run.record_figures(events, stop, bits, compared)
             print(f"errors_{name} = {errors}")

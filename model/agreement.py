@@ -128,6 +128,7 @@ def compare(waves, vdd, events, stop, bits, bit_time, start=SETTLED):
         spice = measure.edge_times(spice_time, waves[probe], vdd / 2)
         pairing = pair_edges(spice, model_edges(events[kind]), start, stop)
         figures[f"{name}_edge_error_ns"] = pairing.error * 1e9
+        figures[f"{name}_edge_mean_ns"] = float(np.mean(pairing.differences)) * 1e9 if pairing.differences else 0.0
         figures[f"{name}_edges_compared"] = pairing.compared
         figures[f"{name}_unpaired_edges"] = pairing.unpaired
         unpaired += pairing.unpaired
@@ -160,7 +161,7 @@ def model_record(bench, code, header, netlist, folder, bits, compared, carrier_p
     parameters = run.write_parameters(folder, figures)
     noise_path = run.noise_file(folder, name, noise) if noise is not None else None
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    events, stop = run.simulate(folder, name, parameters, figures[run.OWN_OFFSET], bits, carrier_pct, noise_path,
+    events, stop = run.simulate(folder, name, parameters, figures, bits, carrier_pct, noise_path,
                                 offset_on, offset_mv)
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"{prefix}record_cpu_s = {finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime:.1f}")
@@ -186,6 +187,7 @@ def main():
         path = Path(folder) / "agreement_link.sp"
         path.write_text(deck(header, netlist, logic, result.code, bits, noise=noise))
         waves = transient(bench.session, path, stop, PROBES)
+        np.savez_compressed(Path(folder) / "agreement_waves.npz", **waves)
         vdd = float(header_vdd(header))
         spice_errors, spice_seen, _, spice_bits = analysis.recovered(
             waves["time"], waves["v(bclk)"], waves["v(data)"], vdd, bits, 0.0, stimulus.BIT_TIME, compared)

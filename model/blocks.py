@@ -7,10 +7,10 @@ from time import process_time
 
 import numpy as np
 
-from link import stimulus
+from link import analysis, stimulus
 from trim import search
 
-from . import comparator, measure, run
+from . import comparator, measure, probe, run
 
 CARRIER_HZ = stimulus.CARRIER_HZ
 RAMP_MV_NS = 0.44
@@ -30,6 +30,8 @@ EXCURSION_EDGE_NS = 20.0
 EXCURSION_RESET_NS = 180.0
 EXCURSION_SETTLE_NS = 300.0
 EXCURSION_HOLD_NS = 250.0
+# the USBD edge that follows a USB edge comes this soon
+USBD_SPAN = 300e-9
 
 # The macro's logic does not load CARRIER or EDGE (the co-simulation bridges have no input
 # capacitance), so a stub of resistors takes its place and the analysis needs no d_cosim.
@@ -76,12 +78,28 @@ cdata data 0 50f
 """
 
 
-def comparator_deck(header, netlist):
-    """The comparator cell alone: a slow ramp each way for the trip points, then the 0.44 mV/ns
-    ramps and 31 mV steps, through 10 kOhm and into the next stage's load."""
-    up, down = 19e-6, 19.6e-6
-    ramp = 2 * RAMP_SIDE_V / (RAMP_MV_NS * 1e6)
-    return f"""* model characterisation: comparator trip points, ramp and step answers
+def deck_points():
+    """The comparator deck's differential input (ns, mV): a slow ramp each way for the trip
+    points, then the 0.44 mV/ns ramps and the steps to +-30 mV."""
+    ramp = 2 * RAMP_SIDE_V * 1e3 / RAMP_MV_NS
+    return [(0.0, -32.0), (1000.0, -32.0), (1500.0, -12.0), (9500.0, 12.0), (10000.0, 12.0), (18000.0, -12.0),
+            (18500.0, -32.0), (19000.0, -32.0), (19000.0 + ramp, 32.0), (19600.0, 32.0), (19600.0 + ramp, -32.0),
+            (20200.0, -32.0), (20200.1, 30.0), (20600.0, 30.0), (20600.1, -30.0), (21000.0, -30.0)]
+
+
+def input_sources(points, positive, negative, vcm=0.3):
+    """Sources of a differential input about vcm, each behind 10 kOhm."""
+    high = " ".join(f"{t * 1e-9:.9g} {vcm + d * 0.5e-3:.7f}" for t, d in points)
+    low = " ".join(f"{t * 1e-9:.9g} {vcm - d * 0.5e-3:.7f}" for t, d in points)
+    return f"""vinp inps 0 pwl({high})
+vinn inns 0 pwl({low})
+rinp inps {positive} 10k
+rinn inns {negative} 10k"""
+
+
+def cell_deck(header, netlist, points):
+    """The comparator cell alone, through 10 kOhm and into the next stage's load."""
+    return f"""* model characterisation: the comparator cell
 {header}
 .include {netlist}
 
@@ -92,18 +110,46 @@ xmd biasn biasn 0 0 sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd
 xmm ib biasn 0 0 sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 cib ib 0 20f
 
-vinp inps 0 pwl(0 0.284 1u 0.284 1.5u 0.294 9.5u 0.306 10u 0.306 18u 0.294 18.5u 0.284 19u 0.284
-+ {up + ramp:.9g} 0.316 19.6u 0.316 {down + ramp:.9g} 0.284 20.2u 0.284 20.2001u 0.315 20.6u 0.315 20.6001u 0.285 21u 0.285)
-vinn inns 0 pwl(0 0.316 1u 0.316 1.5u 0.306 9.5u 0.294 10u 0.294 18u 0.306 18.5u 0.316 19u 0.316
-+ {up + ramp:.9g} 0.284 19.6u 0.284 {down + ramp:.9g} 0.316 20.2u 0.316 20.2001u 0.285 20.6u 0.285 20.6001u 0.315 21u 0.315)
-rinp inps inp 10k
-rinn inns inn 10k
+{input_sources(points, "inp", "inn")}
 xdut inp inn out ib vddc 0 comparator
 
 * next stage
 cout out 0 30f
 xlp outb out vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 xln outb out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+.end
+"""
+
+
+def core_deck(header, netlist, levels, code, points):
+    """The drawn core's own comparator in place, its inputs moved off the high-pass filter
+    (model/probe.py), driving its delay line at the picked code in normal mode."""
+    includes = "\n".join(f".include {path}" for path in levels)
+    return f"""* model characterisation: the USB comparator in usb_path, with its delay line
+{header}
+.include {netlist}
+{includes}
+
+vsup vdd 0 {{vdd}}
+iref vdd iref {{iref}}
+ciref iref 0 1p
+xbias iref inp inn vcm ibl ibu ibd vdd 0 bias
+rcoil inp inn 25
+xusb inp inn vcm ibu ibd test tin trim0 trim1 trim2 trim3 trim4 usbd tout ios vdd 0 cmpp cmpn usb usb_path
+cusbd usbd 0 20f
+ctout tout 0 50f
+cibl ibl 0 20f
+xedge 0 0 ios vdd edge vdd 0 edge_detect
+cedge edge 0 20f
+xibl ibl ibl vdd vdd sg13_lv_pmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+
+vtest ntest 0 0
+rtest ntest test 1k
+vtin ntin 0 0
+rtin ntin tin 1k
+{trim_pins(code)}
+
+{input_sources(points, "cmpp", "cmpn")}
 .end
 """
 
@@ -134,36 +180,6 @@ def excursion_segments(trip_up_mv, trip_down_mv):
             name = f"{'rise' if rising else 'fall'} {'+' if rising else '-'}{peak:g} mV"
             cases.append((name, rising, start, now))
     return points, cases
-
-
-def excursion_deck(header, netlist, points):
-    """The comparator cell as in comparator_deck, driven by the excursions about VCM."""
-    vcm = 0.3
-    positive = " ".join(f"{t * 1e-9:.9g} {vcm + d * 0.5e-3:.7f}" for t, d in points)
-    negative = " ".join(f"{t * 1e-9:.9g} {vcm - d * 0.5e-3:.7f}" for t, d in points)
-    return f"""* model characterisation: comparator excursions just past its trip levels
-{header}
-.include {netlist}
-
-vdd vdd 0 {{vdd}}
-vddc vddc 0 {{vdd}}
-iref vdd biasn {{0.5*iref}}
-xmd biasn biasn 0 0 sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xmm ib biasn 0 0 sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-cib ib 0 20f
-
-vinp inps 0 pwl({positive})
-vinn inns 0 pwl({negative})
-rinp inps inp 10k
-rinn inns inn 10k
-xdut inp inn out ib vddc 0 comparator
-
-* next stage
-cout out 0 30f
-xlp outb out vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-xln outb out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-.end
-"""
 
 
 def deglitch_deck(header, netlist, code):
@@ -237,13 +253,26 @@ class Blocks:
         hp_tau, hp_gain = measure.highpass_fit(complex(hp_re, hp_im), CARRIER_HZ)
         return {"lp_tau_ns": lp_tau * 1e9, "lp_gain": lp_gain, "hp_tau_ns": hp_tau * 1e9, "hp_gain": hp_gain}
 
-    def comparator(self):
-        self.load("model_comparator.sp", comparator_deck(self.header_text, self.netlist))
-        self.session.command("save v(inp) v(inn) v(out)")
-        self.session.command("tran 0.05n 21u 0 0.5n")
-        time, inp, inn, out = self.vectors("time", "v(inp)", "v(inn)", "v(out)")
+    def transient(self, name, text, probes, stop_ns):
+        """{probe: vector} of one transient, time included."""
+        self.load(name, text)
+        self.session.command("save " + " ".join(probes))
+        self.session.command(f"tran 0.05n {stop_ns * 1e-9:.6g} 0 0.5n")
+        waves = dict(zip(["time"] + probes, self.vectors("time", *probes)))
         self.session.command("destroy all")
-        diff, half = inp - inn, self.vdd / 2
+        return waves
+
+    def comparator(self, prefix, deck, inputs, output, more=()):
+        """Trip points, ramp and step answers and excursions of one comparator, its law fitted
+        to them, and the model's comparator rerun on the same inputs. deck(points) is the deck
+        text, inputs its two input nodes, output its output node and more other probes to keep.
+        Returns the figures, each name with the prefix, and both runs' waveforms."""
+        probes = [f"v({inputs[0]})", f"v({inputs[1]})", f"v({output})"]
+        half = self.vdd / 2
+        points = deck_points()
+        deck_run = self.transient(f"model_{prefix}comparator.sp", deck(points), probes + list(more), points[-1][0])
+        time, inp, inn, out = (deck_run[probe] for probe in ["time"] + probes)
+        diff = inp - inn
         up, down = measure.trip_levels(time, diff, out, half, (1e-6, 10e-6), (10e-6, 18.5e-6))
         hysteresis, offset = measure.hysteresis_offset(up, down)
         figures = {"hysteresis_mv": hysteresis * 1e3, "offset_mv": offset * 1e3}
@@ -258,18 +287,16 @@ class Blocks:
                    "ramp_rise": (True, (19e-6, 19.6e-6)), "ramp_fall": (False, (19.6e-6, 20.2e-6)),
                    "step_rise": (True, (20.2e-6, 20.6e-6)), "step_fall": (False, (20.6e-6, 21e-6))}
         for name, (rising, (start, stop)) in windows.items():
-            output = measure.first_crossing(time, out, half, rising, start, stop) * 1e9
+            output_ns = measure.first_crossing(time, out, half, rising, start, stop) * 1e9
             if name.startswith("slow"):
-                start, stop = output * 1e-9 - 1.5e-6, output * 1e-9 + 1.5e-6
-            events[name] = comparator.Event(name, rising, start * 1e9, stop * 1e9, output, SLOW_MV_NS)
+                start, stop = output_ns * 1e-9 - 1.5e-6, output_ns * 1e-9 + 1.5e-6
+            events[name] = comparator.Event(name, rising, start * 1e9, stop * 1e9, output_ns, SLOW_MV_NS)
         deck_ns, deck_mv = time * 1e9, diff * 1e3
 
         points, windows = excursion_segments(up * 1e3, down * 1e3)
-        self.load("model_excursions.sp", excursion_deck(self.header_text, self.netlist, points))
-        self.session.command("save v(inp) v(inn) v(out)")
-        self.session.command(f"tran 0.05n {points[-1][0] * 1e-9:.6g} 0 0.5n")
-        time, inp, inn, out = self.vectors("time", "v(inp)", "v(inn)", "v(out)")
-        self.session.command("destroy all")
+        excursion_run = self.transient(f"model_{prefix}excursions.sp", deck(points), probes + list(more),
+                                       points[-1][0])
+        time, inp, inn, out = (excursion_run[probe] for probe in ["time"] + probes)
         excursion_ns, excursion_mv = time * 1e9, (inp - inn) * 1e3
         cases = [comparator.Case(name, rising, start, stop,
                                  measure.crossing_or_none(time, out, half, rising, start * 1e-9, stop * 1e-9))
@@ -279,12 +306,43 @@ class Blocks:
                                      cases)
         figures.update({"start_hysteresis_mv": law.hysteresis, "start_offset_mv": law.offset,
                         "rise_charge_mv_ns": law.rise_charge, "fall_charge_mv_ns": law.fall_charge,
-                        "leak_ns": law.leak, "floor_mv_ns": law.floor, "latch_rise_ns": law.latch_rise, "latch_fall_ns": law.latch_fall})
+                        "leak_ns": law.leak, "floor_mv_ns": law.floor, "latch_rise_ns": law.latch_rise,
+                        "latch_fall_ns": law.latch_fall})
 
         # the model's own comparator on both recorded inputs, against the transistors
-        deck_edges = comparator.bench_outputs(self.folder, "deck", law, deck_ns, deck_mv)
-        excursion_edges = comparator.bench_outputs(self.folder, "excursions", law, excursion_ns, excursion_mv)
-        figures.update(comparator.agreement(events, deck_edges, cases, excursion_edges))
+        deck_edges = comparator.bench_outputs(self.folder, f"{prefix}deck", law, deck_ns, deck_mv)
+        excursion_edges = comparator.bench_outputs(self.folder, f"{prefix}excursions", law, excursion_ns,
+                                                   excursion_mv)
+        figures.update(comparator.agreement(events, deck_edges, cases, excursion_edges, prefix))
+        return {prefix + name: value for name, value in figures.items()}, (deck_run, excursion_run)
+
+    def lsb_comparator(self):
+        figures, _ = self.comparator("lsb_", lambda points: cell_deck(self.header_text, self.netlist, points),
+                                     ("inp", "inn"), "out")
+        return figures
+
+    def usb_comparator(self):
+        """The drawn comparator in place, and the delay from its output to USBD in normal mode,
+        which the model takes in place of the test-mode delay."""
+        netlist, levels = probe.write_copies(self.folder, self.netlist, search.levels_above(self.netlist)[:-1])
+        figures, runs = self.comparator(
+            "usb_", lambda points: core_deck(self.header_text, netlist, levels, self.code, points),
+            ("cmpp", "cmpn"), "usb", ["v(usbd)"])
+        half = self.vdd / 2
+        delays = {True: [], False: []}
+        for waves in runs:
+            for rising in delays:
+                starts = analysis.crossings(waves["time"], waves["v(usb)"], half, rising)
+                ends = analysis.crossings(waves["time"], waves["v(usbd)"], half, rising)
+                for start in starts:
+                    later = ends[(ends > start) & (ends < start + USBD_SPAN)]
+                    if len(later):
+                        delays[rising].append(later[0] - start)
+        for rising, name in ((True, "usbd_delay_rise_ns"), (False, "usbd_delay_fall_ns")):
+            if not delays[rising]:
+                raise measure.MeasureError(f"no USBD edge followed a {'rising' if rising else 'falling'} USB edge")
+            figures[name] = 1e9 * float(np.mean(delays[rising]))
+            figures[name.replace("_ns", "_spread_ns")] = 1e9 * float(np.ptp(delays[rising]))
         return figures
 
     def deglitch(self):
@@ -332,7 +390,8 @@ def characterise(bench, code, header_text, netlist, folder, verify=None):
     figures = {"trim_code": code}
     figures.update(delay(bench, code, verify))
     figures.update(blocks.filters())
-    figures.update(blocks.comparator())
+    figures.update(blocks.lsb_comparator())
+    figures.update(blocks.usb_comparator())
     figures.update(blocks.deglitch())
     return figures
 

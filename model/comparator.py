@@ -13,7 +13,7 @@ STEP_NS = 0.2
 # Leaks (ns, 0 is none) and floors (mV ns below the trip level) tried in the fit. A floor
 # of NO_FLOOR with a leak makes the comparator a single-pole lag ahead of its trip level.
 NO_FLOOR = 1e9
-LEAKS_NS = [0.0, 300.0, 100.0, 50.0, 25.0, 12.0]
+LEAKS_NS = [0.0, 300.0, 100.0, 50.0, 25.0, 12.0, 6.0, 3.0]
 FLOORS_MV_NS = [0.0, 3.0, 10.0, 30.0, 100.0, NO_FLOOR]
 
 
@@ -299,7 +299,7 @@ def first_in(edges, rising, start_ns, stop_ns):
     return found[0] if found else None
 
 
-def agreement(events, deck_edges, cases, excursion_edges):
+def agreement(events, deck_edges, cases, excursion_edges, label=""):
     """The model comparator's answers against the transistors' on the characterisation decks.
 
     The slow ramps are compared as trip levels (mV), the fast ramps, steps and excursions as
@@ -309,7 +309,7 @@ def agreement(events, deck_edges, cases, excursion_edges):
         found = first_in(deck_edges, event.rising, event.start_ns, event.stop_ns)
         if found is None:
             mismatches += 1
-            print(f"comparator {event.name}: transistors {event.output_ns:.2f} ns, model none")
+            print(f"{label}comparator {event.name}: transistors {event.output_ns:.2f} ns, model none")
             continue
         if event.name.startswith("slow"):
             trip_error = max(trip_error, abs(found - event.output_ns) * event.slope)
@@ -319,7 +319,7 @@ def agreement(events, deck_edges, cases, excursion_edges):
         found = first_in(excursion_edges, case.rising, case.start_ns, case.stop_ns)
         spice = "none" if case.output_ns is None else f"{case.output_ns - case.start_ns:.2f} ns"
         model = "none" if found is None else f"{found - case.start_ns:.2f} ns"
-        print(f"excursion {case.name}: transistors {spice}, model {model} after the excursion starts")
+        print(f"{label}excursion {case.name}: transistors {spice}, model {model} after the excursion starts")
         if (found is None) != (case.output_ns is None):
             mismatches += 1
         elif found is not None:

@@ -22,15 +22,22 @@ module demod_frontend (
   real lp_gain = 0.9987;
   real hp_tau_ns = 83.59;
   real hp_gain = 0.8903;
-  real hysteresis_mv = 4.63;
   real lsb_offset_mv = 0.0;
+  real lsb_hysteresis_mv = 4.42;
+  real lsb_rise_charge_mv_ns = 1.82;
+  real lsb_fall_charge_mv_ns = 1.84;
+  real lsb_leak_ns = 12.0;
+  real lsb_floor_mv_ns = 0.0;
+  real lsb_latch_rise_ns = 6.00;
+  real lsb_latch_fall_ns = 6.15;
   real usb_offset_mv = 0.0;
-  real rise_charge_mv_ns = 1.2;
-  real fall_charge_mv_ns = 1.2;
-  real leak_ns = 0.0;
-  real floor_mv_ns = 0.0;
-  real latch_rise_ns = 6.0;
-  real latch_fall_ns = 6.1;
+  real usb_hysteresis_mv = 4.42;
+  real usb_rise_charge_mv_ns = 1.82;
+  real usb_fall_charge_mv_ns = 1.84;
+  real usb_leak_ns = 12.0;
+  real usb_floor_mv_ns = 0.0;
+  real usb_latch_rise_ns = 6.00;
+  real usb_latch_fall_ns = 6.15;
   real delay_rise_ns = 123.31;
   real delay_fall_ns = 124.65;
   real threshold_ns = 47.21;
@@ -44,7 +51,8 @@ module demod_frontend (
   real lsb_in_mv, lsb_previous_mv, lsb_charge;
   real usb_in_mv, usb_previous_mv, usb_charge;
   logic lsb_level, usb_level;
-  real decay, level_share, ramp_share;
+  real lsb_decay, lsb_level_share, lsb_ramp_share;
+  real usb_decay, usb_level_share, usb_ramp_share;
   real carrier_last_ns, usbd_last_ns, edge_last_ns;
 
   // pending edges in time order, each toggling its output
@@ -84,22 +92,30 @@ module demod_frontend (
     void'($value$plusargs("lp_gain=%f", lp_gain));
     void'($value$plusargs("hp_tau_ns=%f", hp_tau_ns));
     void'($value$plusargs("hp_gain=%f", hp_gain));
-    void'($value$plusargs("hysteresis_mv=%f", hysteresis_mv));
     void'($value$plusargs("lsb_offset_mv=%f", lsb_offset_mv));
+    void'($value$plusargs("lsb_hysteresis_mv=%f", lsb_hysteresis_mv));
+    void'($value$plusargs("lsb_rise_charge_mv_ns=%f", lsb_rise_charge_mv_ns));
+    void'($value$plusargs("lsb_fall_charge_mv_ns=%f", lsb_fall_charge_mv_ns));
+    void'($value$plusargs("lsb_leak_ns=%f", lsb_leak_ns));
+    void'($value$plusargs("lsb_floor_mv_ns=%f", lsb_floor_mv_ns));
+    void'($value$plusargs("lsb_latch_rise_ns=%f", lsb_latch_rise_ns));
+    void'($value$plusargs("lsb_latch_fall_ns=%f", lsb_latch_fall_ns));
     void'($value$plusargs("usb_offset_mv=%f", usb_offset_mv));
-    void'($value$plusargs("rise_charge_mv_ns=%f", rise_charge_mv_ns));
-    void'($value$plusargs("fall_charge_mv_ns=%f", fall_charge_mv_ns));
-    void'($value$plusargs("leak_ns=%f", leak_ns));
-    void'($value$plusargs("floor_mv_ns=%f", floor_mv_ns));
-    void'($value$plusargs("latch_rise_ns=%f", latch_rise_ns));
-    void'($value$plusargs("latch_fall_ns=%f", latch_fall_ns));
+    void'($value$plusargs("usb_hysteresis_mv=%f", usb_hysteresis_mv));
+    void'($value$plusargs("usb_rise_charge_mv_ns=%f", usb_rise_charge_mv_ns));
+    void'($value$plusargs("usb_fall_charge_mv_ns=%f", usb_fall_charge_mv_ns));
+    void'($value$plusargs("usb_leak_ns=%f", usb_leak_ns));
+    void'($value$plusargs("usb_floor_mv_ns=%f", usb_floor_mv_ns));
+    void'($value$plusargs("usb_latch_rise_ns=%f", usb_latch_rise_ns));
+    void'($value$plusargs("usb_latch_fall_ns=%f", usb_latch_fall_ns));
     void'($value$plusargs("delay_rise_ns=%f", delay_rise_ns));
     void'($value$plusargs("delay_fall_ns=%f", delay_fall_ns));
     void'($value$plusargs("threshold_ns=%f", threshold_ns));
     void'($value$plusargs("edge_delay_ns=%f", edge_delay_ns));
     void'($value$plusargs("edge_hold_ns=%f", edge_hold_ns));
 
-    step_coefficients(leak_ns, step_ns, decay, level_share, ramp_share);
+    step_coefficients(lsb_leak_ns, step_ns, lsb_decay, lsb_level_share, lsb_ramp_share);
+    step_coefficients(usb_leak_ns, step_ns, usb_decay, usb_level_share, usb_ramp_share);
 
     // at rest, both comparators low
     input_previous_mv = 0.0;
@@ -110,8 +126,8 @@ module demod_frontend (
     usb_previous_mv = -usb_offset_mv;
     lsb_level = 1'b0;
     usb_level = 1'b0;
-    lsb_charge = rest_charge(-lsb_offset_mv - hysteresis_mv, leak_ns, floor_mv_ns);
-    usb_charge = rest_charge(-usb_offset_mv - hysteresis_mv, leak_ns, floor_mv_ns);
+    lsb_charge = rest_charge(-lsb_offset_mv - lsb_hysteresis_mv, lsb_leak_ns, lsb_floor_mv_ns);
+    usb_charge = rest_charge(-usb_offset_mv - usb_hysteresis_mv, usb_leak_ns, usb_floor_mv_ns);
     carrier_last_ns = 0.0;
     usbd_last_ns = 0.0;
     edge_last_ns = 0.0;
@@ -151,10 +167,10 @@ module demod_frontend (
 
     // lower-sideband comparator to CARRIER
     lsb_in_mv = lp_mv - lsb_offset_mv;
-    decide(now, step_ns, lsb_previous_mv, lsb_in_mv, hysteresis_mv, rise_charge_mv_ns, fall_charge_mv_ns,
-           floor_mv_ns, decay, level_share, ramp_share, lsb_level, lsb_charge, decided);
+    decide(now, step_ns, lsb_previous_mv, lsb_in_mv, lsb_hysteresis_mv, lsb_rise_charge_mv_ns, lsb_fall_charge_mv_ns,
+           lsb_floor_mv_ns, lsb_decay, lsb_level_share, lsb_ramp_share, lsb_level, lsb_charge, decided);
     if (decided >= 0.0) begin
-      when = larger(decided + (lsb_level ? latch_rise_ns : latch_fall_ns), carrier_last_ns + step_ns);
+      when = larger(decided + (lsb_level ? lsb_latch_rise_ns : lsb_latch_fall_ns), carrier_last_ns + step_ns);
       carrier_last_ns = when;
       carrier_edges.push_back(when);
     end
@@ -162,10 +178,10 @@ module demod_frontend (
 
     // upper-sideband comparator and the trimmed delay to USBD
     usb_in_mv = hp_mv - usb_offset_mv;
-    decide(now, step_ns, usb_previous_mv, usb_in_mv, hysteresis_mv, rise_charge_mv_ns, fall_charge_mv_ns,
-           floor_mv_ns, decay, level_share, ramp_share, usb_level, usb_charge, decided);
+    decide(now, step_ns, usb_previous_mv, usb_in_mv, usb_hysteresis_mv, usb_rise_charge_mv_ns, usb_fall_charge_mv_ns,
+           usb_floor_mv_ns, usb_decay, usb_level_share, usb_ramp_share, usb_level, usb_charge, decided);
     if (decided >= 0.0) begin
-      when = decided + (usb_level ? latch_rise_ns : latch_fall_ns);
+      when = decided + (usb_level ? usb_latch_rise_ns : usb_latch_fall_ns);
       usb_edges.push_back(when);
       when = larger(when + (usb_level ? delay_rise_ns : delay_fall_ns), usbd_last_ns + step_ns);
       usbd_last_ns = when;

@@ -51,7 +51,7 @@ def main():
                     continue
                 offset_mv = sigma * SIGMA_MV
                 name = f"sweep_{path}_{sigma:+.2f}"
-                events, stop = run.simulate(folder, name, parameters, figures[run.OWN_OFFSET], bits, 0.0, noise,
+                events, stop = run.simulate(folder, name, parameters, figures, bits, 0.0, noise,
                                             path, offset_mv)
                 errors, seen, _, _, pulses = run.record_figures(events, stop, bits, compared)
                 true_sd, glitch_sd = margins(pulses)

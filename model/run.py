@@ -15,14 +15,16 @@ BINARY = ROOT / "build/model/model_bench"
 STEP_NS = 0.2
 NOISE_MV = 3.0
 
-# frontend plusarg and the block figure that sets it
+# frontend plusarg and the block figure that sets it; the delay is USB to USBD in normal mode
+LAW = ["hysteresis_mv", "rise_charge_mv_ns", "fall_charge_mv_ns", "leak_ns", "floor_mv_ns", "latch_rise_ns",
+       "latch_fall_ns"]
 FRONTEND = {"lp_tau_ns": "lp_tau_ns", "lp_gain": "lp_gain", "hp_tau_ns": "hp_tau_ns", "hp_gain": "hp_gain",
-            "hysteresis_mv": "start_hysteresis_mv", "rise_charge_mv_ns": "rise_charge_mv_ns",
-            "fall_charge_mv_ns": "fall_charge_mv_ns", "leak_ns": "leak_ns", "floor_mv_ns": "floor_mv_ns",
-            "latch_rise_ns": "latch_rise_ns",
-            "latch_fall_ns": "latch_fall_ns", "delay_rise_ns": "delay_rise_ns", "delay_fall_ns": "delay_fall_ns",
+            "delay_rise_ns": "usbd_delay_rise_ns", "delay_fall_ns": "usbd_delay_fall_ns",
             "threshold_ns": "threshold_ns", "edge_delay_ns": "edge_delay_ns", "edge_hold_ns": "edge_hold_ns"}
-OWN_OFFSET = "start_offset_mv"
+for side in ("lsb", "usb"):
+    FRONTEND.update({f"{side}_{name}": f"{side}_{name.replace('hysteresis', 'start_hysteresis')}" for name in LAW})
+# each comparator's own offset, to which a record adds the pair's difference
+OWN_OFFSET = {"lsb": "lsb_start_offset_mv", "usb": "usb_start_offset_mv"}
 
 
 class ModelError(RuntimeError):
@@ -37,7 +39,7 @@ def link_plusargs():
 
 def write_parameters(folder, figures):
     """The block figures as plusargs, one a line, in the run folder."""
-    missing = [key for key in list(FRONTEND.values()) + [OWN_OFFSET] if key not in figures]
+    missing = [key for key in list(FRONTEND.values()) + list(OWN_OFFSET.values()) if key not in figures]
     if missing:
         raise ModelError(f"no block figure for {', '.join(missing)}")
     lines = [f"+{name}={figures[key]:.6g}" for name, key in FRONTEND.items()]
@@ -60,13 +62,12 @@ def noise_file(folder, name, points):
     return stimulus.write_pwl(Path(folder) / f"noise_{name}.pwl", points)
 
 
-def simulate(folder, name, parameters, own_offset_mv, bits, carrier_pct=0.0, noise=None, offset_on="lsb",
-             offset_mv=0.0):
+def simulate(folder, name, parameters, figures, bits, carrier_pct=0.0, noise=None, offset_on="lsb", offset_mv=0.0):
     """One record of the frame bits. noise is a file of the link's noise points (noise_file), which
     the model subtracts at the pins as the link does, or None.
 
-    Both comparators take the cell's own offset, and the one named by offset_on sees its filter
-    output minus offset_mv as well, as the link's series source makes it."""
+    Each comparator takes its own offset from the block figures, and the one named by offset_on
+    sees its filter output minus offset_mv as well, as the link's series source makes it."""
     if not BINARY.exists():
         raise ModelError(f"{BINARY} is missing: run make first")
     if offset_on not in ("lsb", "usb"):
@@ -78,8 +79,8 @@ def simulate(folder, name, parameters, own_offset_mv, bits, carrier_pct=0.0, noi
     frame.write_text("".join(str(int(b)) for b in bits) + "\n")
     arguments = [str(BINARY)] + Path(parameters).read_text().split() + [
         f"+frame={frame}", f"+events={events}", f"+carrier_pct={carrier_pct:g}",
-        f"+lsb_offset_mv={own_offset_mv + (offset_mv if offset_on == 'lsb' else 0.0):.6g}",
-        f"+usb_offset_mv={own_offset_mv + (offset_mv if offset_on == 'usb' else 0.0):.6g}"]
+        f"+lsb_offset_mv={figures[OWN_OFFSET['lsb']] + (offset_mv if offset_on == 'lsb' else 0.0):.6g}",
+        f"+usb_offset_mv={figures[OWN_OFFSET['usb']] + (offset_mv if offset_on == 'usb' else 0.0):.6g}"]
     if noise is not None:
         if not Path(noise).exists():
             raise ModelError(f"the noise file {noise} is missing")

@@ -211,9 +211,11 @@ def test_edge_times_from_a_waveform():
 
 def test_parameters_need_every_block_figure(tmp_path):
     from model import run
-    figures = {key: 1.0 for key in list(run.FRONTEND.values()) + [run.OWN_OFFSET]}
+    figures = {key: 1.0 for key in list(run.FRONTEND.values()) + list(run.OWN_OFFSET.values())}
+    figures["usb_leak_ns"] = 12.0
     text = run.write_parameters(tmp_path, figures).read_text()
-    assert "+lp_tau_ns=1\n" in text and "+step_ns=" in text and "+hysteresis_mv=1\n" in text
+    assert "+lp_tau_ns=1\n" in text and "+step_ns=" in text and "+lsb_hysteresis_mv=1\n" in text
+    assert "+usb_leak_ns=12\n" in text and "+lsb_leak_ns=1\n" in text
     del figures["threshold_ns"]
     with pytest.raises(run.ModelError):
         run.write_parameters(tmp_path, figures)

@@ -5,10 +5,11 @@ import pytest
 from link import stimulus
 from model import measure, run
 
-FIGURES = {"lp_tau_ns": 82.5, "lp_gain": 1.0, "hp_tau_ns": 83.6, "hp_gain": 0.96, "start_hysteresis_mv": 4.6,
-           "rise_charge_mv_ns": 1.2, "fall_charge_mv_ns": 1.2, "leak_ns": 0.0, "floor_mv_ns": 10.0,
-           "latch_rise_ns": 6.0, "latch_fall_ns": 6.1, "delay_rise_ns": 124.0, "delay_fall_ns": 124.5,
-           "threshold_ns": 47.0, "edge_delay_ns": 47.3, "edge_hold_ns": 18.1, "start_offset_mv": 0.0}
+LAW = {"start_hysteresis_mv": 4.6, "rise_charge_mv_ns": 1.8, "fall_charge_mv_ns": 1.8, "leak_ns": 12.0,
+       "floor_mv_ns": 0.0, "latch_rise_ns": 6.0, "latch_fall_ns": 6.1, "start_offset_mv": 0.0}
+FIGURES = {"lp_tau_ns": 79.6, "lp_gain": 1.0, "hp_tau_ns": 79.6, "hp_gain": 0.96, "usbd_delay_rise_ns": 124.0,
+           "usbd_delay_fall_ns": 124.5, "threshold_ns": 47.9, "edge_delay_ns": 48.0, "edge_hold_ns": 18.6,
+           **{f"{side}_{name}": value for side in ("lsb", "usb") for name, value in LAW.items()}}
 QUIET_BITS = [0] * 6
 
 
@@ -40,7 +41,7 @@ def carrier_levels(folder, name, noise_v, stop=7e-6):
     if not run.BINARY.exists():
         pytest.fail(f"{run.BINARY} is missing: run make model first")
     noise = stimulus.write_pwl(folder / f"{name}.pwl", [(0.0, noise_v), (stop, noise_v)])
-    events, _ = run.simulate(folder, name, quiet_parameters(folder), 0.0, QUIET_BITS, noise=noise)
+    events, _ = run.simulate(folder, name, quiet_parameters(folder), FIGURES, QUIET_BITS, noise=noise)
     return [level for _, level in events["L"]]
 
 
@@ -58,12 +59,12 @@ def test_a_garbled_or_short_noise_file_stops_the_record(tmp_path, text):
     noise = tmp_path / "bad.pwl"
     noise.write_text(text)
     with pytest.raises(run.ModelError):
-        run.simulate(tmp_path, "bad", quiet_parameters(tmp_path), 0.0, QUIET_BITS, noise=noise)
+        run.simulate(tmp_path, "bad", quiet_parameters(tmp_path), FIGURES, QUIET_BITS, noise=noise)
 
 
 def test_a_missing_noise_file_stops_the_record(tmp_path):
     with pytest.raises(run.ModelError):
-        run.simulate(tmp_path, "missing", quiet_parameters(tmp_path), 0.0, QUIET_BITS, noise=tmp_path / "none.pwl")
+        run.simulate(tmp_path, "missing", quiet_parameters(tmp_path), FIGURES, QUIET_BITS, noise=tmp_path / "none.pwl")
 
 
 def test_a_record_of_another_frame_is_refused():
