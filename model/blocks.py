@@ -27,11 +27,27 @@ EXCURSION_RESET_MV = 8.0
 EXCURSION_NS = 250.0
 EXCURSION_POINTS = 50
 EXCURSION_EDGE_NS = 20.0
-EXCURSION_RESET_NS = 180.0
-EXCURSION_SETTLE_NS = 300.0
-EXCURSION_HOLD_NS = 250.0
+EXCURSION_RESET_NS = 120.0
+EXCURSION_SETTLE_NS = 200.0
+EXCURSION_HOLD_NS = 150.0
+# After each set of excursions, the input turns as after a reversal: from 28 mV on one side to
+# 50 mV on the other in 15 ns, then back through the trip level at 0.55 mV/ns.
+TURN_FROM_MV = 28.0
+TURN_TO_MV = 50.0
+TURN_EDGE_NS = 15.0
+TURN_SLOPE_MV_NS = 0.55
+TURN_END_MV = 20.0
+# The comparator deck's slow ramps end here; the simulator may take steps of up to 5 ns over
+# them, since nothing answers fast there, and 0.5 ns over the rest.
+SLOW_END_NS = 18500.0
 # the USBD edge that follows a USB edge comes this soon
 USBD_SPAN = 300e-9
+
+# An XOR pulse that follows another soon is passed a little earlier. It is measured on a pulse
+# as long as a true one, followed at two gaps by one well past the threshold.
+HISTORY_FIRST_NS = 78.0
+HISTORY_SECOND_NS = 60.0
+HISTORY_GAPS_NS = (64.0, 200.0)
 
 # The macro's logic does not load CARRIER or EDGE (the co-simulation bridges have no input
 # capacitance), so a stub of resistors takes its place and the analysis needs no d_cosim.
@@ -179,12 +195,35 @@ def excursion_segments(trip_up_mv, trip_down_mv):
             points.append((now, rest))
             name = f"{'rise' if rising else 'fall'} {'+' if rising else '-'}{peak:g} mV"
             cases.append((name, rising, start, now))
+        now += EXCURSION_EDGE_NS
+        points.append((now, sign * TURN_FROM_MV))
+        now += EXCURSION_RESET_NS + EXCURSION_SETTLE_NS
+        points.append((now, sign * TURN_FROM_MV))
+        now += TURN_EDGE_NS
+        points.append((now, -sign * TURN_TO_MV))
+        now += TURN_EDGE_NS
+        points.append((now, -sign * TURN_TO_MV))
+        start = now
+        now += (TURN_TO_MV + TURN_END_MV) / TURN_SLOPE_MV_NS
+        points.append((now, sign * TURN_END_MV))
+        now += EXCURSION_HOLD_NS
+        points.append((now, sign * TURN_END_MV))
+        cases.append((f"{'rise' if rising else 'fall'} after a turn", rising, start, now))
     return points, cases
 
 
-def deglitch_deck(header, netlist, code):
+def pulse_source(pulses):
+    if pulses is None:
+        return "vb nb 0 pulse(0 {vdd} 50n 2n 2n {wns*1e-9-2e-9} 10u)"
+    points = [(0.0, 0)]
+    for start, width in pulses:
+        points += [(start, 0), (start + 2.0, 1), (start + width, 1), (start + width + 2.0, 0)]
+    return "vb nb 0 pwl(" + " ".join(f"{t:g}n {{vdd*{level}}}" for t, level in points) + ")"
+
+
+def deglitch_deck(header, netlist, code, pulses=None):
     """The edge detector fed by the drawn core's own IOS at the picked code, with one XOR pulse
-    of wns ns on B while A stays low."""
+    of wns ns on B while A stays low, or the pulses (start, width in ns) given."""
     includes = "\n".join(f".include {path}" for path in search.levels_above(netlist)[:-1])
     return f"""* model characterisation: deglitch threshold, EDGE delay and hold
 {header}
@@ -213,7 +252,7 @@ rtin ntin tin 1k
 * XOR inputs behind 1 kOhm with 2 ns edges
 va na 0 0
 ra na a 1k
-vb nb 0 pulse(0 {{vdd}} 50n 2n 2n {{wns*1e-9-2e-9}} 10u)
+{pulse_source(pulses)}
 rb nb b 1k
 xedge a b ios vdd edge vdd 0 edge_detect
 cedge edge 0 20f
@@ -253,14 +292,29 @@ class Blocks:
         hp_tau, hp_gain = measure.highpass_fit(complex(hp_re, hp_im), CARRIER_HZ)
         return {"lp_tau_ns": lp_tau * 1e9, "lp_gain": lp_gain, "hp_tau_ns": hp_tau * 1e9, "hp_gain": hp_gain}
 
-    def transient(self, name, text, probes, stop_ns):
+    def transient(self, name, text, probes, stop_ns, largest_ns=0.5):
         """{probe: vector} of one transient, time included."""
         self.load(name, text)
         self.session.command("save " + " ".join(probes))
-        self.session.command(f"tran 0.05n {stop_ns * 1e-9:.6g} 0 0.5n")
+        self.session.command(f"tran 0.05n {stop_ns * 1e-9:.6g} 0 {largest_ns:g}n")
         waves = dict(zip(["time"] + probes, self.vectors("time", *probes)))
         self.session.command("destroy all")
         return waves
+
+    def deck_transient(self, name, deck, probes):
+        """The comparator deck as two transients, the slow ramps with long steps and the rest
+        from rest at the same input, joined into one record on the deck's time."""
+        points = deck_points()
+        slow = [p for p in points if p[0] <= SLOW_END_NS]
+        fast = [(0.0, slow[-1][1])] + [(t - SLOW_END_NS, v) for t, v in points if t > SLOW_END_NS]
+        first = self.transient(f"{name}_slow.sp", deck(slow), probes, slow[-1][0], 5.0)
+        second = self.transient(f"{name}_fast.sp", deck(fast), probes, fast[-1][0])
+        keep = first["time"] < SLOW_END_NS * 1e-9
+        joined = {}
+        for probe in first:
+            shift = SLOW_END_NS * 1e-9 if probe == "time" else 0.0
+            joined[probe] = np.concatenate([first[probe][keep], second[probe] + shift])
+        return joined
 
     def comparator(self, prefix, deck, inputs, output, more=()):
         """Trip points, ramp and step answers and excursions of one comparator, its law fitted
@@ -269,8 +323,7 @@ class Blocks:
         Returns the figures, each name with the prefix, and both runs' waveforms."""
         probes = [f"v({inputs[0]})", f"v({inputs[1]})", f"v({output})"]
         half = self.vdd / 2
-        points = deck_points()
-        deck_run = self.transient(f"model_{prefix}comparator.sp", deck(points), probes + list(more), points[-1][0])
+        deck_run = self.deck_transient(f"model_{prefix}comparator", deck, probes + list(more))
         time, inp, inn, out = (deck_run[probe] for probe in ["time"] + probes)
         diff = inp - inn
         up, down = measure.trip_levels(time, diff, out, half, (1e-6, 10e-6), (10e-6, 18.5e-6))
@@ -367,8 +420,26 @@ class Blocks:
         threshold, trials = measure.threshold_search(trial, 20e-9, 90e-9, 0.2e-9)
         wide = edges[max(edges)]
         narrowest = min(width for _, _, width in edges.values())
-        return {"threshold_ns": threshold * 1e9, "edge_delay_ns": wide[0] * 1e9, "edge_hold_ns": wide[1] * 1e9,
-                "narrowest_edge_ns": narrowest * 1e9, "deglitch_trials": len(trials)}
+        figures = {"threshold_ns": threshold * 1e9, "edge_delay_ns": wide[0] * 1e9, "edge_hold_ns": wide[1] * 1e9,
+                   "narrowest_edge_ns": narrowest * 1e9, "deglitch_trials": len(trials)}
+
+        shifts = []
+        for gap in HISTORY_GAPS_NS:
+            second = 50.0 + HISTORY_FIRST_NS + gap
+            self.load("model_deglitch_pair.sp", deglitch_deck(self.header_text, self.netlist, self.code,
+                                                              [(50.0, HISTORY_FIRST_NS), (second, HISTORY_SECOND_NS)]))
+            self.session.command("save v(xedge.xor) v(edge)")
+            self.session.command(f"tran 0.5n {(second + HISTORY_SECOND_NS + 150.0) * 1e-9:.6g}")
+            time, xor, edge = self.vectors("time", "v(xedge.xor)", "v(edge)")
+            self.session.command("destroy all")
+            xor_pulses, edge_pulses = analysis.pulses(time, xor, half), analysis.pulses(time, edge, half)
+            if len(xor_pulses) != 2 or len(edge_pulses) != 2:
+                raise measure.MeasureError(f"{len(xor_pulses)} XOR and {len(edge_pulses)} EDGE pulses from a pair "
+                                           f"{gap:g} ns apart")
+            shifts.append(wide[0] * 1e9 - (edge_pulses[1][0] - xor_pulses[1][0]) * 1e9)
+        figures.update(measure.recovery(HISTORY_GAPS_NS, shifts))
+        figures.update({f"deglitch_shift_{gap:g}ns": shift for gap, shift in zip(HISTORY_GAPS_NS, shifts)})
+        return figures
 
 
 def delay(bench, code, verify=None):

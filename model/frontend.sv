@@ -43,6 +43,8 @@ module demod_frontend (
   real threshold_ns = 47.21;
   real edge_delay_ns = 47.30;
   real edge_hold_ns = 18.10;
+  real deglitch_history_ns = 1.2;
+  real deglitch_recovery_ns = 110.0;
 
   // filter and comparator state, in mV
   real input_mv, input_previous_mv;
@@ -68,10 +70,15 @@ module demod_frontend (
   logic latched;
   logic ready = 1'b0;
   real xor_rise_ns, xor_fall_ns;
+  real xor_shift_ns;
 
   assign xor_out = (CARRIER ^ USBD) & ENABLE;
 
-  always @(posedge xor_out) xor_rise_ns = $realtime;
+  // a pulse soon after the last one is passed earlier, by a share that decays with the gap
+  always @(posedge xor_out) begin
+    xor_rise_ns = $realtime;
+    xor_shift_ns = deglitch_history_ns * $exp(-(xor_rise_ns - xor_fall_ns) / deglitch_recovery_ns);
+  end
   always @(negedge xor_out) xor_fall_ns = $realtime;
 
   function automatic real larger(input real a, input real b);
@@ -113,6 +120,8 @@ module demod_frontend (
     void'($value$plusargs("threshold_ns=%f", threshold_ns));
     void'($value$plusargs("edge_delay_ns=%f", edge_delay_ns));
     void'($value$plusargs("edge_hold_ns=%f", edge_hold_ns));
+    void'($value$plusargs("deglitch_history_ns=%f", deglitch_history_ns));
+    void'($value$plusargs("deglitch_recovery_ns=%f", deglitch_recovery_ns));
 
     step_coefficients(lsb_leak_ns, step_ns, lsb_decay, lsb_level_share, lsb_ramp_share);
     step_coefficients(usb_leak_ns, step_ns, usb_decay, usb_level_share, usb_ramp_share);
@@ -137,7 +146,8 @@ module demod_frontend (
     edge_next = 1'b1;
     latched = 1'b0;
     xor_rise_ns = 0.0;
-    xor_fall_ns = 0.0;
+    xor_fall_ns = -1e9;
+    xor_shift_ns = 0.0;
     CARRIER = 1'b0;
     USB = 1'b0;
     USBD = 1'b0;
@@ -190,9 +200,9 @@ module demod_frontend (
     usb_previous_mv = usb_in_mv;
 
     // deglitcher: XOR must stay high for the threshold, then EDGE holds past its fall
-    if (xor_out && !latched && now - xor_rise_ns >= threshold_ns) begin
+    if (xor_out && !latched && now - xor_rise_ns >= threshold_ns - xor_shift_ns) begin
       latched = 1'b1;
-      edge_last_ns = larger(xor_rise_ns + edge_delay_ns, edge_last_ns + step_ns);
+      edge_last_ns = larger(xor_rise_ns + edge_delay_ns - xor_shift_ns, edge_last_ns + step_ns);
       edge_edges.push_back(edge_last_ns);
     end
     if (latched && !xor_out && now - xor_fall_ns >= edge_hold_ns) begin

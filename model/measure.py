@@ -118,6 +118,19 @@ def threshold_search(trial, narrow, wide, resolution):
     return (stopped + passed) / 2, trials
 
 
+def recovery(gaps, shifts):
+    """History and recovery time of a deglitcher that passes a pulse history * exp(-gap / recovery)
+    earlier, from the shifts at two gaps. A shift that does not fall with the gap, or none, is
+    taken as no history."""
+    (near, far), (near_shift, far_shift) = gaps, shifts
+    if not 0 < far_shift < near_shift:
+        if near_shift > 0:
+            return {"deglitch_history_ns": near_shift, "deglitch_recovery_ns": near}
+        return {"deglitch_history_ns": 0.0, "deglitch_recovery_ns": near}
+    recovery = (far - near) / math.log(near_shift / far_shift)
+    return {"deglitch_history_ns": near_shift * math.exp(near / recovery), "deglitch_recovery_ns": recovery}
+
+
 def pulse_edges(time, xor, edge, half):
     """XOR rise and fall and EDGE rise and fall of a trial with one XOR pulse.
 

@@ -219,3 +219,16 @@ def test_parameters_need_every_block_figure(tmp_path):
     del figures["threshold_ns"]
     with pytest.raises(run.ModelError):
         run.write_parameters(tmp_path, figures)
+
+
+def test_recovery_from_two_shifts():
+    import math
+    shifts = [1.2 * math.exp(-gap / 110.0) for gap in (64.0, 200.0)]
+    figures = measure.recovery((64.0, 200.0), shifts)
+    assert figures["deglitch_history_ns"] == pytest.approx(1.2, rel=1e-9)
+    assert figures["deglitch_recovery_ns"] == pytest.approx(110.0, rel=1e-9)
+
+
+def test_recovery_without_a_falling_shift_is_no_history_or_the_near_one():
+    assert measure.recovery((64.0, 200.0), [-0.1, 0.05])["deglitch_history_ns"] == 0.0
+    assert measure.recovery((64.0, 200.0), [0.4, 0.5])["deglitch_history_ns"] == 0.4
