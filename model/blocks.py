@@ -309,7 +309,7 @@ class Blocks:
         fast = [(0.0, slow[-1][1])] + [(t - SLOW_END_NS, v) for t, v in points if t > SLOW_END_NS]
         first = self.transient(f"{name}_slow.sp", deck(slow), probes, slow[-1][0], 5.0)
         second = self.transient(f"{name}_fast.sp", deck(fast), probes, fast[-1][0])
-        keep = first["time"] < SLOW_END_NS * 1e-9
+        keep = first["time"] < SLOW_END_NS * 1e-9 - 1e-12
         joined = {}
         for probe in first:
             shift = SLOW_END_NS * 1e-9 if probe == "time" else 0.0
