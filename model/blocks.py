@@ -43,6 +43,14 @@ SLOW_END_NS = 18500.0
 # the USBD edge that follows a USB edge comes this soon
 USBD_SPAN = 300e-9
 
+# The delay line takes longer for a USB edge that follows the last one within about 300 ns. It
+# is measured on steps of the comparator's input that make pairs of edges these gaps apart,
+# against edges that follow the last one by SETTLED_GAP_NS or more.
+PAIR_GAPS_NS = (125.0, 250.0)
+SETTLED_GAP_NS = 450.0
+PAIR_REST_NS = 600.0
+PAIR_STEP_MV = 30.0
+
 # An XOR pulse that follows another soon is passed a little earlier. It is measured on a pulse
 # as long as a true one, followed at two gaps by one well past the threshold.
 HISTORY_FIRST_NS = 78.0
@@ -168,6 +176,28 @@ rtin ntin tin 1k
 {input_sources(points, "cmpp", "cmpn")}
 .end
 """
+
+
+def delay_pairs():
+    """Input points (ns, mV) of steps that make pairs of USB edges PAIR_GAPS_NS apart, each
+    pair after a rest: a rise then a fall, then a fall then a rise, at each gap."""
+    points, now, level = [(0.0, -PAIR_STEP_MV)], 0.0, -PAIR_STEP_MV
+
+    def step(at, to):
+        points.extend([(at, points[-1][1]), (at + 0.1, to)])
+
+    for first in (PAIR_STEP_MV, -PAIR_STEP_MV):
+        for gap in PAIR_GAPS_NS:
+            if level == first:
+                now += PAIR_REST_NS
+                step(now, -first)
+            now += PAIR_REST_NS
+            step(now, first)
+            step(now + gap, -first)
+            now += gap
+            level = -first
+    points.append((now + PAIR_REST_NS, level))
+    return points
 
 
 def excursion_segments(trip_up_mv, trip_down_mv):
@@ -376,26 +406,37 @@ class Blocks:
 
     def usb_comparator(self):
         """The drawn comparator in place, and the delay from its output to USBD in normal mode,
-        which the model takes in place of the test-mode delay."""
+        which the model takes in place of the test-mode delay, with its growth when a USB edge
+        follows the last one soon."""
         netlist, levels = probe.write_copies(self.folder, self.netlist, search.levels_above(self.netlist)[:-1])
-        figures, runs = self.comparator(
-            "usb_", lambda points: core_deck(self.header_text, netlist, levels, self.code, points),
-            ("cmpp", "cmpn"), "usb", ["v(usbd)"])
+
+        def deck(points):
+            return core_deck(self.header_text, netlist, levels, self.code, points)
+
+        figures, runs = self.comparator("usb_", deck, ("cmpp", "cmpn"), "usb", ["v(usbd)"])
+        points = delay_pairs()
+        pairs = self.transient("model_usb_pairs.sp", deck(points), ["v(usb)", "v(usbd)"], points[-1][0])
         half = self.vdd / 2
-        delays = {True: [], False: []}
-        for waves in runs:
-            for rising in delays:
-                starts = analysis.crossings(waves["time"], waves["v(usb)"], half, rising)
-                ends = analysis.crossings(waves["time"], waves["v(usbd)"], half, rising)
-                for start in starts:
-                    later = ends[(ends > start) & (ends < start + USBD_SPAN)]
-                    if len(later):
-                        delays[rising].append(later[0] - start)
-        for rising, name in ((True, "usbd_delay_rise_ns"), (False, "usbd_delay_fall_ns")):
-            if not delays[rising]:
-                raise measure.MeasureError(f"no USBD edge followed a {'rising' if rising else 'falling'} USB edge")
-            figures[name] = 1e9 * float(np.mean(delays[rising]))
-            figures[name.replace("_ns", "_spread_ns")] = 1e9 * float(np.ptp(delays[rising]))
+        delays = []
+        for waves in list(runs) + [pairs]:
+            delays += measure.usb_delays(waves["time"], waves["v(usb)"], waves["v(usbd)"], half, USBD_SPAN)
+        for rising, edge in ((True, "rise"), (False, "fall")):
+            settled = [delay for gap, up, delay in delays if up == rising and gap >= SETTLED_GAP_NS * 1e-9]
+            if not settled:
+                raise measure.MeasureError(f"no {edge} of USBD after a settled line")
+            base = float(np.median(settled))
+            figures[f"usbd_delay_{edge}_ns"] = 1e9 * base
+            figures[f"usbd_delay_{edge}_spread_ns"] = 1e9 * float(np.ptp(settled))
+            shifts = []
+            for gap in PAIR_GAPS_NS:
+                near = [delay for g, up, delay in delays if up == rising and abs(g * 1e9 - gap) < 5.0]
+                if not near:
+                    raise measure.MeasureError(f"no {edge} of USB {gap:g} ns after the last edge")
+                shifts.append(1e9 * (float(np.mean(near)) - base))
+                figures[f"usbd_delay_{edge}_after_{gap:g}ns"] = 1e9 * float(np.mean(near))
+            history, recovery = measure.recovery(PAIR_GAPS_NS, shifts)
+            figures[f"usbd_{edge}_history_ns"] = history
+            figures[f"usbd_{edge}_recovery_ns"] = recovery
         return figures
 
     def deglitch(self):
@@ -437,7 +478,8 @@ class Blocks:
                 raise measure.MeasureError(f"{len(xor_pulses)} XOR and {len(edge_pulses)} EDGE pulses from a pair "
                                            f"{gap:g} ns apart")
             shifts.append(wide[0] * 1e9 - (edge_pulses[1][0] - xor_pulses[1][0]) * 1e9)
-        figures.update(measure.recovery(HISTORY_GAPS_NS, shifts))
+        history, recovery = measure.recovery(HISTORY_GAPS_NS, shifts)
+        figures.update({"deglitch_history_ns": history, "deglitch_recovery_ns": recovery})
         figures.update({f"deglitch_shift_{gap:g}ns": shift for gap, shift in zip(HISTORY_GAPS_NS, shifts)})
         return figures
 

@@ -40,6 +40,10 @@ module demod_frontend (
   real usb_latch_fall_ns = 6.15;
   real delay_rise_ns = 123.31;
   real delay_fall_ns = 124.65;
+  real delay_rise_history_ns = 5.0;
+  real delay_rise_recovery_ns = 60.0;
+  real delay_fall_history_ns = 5.0;
+  real delay_fall_recovery_ns = 60.0;
   real threshold_ns = 47.21;
   real edge_delay_ns = 47.30;
   real edge_hold_ns = 18.10;
@@ -55,7 +59,7 @@ module demod_frontend (
   logic lsb_level, usb_level;
   real lsb_decay, lsb_level_share, lsb_ramp_share;
   real usb_decay, usb_level_share, usb_ramp_share;
-  real carrier_last_ns, usbd_last_ns, edge_last_ns;
+  real carrier_last_ns, usb_last_ns, usbd_last_ns, edge_last_ns;
 
   // pending edges in time order, each toggling its output
   real carrier_edges[$];
@@ -117,6 +121,10 @@ module demod_frontend (
     void'($value$plusargs("usb_latch_fall_ns=%f", usb_latch_fall_ns));
     void'($value$plusargs("delay_rise_ns=%f", delay_rise_ns));
     void'($value$plusargs("delay_fall_ns=%f", delay_fall_ns));
+    void'($value$plusargs("delay_rise_history_ns=%f", delay_rise_history_ns));
+    void'($value$plusargs("delay_rise_recovery_ns=%f", delay_rise_recovery_ns));
+    void'($value$plusargs("delay_fall_history_ns=%f", delay_fall_history_ns));
+    void'($value$plusargs("delay_fall_recovery_ns=%f", delay_fall_recovery_ns));
     void'($value$plusargs("threshold_ns=%f", threshold_ns));
     void'($value$plusargs("edge_delay_ns=%f", edge_delay_ns));
     void'($value$plusargs("edge_hold_ns=%f", edge_hold_ns));
@@ -138,6 +146,7 @@ module demod_frontend (
     lsb_charge = rest_charge(-lsb_offset_mv - lsb_hysteresis_mv, lsb_leak_ns, lsb_floor_mv_ns);
     usb_charge = rest_charge(-usb_offset_mv - usb_hysteresis_mv, usb_leak_ns, usb_floor_mv_ns);
     carrier_last_ns = 0.0;
+    usb_last_ns = -1e9;
     usbd_last_ns = 0.0;
     edge_last_ns = 0.0;
     carrier_next = 1'b1;
@@ -166,7 +175,7 @@ module demod_frontend (
   end
 
   task automatic advance(input real now);
-    real decided, when;
+    real decided, when, gap, line;
 
     // filters: the high-pass output is the input less its own low-passed copy
     input_mv = 1e3 * vin;
@@ -193,7 +202,12 @@ module demod_frontend (
     if (decided >= 0.0) begin
       when = decided + (usb_level ? usb_latch_rise_ns : usb_latch_fall_ns);
       usb_edges.push_back(when);
-      when = larger(when + (usb_level ? delay_rise_ns : delay_fall_ns), usbd_last_ns + step_ns);
+      // the line takes longer for an edge that follows the last one soon
+      gap = when - usb_last_ns;
+      usb_last_ns = when;
+      if (usb_level) line = delay_rise_ns + delay_rise_history_ns * $exp(-gap / delay_rise_recovery_ns);
+      else line = delay_fall_ns + delay_fall_history_ns * $exp(-gap / delay_fall_recovery_ns);
+      when = larger(when + line, usbd_last_ns + step_ns);
       usbd_last_ns = when;
       usbd_edges.push_back(when);
     end

@@ -119,16 +119,30 @@ def threshold_search(trial, narrow, wide, resolution):
 
 
 def recovery(gaps, shifts):
-    """History and recovery time of a deglitcher that passes a pulse history * exp(-gap / recovery)
-    earlier, from the shifts at two gaps. A shift that does not fall with the gap, or none, is
-    taken as no history."""
+    """(history, recovery) of a shift that goes as history * exp(-gap / recovery), from its values
+    at two gaps. A shift that does not fall with the gap is taken as the near one alone, with the
+    near gap as its recovery, and one that is not positive as none."""
     (near, far), (near_shift, far_shift) = gaps, shifts
     if not 0 < far_shift < near_shift:
-        if near_shift > 0:
-            return {"deglitch_history_ns": near_shift, "deglitch_recovery_ns": near}
-        return {"deglitch_history_ns": 0.0, "deglitch_recovery_ns": near}
-    recovery = (far - near) / math.log(near_shift / far_shift)
-    return {"deglitch_history_ns": near_shift * math.exp(near / recovery), "deglitch_recovery_ns": recovery}
+        return max(near_shift, 0.0), near
+    recovery_time = (far - near) / math.log(near_shift / far_shift)
+    return near_shift * math.exp(near / recovery_time), recovery_time
+
+
+def usb_delays(time, usb, usbd, half, span):
+    """(gap since the last USB edge, rising, delay to the next USBD edge of the same direction)
+    for each USB edge that USBD follows within span; the first edge's gap is the time from 0."""
+    time, (usb, usbd) = _wave(time, usb, usbd)
+    edges = sorted([(float(t), True) for t in analysis.crossings(time, usb, half, True)]
+                   + [(float(t), False) for t in analysis.crossings(time, usb, half, False)])
+    found, last = [], float(time[0])
+    for when, rising in edges:
+        ends = analysis.crossings(time, usbd, half, rising)
+        later = ends[(ends > when) & (ends < when + span)]
+        if len(later):
+            found.append((when - last, rising, float(later[0]) - when))
+        last = when
+    return found
 
 
 def pulse_edges(time, xor, edge, half):

@@ -20,6 +20,8 @@ LAW = ["hysteresis_mv", "rise_charge_mv_ns", "fall_charge_mv_ns", "leak_ns", "fl
        "latch_fall_ns"]
 FRONTEND = {"lp_tau_ns": "lp_tau_ns", "lp_gain": "lp_gain", "hp_tau_ns": "hp_tau_ns", "hp_gain": "hp_gain",
             "delay_rise_ns": "usbd_delay_rise_ns", "delay_fall_ns": "usbd_delay_fall_ns",
+            "delay_rise_history_ns": "usbd_rise_history_ns", "delay_rise_recovery_ns": "usbd_rise_recovery_ns",
+            "delay_fall_history_ns": "usbd_fall_history_ns", "delay_fall_recovery_ns": "usbd_fall_recovery_ns",
             "threshold_ns": "threshold_ns", "edge_delay_ns": "edge_delay_ns", "edge_hold_ns": "edge_hold_ns",
             "deglitch_history_ns": "deglitch_history_ns", "deglitch_recovery_ns": "deglitch_recovery_ns"}
 for side in ("lsb", "usb"):

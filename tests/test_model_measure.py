@@ -224,11 +224,20 @@ def test_parameters_need_every_block_figure(tmp_path):
 def test_recovery_from_two_shifts():
     import math
     shifts = [1.2 * math.exp(-gap / 110.0) for gap in (64.0, 200.0)]
-    figures = measure.recovery((64.0, 200.0), shifts)
-    assert figures["deglitch_history_ns"] == pytest.approx(1.2, rel=1e-9)
-    assert figures["deglitch_recovery_ns"] == pytest.approx(110.0, rel=1e-9)
+    assert measure.recovery((64.0, 200.0), shifts) == (pytest.approx(1.2, rel=1e-9), pytest.approx(110.0, rel=1e-9))
+    assert measure.recovery((64.0, 200.0), shifts[::-1])[0] == pytest.approx(shifts[1])
 
 
 def test_recovery_without_a_falling_shift_is_no_history_or_the_near_one():
-    assert measure.recovery((64.0, 200.0), [-0.1, 0.05])["deglitch_history_ns"] == 0.0
-    assert measure.recovery((64.0, 200.0), [0.4, 0.5])["deglitch_history_ns"] == 0.4
+    assert measure.recovery((64.0, 200.0), [-0.1, 0.05]) == (0.0, 64.0)
+    assert measure.recovery((64.0, 200.0), [0.4, 0.5]) == (0.4, 64.0)
+
+
+def test_usb_delays_pair_each_edge_with_the_next_like_usbd_edge():
+    time = np.arange(0, 2000e-9, 0.1e-9)
+    usb = pulse(time, 200e-9, 327e-9) + pulse(time, 900e-9, 1500e-9)
+    usbd = pulse(time, 323e-9, 452.5e-9) + pulse(time, 1023e-9, 1624.5e-9)
+    found = measure.usb_delays(time, usb, usbd, VDD / 2, 300e-9)
+    assert [(round(g * 1e9), r, round(d * 1e9, 1)) for g, r, d in found] == [
+        (200, True, 123.0), (127, False, 125.5), (573, True, 123.0), (600, False, 124.5)]
+    assert measure.usb_delays(time, usb, np.zeros_like(usbd), VDD / 2, 300e-9) == []

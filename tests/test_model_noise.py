@@ -9,7 +9,8 @@ LAW = {"start_hysteresis_mv": 4.6, "rise_charge_mv_ns": 1.8, "fall_charge_mv_ns"
        "floor_mv_ns": 0.0, "latch_rise_ns": 6.0, "latch_fall_ns": 6.1, "start_offset_mv": 0.0}
 FIGURES = {"lp_tau_ns": 79.6, "lp_gain": 1.0, "hp_tau_ns": 79.6, "hp_gain": 0.96, "usbd_delay_rise_ns": 124.0,
            "usbd_delay_fall_ns": 124.5, "threshold_ns": 47.9, "edge_delay_ns": 48.0, "edge_hold_ns": 18.6,
-           "deglitch_history_ns": 1.2, "deglitch_recovery_ns": 110.0,
+           "deglitch_history_ns": 1.2, "deglitch_recovery_ns": 110.0, "usbd_rise_history_ns": 5.0,
+           "usbd_rise_recovery_ns": 60.0, "usbd_fall_history_ns": 5.0, "usbd_fall_recovery_ns": 60.0,
            **{f"{side}_{name}": value for side in ("lsb", "usb") for name, value in LAW.items()}}
 QUIET_BITS = [0] * 6
 
