@@ -501,11 +501,12 @@ def characterise(bench, code, header_text, netlist, folder, verify=None):
     """Every block figure that the model takes, at the run's corner."""
     blocks = Blocks(bench, header_text, netlist, code, folder)
     figures = {"trim_code": code}
-    figures.update(delay(bench, code, verify))
-    figures.update(blocks.filters())
-    figures.update(blocks.lsb_comparator())
-    figures.update(blocks.usb_comparator())
-    figures.update(blocks.deglitch())
+    for name, part in (("delay", lambda: delay(bench, code, verify)), ("filters", blocks.filters),
+                       ("lsb", blocks.lsb_comparator), ("usb", blocks.usb_comparator),
+                       ("deglitch", blocks.deglitch)):
+        started = process_time()
+        figures.update(part())
+        figures[f"{name}_cpu_s"] = process_time() - started
     return figures
 
 
