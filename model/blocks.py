@@ -27,9 +27,9 @@ EXCURSION_RESET_MV = 8.0
 EXCURSION_NS = 250.0
 EXCURSION_POINTS = 50
 EXCURSION_EDGE_NS = 20.0
-EXCURSION_RESET_NS = 120.0
-EXCURSION_SETTLE_NS = 200.0
-EXCURSION_HOLD_NS = 150.0
+EXCURSION_RESET_NS = 80.0
+EXCURSION_SETTLE_NS = 150.0
+EXCURSION_HOLD_NS = 130.0
 # After each set of excursions, the input turns as after a reversal: from 28 mV on one side to
 # 50 mV on the other in 15 ns, then back through the trip level at 0.55 mV/ns.
 TURN_FROM_MV = 28.0
@@ -56,6 +56,7 @@ PAIR_STEP_MV = 30.0
 HISTORY_FIRST_NS = 78.0
 HISTORY_SECOND_NS = 60.0
 HISTORY_GAPS_NS = (64.0, 200.0)
+HISTORY_SPACING_NS = 1500.0
 
 # The macro's logic does not load CARRIER or EDGE (the co-simulation bridges have no input
 # capacitance), so a stub of resistors takes its place and the analysis needs no d_cosim.
@@ -464,20 +465,21 @@ class Blocks:
         figures = {"threshold_ns": threshold * 1e9, "edge_delay_ns": wide[0] * 1e9, "edge_hold_ns": wide[1] * 1e9,
                    "narrowest_edge_ns": narrowest * 1e9, "deglitch_trials": len(trials)}
 
-        shifts = []
+        # both pairs in one transient, the second long after the first
+        pulses, seconds, start = [], [], 50.0
         for gap in HISTORY_GAPS_NS:
-            second = 50.0 + HISTORY_FIRST_NS + gap
-            self.load("model_deglitch_pair.sp", deglitch_deck(self.header_text, self.netlist, self.code,
-                                                              [(50.0, HISTORY_FIRST_NS), (second, HISTORY_SECOND_NS)]))
-            self.session.command("save v(xedge.xor) v(edge)")
-            self.session.command(f"tran 0.5n {(second + HISTORY_SECOND_NS + 150.0) * 1e-9:.6g}")
-            time, xor, edge = self.vectors("time", "v(xedge.xor)", "v(edge)")
-            self.session.command("destroy all")
-            xor_pulses, edge_pulses = analysis.pulses(time, xor, half), analysis.pulses(time, edge, half)
-            if len(xor_pulses) != 2 or len(edge_pulses) != 2:
-                raise measure.MeasureError(f"{len(xor_pulses)} XOR and {len(edge_pulses)} EDGE pulses from a pair "
-                                           f"{gap:g} ns apart")
-            shifts.append(wide[0] * 1e9 - (edge_pulses[1][0] - xor_pulses[1][0]) * 1e9)
+            pulses += [(start, HISTORY_FIRST_NS), (start + HISTORY_FIRST_NS + gap, HISTORY_SECOND_NS)]
+            seconds.append(start + HISTORY_FIRST_NS + gap)
+            start = seconds[-1] + HISTORY_SECOND_NS + HISTORY_SPACING_NS
+        self.load("model_deglitch_pairs.sp", deglitch_deck(self.header_text, self.netlist, self.code, pulses))
+        self.session.command("save v(xedge.xor) v(edge)")
+        self.session.command(f"tran 0.5n {(seconds[-1] + HISTORY_SECOND_NS + 150.0) * 1e-9:.6g}")
+        time, xor, edge = self.vectors("time", "v(xedge.xor)", "v(edge)")
+        self.session.command("destroy all")
+        xor_pulses, edge_pulses = analysis.pulses(time, xor, half), analysis.pulses(time, edge, half)
+        if len(xor_pulses) != 4 or len(edge_pulses) != 4:
+            raise measure.MeasureError(f"{len(xor_pulses)} XOR and {len(edge_pulses)} EDGE pulses from two pairs")
+        shifts = [wide[0] * 1e9 - (edge_pulses[k][0] - xor_pulses[k][0]) * 1e9 for k in (1, 3)]
         history, recovery = measure.recovery(HISTORY_GAPS_NS, shifts)
         figures.update({"deglitch_history_ns": history, "deglitch_recovery_ns": recovery})
         figures.update({f"deglitch_shift_{gap:g}ns": shift for gap, shift in zip(HISTORY_GAPS_NS, shifts)})
