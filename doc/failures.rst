@@ -561,14 +561,62 @@ pair's offset difference at +10.1 mV lost 39 bits at ss_cold and none at tt and 
 -10.1 mV they lost 645 at ss_cold (1412 bits compared, most errors being missing or extra
 clocks), 1 at tt and 2 at ff_hot (``signoff sim signoff/demod.toml model`` at each corner).
 At ss_cold and +10.1 mV the model's true pulse was 96.0 ns mean with 20.5 ns sd, against
-96.7 ns and 24.0 ns in ``link_offset_plus``, so the window is modelled, but the transistor
-link loses bits at +10.1 mV and none at -10.1 mV, the other way round. The sign convention of
-the model's offset was checked against the link's series source and matches; the cause is
-not found. Cause of the errors themselves: 10.1 mV on the 32 mV low-pass path moves the
-carrier comparator's edges by about 30 ns, more than either side of the timing window keeps
-once noise is added. Status: open, first attempt; the rows ``model_offset_plus`` and
-``model_offset_minus`` are pending. The fix lies in the offset sigma (2.39 mV against the
-2 mV design target, entry "Comparator offset above its design target").
+96.7 ns and 24.0 ns in ``link_offset_plus``, so the window is modelled.
+
+The transistor link then lost bits at +10.1 mV and none at -10.1 mV, and this entry said that
+the model had the signs the other way round. That was wrong. The link's series source
+(``voffset LPP LPPO``) and the model (``lsb_in_mv = lp_mv - lsb_offset_mv``) both subtract the
+offset from the comparator's filter output. The records differed for three other reasons: the
+model drew its own noise (another generator and filter, added where the link subtracts it) over
+2000 bits where the link ran 64 and later 32, so each sign met different noise; the model's
+comparator flipped on any crossing of its trip level; and its USB path was the schematic
+comparator's, 6 ns faster than the drawn one (entry "Model agreement rested on CARRIER
+timing"). The model now reads the link's own noise samples, and each offset link runs the
+model on its own bits, noise, offset and trim code (``--model``), so the two are compared on
+one stimulus (doc/design_review.rst, case 33).
+
+Cause of the errors themselves: 10.1 mV on the 32 mV low-pass path moves the carrier
+comparator's edges by about 30 ns, more than either side of the timing window keeps once noise
+is added, and the same on the high-pass path widens the glitches at one CARRIER edge. The
+offset records now put +-10.1 mV on each comparator in turn (rows ``model_offset_lsb_plus``,
+``model_offset_lsb_minus``, ``model_offset_usb_plus`` and ``model_offset_usb_minus``):
+
+OFFSET_TABLE
+
+Status: open. The fix lies in the offset sigma (2.39 mV against the 2 mV design target, entry
+"Comparator offset above its design target") or in a loop that nulls it (doc/offset_loop.rst).
+
+Model agreement rested on CARRIER timing
+----------------------------------------
+
+The agreement bench compared the DATA edges of 16 bits without noise, and DATA changes only at
+CARRIER rises, so it checked the low-pass comparator's timing and nothing of the USB path, the
+XOR widths or the deglitcher. Compared edge by edge on CARRIER, USBD, EDGE, BCLK and DATA with
+the link's noise (``signoff sim signoff/demod.toml agreement --corner tt``), a model whose
+comparators integrate their overdrive but share the schematic cell's figures gave CARRIER
+within 0.19 ns and DATA within 1.05 ns, but USBD 8.39 ns apart (5.98 ns early on average), XOR
+pulses 8.63 ns apart and 8 EDGE edges with no partner.
+
+Causes, each measured in place in usb_path at tt (model/probe.py brings out the drawn
+comparator's inputs and output):
+
+1. The drawn USB comparator answers slower than the schematic cell: 14.1 and 15.0 ns to the
+   0.44 mV/ns ramp and 11.0 and 11.2 ns to the step, against 8.5, 8.7, 6.2 and 6.4 ns.
+2. The delay line takes longer for a USB edge that follows the last one soon: 125.43 and
+   126.49 ns (rise, fall) 125 ns after the last edge, 123.27 and 124.64 ns after 250 ns, and
+   122.99 and 124.42 ns once settled. After a reversal the USB comparator answers about 125 ns
+   after its last edge, so those USBD edges came 2 ns early in the model.
+3. The deglitcher passes a pulse that follows another soon a little earlier: 0.76 ns earlier
+   64 ns after a 78 ns pulse and 0.30 ns after 200 ns. The second XOR pulse of a reversal sits
+   within a nanosecond of the threshold, so EDGE passed it in one record and not the other.
+
+Fix: the USB comparator has its own fitted law from the same decks run in usb_path, the
+model's USBD delay is the normal-mode delay with a term that decays with the time since the
+last USB edge, and the deglitch threshold and EDGE delay have a term that decays with the time
+since the last XOR fall. The same bench then gave every class within 1.37 ns and no edge
+without a partner:
+
+AGREEMENT_TABLE
 
 High-pass passband low under its load
 -------------------------------------

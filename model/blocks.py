@@ -43,13 +43,16 @@ SLOW_END_NS = 18500.0
 # the USBD edge that follows a USB edge comes this soon
 USBD_SPAN = 300e-9
 
-# The delay line takes longer for a USB edge that follows the last one within about 300 ns. It
-# is measured on steps of the comparator's input that make pairs of edges these gaps apart,
-# against edges that follow the last one by SETTLED_GAP_NS or more.
-PAIR_GAPS_NS = (125.0, 250.0)
-SETTLED_GAP_NS = 450.0
-PAIR_REST_NS = 600.0
-PAIR_STEP_MV = 30.0
+# The delay line's delay depends on the time since the last USB edge: it grows by a couple of
+# ns when the edge follows the last one by about one delay, and falls when it follows sooner.
+# It is measured in a running line: the comparator's input steps every 250 ns (the carrier's
+# half period), and at each gap of LINE_GAPS_NS an edge comes that long after the last, twice,
+# so that both directions are taken, each followed by two edges at 250 ns.
+LINE_GAPS_NS = run.LINE_GAPS_NS
+LINE_PERIOD_NS = 250.0
+LINE_WARM_EDGES = 8
+LINE_SETTLE_EDGES = 2
+LINE_STEP_MV = 30.0
 
 # An XOR pulse that follows another soon is passed a little earlier. It is measured on a pulse
 # as long as a true one, followed at two gaps by one well past the threshold.
@@ -179,26 +182,31 @@ rtin ntin tin 1k
 """
 
 
-def delay_pairs():
-    """Input points (ns, mV) of steps that make pairs of USB edges PAIR_GAPS_NS apart, each
-    pair after a rest: a rise then a fall, then a fall then a rise, at each gap."""
-    points, now, level = [(0.0, -PAIR_STEP_MV)], 0.0, -PAIR_STEP_MV
+def line_steps():
+    """Input points (ns, mV) of the running line, and the times of the steps whose USB edges
+    are measured at each gap."""
+    points, level, now = [(0.0, -LINE_STEP_MV)], -LINE_STEP_MV, 300.0
+    tests = {gap: [] for gap in LINE_GAPS_NS}
 
-    def step(at, to):
-        points.extend([(at, points[-1][1]), (at + 0.1, to)])
+    def step(at):
+        nonlocal level
+        points.extend([(at, level), (at + 0.1, -level)])
+        level = -level
 
-    for first in (PAIR_STEP_MV, -PAIR_STEP_MV):
-        for gap in PAIR_GAPS_NS:
-            if level == first:
-                now += PAIR_REST_NS
-                step(now, -first)
-            now += PAIR_REST_NS
-            step(now, first)
-            step(now + gap, -first)
+    for _ in range(LINE_WARM_EDGES):
+        step(now)
+        now += LINE_PERIOD_NS
+    now -= LINE_PERIOD_NS
+    for gap in LINE_GAPS_NS:
+        for _ in range(2):
             now += gap
-            level = -first
-    points.append((now + PAIR_REST_NS, level))
-    return points
+            step(now)
+            tests[gap].append(now)
+            for _ in range(LINE_SETTLE_EDGES):
+                now += LINE_PERIOD_NS
+                step(now)
+    points.append((now + 300.0, level))
+    return points, tests
 
 
 def excursion_segments(trip_up_mv, trip_down_mv):
@@ -406,38 +414,32 @@ class Blocks:
         return figures
 
     def usb_comparator(self):
-        """The drawn comparator in place, and the delay from its output to USBD in normal mode,
-        which the model takes in place of the test-mode delay, with its growth when a USB edge
-        follows the last one soon."""
+        """The drawn comparator in place, and the delay from its output to USBD in normal mode
+        against the time since the last USB edge, which the model takes in place of the
+        test-mode delay."""
         netlist, levels = probe.write_copies(self.folder, self.netlist, search.levels_above(self.netlist)[:-1])
 
         def deck(points):
             return core_deck(self.header_text, netlist, levels, self.code, points)
 
-        figures, runs = self.comparator("usb_", deck, ("cmpp", "cmpn"), "usb", ["v(usbd)"])
-        points = delay_pairs()
-        pairs = self.transient("model_usb_pairs.sp", deck(points), ["v(usb)", "v(usbd)"], points[-1][0])
+        figures, _ = self.comparator("usb_", deck, ("cmpp", "cmpn"), "usb")
+        points, tests = line_steps()
+        line = self.transient("model_usb_line.sp", deck(points), ["v(usb)", "v(usbd)"], points[-1][0])
         half = self.vdd / 2
-        delays = []
-        for waves in list(runs) + [pairs]:
-            delays += measure.usb_delays(waves["time"], waves["v(usb)"], waves["v(usbd)"], half, USBD_SPAN)
+        edges = measure.usb_delays(line["time"], line["v(usb)"], line["v(usbd)"], half, USBD_SPAN, times=True)
+        warm = (300.0 + (LINE_WARM_EDGES // 2) * LINE_PERIOD_NS) * 1e-9
         for rising, edge in ((True, "rise"), (False, "fall")):
-            settled = [delay for gap, up, delay in delays if up == rising and gap >= SETTLED_GAP_NS * 1e-9]
-            if not settled:
-                raise measure.MeasureError(f"no {edge} of USBD after a settled line")
-            base = float(np.median(settled))
-            figures[f"usbd_delay_{edge}_ns"] = 1e9 * base
-            figures[f"usbd_delay_{edge}_spread_ns"] = 1e9 * float(np.ptp(settled))
-            shifts = []
-            for gap in PAIR_GAPS_NS:
-                near = [delay for g, up, delay in delays if up == rising and abs(g * 1e9 - gap) < 5.0]
-                if not near:
-                    raise measure.MeasureError(f"no {edge} of USB {gap:g} ns after the last edge")
-                shifts.append(1e9 * (float(np.mean(near)) - base))
-                figures[f"usbd_delay_{edge}_after_{gap:g}ns"] = 1e9 * float(np.mean(near))
-            history, recovery = measure.recovery(PAIR_GAPS_NS, shifts)
-            figures[f"usbd_{edge}_history_ns"] = history
-            figures[f"usbd_{edge}_recovery_ns"] = recovery
+            for gap in LINE_GAPS_NS:
+                if gap == LINE_PERIOD_NS:
+                    found = [delay for when, g, up, delay in edges
+                             if up == rising and when > warm and abs(g * 1e9 - gap) < 5.0]
+                else:
+                    found = [delay for when, g, up, delay in edges if up == rising
+                             and any(0 < when * 1e9 - step < 40.0 for step in tests[gap])]
+                if not found:
+                    raise measure.MeasureError(f"no USBD {edge} {gap:g} ns after the last USB edge")
+                figures[f"usbd_{edge}_after_{gap:g}ns"] = 1e9 * float(np.mean(found))
+            figures[f"usbd_delay_{edge}_ns"] = figures[f"usbd_{edge}_after_{LINE_PERIOD_NS:g}ns"]
         return figures
 
     def deglitch(self):

@@ -38,12 +38,11 @@ module demod_frontend (
   real usb_floor_mv_ns = 0.00;
   real usb_latch_rise_ns = 10.72;
   real usb_latch_fall_ns = 10.85;
-  real delay_rise_ns = 122.99;
-  real delay_fall_ns = 124.42;
-  real delay_rise_history_ns = 21.39;
-  real delay_rise_recovery_ns = 57.55;
-  real delay_fall_history_ns = 19.34;
-  real delay_fall_recovery_ns = 55.94;
+  // USB to USBD delay against the time since the last USB edge, linear between the gaps
+  localparam int LINE_POINTS = 6;
+  real line_gap_ns[LINE_POINTS] = '{60.0, 90.0, 125.0, 170.0, 250.0, 400.0};
+  real line_rise_ns[LINE_POINTS] = '{123.0, 123.0, 125.4, 125.0, 123.0, 123.0};
+  real line_fall_ns[LINE_POINTS] = '{124.4, 124.4, 126.5, 126.0, 124.4, 124.4};
   real threshold_ns = 47.90;
   real edge_delay_ns = 48.01;
   real edge_hold_ns = 18.62;
@@ -89,6 +88,19 @@ module demod_frontend (
     return a > b ? a : b;
   endfunction
 
+  // delay of the line for a USB edge gap_ns after the last one, held at the ends of the table
+  function automatic real line_delay(input logic rising, input real gap_ns);
+    real low, high;
+    int k;
+    if (gap_ns <= line_gap_ns[0]) return rising ? line_rise_ns[0] : line_fall_ns[0];
+    if (gap_ns >= line_gap_ns[LINE_POINTS-1]) return rising ? line_rise_ns[LINE_POINTS-1] : line_fall_ns[LINE_POINTS-1];
+    k = 1;
+    while (gap_ns > line_gap_ns[k]) k++;
+    low = rising ? line_rise_ns[k-1] : line_fall_ns[k-1];
+    high = rising ? line_rise_ns[k] : line_fall_ns[k];
+    return low + (high - low) * (gap_ns - line_gap_ns[k-1]) / (line_gap_ns[k] - line_gap_ns[k-1]);
+  endfunction
+
   // first order with gain, exact for an input linear over the step
   function automatic real first_order(input real state, input real from, input real to, input real gain,
                                       input real tau, input real step);
@@ -119,12 +131,18 @@ module demod_frontend (
     void'($value$plusargs("usb_floor_mv_ns=%f", usb_floor_mv_ns));
     void'($value$plusargs("usb_latch_rise_ns=%f", usb_latch_rise_ns));
     void'($value$plusargs("usb_latch_fall_ns=%f", usb_latch_fall_ns));
-    void'($value$plusargs("delay_rise_ns=%f", delay_rise_ns));
-    void'($value$plusargs("delay_fall_ns=%f", delay_fall_ns));
-    void'($value$plusargs("delay_rise_history_ns=%f", delay_rise_history_ns));
-    void'($value$plusargs("delay_rise_recovery_ns=%f", delay_rise_recovery_ns));
-    void'($value$plusargs("delay_fall_history_ns=%f", delay_fall_history_ns));
-    void'($value$plusargs("delay_fall_recovery_ns=%f", delay_fall_recovery_ns));
+    void'($value$plusargs("line_rise_60_ns=%f", line_rise_ns[0]));
+    void'($value$plusargs("line_fall_60_ns=%f", line_fall_ns[0]));
+    void'($value$plusargs("line_rise_90_ns=%f", line_rise_ns[1]));
+    void'($value$plusargs("line_fall_90_ns=%f", line_fall_ns[1]));
+    void'($value$plusargs("line_rise_125_ns=%f", line_rise_ns[2]));
+    void'($value$plusargs("line_fall_125_ns=%f", line_fall_ns[2]));
+    void'($value$plusargs("line_rise_170_ns=%f", line_rise_ns[3]));
+    void'($value$plusargs("line_fall_170_ns=%f", line_fall_ns[3]));
+    void'($value$plusargs("line_rise_250_ns=%f", line_rise_ns[4]));
+    void'($value$plusargs("line_fall_250_ns=%f", line_fall_ns[4]));
+    void'($value$plusargs("line_rise_400_ns=%f", line_rise_ns[5]));
+    void'($value$plusargs("line_fall_400_ns=%f", line_fall_ns[5]));
     void'($value$plusargs("threshold_ns=%f", threshold_ns));
     void'($value$plusargs("edge_delay_ns=%f", edge_delay_ns));
     void'($value$plusargs("edge_hold_ns=%f", edge_hold_ns));
@@ -175,7 +193,7 @@ module demod_frontend (
   end
 
   task automatic advance(input real now);
-    real decided, when, gap, line;
+    real decided, when, gap;
 
     // filters: the high-pass output is the input less its own low-passed copy
     input_mv = 1e3 * vin;
@@ -202,12 +220,9 @@ module demod_frontend (
     if (decided >= 0.0) begin
       when = decided + (usb_level ? usb_latch_rise_ns : usb_latch_fall_ns);
       usb_edges.push_back(when);
-      // the line takes longer for an edge that follows the last one soon
       gap = when - usb_last_ns;
       usb_last_ns = when;
-      if (usb_level) line = delay_rise_ns + delay_rise_history_ns * $exp(-gap / delay_rise_recovery_ns);
-      else line = delay_fall_ns + delay_fall_history_ns * $exp(-gap / delay_fall_recovery_ns);
-      when = larger(when + line, usbd_last_ns + step_ns);
+      when = larger(when + line_delay(usb_level, gap), usbd_last_ns + step_ns);
       usbd_last_ns = when;
       usbd_edges.push_back(when);
     end

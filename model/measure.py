@@ -129,9 +129,10 @@ def recovery(gaps, shifts):
     return near_shift * math.exp(near / recovery_time), recovery_time
 
 
-def usb_delays(time, usb, usbd, half, span):
+def usb_delays(time, usb, usbd, half, span, times=False):
     """(gap since the last USB edge, rising, delay to the next USBD edge of the same direction)
-    for each USB edge that USBD follows within span; the first edge's gap is the time from 0."""
+    for each USB edge that USBD follows within span, led by the edge's time when times is set;
+    the first edge's gap is the time from the start."""
     time, (usb, usbd) = _wave(time, usb, usbd)
     edges = sorted([(float(t), True) for t in analysis.crossings(time, usb, half, True)]
                    + [(float(t), False) for t in analysis.crossings(time, usb, half, False)])
@@ -140,7 +141,8 @@ def usb_delays(time, usb, usbd, half, span):
         ends = analysis.crossings(time, usbd, half, rising)
         later = ends[(ends > when) & (ends < when + span)]
         if len(later):
-            found.append((when - last, rising, float(later[0]) - when))
+            entry = (when - last, rising, float(later[0]) - when)
+            found.append((when,) + entry if times else entry)
         last = when
     return found
 

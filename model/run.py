@@ -15,17 +15,18 @@ BINARY = ROOT / "build/model/model_bench"
 STEP_NS = 0.2
 NOISE_MV = 3.0
 
-# frontend plusarg and the block figure that sets it; the delay is USB to USBD in normal mode
+# frontend plusarg and the block figure that sets it; the line's delay is USB to USBD in normal
+# mode, against the time since the last USB edge
 LAW = ["hysteresis_mv", "rise_charge_mv_ns", "fall_charge_mv_ns", "leak_ns", "floor_mv_ns", "latch_rise_ns",
        "latch_fall_ns"]
 FRONTEND = {"lp_tau_ns": "lp_tau_ns", "lp_gain": "lp_gain", "hp_tau_ns": "hp_tau_ns", "hp_gain": "hp_gain",
-            "delay_rise_ns": "usbd_delay_rise_ns", "delay_fall_ns": "usbd_delay_fall_ns",
-            "delay_rise_history_ns": "usbd_rise_history_ns", "delay_rise_recovery_ns": "usbd_rise_recovery_ns",
-            "delay_fall_history_ns": "usbd_fall_history_ns", "delay_fall_recovery_ns": "usbd_fall_recovery_ns",
             "threshold_ns": "threshold_ns", "edge_delay_ns": "edge_delay_ns", "edge_hold_ns": "edge_hold_ns",
             "deglitch_history_ns": "deglitch_history_ns", "deglitch_recovery_ns": "deglitch_recovery_ns"}
 for side in ("lsb", "usb"):
     FRONTEND.update({f"{side}_{name}": f"{side}_{name.replace('hysteresis', 'start_hysteresis')}" for name in LAW})
+LINE_GAPS_NS = (60, 90, 125, 170, 250, 400)
+for edge in ("rise", "fall"):
+    FRONTEND.update({f"line_{edge}_{gap}_ns": f"usbd_{edge}_after_{gap}ns" for gap in LINE_GAPS_NS})
 # each comparator's own offset, to which a record adds the pair's difference
 OWN_OFFSET = {"lsb": "lsb_start_offset_mv", "usb": "usb_start_offset_mv"}
 

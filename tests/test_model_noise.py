@@ -7,10 +7,9 @@ from model import measure, run
 
 LAW = {"start_hysteresis_mv": 4.6, "rise_charge_mv_ns": 1.8, "fall_charge_mv_ns": 1.8, "leak_ns": 12.0,
        "floor_mv_ns": 0.0, "latch_rise_ns": 6.0, "latch_fall_ns": 6.1, "start_offset_mv": 0.0}
-FIGURES = {"lp_tau_ns": 79.6, "lp_gain": 1.0, "hp_tau_ns": 79.6, "hp_gain": 0.96, "usbd_delay_rise_ns": 124.0,
-           "usbd_delay_fall_ns": 124.5, "threshold_ns": 47.9, "edge_delay_ns": 48.0, "edge_hold_ns": 18.6,
-           "deglitch_history_ns": 1.2, "deglitch_recovery_ns": 110.0, "usbd_rise_history_ns": 5.0,
-           "usbd_rise_recovery_ns": 60.0, "usbd_fall_history_ns": 5.0, "usbd_fall_recovery_ns": 60.0,
+FIGURES = {"lp_tau_ns": 79.6, "lp_gain": 1.0, "hp_tau_ns": 79.6, "hp_gain": 0.96, "threshold_ns": 47.9,
+           "edge_delay_ns": 48.0, "edge_hold_ns": 18.6, "deglitch_history_ns": 1.2, "deglitch_recovery_ns": 110.0,
+           **{f"usbd_{edge}_after_{gap}ns": 124.0 for edge in ("rise", "fall") for gap in run.LINE_GAPS_NS},
            **{f"{side}_{name}": value for side in ("lsb", "usb") for name, value in LAW.items()}}
 QUIET_BITS = [0] * 6
 
@@ -73,3 +72,13 @@ def test_a_record_of_another_frame_is_refused():
     events = {"B": [(k * 1e-6, b) for k, b in enumerate([0, 1, 1])]}
     with pytest.raises(measure.MeasureError):
         run.record_figures(events, 3e-6, [0, 1, 0], range(1, 3))
+
+
+def test_the_front_end_takes_the_lines_table_at_the_gaps_that_are_measured():
+    import re
+    text = (run.ROOT / "model/frontend.sv").read_text()
+    gaps = re.search(r"line_gap_ns\[LINE_POINTS\] = '\{([^}]*)\}", text).group(1)
+    assert [float(g) for g in gaps.split(",")] == [float(g) for g in run.LINE_GAPS_NS]
+    for edge in ("rise", "fall"):
+        for index, gap in enumerate(run.LINE_GAPS_NS):
+            assert f'"line_{edge}_{gap}_ns=%f", line_{edge}_ns[{index}]' in text
