@@ -2,11 +2,10 @@
 
 // Real-number model of the analog path from the pins to CARRIER and EDGE.
 // Both first-order filters are stepped at a fixed time step with the input taken as linear
-// over the step. Each comparator trips at its hysteresis level and answers after a delay that
-// falls from the ramp answer towards the step answer as the input slope grows, and the
-// upper-sideband answer is delayed by the trimmed line before the XOR and the deglitcher.
-// As in the edge detector, the XOR is gated by ENABLE (the logic's RST_N) ahead of the
-// deglitcher, so a release of RST_N starts an XOR pulse there.
+// over the step. Each comparator integrates its overdrive past the trip level with a leak and
+// decides when the integral reaches a charge (demod_comparator), and the upper-sideband answer
+// is delayed by the trimmed line before the XOR and the deglitcher. As in the edge detector,
+// the XOR is gated by ENABLE (the logic's RST_N), so a release of RST_N starts an XOR pulse.
 
 module demod_frontend (
     input  real  vin,
@@ -15,34 +14,51 @@ module demod_frontend (
     output logic EDGE
 );
 
+  import demod_comparator::*;
+
   // typical figures (model bench at tt), replaced by the characterisation through plusargs
   real step_ns = 0.2;
-  real lp_tau_ns = 82.48;
-  real lp_gain = 0.9987;
-  real hp_tau_ns = 83.59;
-  real hp_gain = 0.8903;
-  real hysteresis_mv = 4.63;
+  real lp_tau_ns = 79.58;
+  real lp_gain = 0.9995;
+  real hp_tau_ns = 79.57;
+  real hp_gain = 0.9625;
   real lsb_offset_mv = 0.0;
+  real lsb_hysteresis_mv = 4.42;
+  real lsb_rise_charge_mv_ns = 1.83;
+  real lsb_fall_charge_mv_ns = 1.86;
+  real lsb_leak_ns = 12.00;
+  real lsb_floor_mv_ns = 0.00;
+  real lsb_latch_rise_ns = 6.00;
+  real lsb_latch_fall_ns = 6.15;
   real usb_offset_mv = 0.0;
-  real step_rise_ns = 6.24;
-  real step_fall_ns = 6.38;
-  real ramp_rise_ns = 8.53;
-  real ramp_fall_ns = 8.69;
-  real ramp_slope_mv_ns = 0.44;
-  real delay_rise_ns = 123.31;
-  real delay_fall_ns = 124.65;
-  real threshold_ns = 47.21;
-  real edge_delay_ns = 47.30;
-  real edge_hold_ns = 18.10;
+  real usb_hysteresis_mv = 4.51;
+  real usb_rise_charge_mv_ns = 3.37;
+  real usb_fall_charge_mv_ns = 5.35;
+  real usb_leak_ns = 300.00;
+  real usb_floor_mv_ns = 0.00;
+  real usb_latch_rise_ns = 10.72;
+  real usb_latch_fall_ns = 10.85;
+  // USB to USBD delay against the time since the last USB edge, linear between the gaps
+  localparam int LINE_POINTS = 6;
+  real line_gap_ns[LINE_POINTS] = '{60.0, 90.0, 125.0, 170.0, 250.0, 400.0};
+  real line_rise_ns[LINE_POINTS] = '{123.0, 123.0, 125.4, 125.0, 123.0, 123.0};
+  real line_fall_ns[LINE_POINTS] = '{124.4, 124.4, 126.5, 126.0, 124.4, 124.4};
+  real threshold_ns = 47.90;
+  real edge_delay_ns = 48.01;
+  real edge_hold_ns = 18.62;
+  real deglitch_history_ns = 1.16;
+  real deglitch_recovery_ns = 148.68;
 
   // filter and comparator state, in mV
   real input_mv, input_previous_mv;
   real lp_mv;
   real hp_track_mv, hp_mv;
-  real lsb_in_mv, lsb_previous_mv;
-  real usb_in_mv, usb_previous_mv;
+  real lsb_in_mv, lsb_previous_mv, lsb_charge;
+  real usb_in_mv, usb_previous_mv, usb_charge;
   logic lsb_level, usb_level;
-  real carrier_last_ns, usbd_last_ns, edge_last_ns;
+  real lsb_decay, lsb_level_share, lsb_ramp_share;
+  real usb_decay, usb_level_share, usb_ramp_share;
+  real carrier_last_ns, usb_last_ns, usbd_last_ns, edge_last_ns;
 
   // pending edges in time order, each toggling its output
   real carrier_edges[$];
@@ -57,14 +73,32 @@ module demod_frontend (
   logic latched;
   logic ready = 1'b0;
   real xor_rise_ns, xor_fall_ns;
+  real xor_shift_ns;
 
   assign xor_out = (CARRIER ^ USBD) & ENABLE;
 
-  always @(posedge xor_out) xor_rise_ns = $realtime;
+  // a pulse soon after the last one is passed earlier, by a share that decays with the gap
+  always @(posedge xor_out) begin
+    xor_rise_ns = $realtime;
+    xor_shift_ns = deglitch_history_ns * $exp(-(xor_rise_ns - xor_fall_ns) / deglitch_recovery_ns);
+  end
   always @(negedge xor_out) xor_fall_ns = $realtime;
 
   function automatic real larger(input real a, input real b);
     return a > b ? a : b;
+  endfunction
+
+  // delay of the line for a USB edge gap_ns after the last one, held at the ends of the table
+  function automatic real line_delay(input logic rising, input real gap_ns);
+    real low, high;
+    int k;
+    if (gap_ns <= line_gap_ns[0]) return rising ? line_rise_ns[0] : line_fall_ns[0];
+    if (gap_ns >= line_gap_ns[LINE_POINTS-1]) return rising ? line_rise_ns[LINE_POINTS-1] : line_fall_ns[LINE_POINTS-1];
+    k = 1;
+    while (gap_ns > line_gap_ns[k]) k++;
+    low = rising ? line_rise_ns[k-1] : line_fall_ns[k-1];
+    high = rising ? line_rise_ns[k] : line_fall_ns[k];
+    return low + (high - low) * (gap_ns - line_gap_ns[k-1]) / (line_gap_ns[k] - line_gap_ns[k-1]);
   endfunction
 
   // first order with gain, exact for an input linear over the step
@@ -75,45 +109,48 @@ module demod_frontend (
     return gain * to - gain * (to - from) * tau / step * (1.0 - decay) + (state - gain * from) * decay;
   endfunction
 
-  // A finite gain-bandwidth integrates the overdrive, so the answer past the step answer
-  // goes as one over the square root of the slope. Slopes under a sixteenth of the ramp are
-  // held there so that a noisy, nearly flat crossing does not give an unbounded delay.
-  function automatic real answer_ns(input logic rising, input real slope_mv_ns);
-    real step_answer, ramp_answer, slope;
-    step_answer = rising ? step_rise_ns : step_fall_ns;
-    ramp_answer = rising ? ramp_rise_ns : ramp_fall_ns;
-    slope = larger(slope_mv_ns, ramp_slope_mv_ns / 16.0);
-    return step_answer + (ramp_answer - step_answer) * $sqrt(ramp_slope_mv_ns / slope);
-  endfunction
-
-  // time within the last step at which the input reached the trip level
-  function automatic real trip_ns(input real now, input real from, input real to, input real level);
-    real share;
-    share = (to == from) ? 1.0 : (level - from) / (to - from);
-    if (share < 0.0) share = 0.0;
-    if (share > 1.0) share = 1.0;
-    return now - step_ns * (1.0 - share);
-  endfunction
-
   initial begin
     void'($value$plusargs("step_ns=%f", step_ns));
     void'($value$plusargs("lp_tau_ns=%f", lp_tau_ns));
     void'($value$plusargs("lp_gain=%f", lp_gain));
     void'($value$plusargs("hp_tau_ns=%f", hp_tau_ns));
     void'($value$plusargs("hp_gain=%f", hp_gain));
-    void'($value$plusargs("hysteresis_mv=%f", hysteresis_mv));
     void'($value$plusargs("lsb_offset_mv=%f", lsb_offset_mv));
+    void'($value$plusargs("lsb_hysteresis_mv=%f", lsb_hysteresis_mv));
+    void'($value$plusargs("lsb_rise_charge_mv_ns=%f", lsb_rise_charge_mv_ns));
+    void'($value$plusargs("lsb_fall_charge_mv_ns=%f", lsb_fall_charge_mv_ns));
+    void'($value$plusargs("lsb_leak_ns=%f", lsb_leak_ns));
+    void'($value$plusargs("lsb_floor_mv_ns=%f", lsb_floor_mv_ns));
+    void'($value$plusargs("lsb_latch_rise_ns=%f", lsb_latch_rise_ns));
+    void'($value$plusargs("lsb_latch_fall_ns=%f", lsb_latch_fall_ns));
     void'($value$plusargs("usb_offset_mv=%f", usb_offset_mv));
-    void'($value$plusargs("step_rise_ns=%f", step_rise_ns));
-    void'($value$plusargs("step_fall_ns=%f", step_fall_ns));
-    void'($value$plusargs("ramp_rise_ns=%f", ramp_rise_ns));
-    void'($value$plusargs("ramp_fall_ns=%f", ramp_fall_ns));
-    void'($value$plusargs("ramp_slope_mv_ns=%f", ramp_slope_mv_ns));
-    void'($value$plusargs("delay_rise_ns=%f", delay_rise_ns));
-    void'($value$plusargs("delay_fall_ns=%f", delay_fall_ns));
+    void'($value$plusargs("usb_hysteresis_mv=%f", usb_hysteresis_mv));
+    void'($value$plusargs("usb_rise_charge_mv_ns=%f", usb_rise_charge_mv_ns));
+    void'($value$plusargs("usb_fall_charge_mv_ns=%f", usb_fall_charge_mv_ns));
+    void'($value$plusargs("usb_leak_ns=%f", usb_leak_ns));
+    void'($value$plusargs("usb_floor_mv_ns=%f", usb_floor_mv_ns));
+    void'($value$plusargs("usb_latch_rise_ns=%f", usb_latch_rise_ns));
+    void'($value$plusargs("usb_latch_fall_ns=%f", usb_latch_fall_ns));
+    void'($value$plusargs("line_rise_60_ns=%f", line_rise_ns[0]));
+    void'($value$plusargs("line_fall_60_ns=%f", line_fall_ns[0]));
+    void'($value$plusargs("line_rise_90_ns=%f", line_rise_ns[1]));
+    void'($value$plusargs("line_fall_90_ns=%f", line_fall_ns[1]));
+    void'($value$plusargs("line_rise_125_ns=%f", line_rise_ns[2]));
+    void'($value$plusargs("line_fall_125_ns=%f", line_fall_ns[2]));
+    void'($value$plusargs("line_rise_170_ns=%f", line_rise_ns[3]));
+    void'($value$plusargs("line_fall_170_ns=%f", line_fall_ns[3]));
+    void'($value$plusargs("line_rise_250_ns=%f", line_rise_ns[4]));
+    void'($value$plusargs("line_fall_250_ns=%f", line_fall_ns[4]));
+    void'($value$plusargs("line_rise_400_ns=%f", line_rise_ns[5]));
+    void'($value$plusargs("line_fall_400_ns=%f", line_fall_ns[5]));
     void'($value$plusargs("threshold_ns=%f", threshold_ns));
     void'($value$plusargs("edge_delay_ns=%f", edge_delay_ns));
     void'($value$plusargs("edge_hold_ns=%f", edge_hold_ns));
+    void'($value$plusargs("deglitch_history_ns=%f", deglitch_history_ns));
+    void'($value$plusargs("deglitch_recovery_ns=%f", deglitch_recovery_ns));
+
+    step_coefficients(lsb_leak_ns, step_ns, lsb_decay, lsb_level_share, lsb_ramp_share);
+    step_coefficients(usb_leak_ns, step_ns, usb_decay, usb_level_share, usb_ramp_share);
 
     // at rest, both comparators low
     input_previous_mv = 0.0;
@@ -124,7 +161,10 @@ module demod_frontend (
     usb_previous_mv = -usb_offset_mv;
     lsb_level = 1'b0;
     usb_level = 1'b0;
+    lsb_charge = rest_charge(-lsb_offset_mv - lsb_hysteresis_mv, lsb_leak_ns, lsb_floor_mv_ns);
+    usb_charge = rest_charge(-usb_offset_mv - usb_hysteresis_mv, usb_leak_ns, usb_floor_mv_ns);
     carrier_last_ns = 0.0;
+    usb_last_ns = -1e9;
     usbd_last_ns = 0.0;
     edge_last_ns = 0.0;
     carrier_next = 1'b1;
@@ -133,7 +173,8 @@ module demod_frontend (
     edge_next = 1'b1;
     latched = 1'b0;
     xor_rise_ns = 0.0;
-    xor_fall_ns = 0.0;
+    xor_fall_ns = -1e9;
+    xor_shift_ns = 0.0;
     CARRIER = 1'b0;
     USB = 1'b0;
     USBD = 1'b0;
@@ -152,7 +193,7 @@ module demod_frontend (
   end
 
   task automatic advance(input real now);
-    real level, trip, answer, when;
+    real decided, when, gap;
 
     // filters: the high-pass output is the input less its own low-passed copy
     input_mv = 1e3 * vin;
@@ -163,35 +204,34 @@ module demod_frontend (
 
     // lower-sideband comparator to CARRIER
     lsb_in_mv = lp_mv - lsb_offset_mv;
-    level = lsb_level ? -hysteresis_mv : hysteresis_mv;
-    if (lsb_level ? lsb_in_mv < level : lsb_in_mv > level) begin
-      trip = trip_ns(now, lsb_previous_mv, lsb_in_mv, level);
-      answer = answer_ns(!lsb_level, (lsb_in_mv - lsb_previous_mv) * (lsb_level ? -1.0 : 1.0) / step_ns);
-      when = larger(trip + answer, carrier_last_ns + step_ns);
+    decide(now, step_ns, lsb_previous_mv, lsb_in_mv, lsb_hysteresis_mv, lsb_rise_charge_mv_ns, lsb_fall_charge_mv_ns,
+           lsb_floor_mv_ns, lsb_decay, lsb_level_share, lsb_ramp_share, lsb_level, lsb_charge, decided);
+    if (decided >= 0.0) begin
+      when = larger(decided + (lsb_level ? lsb_latch_rise_ns : lsb_latch_fall_ns), carrier_last_ns + step_ns);
       carrier_last_ns = when;
-      lsb_level = !lsb_level;
       carrier_edges.push_back(when);
     end
     lsb_previous_mv = lsb_in_mv;
 
     // upper-sideband comparator and the trimmed delay to USBD
     usb_in_mv = hp_mv - usb_offset_mv;
-    level = usb_level ? -hysteresis_mv : hysteresis_mv;
-    if (usb_level ? usb_in_mv < level : usb_in_mv > level) begin
-      trip = trip_ns(now, usb_previous_mv, usb_in_mv, level);
-      answer = answer_ns(!usb_level, (usb_in_mv - usb_previous_mv) * (usb_level ? -1.0 : 1.0) / step_ns);
-      usb_level = !usb_level;
-      usb_edges.push_back(trip + answer);
-      when = larger(trip + answer + (usb_level ? delay_rise_ns : delay_fall_ns), usbd_last_ns + step_ns);
+    decide(now, step_ns, usb_previous_mv, usb_in_mv, usb_hysteresis_mv, usb_rise_charge_mv_ns, usb_fall_charge_mv_ns,
+           usb_floor_mv_ns, usb_decay, usb_level_share, usb_ramp_share, usb_level, usb_charge, decided);
+    if (decided >= 0.0) begin
+      when = decided + (usb_level ? usb_latch_rise_ns : usb_latch_fall_ns);
+      usb_edges.push_back(when);
+      gap = when - usb_last_ns;
+      usb_last_ns = when;
+      when = larger(when + line_delay(usb_level, gap), usbd_last_ns + step_ns);
       usbd_last_ns = when;
       usbd_edges.push_back(when);
     end
     usb_previous_mv = usb_in_mv;
 
     // deglitcher: XOR must stay high for the threshold, then EDGE holds past its fall
-    if (xor_out && !latched && now - xor_rise_ns >= threshold_ns) begin
+    if (xor_out && !latched && now - xor_rise_ns >= threshold_ns - xor_shift_ns) begin
       latched = 1'b1;
-      edge_last_ns = larger(xor_rise_ns + edge_delay_ns, edge_last_ns + step_ns);
+      edge_last_ns = larger(xor_rise_ns + edge_delay_ns - xor_shift_ns, edge_last_ns + step_ns);
       edge_edges.push_back(edge_last_ns);
     end
     if (latched && !xor_out && now - xor_fall_ns >= edge_hold_ns) begin
