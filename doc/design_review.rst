@@ -13,7 +13,8 @@ shorter trim measurement (two TIN periods averaged after one, in a 3.0 us record
 four after two in 6.5 us), given only the specification and the change; it ran the
 test-mode deck edge by edge at the ends of the trim range and with the code stepped on a
 powered part. Cases 30 to 32, 36, 37 and 40 came from a review of the landed model and its
-offset records. Cases 41 to 48 are the review of the comparators' offset loop
+offset records. Cases 33 and 34 came from running the model and the link on one noise
+waveform and comparing them edge by edge. Cases 41 to 48 are the review of the comparators' offset loop
 (``doc/offset_loop.rst``), given only the specification, the plan and the change, by its
 equations and by behavioural runs of its own (ideal filters, comparators, pump and delay);
 no transistor was simulated for it. Cases 49 to 56 are the review of the edge detector's
@@ -122,8 +123,9 @@ figures come from that reading. Figures in the last column name the run that gav
        that noise needs, so the case holds. With noise, ``link_offset_plus`` loses 6 of
        64 bits at ss_cold and ``link_offset_minus`` none; the model's 2000-bit records
        lose 39 (+10.1 mV) and 645 (-10.1 mV) at ss_cold and at most 2 at tt and ff_hot.
-       Open: ``offset_link_plus``, ``model_offset_plus`` and ``model_offset_minus`` are
-       pending.
+       Open: the offset links and the model's offset records (``model_offset_lsb_plus``,
+       ``model_offset_lsb_minus``, ``model_offset_usb_plus``, ``model_offset_usb_minus``)
+       are pending.
    * - 10
      - At ss_cold with the carrier 5% low the window is closed by about 18 ns, not 6:
        the delay drift is 11 ns, and the one-shot's 5% and half a trim step are missing.
@@ -333,6 +335,38 @@ figures come from that reading. Figures in the last column name the run that gav
        hysteresis around the nulled offset and no CARRIER pulse was lost; the loop is not
        kept, so the case is open.
      - The four offset links (``--save``) and ``make lost-bits``.
+   * - 33
+     - The model was said to have the offset's sign the other way round from the link,
+       because the link lost bits at +10.1 mV on the LSB comparator and the model at
+       -10.1 mV. Both subtract the offset from the comparator's filter output (the link's
+       ``voffset LPP LPPO``, the model's ``lsb_in_mv = lp_mv - lsb_offset_mv``); the records
+       differed because the model drew its own noise, added where the link subtracts it, over
+       2000 bits where the link ran 64 and later 32.
+     - moderate
+     - The model reads the link's own noise samples (``noise_pwl``, same seed and length),
+       interpolated and subtracted at the pins as in the deck, and the link's frame. Each
+       offset link runs the model on its own bits, noise, offset and trim code
+       (``--model``). The claim is withdrawn in ``doc/failures.rst`` and the datasheet.
+     - The four offset links with ``--model`` (``signoff sim signoff/demod.toml
+       link_offset_lsb_plus link_offset_lsb_minus --corner ss_cold``, ``link_offset_usb_plus
+       link_offset_usb_minus --corner ff_hot``): the model recovers the same 32 bits as the
+       transistors in each, with 1, 0, 2 and 6 errors at the same bits.
+       ``tests/test_model_noise.py``.
+   * - 34
+     - The agreement bench could pass a wrong model: 16 bits with 3 reversals among them,
+       5 DATA edges and no noise. DATA changes only at CARRIER rises, so it checked the
+       LSB comparator's timing and nothing of the USB path, the XOR widths or the
+       deglitcher. Compared edge by edge with noise, USBD was 8.4 ns off, the XOR pulses
+       8.6 ns and 8 EDGE edges had no partner, while DATA agreed within 1.05 ns.
+     - serious
+     - Agreement compares CARRIER, USBD, EDGE, BCLK and DATA edge by edge and the XOR
+       pulses after each reversal by width, with the link's noise, and prints the largest
+       difference of each class and the count of edges and pulses with no partner. The
+       comparators integrate their overdrive, fitted to ramp, step and excursion runs at the
+       corner; the USB comparator and the line's delay against the time since the last edge
+       are measured in place in usb_path, and the deglitcher's threshold after a recent pulse.
+     - ``agreement`` at every corner and the four offset links: AGREEMENT_SUMMARY
+       ``tests/test_model_agreement.py``, ``tests/test_model_comparator.py``.
    * - 36
      - The steady glitch was 6 to 8 ns mean without noise at every corner. The trim centres
        TIN to TOUT in test mode, not USB to USBD in normal mode.
@@ -419,7 +453,8 @@ figures come from that reading. Figures in the last column name the run that gav
      - moderate
      - The built loop's model characterisation opened the loop (HOLD tied to REF); a model
        of the loop is needed with any loop that is kept.
-     - ``model_offset_plus`` and ``model_offset_minus`` in ``signoff/pending``.
+     - The model's four offset records (``model_offset_lsb_plus`` to
+       ``model_offset_usb_minus``) in ``signoff/pending``.
    * - 48
      - Start-up and acquisition runs were not in the CPU budget: with noise, a power-up run
        at three corners costs 14 to 27 CPU-minutes.

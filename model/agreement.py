@@ -96,18 +96,21 @@ def pair_edges(first, second, start, stop, limit=PAIR_LIMIT):
 def pair_pulses(first, second, reversals, window=TRUE_WINDOW, limit=PAIR_LIMIT):
     """Pair the XOR pulses (start, width) of two records that start within the window after each
     reversal, by their starts. Returns the width differences, the pulses with no partner and the
-    largest difference, where a pulse with no partner differs by its own width."""
+    largest difference, where a pulse with no partner differs by its own width. As with edges,
+    a partner may start just outside the window."""
     pairing = Pairing()
     for reversal in reversals:
         inside = [[p for p in pulses if reversal <= p[0] < reversal + window] for pulses in (first, second)]
-        starts = [np.array([s for s, _ in pulses]) for pulses in inside]
+        near = [sorted(p for p in pulses if reversal - limit <= p[0] < reversal + window + limit)
+                for pulses in (first, second)]
+        starts = [np.array([s for s, _ in pulses]) for pulses in near]
         for side in (0, 1):
-            own, other = inside[side], inside[1 - side]
-            for index, (when, width) in enumerate(own):
+            other = near[1 - side]
+            for when, width in inside[side]:
                 pairing.compared += 1
                 match = nearest(when, starts[1 - side])
                 if (match is not None and abs(other[match][0] - when) <= limit
-                        and nearest(other[match][0], starts[side]) == index):
+                        and near[side][nearest(other[match][0], starts[side])][0] == when):
                     difference = other[match][1] - width
                     if side == 0:
                         pairing.differences.append(float(difference))

@@ -41,8 +41,8 @@ module demod_frontend (
   // USB to USBD delay against the time since the last USB edge, linear between the gaps
   localparam int LINE_POINTS = 6;
   real line_gap_ns[LINE_POINTS] = '{60.0, 90.0, 125.0, 170.0, 250.0, 400.0};
-  real line_rise_ns[LINE_POINTS] = '{123.0, 123.0, 125.4, 125.0, 123.0, 123.0};
-  real line_fall_ns[LINE_POINTS] = '{124.4, 124.4, 126.5, 126.0, 124.4, 124.4};
+  real line_rise_ns[LINE_POINTS] = '{123.75, 124.72, 125.41, 124.40, 123.16, 123.01};
+  real line_fall_ns[LINE_POINTS] = '{120.41, 125.58, 126.42, 125.55, 124.43, 124.43};
   real threshold_ns = 47.90;
   real edge_delay_ns = 48.01;
   real edge_hold_ns = 18.62;

@@ -75,3 +75,11 @@ def test_a_missing_xor_pulse_counts_with_its_width():
 def test_model_edges_keep_changes_only():
     changes = [(0.0, 0), (1e-6, 1), (1.5e-6, 1), (2e-6, 0)]
     assert agreement.model_edges(changes) == [(1e-6, True), (2e-6, False)]
+
+
+def test_an_xor_pulse_just_past_the_window_still_pairs():
+    spice = [(1.06e-6, 70e-9), (1.4505e-6, 12e-9)]
+    model = [(1.062e-6, 66e-9), (1.4498e-6, 12.5e-9)]
+    pairing = agreement.pair_pulses(spice, model, [1e-6])
+    assert (pairing.unpaired, pairing.compared) == (0, 3)
+    assert pairing.error == pytest.approx(4e-9, abs=1e-13)
