@@ -23,8 +23,10 @@ class SweepError(ValueError):
 
 
 def read_corner(runs, corner):
-    """Rows of one corner's sweep, checked to be whole: every path at every step."""
-    path = Path(runs) / "spec/model_offset_sweep" / corner / offset_sweep.TABLE
+    """Rows of one corner's sweep from the first of the run folders that holds it, checked to be
+    whole: every path at every step."""
+    held = [Path(folder) / "spec/model_offset_sweep" / corner / offset_sweep.TABLE for folder in runs]
+    path = next((candidate for candidate in held if candidate.exists()), held[0])
     try:
         with open(path, newline="") as source:
             rows = list(csv.DictReader(source))
@@ -32,6 +34,8 @@ def read_corner(runs, corner):
         raise SweepError(f"cannot read {path}: {error.strerror}") from None
     if not rows or list(rows[0].keys()) != offset_sweep.COLUMNS:
         raise SweepError(f"{path} has no rows or other columns than {offset_sweep.COLUMNS}")
+    if any(None in row.values() or None in row for row in rows):
+        raise SweepError(f"{path} has a row of another length than its header")
     try:
         for row in rows:
             row["sigma"] = float(row["sigma"])
@@ -73,7 +77,7 @@ def plot(rows_by_corner, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", type=Path, help="the --out folder of the sweep's signoff sim")
+    parser.add_argument("runs", type=Path, nargs="+", help="the --out folders of the sweep's signoff sim")
     parser.add_argument("--table", type=Path, default=ROOT / "doc/model_offset_sweep.csv")
     parser.add_argument("--plot", type=Path, default=ROOT / "doc/datasheet_model_offset.png")
     args = parser.parse_args()
