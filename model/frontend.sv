@@ -41,8 +41,8 @@ module demod_frontend (
   // USB to USBD delay against the time since the last USB edge, linear between the gaps
   localparam int LINE_POINTS = 6;
   real line_gap_ns[LINE_POINTS] = '{60.0, 90.0, 125.0, 170.0, 250.0, 400.0};
-  real line_rise_ns[LINE_POINTS] = '{123.0, 123.0, 125.4, 125.0, 123.0, 123.0};
-  real line_fall_ns[LINE_POINTS] = '{124.4, 124.4, 126.5, 126.0, 124.4, 124.4};
+  real line_rise_ns[LINE_POINTS] = '{123.75, 124.72, 125.41, 124.40, 123.16, 123.01};
+  real line_fall_ns[LINE_POINTS] = '{120.41, 125.58, 126.42, 125.55, 124.43, 124.43};
   real threshold_ns = 47.90;
   real edge_delay_ns = 48.01;
   real edge_hold_ns = 18.62;
@@ -109,6 +109,9 @@ module demod_frontend (
     return gain * to - gain * (to - from) * tau / step * (1.0 - decay) + (state - gain * from) * decay;
   endfunction
 
+  // Icarus reads a plusarg into a plain variable only, not into an array element
+  real plusarg;
+
   initial begin
     void'($value$plusargs("step_ns=%f", step_ns));
     void'($value$plusargs("lp_tau_ns=%f", lp_tau_ns));
@@ -131,18 +134,18 @@ module demod_frontend (
     void'($value$plusargs("usb_floor_mv_ns=%f", usb_floor_mv_ns));
     void'($value$plusargs("usb_latch_rise_ns=%f", usb_latch_rise_ns));
     void'($value$plusargs("usb_latch_fall_ns=%f", usb_latch_fall_ns));
-    void'($value$plusargs("line_rise_60_ns=%f", line_rise_ns[0]));
-    void'($value$plusargs("line_fall_60_ns=%f", line_fall_ns[0]));
-    void'($value$plusargs("line_rise_90_ns=%f", line_rise_ns[1]));
-    void'($value$plusargs("line_fall_90_ns=%f", line_fall_ns[1]));
-    void'($value$plusargs("line_rise_125_ns=%f", line_rise_ns[2]));
-    void'($value$plusargs("line_fall_125_ns=%f", line_fall_ns[2]));
-    void'($value$plusargs("line_rise_170_ns=%f", line_rise_ns[3]));
-    void'($value$plusargs("line_fall_170_ns=%f", line_fall_ns[3]));
-    void'($value$plusargs("line_rise_250_ns=%f", line_rise_ns[4]));
-    void'($value$plusargs("line_fall_250_ns=%f", line_fall_ns[4]));
-    void'($value$plusargs("line_rise_400_ns=%f", line_rise_ns[5]));
-    void'($value$plusargs("line_fall_400_ns=%f", line_fall_ns[5]));
+    if ($value$plusargs("line_rise_60_ns=%f", plusarg)) line_rise_ns[0] = plusarg;
+    if ($value$plusargs("line_fall_60_ns=%f", plusarg)) line_fall_ns[0] = plusarg;
+    if ($value$plusargs("line_rise_90_ns=%f", plusarg)) line_rise_ns[1] = plusarg;
+    if ($value$plusargs("line_fall_90_ns=%f", plusarg)) line_fall_ns[1] = plusarg;
+    if ($value$plusargs("line_rise_125_ns=%f", plusarg)) line_rise_ns[2] = plusarg;
+    if ($value$plusargs("line_fall_125_ns=%f", plusarg)) line_fall_ns[2] = plusarg;
+    if ($value$plusargs("line_rise_170_ns=%f", plusarg)) line_rise_ns[3] = plusarg;
+    if ($value$plusargs("line_fall_170_ns=%f", plusarg)) line_fall_ns[3] = plusarg;
+    if ($value$plusargs("line_rise_250_ns=%f", plusarg)) line_rise_ns[4] = plusarg;
+    if ($value$plusargs("line_fall_250_ns=%f", plusarg)) line_fall_ns[4] = plusarg;
+    if ($value$plusargs("line_rise_400_ns=%f", plusarg)) line_rise_ns[5] = plusarg;
+    if ($value$plusargs("line_fall_400_ns=%f", plusarg)) line_fall_ns[5] = plusarg;
     void'($value$plusargs("threshold_ns=%f", threshold_ns));
     void'($value$plusargs("edge_delay_ns=%f", edge_delay_ns));
     void'($value$plusargs("edge_hold_ns=%f", edge_hold_ns));

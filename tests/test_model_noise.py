@@ -81,4 +81,4 @@ def test_the_front_end_takes_the_lines_table_at_the_gaps_that_are_measured():
     assert [float(g) for g in gaps.split(",")] == [float(g) for g in run.LINE_GAPS_NS]
     for edge in ("rise", "fall"):
         for index, gap in enumerate(run.LINE_GAPS_NS):
-            assert f'"line_{edge}_{gap}_ns=%f", line_{edge}_ns[{index}]' in text
+            assert f'"line_{edge}_{gap}_ns=%f", plusarg)) line_{edge}_ns[{index}] = plusarg;' in text
