@@ -150,11 +150,9 @@ estimated wire loads. In the column *from*, *extracted* marks a transistor bench
 the extracted usb_path, *schematic* one that holds no part of it, and *model* a figure of the
 real-number model, whose parameters the same run takes from the transistor blocks at the
 corner. Every figure below was printed by one whole ``signoff run signoff/demod.toml``, the
-sign-off that ``.ci/run`` runs (``make test`` on a fresh clone of 70e0d23, 8 cores), except the
-core row, which comes from ``signoff run signoff/usb_path.toml`` in the same CI run. That run
-ended ``SIGNOFF FAIL``: the agreement bench at tt stopped with "timestep too small" at 20.46 us
-of its transistor link, so model_agreement has no figure at tt, and the offset rows are open
-(section Open items). Each bench can be
+sign-off that ``.ci/run`` runs (``make test`` on a fresh clone of 71260d5, 8 cores), except the
+core row, which comes from ``signoff run signoff/usb_path.toml`` in the same CI run. The offset
+rows are open (section Open items). Each bench can be
 rerun alone with ``signoff sim signoff/demod.toml BENCH --corner CORNER``. The link bench runs
 with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
 
@@ -185,9 +183,9 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``trim``, ``link``
    * - delay after trim at 1.2 V and 27 C (trim_accuracy)
      - 121.25 to 128.75 ns
-     - 123.900 ns
-     - 124.701 ns
-     - 127.118 ns
+     - 123.907 ns
+     - 124.692 ns
+     - 127.120 ns
      - extracted
      - ``trim``
    * - trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt)
@@ -248,9 +246,9 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``model``
    * - recovered-data edge times, model against transistors, 16 bits (model_agreement)
      - 15 ns or less
-     - no value (stopped at 20.46 us)
-     - 0.952 ns
-     - 0.861 ns
+     - 1.044 ns
+     - 1.040 ns
+     - 0.968 ns
      - model and extracted
      - ``agreement``
    * - failed checks of the self-checking logic bench (logic_bench)
@@ -290,9 +288,9 @@ with 3 mV rms of white noise to 10 MHz at the pins from a fixed seed.
      - ``flow``
    * - delay of the drawn core alone after trim (usb_path_trim_accuracy)
      - 121.25 to 128.75 ns
-     - 123.866 ns
-     - 124.614 ns
-     - 127.065 ns
+     - 123.848 ns
+     - 124.593 ns
+     - 127.079 ns
      - extracted
      - ``trim`` of usb_path.toml
 
@@ -304,15 +302,18 @@ script times its own slow and fast corners, and its setup slack is set by the 20
 the asynchronous paths (the register paths keep about 226 ns). The flow's DRC runs the kit's
 deck without its density rules, which belong to the chip after fill.
 
-The model's window keeps, with noise, at least 6.63 sd on the true side and 7.29 sd on the
-glitch side at carrier -5% over the three corners, and 8.57 and 7.06 sd at +5%. At -10% the
-sides fall to 5.30 and 4.62 sd (``model`` in the same CI run). Its true pulse runs about
+The model's window keeps, with the link's noise, at least 7.90 sd on the true side and 9.59 sd
+on the glitch side at carrier -5% over the three corners, and 10.93 and 5.20 sd at +5%. At -10%
+and +10% the sides keep 7.23 and 4.89 sd or more (``model`` in the same CI run). Its true pulse runs about
 5 ns short of the transistors' without noise: 75.43 and 77.74 ns mean at ss_cold and ff_hot
 against 80.24 and 82.49 ns (``signoff sim studies/datasheet.toml model_quiet --corner CORNER``,
 a 2000-bit record at the nominal carrier without noise, and the link table of the section
 Timing window, both on the design of 70e0d23). At tt the model gives 74.06 ns, and the
-transistor link without noise has no figure there. Agreement rests on the five DATA
-edges of its 16 bits.
+transistor link without noise has no figure there. The agreement bench sends 16 bits with the
+link's own noise samples through both and pairs every edge: CARRIER, USBD, BCLK and DATA and
+the XOR pulse widths agree within 0.19 to 2.30 ns at the three corners, while 2 to 4 EDGE
+pulses of the transistors (on second XOR pulses after a reversal) have no partner in the
+model, so the EDGE class reads 146 to 155 ns (``agreement`` in the same CI run).
 
 Timing window
 -------------
@@ -644,6 +645,22 @@ placement, ``build/logic/yosys.log``).
 
    Figure 5. Layout of usb_path (``make layout-png``).
 
+Offset tolerance
+----------------
+
+The comparators are untrimmed, so the difference of their input offsets moves the XOR's edges.
+Figure 6 gives the model's bit errors over 2000 PRBS bits with 3 mV rms of noise (the link
+bench's own samples) against that difference on each comparator, in steps of its sigma
+(3.37 mV, from 2.39 mV a comparator). No bit is lost within 1 sigma at every corner, and
+within 2 sigma except at ff_hot (2 errors at +2 sigma on the LSB comparator, 7 and 17 at +2
+and -2 sigma on the USB comparator). At 3 sigma bits are lost at every corner
+(``make model-offset-sweep`` at 71260d5, ``doc/model_offset_sweep.csv``).
+
+.. figure:: datasheet_model_offset.png
+
+   Figure 6. Model bit errors in 2000 against the comparator pair's offset difference
+   (``scripts/model_offset_plot.py``).
+
 Open items
 ----------
 
@@ -657,11 +674,12 @@ The macro is not released. These items stand in ``signoff/pending``:
   glitch crossed the deglitch threshold; no CARRIER pulse was lost. A duty-cycle offset loop in
   each comparator removed every such loss but doubled the simulation time of the sign-off
   (``doc/offset_loop.rst``), so it is not in this release.
-* The model with the same offsets and noise loses bits over 2000 (8 at ss_cold with
-  +10.1 mV, 7 at ss_cold and 1 at tt with -10.1 mV, in the CI run of the section Results). The
-  cause of the difference from the transistor records is not found.
-* In that CI run the agreement bench's transistor link at tt stopped in the solver at 20.46 us,
-  so model_agreement has no figure at tt.
+* The model with the link's own noise and the same offset difference on each comparator loses
+  bits over 2000 at every corner: 4, 2, 6 and 22 at tt (LSB +, LSB -, USB +, USB -), 19, 19, 6
+  and 8 at ss_cold, 29, 7, 157 and 347 at ff_hot (the CI run of the section Results). Figure 6
+  gives its errors against the offset.
+* The model's EDGE pulses on second XOR pulses after a reversal differ from the transistors'
+  (section Results), against the design target of a few ns on every edge class.
 * One of the 30 mismatch samples of ``make link-mismatch`` stopped with "timestep too small"
   on an earlier design. Run alone on this design it lost no bit. With noise at ss_cold two of
   the 30 samples (14 and 24) stopped the same way, and the others keep less than the 4.5 sd

@@ -579,8 +579,17 @@ CPU-minutes, but five to seven other simulations shared the eight cores for the 
 neither figure stands for the budget. The figures of the last uncontended run are in the
 README.
 
-Status: closed, within the 30 minutes and 200 CPU-minutes of CI's budget; ``ci_time_budget``
-is no longer pending.
+The verifying trim procedure (about 13 CPU-seconds a search, 34 searches a run) and the model
+run by each offset link on its own stimulus (a trim search and the block characterisation at
+the corner, then the model) came next. ``.ci/run`` on a fresh clone of 71260d5 took 37.8 minutes
+and 224.3 CPU-minutes, with the model's offset sweep running on the same cores at the
+scheduler's lowest share, and two other benches at an equal share for the first 22 minutes and
+at the lowest share after. The offset links, which start
+after every locked row, ran until the end.
+
+Status: open, ``ci_time_budget``. No cut was tried after attempt 17. The offset links'
+characterisation repeats what the model bench measures at the same corner, and is the first
+place to look.
 
 Model lost the delayed path's edges
 -----------------------------------
@@ -1007,3 +1016,15 @@ been run on the unpatched logic. Fix: ``logic.mk`` names the library relative to
 root, and the benches write the netlist into their run folder with the library under their own
 tree. A copy with the original's library moved aside ran ``trim`` at tt and mapped its own
 library.
+
+Logic bench did not compile under Icarus
+----------------------------------------
+
+With the model's USB to USBD delay taken from a table against the time since the last USB
+edge, the front end read each table entry from its plusarg straight into an array element.
+Verilator accepts that and Icarus does not ("second argument must be a variable, found a
+vpiMemoryWord"), so the logic bench, which runs the same front end under Icarus, stopped
+before it ran, and the planted fault ``capture_hold_off`` had nothing left to fail (``.ci/run``
+on a fresh clone of 71260d5). Fix: each entry is read into a plain variable first and copied
+when the plusarg is given. ``make logic-bench`` then compiled and reported no failure.
+

@@ -56,7 +56,7 @@ loads of `circuits/demod.spice`. The column *from* says *extracted* where a tran
 simulates the extracted usb_path, *schematic* where it holds no part of it, and *model* for the
 real-number model, which takes its parameters from the transistor blocks at the corner in the
 same run. Every figure in the table was printed by the whole sign-off of `.ci/run` (`make test`)
-on a fresh clone of 70e0d23 with 8 cores; a bench reruns alone with `signoff sim
+on a fresh clone of 71260d5 with 8 cores; a bench reruns alone with `signoff sim
 signoff/demod.toml BENCH --corner CORNER`. The link bench runs with 3 mV rms of white noise to
 10 MHz at the pins from a fixed seed, so the main rows are judged with noise.
 
@@ -64,7 +64,7 @@ signoff/demod.toml BENCH --corner CORNER`. The link bench runs with 3 mV rms of 
 |---|---|---|---|---|---|---|
 | bit errors, 64 PRBS bits at 50 mV with noise (data_typical, data_every_corner) | 0 | 0 (64 compared) | 0 (64 compared) | 0 (64 compared) | extracted | `link` |
 | trim code picked at 1.2 V, 27 C | 3 to 28 | 15 | 22 | 7 | extracted | `trim`, `link` |
-| delay after trim at 1.2 V, 27 C (trim_accuracy) | 121.25 to 128.75 ns | 123.900 ns | 124.701 ns | 127.118 ns | extracted | `trim` |
+| delay after trim at 1.2 V, 27 C (trim_accuracy) | 121.25 to 128.75 ns | 123.907 ns | 124.692 ns | 127.120 ns | extracted | `trim` |
 | trimmed delay over 1.08 to 1.32 V and -20 to 85 C (trimmed_delay_pvt) | 106.25 to 143.75 ns | 119.332 to 126.234 ns | 119.633 to 127.676 ns | 120.990 to 126.616 ns | extracted | `delay_pvt` |
 | delay at code 31 (trim_range_short) | 125 ns or less | 95.0268 ns | 108.466 ns | 85.8679 ns | schematic | `trim_range` |
 | delay at code 0 (trim_range_long) | 125 ns or more | 180.74 ns | 213.719 ns | 147.853 ns | schematic | `trim_range` |
@@ -73,21 +73,23 @@ signoff/demod.toml BENCH --corner CORNER`. The link bench runs with 3 mV rms of 
 | model errors over 2000 bits with noise, carrier -5% and +5% (model_carrier_low, model_carrier_high) | 0 | 0, 0 | 0, 0 | 0, 0 | model | `model` |
 | the same at -10% and +10% (stretch) | 0 | 0, 0 | 0, 0 | 0, 0 | model | `model` |
 | fewest bits in one model record (model_bits) | 2000 or more | 2000 | 2000 | 2000 | model | `model` |
-| DATA edge times, model against transistors, 16 bits (model_agreement) | 15 ns or less | no value: stopped at 20.46 us | 0.952 ns | 0.861 ns | model, extracted | `agreement` |
+| DATA edge times, model against transistors, 16 bits with the link's noise (model_agreement) | 15 ns or less | 1.044 ns | 1.040 ns | 0.968 ns | model, extracted | `agreement` |
 | failed checks of the logic bench (logic_bench) | 0 | 0 | | | RTL around the model | `logic_bench` |
 | outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | | RTL and cells | `logic_reset` |
 | routing and DRC violations of the routed logic (flow_routing) | 0 | 0 | | | routed logic | `flow` |
 | setup and hold slack, slow corner, 5% derate | 0 ns or more | 19.215 ns, 0.342 ns | | | routed logic | `flow` |
 | setup and hold slack, fast corner, 5% derate | 0 ns or more | 19.659 ns, 0.143 ns | | | routed logic | `flow` |
-| delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 123.866 ns | 124.614 ns | 127.065 ns | extracted | `trim` of `signoff/usb_path.toml` |
+| delay of the drawn core alone after trim (usb_path_trim_accuracy) | 121.25 to 128.75 ns | 123.848 ns | 124.593 ns | 127.079 ns | extracted | `trim` of `signoff/usb_path.toml` |
 
 The drawn core (`signoff run signoff/usb_path.toml`, `doc/usb_path_layout.png`): 8125 um2, 566
 fF of extracted wiring, no DRC error in the kit's deck, and an LVS match of 133 devices and 17
 ports. Its row and these figures come from the filters sized for their load and the delay line's
-four-unit threshold sink (`doc/failures.rst`). That CI run ended `SIGNOFF FAIL` for demod:
-besides the open rows of `signoff/pending`, the agreement run at tt stopped with "timestep too
-small" at 20.46 us of its transistor link (`agreement/tt/command.log`), so model_agreement has
-no value at tt. The trim rows of the macro read the whole macro in test mode; the core's own row
+four-unit threshold sink (`doc/failures.rst`). That CI run ended `SIGNOFF FAIL` for demod,
+since the logic bench did not compile under Icarus (the model's front end read a plusarg into
+an array element) and the planted fault `capture_hold_off` therefore had nothing to fail; the
+fix is in 590a643, whose run is told under Use. The trim search verifies its pick: the code is
+programmed again from the far end of the range on the running part, and the reading 2 us later
+must agree with the trial within 0.08 ns and lie inside 125 ns +-3% (`doc/datasheet.rst`, Trim). The trim rows of the macro read the whole macro in test mode; the core's own row
 drives the core alone with bench mirrors in place of the bias cell. The logic bench, the reset
 test and the flow run once; the flow times its own slow and fast corners, and its DRC leaves out
 the density rules, which belong to the chip after fill.
@@ -117,25 +119,25 @@ studies/link.toml link_waves --corner tt,ss_cold,ff_hot` at eb9544f, the design 
 the same deck as `make link-quiet`), where tt stopped with "timestep too small" at 20.4644 us
 (`doc/failures.rst`), the next three the sign-off's `link` with noise, and the last four the
 sign-off's offset rows with the noise, over PRBS data bits 1 to 32. The lines with noise were
-printed by `.ci/run` on a fresh clone of 70e0d23.
+printed by `.ci/run` on a fresh clone of 71260d5.
 
 | run | bit errors (bits compared) | shortest true pulse | true pulse mean, sd | threshold seen in the run | true side margin (ns; sd) | widest steady glitch | steady glitch mean, sd | glitch side margin (ns; sd) | widest second pulse (merged by the logic) | narrowest EDGE |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | stopped at 20.4644 us | | | | | | | | | |
 | ss_cold | 0 (64) | 79.83 | 80.24, 0.40 | 46.51 | 33.33; 84.25 | 6.78 | 6.00, 1.22 | 39.72; 33.29 | 50.77 | 21.54 |
 | ff_hot | 0 (64) | 81.55 | 82.49, 0.92 | 46.65 | 34.89; 39.16 | 10.71 | 9.14, 1.43 | 35.95; 26.20 | 54.78 | 23.95 |
-| tt, noise | 0 (64) | 68.02 | 78.08, 3.55 | 47.54 | 20.48; 8.61 | 21.14 | 6.56, 4.78 | 26.40; 8.58 | 62.93 | 17.98 |
-| ss_cold, noise | 0 (64) | 67.61 | 79.92, 4.04 | 46.56 | 21.05; 8.25 | 19.34 | 6.83, 4.52 | 27.22; 8.80 | 63.43 | 17.10 |
-| ff_hot, noise | 0 (64) | 73.66 | 82.07, 3.10 | 46.71 | 26.95; 11.41 | 27.86 | 9.21, 5.88 | 18.85; 6.38 | 65.76 | 18.08 |
-| ss_cold, noise, +10.1 mV on LSB | 1 (32) | 0.00 | 65.90, 40.90 | 45.56 | -45.56; 0.50 | 46.81 | 26.29, 7.82 | -1.24; 2.47 | 128.69 | 17.37 |
-| ss_cold, noise, -10.1 mV on LSB | 0 (32) | 0.00 | 65.37, 41.47 | 45.56 | -45.56; 0.48 | 41.80 | 25.60, 7.84 | 3.76; 2.55 | 124.98 | 20.65 |
-| ff_hot, noise, +10.1 mV on USB | 2 (32) | 72.32 | 82.11, 3.41 | 46.29 | 26.03; 10.50 | 51.42 | 26.06, 11.68 | -5.13; 1.73 | 86.13 | 17.94 |
-| ff_hot, noise, -10.1 mV on USB | 6 (32) | 75.32 | 81.98, 3.98 | 46.24 | 29.08; 8.99 | 55.16 | 28.80, 12.01 | -8.93; 1.45 | 86.35 | 17.99 |
+| tt, noise | 0 (64) | 67.95 | 78.02, 3.55 | 47.55 | 20.39; 8.58 | 21.11 | 6.54, 4.78 | 26.44; 8.59 | 62.95 | 17.96 |
+| ss_cold, noise | 0 (64) | 67.64 | 79.92, 4.05 | 46.57 | 21.08; 8.24 | 19.34 | 6.82, 4.55 | 27.23; 8.73 | 63.49 | 17.08 |
+| ff_hot, noise | 0 (64) | 73.61 | 82.04, 3.10 | 46.72 | 26.90; 11.40 | 27.88 | 9.18, 5.89 | 18.84; 6.37 | 65.77 | 18.09 |
+| ss_cold, noise, +10.1 mV on LSB | 1 (32) | 0.00 | 65.89, 40.92 | 45.57 | -45.57; 0.50 | 46.83 | 26.29, 7.85 | -1.26; 2.46 | 128.69 | 17.40 |
+| ss_cold, noise, -10.1 mV on LSB | 0 (32) | 0.00 | 65.38, 41.47 | 45.57 | -45.57; 0.48 | 41.88 | 25.61, 7.87 | 3.69; 2.54 | 125.02 | 20.59 |
+| ff_hot, noise, +10.1 mV on USB | 2 (32) | 72.27 | 82.08, 3.41 | 46.30 | 25.97; 10.48 | 51.43 | 26.07, 11.69 | -5.14; 1.73 | 86.09 | 18.00 |
+| ff_hot, noise, -10.1 mV on USB | 6 (32) | 75.27 | 81.96, 3.98 | 46.24 | 29.03; 8.98 | 55.17 | 28.80, 12.02 | -8.93; 1.45 | 86.32 | 18.02 |
 
-With noise the true side keeps 8.25 to 11.41 sd and the glitch side 6.38 to 8.80 sd at the three
-corners, against the 4.5 sd design target. The model keeps 6.63 sd or more on the true side and
-7.06 sd or more on the glitch side at carrier -5% and +5%, and at -10% its sides fall to 5.30
-and 4.62 sd (`model` in the same CI run).
+With noise the true side keeps 8.24 to 11.40 sd and the glitch side 6.37 to 8.73 sd at the three
+corners, against the 4.5 sd design target. The model keeps 7.90 sd or more on the true side and
+5.20 sd or more on the glitch side at carrier -5% and +5%, and at -10% and +10% 7.23 and 4.89 sd
+or more (`model` in the same CI run).
 
 In the two LSB lines the true pulse reads 0.00 ns, and the true pulse mean and sd take that
 zero in, so they are not margins. On five reversals at +10.1 mV and seven at -10.1 mV no XOR
@@ -157,13 +159,13 @@ data bits and keeps its waveforms, and `scripts/lost_bits.py` names the cause of
 
 | row | corner | bit errors (32 compared) | widest glitch against the threshold | lost bits (`scripts/lost_bits.py`) |
 |---|---|---|---|---|
-| offset_link_lsb_plus | ss_cold | 1 | 46.81 ns, 45.56 ns | 1 glitch through the threshold |
-| offset_link_lsb_minus | ss_cold | 0 | 41.80 ns, 45.56 ns | |
-| offset_link_usb_plus | ff_hot | 2 | 51.42 ns, 46.29 ns | 2 glitches through the threshold |
-| offset_link_usb_minus | ff_hot | 6 | 55.16 ns, 46.24 ns | 4 glitches through the threshold, 2 with no cause found |
+| offset_link_lsb_plus | ss_cold | 1 | 46.83 ns, 45.57 ns | 1 glitch through the threshold |
+| offset_link_lsb_minus | ss_cold | 0 | 41.88 ns, 45.57 ns | |
+| offset_link_usb_plus | ff_hot | 2 | 51.43 ns, 46.30 ns | 2 glitches through the threshold |
+| offset_link_usb_minus | ff_hot | 6 | 55.17 ns, 46.24 ns | 4 glitches through the threshold, 2 with no cause found |
 
 No CARRIER pulse was missing or extra in any of them. The figures were printed by `.ci/run` on
-a fresh clone of 70e0d23, and the causes are `scripts/lost_bits.py` on that run's
+a fresh clone of 71260d5, and the causes are `scripts/lost_bits.py` on that run's
 `link_waves.npz`.
 
 The offset moves one comparator's edges of one polarity, so the link prints the window's
@@ -186,8 +188,12 @@ Bits 33 to 64 of each sign on the LSB comparator run outside CI (`make link-offs
 +10.1 mV they lost 20 bits with slipped clocks (16 windows held one clock), and at -10.1 mV
 the run stopped with "timestep too small" at 9.75 us (listed as
 `link_offset_late_minus_stall`); the same records with the noise as a PWL source lost 20 and
-0. The model with the same offsets loses 8 and 7 of 2000 bits at ss_cold and 0 and 1 at tt
-(`.ci/run` on a fresh clone of 70e0d23), and its rows are pending too.
+0. The model, with the link's own noise samples and the pair's offset difference at plus and minus
+3 sigma on each comparator, loses 4, 2, 6 and 22 of 2000 bits at tt (LSB +, LSB -, USB +, USB
+-), 19, 19, 6 and 8 at ss_cold and 29, 7, 157 and 347 at ff_hot (`.ci/run` on a fresh clone of
+71260d5), and its rows are pending too. `make model-offset-sweep` records the model's errors
+against the offset on each path from 0 to 5 sigma at every corner
+(`doc/model_offset_sweep.csv`, `doc/datasheet_model_offset.png`).
 `make link-offset-corners` runs both signs on both comparators at every corner and +3 sigma
 on the weaker path at ss_cold_high and ff_hot_low, and collects one table.
 
@@ -196,7 +202,7 @@ ramps VDD from 0 over 5 us with IREF and the carrier's idle bits present, releas
 0.5 us after VDD is up, as the system's power-on reset would, and sends the 8 preamble ones.
 It holds the trim code that the search picks at the corner (15 at tt, 22 at ss_cold, 7 at
 ff_hot) so that no search runs. EDGE is read against half the present supply once the supply
-is above 0.3 V. Figures from the last CI run (CIRUN), on the extracted core:
+is above 0.3 V. Figures from `.ci/run` on a fresh clone of 71260d5, on the extracted core:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -204,7 +210,7 @@ is above 0.3 V. Figures from the last CI run (CIRUN), on the extracted core:
 | EDGE pulses from the release of RST_N to the preamble (startup_edge_after_reset) | 0 | 0 | 0 |
 | CARRIER and USBD rises in the last 2 us of idle bits, 4 sent (startup_carrier_toggles, startup_usbd_toggles) | 4, 4 | 4, 4 | 4, 4 |
 | preamble ones lost (startup_preamble) | 0 | 0 | 0 |
-| first EDGE after the preamble's first reversal | 109.3 ns | 110.7 ns | 104.8 ns |
+| first EDGE after the preamble's first reversal | 109.4 ns | 110.7 ns | 104.9 ns |
 
 Before RST_N gated the XOR (at 2784a82) one EDGE pulse rose at ff_hot at about 0.5 V of
 supply, when CARRIER starts toggling one carrier cycle before USBD and the XOR stays high long
@@ -288,6 +294,8 @@ make targets, each on the extracted core:
 | `make link-offset-corners` | the four offset benches of the sign-off (each sign on each comparator, with noise, 32 data bits) at every corner, `link_offset_lsb_plus` at ss_cold_high and `link_offset_usb_plus` at ff_hot_low, then one table of bit errors, window figures by polarity and lost bits (`build/link_offset_corners/summary.md`) |
 | `make lost-bits` | the cause of each lost bit in the saved link runs under `LOST_BITS_RUNS` (by default those of `make link-offset-corners`) |
 | `make startup` | the power-up bench at every corner |
+| `make model-offset-sweep` | the model's bit errors over 2000 bits with the link's noise against the pair's offset difference on each comparator, 0 to 5 sigma both ways, at every corner, then `doc/model_offset_sweep.csv` and `doc/datasheet_model_offset.png` |
+| `make model-agreement-quiet` | the agreement bench and the four offset links' agreement without noise, at every corner |
 | `make datasheet-plots` | the link at every corner with its waveforms, the delay per code and the trimmed delay over supply and temperature (`studies/datasheet.toml`), then the datasheet's plots in doc/ and its BCLK and DATA timing table (`scripts/bclk_timing.py`) |
 | `make layout`, `make layout-png` | the drawn core (build/usb_path.gds), its extraction, and `doc/usb_path_layout.png` |
 
