@@ -587,6 +587,10 @@ scheduler's lowest share, and two other benches at an equal share for the first 
 at the lowest share after. The offset links, which start
 after every locked row, ran until the end.
 
+After the fix of the entry "Logic bench did not compile under Icarus", ``.ci/run`` on a fresh
+clone of 590a643 was green (``SIGNOFF OPEN`` for demod, ``SIGNOFF PASS`` for usb_path) in 31.8
+minutes and 202.0 CPU-minutes, with two benches of another checkout at the lowest share.
+
 Status: open, ``ci_time_budget``. No cut was tried after attempt 17. The offset links'
 characterisation repeats what the model bench measures at the same corner, and is the first
 place to look.

@@ -267,12 +267,14 @@ the open items):
 
 `.ci/run` installs what the tests need and runs `make test`, and prints each run's start and
 length from sign-off's run folders (`scripts/bench_times.py`). The last whole run, on a fresh
-clone of 70e0d23 with 8 cores, took 22.2 minutes and 141.9 CPU-minutes (user plus sys of
-`time .ci/run`), inside CI's budget of 30 minutes and 200 CPU-minutes. It ended with
-`SIGNOFF FAIL` for demod: every failed row but one stands in `signoff/pending`, and the one
-that does not is model_agreement, whose transistor link at tt stopped with "timestep too
-small" at 20.46 us. All three planted faults of demod were caught, and usb_path ended
-`SIGNOFF PASS`.
+clone of 590a643 with an empty HOME and 8 cores, took 31.8 minutes and 202.0 CPU-minutes (user
+plus sys of `time .ci/run`), over CI's budget of 30 minutes and 200 CPU-minutes (listed as
+`ci_time_budget`), with two benches of another checkout running on the same cores at the
+scheduler's lowest share. It ended `SIGNOFF OPEN` for demod, every failed row standing in
+`signoff/pending`, with all three planted faults caught, and `SIGNOFF PASS` for usb_path. Every
+figure of the demod and usb_path rows was the same as in the run on 71260d5 that the tables
+above name. The run on 70e0d23, before the verifying trim and the model in the offset links,
+took 22.2 minutes and 141.9 CPU-minutes.
 
 Runs kept outside CI are
 make targets, each on the extracted core:
